@@ -1,0 +1,64 @@
+start-up of the whole PA from both supply orders and from a steady rail, drive held low
+
+.include ../circuits/pa_top.sp
+
+* a: control rail first
+Vvddh_a vddh_a 0 pwl(0 0 0.1u 0 1.1u {vddh})
+Venv_a envsrc_a 0 pwl(0 0 1.1u 0 2.1u 1.1)
+Renv_a envsrc_a venvpin_a 1
+Vc_a vcsrc_a 0 1.4
+Rc_a vcsrc_a vcpin_a 50
+Rrf_a rfin_a 0 50
+Rload_a rfout_a 0 50
+Xpa_a rfin_a rfout_a venvpin_a vcpin_a vddh_a vdrv 0 pa_top
+
+* b: envelope first
+Vvddh_b vddh_b 0 pwl(0 0 1.1u 0 2.1u {vddh})
+Venv_b envsrc_b 0 pwl(0 0 0.1u 0 1.1u 1.1)
+Renv_b envsrc_b venvpin_b 1
+Vc_b vcsrc_b 0 1.4
+Rc_b vcsrc_b vcpin_b 50
+Rrf_b rfin_b 0 50
+Rload_b rfout_b 0 50
+Xpa_b rfin_b rfout_b venvpin_b vcpin_b vddh_b vdrv 0 pa_top
+
+* c: both rails steady, bias released from its zero-current state
+Vvddh_c vddh_c 0 {vddh}
+Venv_c envsrc_c 0 1.1
+Renv_c envsrc_c venvpin_c 1
+Vc_c vcsrc_c 0 1.4
+Rc_c vcsrc_c vcpin_c 50
+Rrf_c rfin_c 0 50
+Rload_c rfout_c 0 50
+Xpa_c rfin_c rfout_c venvpin_c vcpin_c vddh_c vdrv 0 pa_top
+
+Vvdrv vdrv 0 {vdd}
+
+* a 1 us rail ramp can start a dead bias by displacement current alone, so run c
+* holds the bias gates at their rails through the operating point instead
+.ic v(xpa_c.xbias.pgate)={vddh} v(xpa_c.xbias.ngate)=0 v(xpa_c.xbias.pbias)={vddh}
+
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save v(venvpin_a) v(vcpin_a) v(xpa_a.vco) i(venv_a) i(vvddh_a)
+save v(venvpin_b) v(vcpin_b) v(xpa_b.vco) i(venv_b) i(vvddh_b)
+save v(venvpin_c) v(vcpin_c) v(xpa_c.vco) i(venv_c) i(vvddh_c)
+tran 1n 5u 0 2n
+
+let tready_a = 0*time + 2.1e-6
+let tready_b = 0*time + 2.1e-6
+let tready_c = 0*time
+foreach run a b c
+  let venvpin = v(venvpin_{$run})
+  let vcpin = v(vcpin_{$run})
+  let vco = v(xpa_{$run}.vco)
+  let ienv = -i(venv_{$run})
+  let ivddh = -i(vvddh_{$run})
+  let tready = tready_{$run}
+  set file = startup_{$run}.dat
+  wrdata $file tready venvpin vcpin vco ienv ivddh
+end
+.endc
+.end

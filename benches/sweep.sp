@@ -1,0 +1,44 @@
+sweep of the whole PA over the envelope supply
+
+.include ../circuits/pa_top.sp
+.param venv=1.1
+
+* drive, envelope and control sources
+Vrf rfsrc 0 pulse(0 {vdd} 0 30p 30p 162.3p 384.6p)
+Rrf rfsrc rfin 50
+Venv envsrc 0 {venv}
+Renv envsrc venvpin 1
+Vc vcsrc 0 1.4
+Rc vcsrc vcpin 50
+Vvddh vddh 0 {vddh}
+Vvdrv vdrv 0 {vdd}
+Rload rfout 0 50
+
+Xpa rfin rfout venvpin vcpin vddh vdrv 0 pa_top
+
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rfsrc) v(rfout) v(venvpin) v(vcpin) v(xpa.vco) v(xpa.g) v(xpa.s) v(xpa.d) i(venv) i(vvddh) i(vvdrv)
+foreach point 0.30 0.40 0.50 0.60 0.70 0.80 0.90 1.00 1.10
+  alterparam venv=$point
+  reset
+  tran 2p 44n 0 2p
+  let ienv = -i(venv)
+  let ivddh = -i(vvddh)
+  let ivdrv = -i(vvdrv)
+  let rfsrc = v(rfsrc)
+  let rfout = v(rfout)
+  let venvpin = v(venvpin)
+  let vcpin = v(vcpin)
+  let vco = v(xpa.vco)
+  let g = v(xpa.g)
+  let s = v(xpa.s)
+  let d = v(xpa.d)
+  set file = sweep_{$point}.dat
+  wrdata $file rfsrc rfout venvpin ienv vcpin vco ivddh ivdrv g s d
+  destroy all
+end
+.endc
+.end

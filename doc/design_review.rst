@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed against the specification before the first circuit was drawn, and again
+when the blocks were first joined. Each finding below is a failing case that was worked through by
+hand or shown by a short simulation, the severity that it carried for the plan, the change that
+answers it, and the bench, row or test that covers it now. No limit of the specification was eased
+for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The divider from VCO to the minus input sat inside the control circuit with VCO as its only
+       output, so a loop-gain probe on VCO saw only the load and the phase margin could not be
+       measured.
+     - high
+     - pa_autobias has a separate FB port at the top of the divider. pa_top joins VCO and FB at the
+       cascode gate, and the loop bench breaks the loop between them.
+     - loop bench, phase_margin row
+   * - R2
+     - With Vco = Vdd + 0.7 V and a cascode threshold near 0.7 V, the cascode's on-phase overdrive at
+       Vdd = 0.5 V is only 0.25 to 0.4 V. A cascode sized for 6 ohm at full envelope compresses the
+       output there and the envelope is not restored.
+     - high
+     - M2 is sized for the low envelope (stack at most 0.2 R at 0.5 V at ss_cold), R is raised to
+       about 75 ohm, and the network runs as a sub-optimum class-E.
+     - sweep bench at every corner (envelope_ratio, am_error, pm_spread rows)
+   * - R3
+     - A bias fed from the control rail through a resistor loses a quarter of its current at
+       ss_hot, and the tracking bandwidth falls to 27 to 32 MHz.
+     - high
+     - Constant-gm bias with its own start-up circuit, so the GBW spreads only with R times C.
+     - loop bench at every corner (track_bw row), startup bench
+   * - R4
+     - The phase margin falls near 53 deg once the wcs bypass, the gate of the wider cascode and the
+       mirror's pole-zero pair are counted.
+     - high
+     - Load budgeted at 8.5 pF, second stage near 1.2 mA, mirror and summing-node poles in the
+       margin budget.
+     - loop bench, switch on and off at 0.3, 0.7 and 1.1 V (phase_margin row)
+   * - R5
+     - About 0.2 V of carrier ripple on VCO reaches the second-stage gate through the Miller
+       capacitor and can cut the second stage off within a cycle, which rectifies into Vco error.
+     - medium
+     - The second stage carries about three times the ripple current.
+     - sweep bench (vco_error row), track bench
+   * - R6
+     - Switch-gate edges from a fan-out-4 taper are about twice the 30 ps that the plan assumed.
+     - medium
+     - The last stage runs at a fan-out near 1.5, edges are budgeted at 45 ps typical and 70 ps at
+       ss_hot, and the driver-rail power is stated.
+     - sweep bench prints gate_rise_ps, gate_fall_ps and driver_mw
+   * - R7
+     - A minimum-width 5 kohm rppd unit has 0.96 % sigma, which alone gives 21 mV of Vco error at
+       3 sigma.
+     - medium
+     - Summer units of 3 by 57 um.
+     - track bench, vco_error_mismatch row (30 samples)
+   * - R8
+     - Once pa_autobias is drawn, a fault patched into its SPICE alone never reaches the extracted
+       netlist.
+     - medium
+     - A circuit fault in a drawn block patches the SPICE and the layout script together and
+       rebuilds the layout.
+     - faults (not built yet, listed in signoff/pending)
+   * - R9
+     - The output-power budget left out the feed coil's loss.
+     - low
+     - Budget restated with the coil losses at R = 75 ohm.
+     - sweep bench, pout row
+   * - R10
+     - The EVM's envelope scaling was left open, and most OFDM samples fall below 0.5 V.
+     - low
+     - The clip level maps to 1.1 V and the table starts at 0 V.
+     - model bench (not built yet, listed in signoff/pending)
+   * - R11
+     - With an odd number of inverters, RFIN idling low before a transmission puts the switch
+       gate high. With Vco near 1.8 V the cascode is on too, and the feed coil passes about 88 mA
+       from VENV with no output. The first turn-off then releases that current into the drain
+       node and can push the cascode past its 3.6 V limit.
+     - high
+     - The driver has six inverters, so a low RFIN keeps the switch off. RFIN idles low. The stress
+       peaks are taken over the whole transient, from the first drive edge after an idle
+       operating point, and the startup bench prints the VENV current with the drive low.
+     - sweep bench (vds and vgd rows), startup bench (venv_idle_ma)
+   * - R12
+     - A 1 us control-rail ramp injects about 1 uA through the mirror-gate capacitance, enough to
+       start a constant-gm bias whose start-up device is broken, so a ramped start-up run passes
+       while a slowly rising rail leaves the bias in its zero-current state.
+     - medium
+     - The startup bench adds a run with the control rail steady from the start and the bias
+       gates held at their rails by initial conditions, and its figure is the worst of all three
+       runs.
+     - startup bench, startup row

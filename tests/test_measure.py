@@ -1,0 +1,201 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import pa_measure as measure  # noqa: E402
+from pa_measure import MeasureError  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+F0 = 2.6e9
+
+
+def uneven_time(stop, count=20000, seed=7):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, count)
+    return np.concatenate([[0.0], np.cumsum(steps)]) * stop / np.sum(steps)
+
+
+# fundamental and phase
+
+def test_fundamental_amplitude_and_phase_on_uneven_steps():
+    time = uneven_time(10e-9)
+    signal = 0.3 + 0.7 * np.cos(2 * math.pi * F0 * time + math.radians(30)) + 0.2 * np.cos(4 * math.pi * F0 * time)
+    phasor = measure.fundamental(time, signal, F0, 10)
+    assert abs(phasor) == pytest.approx(0.7, rel=2e-3)
+    assert math.degrees(np.angle(phasor)) == pytest.approx(30, abs=0.2)
+
+
+def test_fundamental_of_a_square_wave_is_four_over_pi():
+    time = np.linspace(0, 10 / F0, 200001)
+    square = np.where(np.sin(2 * math.pi * F0 * time) >= 0, 1.0, -1.0)
+    assert abs(measure.fundamental(time, square, F0, 10)) == pytest.approx(4 / math.pi, rel=2e-3)
+
+
+def test_relative_phase_of_a_delayed_output_is_negative():
+    time = uneven_time(10e-9)
+    delay = 10e-12
+    drive = measure.fundamental(time, np.cos(2 * math.pi * F0 * time), F0, 10)
+    output = measure.fundamental(time, np.cos(2 * math.pi * F0 * (time - delay)), F0, 10)
+    assert measure.relative_phase_deg(output, drive) == pytest.approx(-360 * F0 * delay, abs=0.1)
+    assert measure.relative_phase_deg(drive, output) == pytest.approx(360 * F0 * delay, abs=0.1)
+
+
+def test_fundamental_refuses_a_window_outside_the_data():
+    time = np.linspace(0, 2e-9, 1000)
+    with pytest.raises(MeasureError):
+        measure.fundamental(time, np.zeros_like(time), F0, 10)
+
+
+def test_fundamental_refuses_time_that_does_not_rise():
+    time = np.linspace(0, 10e-9, 1000)
+    time[500] = time[499]
+    with pytest.raises(MeasureError):
+        measure.fundamental(time, np.zeros_like(time), F0, 10)
+
+
+# power and efficiency
+
+def test_power_of_one_volt_into_50_ohm_is_10_dbm():
+    assert measure.power_dbm(1.0, 50.0) == pytest.approx(10.0, abs=1e-9)
+    assert measure.power_dbm(0.5, 50.0) == pytest.approx(10.0 - 20 * math.log10(2), abs=1e-9)
+
+
+def test_average_power_of_a_rippled_supply():
+    time = uneven_time(10e-9)
+    current = 0.02 + 0.01 * np.sin(2 * math.pi * F0 * time)
+    assert measure.average_power(time, np.full_like(time, 1.1), current, 5e-9, 5e-9 + 10 / F0) == pytest.approx(0.022, rel=1e-3)
+
+
+def test_efficiency_and_its_refusals():
+    assert measure.efficiency_pct(0.01, 0.04) == pytest.approx(25.0)
+    with pytest.raises(MeasureError):
+        measure.efficiency_pct(0.01, 0.0)
+    with pytest.raises(MeasureError):
+        measure.efficiency_pct(0.01, -0.04)
+    with pytest.raises(MeasureError):
+        measure.efficiency_pct(-0.01, 0.04)
+
+
+def test_window_mean():
+    time = np.linspace(0, 1, 1001)
+    assert measure.window_mean(time, time, 0.2, 0.6) == pytest.approx(0.4, abs=1e-6)
+
+
+def test_peak_counts_only_from_the_start():
+    time = np.linspace(0, 1, 11)
+    signal = np.array([9, 1, 2, 3, 4, 5, 4, 3, 2, 1, 0], dtype=float)
+    assert measure.peak(time, signal, 0.0) == 9
+    assert measure.peak(time, signal, 0.1) == 5
+
+
+# linearity
+
+def test_best_line_error_of_a_centre_bump():
+    x = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    y = x.copy()
+    y[2] += 0.5
+    assert measure.best_line_error_pct(x, y, 4.0) == pytest.approx(10.0)
+    assert measure.best_line_error_pct(x, 3 * x - 1, 11.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_best_line_error_refuses_short_or_unequal_input():
+    with pytest.raises(MeasureError):
+        measure.best_line_error_pct([0, 1], [0, 1], 1.0)
+    with pytest.raises(MeasureError):
+        measure.best_line_error_pct([0, 1, 2], [0, 1], 1.0)
+
+
+def test_spread_in_both_orders_and_across_the_wrap():
+    assert measure.spread_deg([10, -5, 3]) == pytest.approx(15)
+    assert measure.spread_deg([3, -5, 10]) == pytest.approx(15)
+    assert measure.spread_deg([179, -179]) == pytest.approx(2)
+    with pytest.raises(MeasureError):
+        measure.spread_deg([4])
+
+
+def test_worst_in_both_orders():
+    assert measure.worst({"a": 1.0, "b": 3.0}, "max") == ("b", 3.0)
+    assert measure.worst({"b": 3.0, "a": 1.0}, "max") == ("b", 3.0)
+    assert measure.worst({"a": 1.0, "b": 3.0}, "min") == ("a", 1.0)
+    assert measure.worst({"b": 3.0, "a": 1.0}, "min") == ("a", 1.0)
+    with pytest.raises(MeasureError):
+        measure.worst({}, "max")
+
+
+# edges
+
+def test_edge_times_tell_rise_from_fall():
+    period = 1 / F0
+    time = np.linspace(0, 8 * period, 80001)
+    phase = (time % period) / period
+    rise = 40e-12 / period
+    fall = 60e-12 / period
+    wave = np.clip(np.minimum(phase / rise, (0.5 + fall - phase) / fall), 0, 1) * 1.2
+    measured_rise, measured_fall = measure.edge_times(time, wave, 0.0, 1.2, 0.0)
+    assert measured_rise == pytest.approx(32e-12, rel=0.02)
+    assert measured_fall == pytest.approx(48e-12, rel=0.02)
+
+
+def test_edge_times_refuse_a_flat_signal():
+    time = np.linspace(0, 4e-9, 1000)
+    with pytest.raises(MeasureError):
+        measure.edge_times(time, np.zeros_like(time), 0.0, 1.2, 0.0)
+
+
+# loop
+
+def two_pole_loop(crossover, second_pole, first_pole=1e5):
+    frequency = np.logspace(3, 10, 281)
+    gain = math.hypot(1, crossover / first_pole) * math.hypot(1, crossover / second_pole)
+    loop = gain / ((1 + 1j * frequency / first_pole) * (1 + 1j * frequency / second_pole))
+    margin = 180 - math.degrees(math.atan(crossover / first_pole) + math.atan(crossover / second_pole))
+    return frequency, loop, margin
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequency, loop, margin = two_pole_loop(40e6, 40e6 / math.tan(math.radians(30)))
+    assert measure.phase_margin_deg(frequency, loop) == pytest.approx(margin, abs=0.5)
+    assert margin == pytest.approx(60, abs=0.2)
+
+
+def test_phase_margin_refuses_positive_feedback():
+    frequency, loop, _ = two_pole_loop(40e6, 70e6)
+    with pytest.raises(MeasureError):
+        measure.phase_margin_deg(frequency, -loop)
+
+
+def test_phase_margin_refuses_a_loop_that_never_crosses():
+    frequency = np.logspace(3, 6, 50)
+    with pytest.raises(MeasureError):
+        measure.phase_margin_deg(frequency, 100 / (1 + 1j * frequency / 1e9))
+
+
+def test_bandwidth_of_a_single_pole():
+    frequency = np.logspace(4, 10, 241)
+    response = 1.0 / (1 + 1j * frequency / 45e6)
+    assert measure.bandwidth_3db(frequency, response) == pytest.approx(45e6, rel=0.01)
+    assert measure.bandwidth_3db(frequency, 2 * response) == pytest.approx(45e6, rel=0.01)
+
+
+# data files
+
+def test_read_complex_pairs():
+    data = measure.read_wrdata(os.path.join(CASES, "complex_pair.dat"))
+    assert data["t"][0] == pytest.approx(2 - 1j)
+    assert data["h"][1] == pytest.approx(0.9 - 0.1j)
+    assert data["frequency"][1] == pytest.approx(2e6)
+
+
+@pytest.mark.parametrize("name", ["garbled_number.dat", "short_row.dat", "header_only.dat", "missing.dat"])
+def test_read_refuses_bad_files(name):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(os.path.join(CASES, name))
+
+
+def test_missing_vector_is_an_error():
+    data = measure.read_wrdata(os.path.join(CASES, "complex_pair.dat"))
+    with pytest.raises(MeasureError):
+        measure.vector(data, "vco", "complex_pair.dat")

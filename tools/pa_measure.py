@@ -1,0 +1,255 @@
+"""Measurements of the PA benches: fundamentals, power, efficiency, linearity and loop figures.
+
+Every function refuses input that it cannot measure with MeasureError, so a bench that
+cannot make a figure fails instead of printing a stale or default value.
+"""
+
+import math
+import os
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    A complex vector appears as two columns of the same name (real, imaginary) and is
+    returned as one complex array.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such data file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header:
+            raise MeasureError(f"{path}: empty file, no vector names")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields where the header names {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds nan or inf")
+
+    vectors = {}
+    column = 0
+    while column < len(header):
+        name = header[column]
+        if name in vectors:
+            raise MeasureError(f"{path}: vector {name} appears twice apart")
+        if column + 1 < len(header) and header[column + 1] == name:
+            vectors[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            vectors[name] = data[:, column]
+            column += 1
+    return vectors
+
+
+def vector(vectors, name, source="data"):
+    if name not in vectors:
+        raise MeasureError(f"{source}: vector {name} is missing (has {', '.join(sorted(vectors))})")
+    return vectors[name]
+
+
+def _window(time, start, stop):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2:
+        raise MeasureError("time must be a vector of two or more points")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly")
+    if not start < stop:
+        raise MeasureError(f"empty window {start} to {stop}")
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the data ({time[0]:.4g} to {time[-1]:.4g} s)")
+    return time
+
+
+def fundamental(time, signal, frequency, cycles, stop=None, points_per_cycle=512):
+    """Complex amplitude of the fundamental over the last `cycles` periods before `stop`.
+
+    The phasor is that of a cosine: signal = |c| cos(2 pi f t + angle(c)).
+    """
+    if frequency <= 0 or cycles < 1:
+        raise MeasureError("frequency and cycles must be positive")
+    time = np.asarray(time, dtype=float)
+    if stop is None:
+        stop = time[-1]
+    period = 1.0 / frequency
+    start = stop - cycles * period
+    _window(time, start, stop)
+    count = int(cycles * points_per_cycle)
+    grid = start + (np.arange(count) + 0.5) * (stop - start) / count
+    samples = np.interp(grid, time, np.asarray(signal, dtype=float))
+    return 2.0 * np.mean(samples * np.exp(-2j * math.pi * frequency * grid))
+
+
+def relative_phase_deg(output, reference):
+    """Phase of one phasor against another, in degrees from -180 to 180."""
+    if abs(output) == 0 or abs(reference) == 0:
+        raise MeasureError("phase of a zero phasor")
+    return math.degrees(np.angle(output / reference))
+
+
+def window_mean(time, signal, start, stop):
+    time = _window(time, start, stop)
+    grid = np.linspace(start, stop, 4097)
+    return float(np.trapezoid(np.interp(grid, time, np.asarray(signal, dtype=float)), grid) / (stop - start))
+
+
+def average_power(time, voltage, current, start, stop):
+    """Mean of v times i over the window; the sign is that of the data (current into the pin)."""
+    time = _window(time, start, stop)
+    inside = (time >= start) & (time <= stop)
+    ends_t = np.array([start, stop])
+    points_t = np.concatenate([ends_t[:1], time[inside], ends_t[1:]])
+    v = np.interp(points_t, time, np.asarray(voltage, dtype=float))
+    i = np.interp(points_t, time, np.asarray(current, dtype=float))
+    return float(np.trapezoid(v * i, points_t) / (stop - start))
+
+
+def power_dbm(amplitude, load_ohm=50.0):
+    if amplitude <= 0 or load_ohm <= 0:
+        raise MeasureError("power of a zero amplitude or load")
+    return 10.0 * math.log10(amplitude ** 2 / (2.0 * load_ohm) / 1e-3)
+
+
+def efficiency_pct(output_w, supply_w):
+    if supply_w <= 0:
+        raise MeasureError(f"supply power {supply_w} W is not positive")
+    if output_w < 0:
+        raise MeasureError(f"output power {output_w} W is negative")
+    return 100.0 * output_w / supply_w
+
+
+def peak(time, signal, start):
+    """Largest value from `start` to the end of the data."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if start >= time[-1]:
+        raise MeasureError(f"peak window starts at {start} s, after the data ends")
+    return float(np.max(signal[time >= start]))
+
+
+def best_line_error_pct(x, y, full_scale):
+    """Largest deviation of y from its least-squares straight line over x, in % of full_scale."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) != len(y) or len(x) < 3:
+        raise MeasureError("best line needs three or more points of equal length")
+    if full_scale <= 0:
+        raise MeasureError("full scale must be positive")
+    slope, offset = np.polyfit(x, y, 1)
+    return float(100.0 * np.max(np.abs(y - (slope * x + offset))) / full_scale)
+
+
+def spread_deg(phases_deg):
+    """Peak-to-peak spread of a list of phases, unwrapped along the list."""
+    phases = np.asarray(phases_deg, dtype=float)
+    if len(phases) < 2:
+        raise MeasureError("spread needs two or more phases")
+    unwrapped = np.degrees(np.unwrap(np.radians(phases)))
+    return float(np.max(unwrapped) - np.min(unwrapped))
+
+
+def worst(values, sense):
+    """The worst of named values: 'max' picks the largest, 'min' the smallest. Returns (name, value)."""
+    if not values:
+        raise MeasureError("no values to pick a worst from")
+    if sense == "max":
+        return max(values.items(), key=lambda item: item[1])
+    if sense == "min":
+        return min(values.items(), key=lambda item: item[1])
+    raise MeasureError(f"unknown sense {sense}")
+
+
+def edge_times(time, signal, low, high, start):
+    """Mean 10-90% rise and fall times of a periodic signal after `start`."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    span = high - low
+    if span <= 0:
+        raise MeasureError("edge levels must rise")
+    level10 = low + 0.1 * span
+    level90 = low + 0.9 * span
+    keep = time >= start
+    time = time[keep]
+    signal = signal[keep]
+
+    def crossings(level, rising):
+        above = signal > level
+        if rising:
+            index = np.nonzero(~above[:-1] & above[1:])[0]
+        else:
+            index = np.nonzero(above[:-1] & ~above[1:])[0]
+        fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+        return time[index] + fraction * (time[index + 1] - time[index])
+
+    def mean_edge(first, second):
+        pairs = []
+        for moment in first:
+            later = second[second > moment]
+            if len(later):
+                pairs.append(later[0] - moment)
+        if len(pairs) < 3:
+            raise MeasureError("fewer than three edges in the window")
+        return float(np.mean(pairs))
+
+    rise = mean_edge(crossings(level10, True), crossings(level90, True))
+    fall = mean_edge(crossings(level90, False), crossings(level10, False))
+    return rise, fall
+
+
+def phase_margin_deg(frequency, loop_gain):
+    """Phase margin of a negative-feedback loop gain T (T > 0 at low frequency).
+
+    The margin is 180 deg plus the unwrapped phase of T where |T| first falls through 1.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if len(frequency) < 3 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("loop gain needs rising frequencies")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz is not above 1")
+    if np.real(loop_gain[0]) <= 0:
+        raise MeasureError("loop gain is not positive at low frequency: wrong sign of feedback or of T")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise MeasureError("loop gain never falls below 1 in the data")
+    index = below[0]
+    phase = np.unwrap(np.angle(loop_gain))
+    weight = (math.log(magnitude[index - 1])) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
+    crossing_phase = phase[index - 1] + weight * (phase[index] - phase[index - 1])
+    return float(180.0 + math.degrees(crossing_phase))
+
+
+def bandwidth_3db(frequency, response):
+    """Frequency where |H| first falls 3 dB below its value at the lowest frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(response, dtype=complex))
+    if len(frequency) < 3 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("response needs rising frequencies")
+    if magnitude[0] <= 0:
+        raise MeasureError("response is zero at low frequency")
+    target = magnitude[0] / math.sqrt(2.0)
+    below = np.nonzero(magnitude < target)[0]
+    if len(below) == 0:
+        raise MeasureError("response never falls 3 dB in the data")
+    index = below[0]
+    log_f = np.log(frequency[index - 1:index + 1])
+    log_m = np.log(magnitude[index - 1:index + 1])
+    weight = (math.log(target) - log_m[0]) / (log_m[1] - log_m[0])
+    return float(math.exp(log_f[0] + weight * (log_f[1] - log_f[0])))

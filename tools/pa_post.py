@@ -1,0 +1,228 @@
+"""Figures of the PA benches from the data files that each deck writes into its run folder.
+
+usage: pa_post.py sweep|typ|track|loop|startup [RUN_FOLDER]
+
+The run folder defaults to $SIGNOFF_DIR. Figures are printed as 'name = value'. Any missing
+file, vector or point is an error (exit 1), and nothing is printed for that bench.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from pa_measure import (MeasureError, average_power, bandwidth_3db, best_line_error_pct,  # noqa: E402
+                        edge_times, efficiency_pct, fundamental, peak, phase_margin_deg,
+                        power_dbm, read_wrdata, relative_phase_deg, spread_deg, vector,
+                        window_mean, worst)
+
+CARRIER_HZ = 2.6e9
+MEASURED_CYCLES = 10
+LOAD_OHM = 50.0
+
+SWEEP_POINTS = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1]
+TYP_POINTS = [round(0.05 * step, 2) for step in range(23)]
+TRACK_STEPS = [(0.3, 40e-9), (0.5, 60e-9), (0.7, 80e-9), (0.9, 100e-9), (1.1, 120e-9)]
+LOOP_CASES = [f"{tag}_{state}" for tag in ("0p3", "0p7", "1p1") for state in ("on", "off")]
+STARTUP_RUNS = ["a", "b", "c"]
+STARTUP_SETTLE_S = 2e-6
+IDLE_WINDOW_S = 0.5e-6
+
+
+def tag(volts):
+    return f"{volts:.2f}".replace(".", "p")
+
+
+def point_file(bench, volts):
+    return f"{bench}_{volts:.2f}.dat"
+
+
+def point_figures(path):
+    """Everything one envelope point of the whole PA gives."""
+    data = read_wrdata(path)
+    get = lambda name: vector(data, name, path)  # noqa: E731
+    time = get("time")
+    stop = time[-1]
+    start = stop - MEASURED_CYCLES / CARRIER_HZ
+
+    output = fundamental(time, get("rfout"), CARRIER_HZ, MEASURED_CYCLES)
+    drive = fundamental(time, get("rfsrc"), CARRIER_HZ, MEASURED_CYCLES)
+    amplitude = abs(output)
+    output_w = amplitude ** 2 / (2.0 * LOAD_OHM)
+    supply_w = average_power(time, get("venvpin"), get("ienv"), start, stop)
+    venv = window_mean(time, get("venvpin"), start, stop)
+    vc = window_mean(time, get("vcpin"), start, stop)
+    vco = window_mean(time, get("vco"), start, stop)
+    return {
+        "time": time,
+        "data": data,
+        "start": start,
+        "amplitude": amplitude,
+        "phase": relative_phase_deg(output, drive),
+        "output_w": output_w,
+        "supply_w": supply_w,
+        "vco_error": vco - (venv + vc / 2.0),
+        "ictl": window_mean(time, get("ivddh"), start, stop),
+        "idrv": window_mean(time, get("ivdrv"), start, stop),
+        "vds_switch": peak(time, get("s"), time[0]),
+        "vds_cascode": peak(time, get("d") - get("s"), time[0]),
+        "vgd_cascode": peak(time, np.abs(get("d") - get("vco")), time[0]),
+    }
+
+
+def load_points(folder, bench, points):
+    results = {}
+    for volts in points:
+        results[volts] = point_figures(os.path.join(folder, point_file(bench, volts)))
+    return results
+
+
+def envelope_figures(points):
+    """Phase spread, best-line error and envelope ratio over 0.5 to 1.1 V."""
+    span = [volts for volts in sorted(points) if 0.5 - 1e-9 <= volts <= 1.1 + 1e-9]
+    if span[0] != 0.5 or span[-1] != 1.1:
+        raise MeasureError("the envelope figures need points at 0.5 and 1.1 V")
+    amplitudes = [points[volts]["amplitude"] for volts in span]
+    return {
+        "pm_spread_deg": spread_deg([points[volts]["phase"] for volts in span]),
+        "am_error_pct": best_line_error_pct(span, amplitudes, points[1.1]["amplitude"]),
+        "envelope_ratio": points[0.5]["amplitude"] / points[1.1]["amplitude"],
+    }
+
+
+def sweep(folder):
+    points = load_points(folder, "sweep", SWEEP_POINTS)
+    full = points[1.1]
+    low = points[0.5]
+    figures = {
+        "pout_dbm": power_dbm(full["amplitude"], LOAD_OHM),
+        "drain_eff_pct": efficiency_pct(full["output_w"], full["supply_w"]),
+        "drain_eff_low_pct": efficiency_pct(low["output_w"], low["supply_w"]),
+        "vds_switch_peak_v": worst({v: p["vds_switch"] for v, p in points.items()}, "max")[1],
+        "vds_cascode_peak_v": worst({v: p["vds_cascode"] for v, p in points.items()}, "max")[1],
+        "vgd_cascode_peak_v": worst({v: p["vgd_cascode"] for v, p in points.items()}, "max")[1],
+        "vco_error_mv": 1e3 * worst({v: abs(p["vco_error"]) for v, p in points.items()}, "max")[1],
+        "ictl_ma": 1e3 * worst({v: p["ictl"] for v, p in points.items()}, "max")[1],
+    }
+    figures.update(envelope_figures(points))
+
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(vdd):
+        raise MeasureError("SIGNOFF_VDD is not set, so the gate edges have no levels")
+    rise, fall = edge_times(full["time"], vector(full["data"], "g"), 0.0, vdd, full["start"])
+    design = {
+        "gate_rise_ps": 1e12 * rise,
+        "gate_fall_ps": 1e12 * fall,
+        "driver_mw": 1e3 * vdd * full["idrv"],
+    }
+    if "vdsat2" in low["data"]:
+        design["cascode_vds_margin_0p5_v"] = cascode_margin(low)
+    if "istage2" in low["data"]:
+        design["stage2_min_ua"] = 1e6 * float(np.min(vector(low["data"], "istage2")[low["time"] >= low["start"]]))
+    for volts in SWEEP_POINTS:
+        design[f"phase_{tag(volts)}_deg"] = points[volts]["phase"]
+        design[f"amplitude_{tag(volts)}_v"] = points[volts]["amplitude"]
+    return figures, design
+
+
+def cascode_margin(point):
+    """M2's Vds - Vdsat at the peak of its drain current within the measured cycles."""
+    time = point["time"]
+    inside = time >= point["start"]
+    current = vector(point["data"], "id2")[inside]
+    at = int(np.argmax(current))
+    vds = (vector(point["data"], "d") - vector(point["data"], "s"))[inside][at]
+    return float(vds - vector(point["data"], "vdsat2")[inside][at])
+
+
+def typ(folder):
+    points = load_points(folder, "typ", TYP_POINTS)
+    figures = {"pm_spread_deg": envelope_figures(points)["pm_spread_deg"]}
+    design = {}
+    for volts in TYP_POINTS:
+        design[f"amplitude_{tag(volts)}_v"] = points[volts]["amplitude"]
+        design[f"phase_{tag(volts)}_deg"] = points[volts]["phase"]
+    return figures, design
+
+
+def track(folder):
+    path = os.path.join(folder, "track.dat")
+    data = read_wrdata(path)
+    time = vector(data, "time", path)
+    errors = {}
+    for volts, end in TRACK_STEPS:
+        start = end - MEASURED_CYCLES / CARRIER_HZ
+        venv = window_mean(time, vector(data, "venvpin", path), start, end)
+        vc = window_mean(time, vector(data, "vcpin", path), start, end)
+        vco = window_mean(time, vector(data, "vco", path), start, end)
+        errors[volts] = abs(vco - (venv + vc / 2.0))
+    design = {f"vco_error_{tag(volts)}_mv": 1e3 * error for volts, error in errors.items()}
+    return {"vco_error_mv": 1e3 * worst(errors, "max")[1]}, design
+
+
+def loop(folder):
+    margins = {}
+    bandwidths = {}
+    for case in LOOP_CASES:
+        path = os.path.join(folder, f"loop_{case}.dat")
+        data = read_wrdata(path)
+        frequency = np.real(vector(data, "frequency", path))
+        margins[case] = phase_margin_deg(frequency, vector(data, "t", path))
+        bandwidths[case] = bandwidth_3db(frequency, vector(data, "h", path))
+    design = {}
+    for case in LOOP_CASES:
+        design[f"phase_margin_{case}_deg"] = margins[case]
+        design[f"track_bw_{case}_mhz"] = 1e-6 * bandwidths[case]
+    figures = {
+        "phase_margin_deg": worst(margins, "min")[1],
+        "track_bw_mhz": 1e-6 * worst(bandwidths, "min")[1],
+    }
+    return figures, design
+
+
+def startup(folder):
+    errors = {}
+    design = {}
+    for run in STARTUP_RUNS:
+        path = os.path.join(folder, f"startup_{run}.dat")
+        data = read_wrdata(path)
+        time = vector(data, "time", path)
+        ready = float(vector(data, "tready", path)[0])
+        end = ready + STARTUP_SETTLE_S
+        start = end - MEASURED_CYCLES / CARRIER_HZ
+        venv = window_mean(time, vector(data, "venvpin", path), start, end)
+        vc = window_mean(time, vector(data, "vcpin", path), start, end)
+        vco = window_mean(time, vector(data, "vco", path), start, end)
+        errors[run] = abs(vco - (venv + vc / 2.0))
+        settled = (time[-1] - IDLE_WINDOW_S, time[-1])
+        design[f"startup_{run}_error_mv"] = 1e3 * errors[run]
+        design[f"startup_{run}_venv_ma"] = 1e3 * window_mean(time, vector(data, "ienv", path), *settled)
+        design[f"startup_{run}_ivddh_ma"] = 1e3 * window_mean(time, vector(data, "ivddh", path), *settled)
+    return {"vco_error_mv": 1e3 * worst(errors, "max")[1]}, design
+
+
+BENCHES = {"sweep": sweep, "typ": typ, "track": track, "loop": loop, "startup": startup}
+
+
+def main(arguments):
+    if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
+        print(__doc__.strip().splitlines()[2], file=sys.stderr)
+        return 2
+    folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR", "")
+    if not folder or not os.path.isdir(folder):
+        print(f"pa_post: no run folder ({folder!r})", file=sys.stderr)
+        return 2
+    try:
+        figures, design = BENCHES[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"pa_post {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
+    lines += [f"{name} = {value:.6g}" for name, value in design.items()]
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
