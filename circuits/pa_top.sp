@@ -1,0 +1,14 @@
+.subckt pa_top RFIN RFOUT VENV VC VDDH VDRV VSS
+Xdriver RFIN GD VDRV VSS pa_driver
+Xstack D G S VCO VSS pa_stack
+Xbias VENV VC VCO FB VDDH VSS pa_autobias
+Xload D X RFOUT VENV VSS pa_loadnet
+Xcoils VENV D X pa_outnet
+
+* wire loads between the blocks
+RG GD G 0.3 tc1=3.53e-3
+XCG G VSS cparasitic c=25f
+RFB VCO FB 2 tc1=3.53e-3
+XCFB FB VSS cparasitic c=15f
+XCD D VSS cparasitic c=30f
+.ends pa_top
