@@ -8,6 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 typ:
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt
+	$(PYTHON) tools/pa_post.py typ build/signoff/pa.sim.typ/spec/typ/tt --table
 
 corners:
 	@set -e; for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench; done

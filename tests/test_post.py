@@ -38,7 +38,7 @@ def phase_of(volts):
     return 20.0 + 10.0 * (volts - 0.5)
 
 
-def sweep_point(folder, bench, volts, stress=None):
+def sweep_point(folder, bench, volts, stress=None, leak=0.0):
     time = np.arange(0, 10e-9 + 1e-15, 0.5e-12)
     omega = 2 * math.pi * F0
     cycle = (time * F0) % 1.0
@@ -47,7 +47,7 @@ def sweep_point(folder, bench, volts, stress=None):
     columns = {
         "time": time,
         "rfsrc": 0.6 + 0.7 * np.cos(omega * time),
-        "rfout": amplitude_of(volts) * np.cos(omega * time + math.radians(phase_of(volts))),
+        "rfout": (amplitude_of(volts) + leak) * np.cos(omega * time + math.radians(phase_of(volts))),
         "venvpin": np.full_like(time, volts),
         "ienv": np.full_like(time, 0.05 * volts),
         "vcpin": np.full_like(time, 1.4),
@@ -183,3 +183,26 @@ def test_startup_worst_run_and_missing_run(tmp_path):
 def test_post_refuses_an_unknown_bench(tmp_path):
     code, _, _ = run_post("noise", tmp_path)
     assert code == 2
+
+
+def test_typ_spread_and_table(tmp_path):
+    for volts in pa_post.TYP_POINTS:
+        sweep_point(tmp_path, "typ", volts, leak=0.02)
+    code, figures, error = run_post("typ", tmp_path)
+    assert code == 0, error
+    assert figures["pm_spread_deg"] == pytest.approx(6.0, abs=0.05)
+    assert figures["amplitude_0p75_v"] == pytest.approx(2.27, rel=1e-3)
+    result = subprocess.run([sys.executable, os.path.join(TOOLS, "pa_post.py"), "typ", str(tmp_path), "--table"],
+                            capture_output=True, text=True)
+    rows = {line.split()[0]: line.split()[1:] for line in result.stdout.splitlines()[2:]}
+    assert len(rows) == 23
+    assert float(rows["1.10"][0]) == pytest.approx(3.32, rel=1e-3)
+    assert float(rows["0.50"][1]) == pytest.approx(20.0, abs=0.05)
+
+
+def test_typ_fails_where_the_output_is_exactly_zero(tmp_path):
+    for volts in pa_post.TYP_POINTS:
+        sweep_point(tmp_path, "typ", volts)
+    code, figures, error = run_post("typ", tmp_path)
+    assert code == 1 and figures == {}
+    assert "zero phasor" in error

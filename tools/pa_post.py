@@ -1,6 +1,6 @@
 """Figures of the PA benches from the data files that each deck writes into its run folder.
 
-usage: pa_post.py sweep|typ|track|loop|startup [RUN_FOLDER]
+usage: pa_post.py sweep|typ|track|loop|startup [RUN_FOLDER] [--table]
 
 The run folder defaults to $SIGNOFF_DIR. Figures are printed as 'name = value'. Any missing
 file, vector or point is an error (exit 1), and nothing is printed for that bench.
@@ -209,7 +209,19 @@ def startup(folder):
 BENCHES = {"sweep": sweep, "typ": typ, "track": track, "loop": loop, "startup": startup}
 
 
+def table(design):
+    """Amplitude and phase against Vdd, one line a point, from the per-point figures."""
+    lines = ["vdd_v  amplitude_v  phase_deg"]
+    for name, value in design.items():
+        if name.startswith("amplitude_"):
+            point = name[len("amplitude_"):-len("_v")]
+            lines.append(f"{point.replace('p', '.'):>5}  {value:11.4f}  {design[f'phase_{point}_deg']:9.2f}")
+    return lines
+
+
 def main(arguments):
+    show_table = "--table" in arguments
+    arguments = [argument for argument in arguments if argument != "--table"]
     if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
@@ -222,8 +234,11 @@ def main(arguments):
     except MeasureError as error:
         print(f"pa_post {arguments[0]}: {error}", file=sys.stderr)
         return 1
-    lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
-    lines += [f"{name} = {value:.6g}" for name, value in design.items()]
+    if show_table:
+        lines = [f"{name} = {value:.6g}" for name, value in figures.items()] + table(design)
+    else:
+        lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
+        lines += [f"{name} = {value:.6g}" for name, value in design.items()]
     print("\n".join(lines))
     return 0
 

@@ -1,0 +1,94 @@
+# diptrack-pa: 2.6 GHz auto-biased cascode class-E PA on IHP SG13G2
+
+This is transistor-level hard IP for the polar (EER) transmitter of a radio chip. A constant-envelope
+2.6 GHz drive switches an sg13_lv device under an sg13_hv cascode, and the envelope arrives as the
+supply VENV (Vdd, 0 to 1.1 V). An auto-bias control circuit holds the cascode gate at
+Vco = Vdd + Vc/2 (Vc = 1.4 V), so the cascode behaves as a near-constant resistance while VENV moves,
+and the output amplitude and phase follow the envelope. The technique is that of "A Design of 2.6 GHz
+Auto-Biasing Cascode Class-E PA with Vdd/AM and Vdd/PM Compensations in EER System" (sections II and
+III).
+
+```
+           VDRV                 VENV (0..1.1 V)
+            |                    |            \
+ RFIN -->[pa_driver]--G-->+      +--Lp--+      +---[pa_autobias]<-- VC (1.4 V)
+  50 ohm   6 inverters    |     coil    |            constant-gm bias, two-stage
+                          |             D--L0--X--C0-- RFOUT (50 ohm)   Miller op-amp,
+                          |             |                  |             summer gain 1.5
+                          |   [pa_stack]+--Csh             VDDH (3.0..3.6 V)
+                          +---G  M2 hv cascode, gate VCO <----- VCO (op-amp output)
+                                 M1 lv switch        |    +---> FB (top of the divider)
+                                                   Cbyp 5 pF   VCO and FB join at the gate
+ pa_outnet: Lp, L0 (Q = 10)     pa_loadnet: Csh, C0, VENV decoupling (cap_cmim)
+```
+
+RFIN idles low. The driver has an even number of inverters, so an idle drive leaves the switch off.
+VDDH must be present whenever VENV is above 0.3 V.
+
+## Blocks
+
+| block | file | ports | contents |
+|---|---|---|---|
+| pa_driver | circuits/pa_driver.sp | IN OUT VDRV VSS | six sg13_lv inverters, last stage at a fan-out near 1.4, 38 pF of VDRV decoupling |
+| pa_stack | circuits/pa_stack.sp | D G S VCO VSS | M1 sg13_lv 600/0.13 um, M2 sg13_hv 1300/0.45 um, 5 pF cap_cmim bypass on VCO |
+| pa_autobias | circuits/pa_autobias.sp | VENV VC VCO FB VDDH VSS | constant-gm bias with start-up, PMOS-input two-stage Miller op-amp, summer of six 3 by 57 um rppd units |
+| pa_loadnet | circuits/pa_loadnet.sp | D X RFOUT VENV VSS | Csh, C0 and 40 pF of VENV decoupling, all cap_cmim |
+| pa_outnet | circuits/pa_outnet.sp | VENV D X | coils Lp and L0 as series L and R with Q = 10 at 2.6 GHz |
+
+circuits/pa_top.sp joins the blocks (VCO and FB at the cascode gate) and is included by every bench.
+
+## Results
+
+All figures are from the schematic (kit models, junction areas from the kit's wrappers, estimated
+wire loads), made by `signoff sim signoff/pa.toml BENCH --corner CORNER` on the circuits of commit
+522a484. The track row is the worst of 30 fixed-seed mismatch samples at tt (`--samples 30`).
+Bold figures miss their limit and stand in signoff/pending.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
+|---|---|---|---|---|---|---|---|
+| output power at 1.1 V (dBm) | >= 8 | **7.85** | **7.42** | **6.12** | 8.74 | **6.96** | sweep |
+| drain efficiency at 1.1 V (%) | >= 20 | 27.1 | 29.9 | 23.0 | 29.6 | 22.2 | sweep |
+| drain efficiency at 0.5 V (%), stretch | >= 15 | 18.8 | 20.2 | **14.6** | 21.8 | 16.0 | sweep |
+| switch peak Vds (V) | <= 1.5 | 1.36 | 1.29 | 1.23 | 1.45 | 1.41 | sweep |
+| cascode peak Vds (V) | <= 3.6 | 1.06 | 0.98 | 0.94 | 1.13 | 1.00 | sweep |
+| cascode peak Vgd (V) | <= 3.6 | 1.48 | 1.47 | 1.42 | 1.52 | 1.45 | sweep |
+| phase spread, 0.5 to 1.1 V (deg) | <= 8 | 6.44 | **9.12** | 7.53 | 4.76 | 0.74 | sweep |
+| AM error from best line (% of full scale) | <= 5 | 0.41 | 0.18 | 0.55 | 0.36 | 0.82 | sweep |
+| envelope ratio A(0.5 V)/A(1.1 V) | 0.35 to 0.60 | 0.363 | **0.342** | **0.341** | 0.383 | 0.387 | sweep |
+| phase spread, fine sweep (deg) | <= 8 | 6.44 | | | | | typ |
+| Vco error, 0.3 to 1.1 V (mV) | <= 30 | 0.08 | 0.17 | 0.83 | 0.57 | 0.22 | sweep |
+| Vco error with mismatch (mV) | <= 30 | 6.25 | | | | | track |
+| tracking bandwidth (MHz) | >= 30 | 57.2 | 48.5 | 45.1 | 72.5 | 65.0 | loop |
+| phase margin (deg) | >= 55 | 72.2 | 75.3 | 74.9 | 68.7 | 67.8 | loop |
+| Vco error after start-up (mV) | <= 30 | 0.19 | 0.06 | 0.35 | 0.66 | 0.28 | startup |
+| control-rail current (mA) | <= 3 | 1.48 | 1.13 | 1.45 | 1.57 | 1.85 | sweep |
+
+Printed for design and not judged, at tt: switch-gate edges of 44 ps (rise) and 40 ps (fall),
+driver-rail power of 11.2 mW, a least second-stage current of 1.23 mA within a carrier cycle, and the
+VENV current with the drive idle of -20 uA (the summer's current back into the envelope source).
+The model rows (phase agreement and EVM) have no bench yet.
+
+One sweep point takes about 14 s on one thread (a tt sweep of nine points took 124 s).
+
+## Use
+
+On a fresh machine, from the project's root:
+
+```
+make typ     # fine sweep at tt, amplitude and phase from 0 to 1.1 V
+make test    # measurement tests, then signoff run on every configuration in signoff/
+```
+
+`make corners` runs every bench at every corner. `bash .ci/run` installs the Python packages, prints
+signoff/pending and runs `make test`.
+
+The tools needed are ngspice 45, Python 3 with NumPy and pytest, the IHP SG13G2 kit under
+$PDK_ROOT, and `signoff`, the sign-off command. Its last line is the verdict. Only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
+
+## Open items
+
+signoff/pending lists every limit not yet met, with its measured figure, and every part of the
+specification not built yet: the model and EVM benches, the drawn core, the planted faults, the
+datasheet and the corner crossings. `.ci/run` prints it. doc/design_review.rst holds the review of
+the plan, and doc/design_notes.rst the failures met while building the circuit.
