@@ -89,7 +89,9 @@ for any of them.
      - The driver has six inverters, so a low RFIN keeps the switch off. RFIN idles low. The stress
        peaks are taken over the whole transient, from the first drive edge after an idle
        operating point, and the startup bench prints the VENV current with the drive low.
-     - sweep bench (vds and vgd rows), startup bench (venv_idle_ma)
+     - idle_envelope_current row of the startup bench. With the last stage fed from the fourth
+       inverter (five inversions) it reads 101 mA at tt, and 0.02 mA with six. The sweep bench's
+       stress rows start at the first drive edge.
    * - R12
      - A 1 us control-rail ramp injects about 1 uA through the mirror-gate capacitance, enough to
        start a constant-gm bias whose start-up device is broken, so a ramped start-up run passes
@@ -98,4 +100,5 @@ for any of them.
      - The startup bench adds a run with the control rail steady from the start and the bias
        gates held at their rails by initial conditions, and its figure is the worst of all three
        runs.
-     - startup bench, startup row
+     - startup and startup_steady_rail rows. With the start-up device's gate tied to VSS, the
+       ramped runs still start and the steady-rail run stays dead (1.8 V of Vco error at tt).

@@ -162,19 +162,21 @@ def test_track_worst_step(tmp_path):
 
 
 def test_startup_worst_run_and_missing_run(tmp_path):
-    for run, error in (("a", 0.002), ("b", -0.020), ("c", 0.005)):
+    for run, error, idle in (("a", 0.002, 2e-6), ("b", -0.020, -7e-6), ("c", 0.005, 3e-6)):
         time = np.linspace(0, 5e-6, 20001)
         vco = np.where(time > 3e-6, 1.8 + error, 0.0)
         write(tmp_path / f"startup_{run}.dat", {"time": time, "tready": np.full_like(time, 2e-6),
                                                 "venvpin": np.full_like(time, 1.1),
                                                 "vcpin": np.full_like(time, 1.4), "vco": vco,
-                                                "ienv": np.full_like(time, 2e-6),
+                                                "ienv": np.full_like(time, idle),
                                                 "ivddh": np.full_like(time, 1.5e-3)})
     code, figures, message = run_post("startup", tmp_path)
     assert code == 0, message
     assert figures["vco_error_mv"] == pytest.approx(20.0, abs=1e-3)
     assert figures["startup_a_error_mv"] == pytest.approx(2.0, abs=1e-3)
-    assert figures["startup_b_venv_ma"] == pytest.approx(0.002, abs=1e-6)
+    assert figures["startup_b_venv_ma"] == pytest.approx(-0.007, abs=1e-6)
+    assert figures["venv_idle_ma"] == pytest.approx(0.007, abs=1e-6)
+    assert figures["steady_rail_error_mv"] == pytest.approx(5.0, abs=1e-3)
     os.remove(tmp_path / "startup_c.dat")
     code, figures, _ = run_post("startup", tmp_path)
     assert code == 1 and figures == {}

@@ -203,7 +203,13 @@ def startup(folder):
         design[f"startup_{run}_error_mv"] = 1e3 * errors[run]
         design[f"startup_{run}_venv_ma"] = 1e3 * window_mean(time, vector(data, "ienv", path), *settled)
         design[f"startup_{run}_ivddh_ma"] = 1e3 * window_mean(time, vector(data, "ivddh", path), *settled)
-    return {"vco_error_mv": 1e3 * worst(errors, "max")[1]}, design
+    idle = {run: abs(design[f"startup_{run}_venv_ma"]) for run in STARTUP_RUNS}
+    figures = {
+        "vco_error_mv": 1e3 * worst(errors, "max")[1],
+        "steady_rail_error_mv": 1e3 * errors["c"],
+        "venv_idle_ma": worst(idle, "max")[1],
+    }
+    return figures, design
 
 
 BENCHES = {"sweep": sweep, "typ": typ, "track": track, "loop": loop, "startup": startup}
