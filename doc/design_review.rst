@@ -44,7 +44,8 @@ for any of them.
      - high
      - Load budgeted at 8.5 pF, second stage near 1.2 mA, mirror and summing-node poles in the
        margin budget.
-     - loop bench, switch on and off at 0.3, 0.7 and 1.1 V (phase_margin row)
+     - loop bench, switch on and off at 0.3, 0.7 and 1.1 V (phase_margin row), and the
+       miller_on_wrong_node fault
    * - R5
      - About 0.2 V of carrier ripple on VCO reaches the second-stage gate through the Miller
        capacitor and can cut the second stage off within a cycle, which rectifies into Vco error.
@@ -68,8 +69,10 @@ for any of them.
        netlist.
      - medium
      - A circuit fault in a drawn block patches the SPICE and the layout script together and
-       rebuilds the layout.
-     - faults (not built yet, listed in signoff/pending)
+       rebuilds the layout. While pa_autobias is simulated as a schematic, its two faults patch the
+       SPICE alone, and the weight swap is caught by the startup row, not by the model.
+     - faults: miller_on_wrong_node fails phase_margin (9 deg at tt), summer_weights_swapped fails
+       startup (149 mV at tt). The layout fault waits for the drawn core (signoff/pending).
    * - R9
      - The output-power budget left out the feed coil's loss.
      - low
