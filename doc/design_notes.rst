@@ -24,11 +24,12 @@ Pulses lost at ss_hot
    taper of 2.2 keeps the inner edges at 61 to 81 ps with full swing.
 
 Driver-rail power above its budget
-   The driver draws 7.3 mW at tt and 9.2 mW at ff_cold, against a plan budget of 4 and 5 mW. The
-   budget counted the switch gate (2.3 mW at tt) but not the last stage's own input and drain
-   capacitance. Shrinking the chain to 0.5 times its size gives 4.9 mW but 94 ps edges at ss_hot,
-   which costs output power, so the chain was kept at its size. No row of the specification
-   bounds this power, because drain efficiency is taken on VENV alone. The datasheet states it.
+   With the first 400 um switch the driver drew 7.3 mW at tt and 9.2 mW at ff_cold, against a
+   plan budget of 4 and 5 mW. The budget counted the switch gate (2.3 mW at tt) but not the last
+   stage's own input and drain capacitance. Shrinking the chain to half its size gives 4.9 mW but
+   94 ps edges at ss_hot, which costs output power, so the chain keeps its fan-out. Scaled for the
+   600 um switch it draws 11.2 mW at tt (sweep bench). No row of the specification bounds this
+   power, because drain efficiency is taken on VENV alone.
 
 Control circuit
 ---------------
@@ -42,6 +43,58 @@ Systematic Vco error of 3 to 5.5 mV
    The 40 by 1 um mirror sat 0.14 V below the gate-source voltage of the second-stage device, so
    the first stage was unbalanced. A 20 by 2 um mirror brings its gate voltage close to that of
    the second stage and the error under 1 mV, for about 3 deg of phase margin.
+
+RF core
+-------
+
+Drain capacitance three times the plan's
+   The plan assumed 0.6 pF of device capacitance at the drain. With the switch off, the cascode's
+   gate-channel charge and the S node add a hump of about 2 pF between D = 1.0 and 1.8 V, so the
+   drain peaks near 1.7 V at Vdd = 1.1 V instead of the 3.9 V of a class-E, and it never returns to
+   zero before turn-on. The cascode therefore takes almost none of the swing, and its conduction
+   and the S-node charge dumped at each turn-on take 8 to 12 mW of the 21 to 23 mW drawn from VENV
+   at ss_hot. The plan's first-cut network gave 6.8 dBm, 22.6 % and a switch peak of 1.65 V at tt.
+   Lp, L0, C0 and Csh were retuned and the devices resized (M1 600 um, M2 1300 um), which gives
+   7.85 dBm, 27.1 % and 1.36 V at tt on the whole PA. The output-power row stays unmet at four
+   corners (see below).
+
+Switch peak Vds above 1.5 V
+   The S node rides the drain swing through the cascode's charge, so M1 reached 1.65 V at tt with
+   the plan's network and 1.51 V at ff_cold with Lp at 2.9 nH. Lp of 3.2 nH brings ff_cold to
+   1.45 V for 0.1 dB of output power.
+
+Driver load grew with the switch
+   M1 grew from 400 to 600 um, so the six driver stages were scaled by 1.5. The gate edges stay at
+   44 and 40 ps at tt, and the driver rail rose to 11.2 mW.
+
+Output power, phase spread and envelope ratio at the slow corners
+   These rows miss on the whole PA (sweep bench, schematic): output power at tt, ss_cold, ss_hot and
+   ff_hot (7.85, 7.42, 6.12 and 6.96 dBm against 8), the phase spread at ss_cold (9.12 deg against
+   8) and the envelope ratio at ss_cold and ss_hot (0.342 and 0.341 against 0.35). The ratio and
+   spread follow from the 0.7 V gate offset that the specification fixes (Vc = 1.4 V): at
+   Vdd = 0.5 V the cascode's overdrive at ss_cold is about 0.25 V, its resistance rises, and the
+   output compresses and shifts in phase. A wider cascode helps the ratio and the spread but adds
+   drain charge, which costs output power and efficiency and raises the switch peak at ff_cold.
+   Three recorded attempts follow. None met every row, so the rows stand in signoff/pending with
+   the first cut's figures.
+
+   Attempt 1, sizes and network values of the plan's topology. About 350 runs of a random search
+   and a local optimiser over both widths, Lp, L0, C0 and Csh, with stand-ins for the driver and
+   the control circuit, never exceeded about 8.1 dBm at tt. An ideal 4 ohm switch with 0.5 pF
+   reaches about 11.5 dBm at 45 % with the Q = 10 coils and the 1 ohm feed, and a 7.6 ohm one
+   about 10 dBm, so the coils alone do not explain the gap. The first cut is the best balance that
+   this search found.
+
+   Attempt 2, a downward L-section. A 1.05 pF shunt from X to VSS and a 4 pF C0 present about
+   23 - j12 ohm at the drain, with Lp 2.1 nH, L0 0.9 nH, Csh 0.25 pF, M1 680 um and M2 1400 um.
+   On the whole PA (sweep bench, schematic, all five corners) it gave 8.83, 8.15, 6.65, 9.99 and
+   8.08 dBm at tt, ss_cold, ss_hot, ff_cold and ff_hot, but the envelope ratio fell to 0.337,
+   0.303 and 0.313 at tt, ss_cold and ss_hot, the phase spread rose to 10.95 and 8.23 deg at
+   ss_cold and ss_hot, and efficiency at ss_hot fell to 20.9 %. About 100 designs at ss_hot on a
+   reduced bench (real driver, ideal Vco) lie on one trade-off between power and ratio, with at
+   most 6.9 dBm at ss_hot for any design and about 6.2 dBm where the ratio holds 0.35. A lower
+   drain resistance moves along that trade-off without pushing it outward, so the first cut was
+   kept.
 
 Benches and tools
 -----------------
