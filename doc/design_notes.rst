@@ -96,6 +96,21 @@ Output power, phase spread and envelope ratio at the slow corners
    drain resistance moves along that trade-off without pushing it outward, so the first cut was
    kept.
 
+Corner crossings
+----------------
+
+The crossings of passives against transistors were run once outside CI, on the whole PA, with the
+circuits of the first cut: slow devices with bcs passives (ss_cold_bcs, ss_hot_bcs) and fast devices
+with wcs passives (ff_cold_wcs, ff_hot_wcs), each with the supplies and temperature of its corner.
+The sweep, loop and startup benches ran there, through a copy of the configuration whose corners
+were the crossings. No block stopped working and no new row missed. The rows that miss are those
+that miss at the main corners: output power (7.39, 6.11 and 6.96 dBm at ss_cold_bcs, ss_hot_bcs
+and ff_hot_wcs), phase spread at ss_cold_bcs (9.00 deg), envelope ratio at both slow crossings
+(0.342) and the stretch efficiency at 0.5 V at ss_hot_bcs (14.8 %). The switch peak reaches
+1.485 V at ff_cold_wcs, 15 mV inside its limit, the least margin of any crossing. The loop kept at
+least 43.9 MHz (ff_hot_wcs) and 68.6 deg (ss_hot_bcs), and every start-up run settled within
+0.65 mV.
+
 Benches and tools
 -----------------
 
@@ -114,3 +129,8 @@ Control-block parsing in ngspice
 Concurrent runs of one bench
    Two 'signoff sim' runs of the same bench at different corners, started together from one
    project folder, lost their results. Corners of one bench are run one after another.
+
+rppd temperature coefficient
+   Before the summer was trusted over temperature, a DC run of one 3 by 57 um rppd unit on the
+   typical resistor corner gave 4.910, 4.944 and 4.998 kohm at -20, 27 and 85 C, about 170 ppm/K,
+   which is the model's tc1. The resistor keeps its temperature coefficient in ngspice.
