@@ -62,6 +62,8 @@ Bold figures miss their limit and stand in signoff/pending.
 | phase margin (deg) | >= 55 | 72.2 | 75.3 | 74.9 | 68.7 | 67.8 | loop |
 | Vco error after start-up (mV) | <= 30 | 0.19 | 0.06 | 0.35 | 0.66 | 0.28 | startup |
 | control-rail current (mA) | <= 3 | 1.48 | 1.13 | 1.45 | 1.57 | 1.85 | sweep |
+| Vco error after start-up from steady rails (mV), project row | <= 30 | 0.19 | 0.06 | 0.35 | 0.66 | 0.28 | startup |
+| VENV current with the drive idle (mA), project row | <= 1 | 0.020 | 0.018 | 0.018 | 0.023 | 0.020 | startup |
 
 Printed for design and not judged, at tt: switch-gate edges of 44 ps (rise) and 40 ps (fall),
 driver-rail power of 11.2 mW, a least second-stage current of 1.23 mA within a carrier cycle, and the
@@ -86,9 +88,16 @@ The tools needed are ngspice 45, Python 3 with NumPy and pytest, the IHP SG13G2 
 $PDK_ROOT, and `signoff`, the sign-off command. Its last line is the verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 
+## Faults
+
+Two circuit faults are planted by signoff in a copy of the project, each from a patch in
+tests/faults/: the Miller capacitor returned to VSS must fail the phase-margin row, and the summer's
+weights swapped must fail the start-up row. The layout fault waits for the drawn core.
+
 ## Open items
 
 signoff/pending lists every limit not yet met, with its measured figure, and every part of the
-specification not built yet: the model and EVM benches, the drawn core, the planted faults, the
-datasheet and the corner crossings. `.ci/run` prints it. doc/design_review.rst holds the review of
-the plan, and doc/design_notes.rst the failures met while building the circuit.
+specification not built yet: the model and EVM benches, the drawn core, the layout fault and the
+datasheet. `.ci/run` prints it. doc/design_review.rst holds the review of the plan, and
+doc/design_notes.rst the failures met while building the circuit, the attempts on the rows that
+still miss, and the runs at the crossings of passives against transistors.
