@@ -70,7 +70,9 @@ driver-rail power of 11.2 mW, a least second-stage current of 1.23 mA within a c
 VENV current with the drive idle of -20 uA (the summer's current back into the envelope source).
 The model rows (phase agreement and EVM) have no bench yet.
 
-One sweep point takes about 14 s on one thread (a tt sweep of nine points took 124 s).
+One sweep point takes about 14 s on one thread (a tt sweep of nine points took 124 s). The whole of
+`.ci/run` on a clean clone took 6.1 minutes on 8 cores (30 CPU minutes), with the 30 mismatch
+samples and both planted faults.
 
 ## Use
 
