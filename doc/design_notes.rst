@@ -96,6 +96,19 @@ Output power, phase spread and envelope ratio at the slow corners
    drain resistance moves along that trade-off without pushing it outward, so the first cut was
    kept.
 
+   Attempt 3, the stack balance and the switch's conduction angle. About 1,000 runs of a reduced
+   bench (the real driver, ideal Vco, two or three envelope points) varied the widths of M1 and
+   M2, their finger counts, Csh, Lp, L0, C0 and a skew of driver stage 5 that lengthens the
+   switch's on-time. The best output power at ss_hot was 7.96 dBm at Vdd = 1.1 V, with M1 at
+   1050 um, M2 at 750 um and a 59 % duty at the switch gate, and that design was not evaluated at
+   the other envelope points or corners. Where the ratio and spread were evaluated, the best
+   ss_hot point (7.85 dBm, M1 708 um, M2 915 um) had a ratio of 0.384 but 12.4 deg of phase
+   spread. A duty near 61 % gave 7.24 dBm and a ratio of 0.341 at ss_hot, and a switch peak of
+   1.55 V at ff_hot. A narrower cascode lowers the drain charge but raises its resistance at low
+   envelope, which moves the phase, so no design met output power at ss_hot with the spread and
+   ratio rows. These figures come from the attempt's own bench log, and no whole-PA sweep was run
+   on its designs.
+
 Corner crossings
 ----------------
 
