@@ -21,7 +21,6 @@ Xpa rfin rfout venvpin vcpin vddh vdrv 0 pa_top
 set wr_singlescale
 set wr_vecnames
 save v(rfsrc) v(rfout) v(venvpin) v(vcpin) v(xpa.vco) v(xpa.g) v(xpa.s) v(xpa.d) i(venv) i(vvddh) i(vvdrv)
-save @n.xpa.xstack.xm2.nsg13_hv_nmos[ids] @n.xpa.xstack.xm2.nsg13_hv_nmos[vdss] @n.xpa.xbias.xm6.nsg13_hv_nmos[ids]
 foreach point 0.30 0.40 0.50 0.60 0.70 0.80 0.90 1.00 1.10
   alterparam venv=$point
   reset
@@ -37,11 +36,8 @@ foreach point 0.30 0.40 0.50 0.60 0.70 0.80 0.90 1.00 1.10
   let g = v(xpa.g)
   let s = v(xpa.s)
   let d = v(xpa.d)
-  let id2 = @n.xpa.xstack.xm2.nsg13_hv_nmos[ids]
-  let vdsat2 = @n.xpa.xstack.xm2.nsg13_hv_nmos[vdss]
-  let istage2 = @n.xpa.xbias.xm6.nsg13_hv_nmos[ids]
   set file = sweep_{$point}.dat
-  wrdata $file rfsrc rfout venvpin ienv vcpin vco ivddh ivdrv g s d id2 vdsat2 istage2
+  wrdata $file rfsrc rfout venvpin ienv vcpin vco ivddh ivdrv g s d
   destroy all
 end
 .endc

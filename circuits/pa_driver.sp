@@ -13,13 +13,14 @@ XP3 n3 n2 VDRV VDRV sg13_lv_pmos w=28.8u l=0.13u ng=6
 XN4 n4 n3 VSS VSS sg13_lv_nmos w=22.8u l=0.13u ng=6
 XP4 n4 n3 VDRV VDRV sg13_lv_pmos w=63u l=0.13u ng=12
 
-* pmos at 3.3x trims the duty at OUT, which the switch gate load stretches by 3 to 5%
-XN5 n5 n4 VSS VSS sg13_lv_nmos w=50.4u l=0.13u ng=12
-XP5 n5 n4 VDRV VDRV sg13_lv_pmos w=165u l=0.13u ng=36
+* a strong nmos and weak pmos in stage 5 hold the switch gate high for about 56 % of the
+* period, which gains output power over an even duty because the drain never returns to zero
+XN5 n5 n4 VSS VSS sg13_lv_nmos w=140.4u l=0.13u ng=33
+XP5 n5 n4 VDRV VDRV sg13_lv_pmos w=251.0u l=0.13u ng=55
 
-* fan-out 1.4 into the 600 um switch for 45 ps edges; scale 17.5u/52.5u per 100 um of switch
-XN6 OUT n5 VSS VSS sg13_lv_nmos w=105u l=0.13u ng=24
-XP6 OUT n5 VDRV VDRV sg13_lv_pmos w=315u l=0.13u ng=66
+* fan-out near 1.4 into the 950 um switch and the 1.72 pf coupling onto the cascode gate, 45 ps edges at tt
+XN6 OUT n5 VSS VSS sg13_lv_nmos w=351.4u l=0.13u ng=80
+XP6 OUT n5 VDRV VDRV sg13_lv_pmos w=1054.1u l=0.13u ng=220
 
 * wire loads on the wide nets
 XCW5 n5 VSS cparasitic c=10f

@@ -1,10 +1,10 @@
 .subckt pa_loadnet D X RFOUT VENV VSS
 
 * drain shunt
-XCSH D VSS cap_cmim w=10.6u l=10.6u ; 0.17 pf on top of the stack's own drain charge
+XCSH D VSS cap_cmim w=6.2u l=6.2u ; 0.06 pf, the stack brings nearly all of the shunt charge
 
 * series capacitor
-XC0 X RFOUT cap_cmim w=33.8u l=33.8u ; 1.72 pf, -36 ohm against l0's +30 ohm
+XC0 X RFOUT cap_cmim w=46.9u l=46.9u ; 3.30 pf, with l0 a slightly capacitive series branch
 
 * envelope supply decoupling
 XCD1 VENV VSS cap_cmim w=57.7u l=57.7u ; eight 5 pf units take the feed coil's rf current

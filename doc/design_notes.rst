@@ -64,19 +64,22 @@ Switch peak Vds above 1.5 V
    1.45 V for 0.1 dB of output power.
 
 Driver load grew with the switch
-   M1 grew from 400 to 600 um, so the six driver stages were scaled by 1.5. The gate edges stay at
-   44 and 40 ps at tt, and the driver rail rose to 11.2 mW.
+   M1 grew from 400 to 600 um in the first cut, so the six driver stages were scaled by 1.5, which
+   kept the gate edges at 44 and 40 ps at tt for 11.2 mW. The coupled cascode gate of the current
+   design loads the last stage with 1.72 pF more, and its last stage is 351/1054 um for 45 ps edges
+   at tt. Stage 5 cannot grow past about 1.3 times its width rule, because the fixed stage 4 then
+   no longer drives it to the rail (the switch gate reached only 0.71 V in one trial).
 
 Output power, phase spread and envelope ratio at the slow corners
-   These rows miss on the whole PA (sweep bench, schematic): output power at tt, ss_cold, ss_hot and
-   ff_hot (7.85, 7.42, 6.12 and 6.96 dBm against 8), the phase spread at ss_cold (9.12 deg against
-   8) and the envelope ratio at ss_cold and ss_hot (0.342 and 0.341 against 0.35). The ratio and
-   spread follow from the 0.7 V gate offset that the specification fixes (Vc = 1.4 V): at
-   Vdd = 0.5 V the cascode's overdrive at ss_cold is about 0.25 V, its resistance rises, and the
-   output compresses and shifts in phase. A wider cascode helps the ratio and the spread but adds
-   drain charge, which costs output power and efficiency and raises the switch peak at ff_cold.
-   Three recorded attempts follow. None met every row, so the rows stand in signoff/pending with
-   the first cut's figures.
+   In the first cut (M1 600 um, M2 1300 um) these rows missed on the whole PA (sweep bench,
+   schematic): output power at tt, ss_cold, ss_hot and ff_hot (7.85, 7.42, 6.12 and 6.96 dBm
+   against 8), the phase spread at ss_cold (9.12 deg against 8) and the envelope ratio at ss_cold
+   and ss_hot (0.342 and 0.341 against 0.35). The ratio and spread follow from the 0.7 V gate
+   offset that the specification fixes (Vc = 1.4 V): at Vdd = 0.5 V the cascode's overdrive at
+   ss_cold is about 0.25 V, its resistance rises, and the output compresses and shifts in phase.
+   A wider cascode helps the ratio and the spread but adds drain charge, which costs output power
+   and efficiency and raises the switch peak at ff_cold. Three attempts were recorded. The third
+   met every row and is the current design.
 
    Attempt 1, sizes and network values of the plan's topology. About 350 runs of a random search
    and a local optimiser over both widths, Lp, L0, C0 and Csh, with stand-ins for the driver and
@@ -96,33 +99,37 @@ Output power, phase spread and envelope ratio at the slow corners
    drain resistance moves along that trade-off without pushing it outward, so the first cut was
    kept.
 
-   Attempt 3, the stack balance and the switch's conduction angle. About 1,000 runs of a reduced
-   bench (the real driver, ideal Vco, two or three envelope points) varied the widths of M1 and
-   M2, their finger counts, Csh, Lp, L0, C0 and a skew of driver stage 5 that lengthens the
-   switch's on-time. The best output power at ss_hot was 7.96 dBm at Vdd = 1.1 V, with M1 at
-   1050 um, M2 at 750 um and a 59 % duty at the switch gate, and that design was not evaluated at
-   the other envelope points or corners. Where the ratio and spread were evaluated, the best
-   ss_hot point (7.85 dBm, M1 708 um, M2 915 um) had a ratio of 0.384 but 12.4 deg of phase
-   spread. A duty near 61 % gave 7.24 dBm and a ratio of 0.341 at ss_hot, and a switch peak of
-   1.55 V at ff_hot. A narrower cascode lowers the drain charge but raises its resistance at low
-   envelope, which moves the phase, so no design met output power at ss_hot with the spread and
-   ratio rows. These figures come from the attempt's own bench log, and no whole-PA sweep was run
-   on its designs.
+   Attempt 3, the stack balance, the switch's conduction angle and a coupled cascode gate. A
+   charge measurement gave 3.7 pC to D = 1 V for the first-cut stack, about 2.56 fC per um of M2
+   and 0.54 fC per um of M1, and a stack resistance at 0.5 V at ss_cold near 1060/W1 + 4600/W2 ohm,
+   so the least charge for a given resistance has M1 about as wide as M2. At tt and 1.1 V the
+   first cut drew 22.7 mW and delivered 6.2 mW, with 10.8 mW in M2, mostly from turning on with
+   the drain still at 1.7 V. A duty below 50 % lost power (7.24 dBm at tt with 41 %), and widths
+   alone traded power against the slow-corner rows (M1 1000 um and M2 1100 um gave 6.77 dBm,
+   0.340 and 10.4 deg at ss_hot). Runs with an ideal cascode-gate source showed that raising VCO
+   while the switch conducts lifts the ratio, and that a capacitor from S to VSS reduces the
+   spread and the switch peak. The design that was kept couples the switch gate onto the cascode
+   gate through 1.72 pF, so VCO sits 60 to 80 mV above its mean while the switch is on, and adds
+   1.21 pF from S to VSS. M1 is 950 um and M2 830 um, stage 5 of the driver is skewed for a 56 %
+   duty at the switch gate, its last stage is sized for the switch and the coupling capacitor,
+   and the network is Lp 2.83 nH, L0 0.80 nH, C0 3.30 pF and Csh 0.06 pF. A first version of this
+   design missed the phase spread at ff_cold (8.12 deg), because the search had judged ff_cold at
+   1.1 V alone. With ff_cold's spread in the search, the whole PA meets every row at every corner
+   (README, results). The cost is driver-rail power: 29.6 mW at tt and 37.3 mW at ff_cold.
 
 Corner crossings
 ----------------
 
-The crossings of passives against transistors were run once outside CI, on the whole PA, with the
-circuits of the first cut: slow devices with bcs passives (ss_cold_bcs, ss_hot_bcs) and fast devices
-with wcs passives (ff_cold_wcs, ff_hot_wcs), each with the supplies and temperature of its corner.
-The sweep, loop and startup benches ran there, through a copy of the configuration whose corners
-were the crossings. No block stopped working and no new row missed. The rows that miss are those
-that miss at the main corners: output power (7.39, 6.11 and 6.96 dBm at ss_cold_bcs, ss_hot_bcs
-and ff_hot_wcs), phase spread at ss_cold_bcs (9.00 deg), envelope ratio at both slow crossings
-(0.342) and the stretch efficiency at 0.5 V at ss_hot_bcs (14.8 %). The switch peak reaches
-1.485 V at ff_cold_wcs, 15 mV inside its limit, the least margin of any crossing. The loop kept at
-least 43.9 MHz (ff_hot_wcs) and 68.6 deg (ss_hot_bcs), and every start-up run settled within
-0.65 mV.
+The crossings of passives against transistors were run outside CI on the whole PA: slow devices
+with bcs passives (ss_cold_bcs, ss_hot_bcs) and fast devices with wcs passives (ff_cold_wcs,
+ff_hot_wcs), each with the supplies and temperature of its corner, through a copy of the
+configuration whose corners were the crossings. With the first cut, the sweep showed the misses of
+the main corners and no new one, and the switch peak reached 1.485 V at ff_cold_wcs. With the
+current design every row of the sweep, loop and startup benches is met at all four crossings. The
+least margins are the output power at ss_hot_bcs (8.20 dBm), the efficiency at ff_hot_wcs (22.6 %,
+15.8 % at 0.5 V) and the phase spread at ff_cold_wcs (6.99 deg). The switch peak is 1.39 V at
+ff_cold_wcs, the loop keeps at least 49.1 MHz (ff_hot_wcs) and 67.4 deg (ss_hot_bcs), and every
+start-up run settles within 0.65 mV.
 
 Benches and tools
 -----------------
@@ -138,6 +145,12 @@ Control-block parsing in ngspice
    list items such as 0p3 are parsed as numbers. The loop bench indexes its lists with numbers
    and builds names that start with a letter. A corner parameter such as {vdd} is not expanded
    inside .control either, so a level that a script needs is taken from a node.
+
+Design prints that did not move
+   The sweep bench first printed the cascode's Vds - Vdsat at its current peak and the least
+   second-stage current within a carrier cycle from the devices' @-values. Those vectors hold
+   their operating-point value for the whole transient, so both prints were operating-point
+   figures. They were removed from the sweep bench and stand in signoff/pending.
 
 Concurrent runs of one bench
    Two 'signoff sim' runs of the same bench at different corners, started together from one

@@ -29,8 +29,9 @@ for any of them.
        Vdd = 0.5 V is only 0.25 to 0.4 V. A cascode sized for 6 ohm at full envelope compresses the
        output there and the envelope is not restored.
      - high
-     - M2 is sized for the low envelope (stack at most 0.2 R at 0.5 V at ss_cold), R is raised to
-       about 75 ohm, and the network runs as a sub-optimum class-E.
+     - M2 is sized for the low envelope, and the network runs as a sub-optimum class-E. The design
+       that meets the rows couples the switch gate onto the cascode gate (R13), which raises the
+       cascode's overdrive while the switch conducts.
      - sweep bench at every corner (envelope_ratio, am_error, pm_spread rows)
    * - R3
      - A bias fed from the control rail through a resistor loses a quarter of its current at
@@ -105,3 +106,14 @@ for any of them.
        runs.
      - startup and startup_steady_rail rows. With the start-up device's gate tied to VSS, the
        ramped runs still start and the steady-rail run stays dead (1.8 V of Vco error at tt).
+   * - R13
+     - The coupled cascode gate changes the plan. The 1.72 pF from the switch gate to VCO puts the
+       driver's edges onto the loop's output node and loads the driver, and the 1.21 pF on S adds
+       charge to the switched node. The risks are a loop that loses margin with the added load, a
+       Vco error from rectified ripple, and a driver whose edges or power run away.
+     - medium
+     - The loop bench loads VCO with the coupling capacitor to an AC-grounded gate. The driver's
+       last stage was sized for 45 ps at tt with the added load, and its 29.6 mW at tt (37.3 mW at
+       ff_cold) is stated in the README. The RF-averaged Vco error is judged on the whole PA.
+     - loop bench (phase_margin, track_bw rows), sweep bench (vco_error row, gate edges and
+       driver power printed), track bench

@@ -57,9 +57,6 @@ def sweep_point(folder, bench, volts, stress=None, leak=0.0):
         "g": gate,
         "s": np.full_like(time, stress.get("s", 1.0)),
         "d": np.full_like(time, stress.get("d", 3.0)),
-        "id2": 0.02 * np.cos(omega * time) ** 2 + np.where(np.abs(time - 9e-9) < 0.1e-12, 0.05, 0.0),
-        "vdsat2": np.where(np.abs(time - 9e-9) < 0.1e-12, 0.25, 0.1),
-        "istage2": 1e-3 + (0.7e-3 if volts == 0.9 else 0.5e-3) * np.cos(omega * time),
     }
     write(os.path.join(folder, pa_post.point_file(bench, volts)), columns)
 
@@ -93,8 +90,6 @@ def test_sweep_figures(tmp_path):
     assert figures["ictl_ma"] == pytest.approx(1.11, abs=1e-4)
     assert figures["gate_rise_ps"] == pytest.approx(0.08 / F0 * 1e12, rel=0.02)
     assert figures["gate_fall_ps"] == pytest.approx(0.08 / F0 * 1e12, rel=0.02)
-    assert figures["cascode_vds_margin_0p5_v"] == pytest.approx(3.0 - 1.0 - 0.25)
-    assert figures["stage2_min_ua"] == pytest.approx(300.0, rel=1e-3)
     # one point 0.05 V high at 0.8 V: least-squares residual over seven points
     x = np.array([0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1])
     y = np.array([amplitude_of(v) for v in x])

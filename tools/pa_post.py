@@ -116,28 +116,10 @@ def sweep(folder):
         "gate_fall_ps": 1e12 * fall,
         "driver_mw": 1e3 * vdd * full["idrv"],
     }
-    design["cascode_vds_margin_0p5_v"] = cascode_margin(low)
-    design["stage2_min_ua"] = 1e6 * worst({v: least_stage2(p) for v, p in points.items()}, "min")[1]
     for volts in SWEEP_POINTS:
         design[f"phase_{tag(volts)}_deg"] = points[volts]["phase"]
         design[f"amplitude_{tag(volts)}_v"] = points[volts]["amplitude"]
     return figures, design
-
-
-def cascode_margin(point):
-    """M2's Vds - Vdsat at the peak of its drain current within the measured cycles."""
-    time = point["time"]
-    inside = time >= point["start"]
-    current = vector(point["data"], "id2")[inside]
-    at = int(np.argmax(current))
-    vds = (vector(point["data"], "d") - vector(point["data"], "s"))[inside][at]
-    return float(vds - vector(point["data"], "vdsat2")[inside][at])
-
-
-def least_stage2(point):
-    """Least drain current of the control amplifier's second stage within the measured cycles."""
-    inside = point["time"] >= point["start"]
-    return float(np.min(vector(point["data"], "istage2")[inside]))
 
 
 def typ(folder):

@@ -29,8 +29,8 @@ VDDH must be present whenever VENV is above 0.3 V.
 
 | block | file | ports | contents |
 |---|---|---|---|
-| pa_driver | circuits/pa_driver.sp | IN OUT VDRV VSS | six sg13_lv inverters, last stage at a fan-out near 1.4, 38 pF of VDRV decoupling |
-| pa_stack | circuits/pa_stack.sp | D G S VCO VSS | M1 sg13_lv 600/0.13 um, M2 sg13_hv 1300/0.45 um, 5 pF cap_cmim bypass on VCO |
+| pa_driver | circuits/pa_driver.sp | IN OUT VDRV VSS | six sg13_lv inverters, stage 5 skewed for a 56 % switch-gate duty, last stage sized for the switch and the coupling capacitor, 38 pF of VDRV decoupling |
+| pa_stack | circuits/pa_stack.sp | D G S VCO VSS | M1 sg13_lv 950/0.13 um, M2 sg13_hv 830/0.45 um, 5 pF cap_cmim bypass on VCO, 1.72 pF from G to VCO, 1.21 pF from S to VSS |
 | pa_autobias | circuits/pa_autobias.sp | VENV VC VCO FB VDDH VSS | constant-gm bias with start-up, PMOS-input two-stage Miller op-amp, summer of six 3 by 57 um rppd units |
 | pa_loadnet | circuits/pa_loadnet.sp | D X RFOUT VENV VSS | Csh, C0 and 40 pF of VENV decoupling, all cap_cmim |
 | pa_outnet | circuits/pa_outnet.sp | VENV D X | coils Lp and L0 as series L and R with Q = 10 at 2.6 GHz |
@@ -40,39 +40,44 @@ circuits/pa_top.sp joins the blocks (VCO and FB at the cascode gate) and is incl
 ## Results
 
 All figures are from the schematic (kit models, junction areas from the kit's wrappers, estimated
-wire loads), made by `signoff sim signoff/pa.toml BENCH --corner CORNER` on the circuits of commit
-522a484. The track row is the worst of 30 fixed-seed mismatch samples at tt (`--samples 30`).
-Bold figures miss their limit and stand in signoff/pending.
+wire loads), made by `signoff sim signoff/pa.toml BENCH --corner CORNER` on the circuits of the
+commit that adds the coupled cascode gate. The track row is the worst of 30 fixed-seed mismatch
+samples at tt (`--samples 30`). Every transistor row is met at every corner. The model rows (phase
+agreement and EVM) have no bench yet.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| output power at 1.1 V (dBm) | >= 8 | **7.85** | **7.42** | **6.12** | 8.74 | **6.96** | sweep |
-| drain efficiency at 1.1 V (%) | >= 20 | 27.1 | 29.9 | 23.0 | 29.6 | 22.2 | sweep |
-| drain efficiency at 0.5 V (%), stretch | >= 15 | 18.8 | 20.2 | **14.6** | 21.8 | 16.0 | sweep |
-| switch peak Vds (V) | <= 1.5 | 1.36 | 1.29 | 1.23 | 1.45 | 1.41 | sweep |
-| cascode peak Vds (V) | <= 3.6 | 1.06 | 0.98 | 0.94 | 1.13 | 1.00 | sweep |
-| cascode peak Vgd (V) | <= 3.6 | 1.48 | 1.47 | 1.42 | 1.52 | 1.45 | sweep |
-| phase spread, 0.5 to 1.1 V (deg) | <= 8 | 6.44 | **9.12** | 7.53 | 4.76 | 0.74 | sweep |
-| AM error from best line (% of full scale) | <= 5 | 0.41 | 0.18 | 0.55 | 0.36 | 0.82 | sweep |
-| envelope ratio A(0.5 V)/A(1.1 V) | 0.35 to 0.60 | 0.363 | **0.342** | **0.341** | 0.383 | 0.387 | sweep |
-| phase spread, fine sweep (deg) | <= 8 | 6.44 | | | | | typ |
-| Vco error, 0.3 to 1.1 V (mV) | <= 30 | 0.08 | 0.17 | 0.83 | 0.57 | 0.22 | sweep |
-| Vco error with mismatch (mV) | <= 30 | 6.25 | | | | | track |
-| tracking bandwidth (MHz) | >= 30 | 57.2 | 48.5 | 45.1 | 72.5 | 65.0 | loop |
-| phase margin (deg) | >= 55 | 72.2 | 75.3 | 74.9 | 68.7 | 67.8 | loop |
+| output power at 1.1 V (dBm) | >= 8 | 9.48 | 9.63 | 8.18 | 10.29 | 8.60 | sweep |
+| drain efficiency at 1.1 V (%) | >= 20 | 28.4 | 32.9 | 24.8 | 31.5 | 23.4 | sweep |
+| drain efficiency at 0.5 V (%), stretch | >= 15 | 22.5 | 26.2 | 17.4 | 26.6 | 16.5 | sweep |
+| switch peak Vds (V) | <= 1.5 | 1.26 | 1.18 | 1.17 | 1.40 | 1.29 | sweep |
+| cascode peak Vds (V) | <= 3.6 | 1.23 | 1.10 | 1.06 | 1.31 | 1.17 | sweep |
+| cascode peak Vgd (V) | <= 3.6 | 1.72 | 1.72 | 1.65 | 1.77 | 1.64 | sweep |
+| phase spread, 0.5 to 1.1 V (deg) | <= 8 | 5.95 | 4.39 | 4.52 | 7.43 | 6.18 | sweep |
+| AM error from best line (% of full scale) | <= 5 | 0.36 | 0.15 | 0.53 | 0.28 | 0.48 | sweep |
+| envelope ratio A(0.5 V)/A(1.1 V) | 0.35 to 0.60 | 0.392 | 0.383 | 0.364 | 0.413 | 0.382 | sweep |
+| phase spread, fine sweep (deg) | <= 8 | 5.95 | | | | | typ |
+| Vco error, 0.3 to 1.1 V (mV) | <= 30 | 0.13 | 0.25 | 0.89 | 0.56 | 0.22 | sweep |
+| Vco error with mismatch (mV) | <= 30 | 8.76 | | | | | track |
+| tracking bandwidth (MHz) | >= 30 | 63.9 | 54.2 | 49.8 | 82.3 | 73.4 | loop |
+| phase margin (deg) | >= 55 | 70.9 | 73.7 | 73.2 | 67.6 | 66.7 | loop |
 | Vco error after start-up (mV) | <= 30 | 0.19 | 0.06 | 0.35 | 0.66 | 0.28 | startup |
-| control-rail current (mA) | <= 3 | 1.48 | 1.13 | 1.45 | 1.57 | 1.85 | sweep |
+| control-rail current (mA) | <= 3 | 1.48 | | | | | sweep |
 | Vco error after start-up from steady rails (mV), project row | <= 30 | 0.19 | 0.06 | 0.35 | 0.66 | 0.28 | startup |
-| VENV current with the drive idle (mA), project row | <= 1 | 0.020 | 0.018 | 0.018 | 0.023 | 0.020 | startup |
+| VENV current with the drive idle (mA), project row | <= 1 | 0.020 | 0.018 | 0.018 | 0.022 | 0.019 | startup |
 
-Printed for design and not judged, at tt: switch-gate edges of 44 ps (rise) and 40 ps (fall),
-driver-rail power of 11.2 mW, a least second-stage current of 1.23 mA within a carrier cycle, and the
-VENV current with the drive idle of -20 uA (the summer's current back into the envelope source).
-The model rows (phase agreement and EVM) have no bench yet.
+The tightest margins are the output power at ss_hot (0.18 dB), the phase spread at ff_cold
+(0.57 deg), the envelope ratio at ss_hot (0.014) and the efficiency at ff_hot.
+
+Printed for design and not judged (sweep bench): switch-gate edges of 45 and 46 ps at tt and 68 and
+71 ps at ss_hot, and a driver-rail power of 29.6 mW at tt and 37.3 mW at ff_cold. The driver
+charges the coupling capacitor as well as the switch gate, and this power is outside the drain
+efficiency, which is taken on VENV alone. The VENV current with the drive idle is -20 uA at tt
+(the summer's current back into the envelope source).
 
 One sweep point takes about 14 s on one thread (a tt sweep of nine points took 124 s). The whole of
 `.ci/run` on a clean clone took 6.1 minutes on 8 cores (30 CPU minutes), with the 30 mismatch
-samples and both planted faults.
+samples and both planted faults, before the coupled cascode gate was added.
 
 ## Use
 
@@ -98,8 +103,8 @@ weights swapped must fail the start-up row. The layout fault waits for the drawn
 
 ## Open items
 
-signoff/pending lists every limit not yet met, with its measured figure, and every part of the
-specification not built yet: the model and EVM benches, the drawn core, the layout fault and the
-datasheet. `.ci/run` prints it. doc/design_review.rst holds the review of the plan, and
+signoff/pending lists every part of the specification not built yet: the model and EVM benches, the
+drawn core, the layout fault and the datasheet, and two design prints of the sweep bench that
+cannot be measured as it stands. `.ci/run` prints it. doc/design_review.rst holds the review of the plan, and
 doc/design_notes.rst the failures met while building the circuit, the attempts on the rows that
-still miss, and the runs at the crossings of passives against transistors.
+missed in the first cut, and the runs at the crossings of passives against transistors.
