@@ -1,10 +1,13 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+MAGIC ?= magic
 CONFIG := signoff/pa.toml
 BENCHES := sweep typ track loop startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := pa_stack pa_autobias
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: typ corners test measure-test signoff layout extract model evm
+.PHONY: FORCE typ corners test measure-test signoff layout extract model evm
 
 typ:
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt
@@ -19,7 +22,25 @@ measure-test:
 signoff:
 	@set -e; for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config; done
 
-test: measure-test signoff
+test: measure-test layout signoff
 
-layout extract model evm:
+# always rebuilt, since a planted fault patches a script; magic writes into a scratch folder, and
+# the GDS is moved into place only when the script ended cleanly
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl FORCE
+	@test -f "$(MAGICRC)" || { echo "layout: no magic set-up for the kit at $(MAGICRC)" >&2; exit 1; }
+	@rm -rf build/layout/$*.tmp && mkdir -p build/layout/$*.tmp
+	cd build/layout/$*.tmp && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null >magic.log 2>&1 \
+	  || { tail -n 20 magic.log >&2; exit 1; }
+	@test -s build/layout/$*.tmp/$*.gds || { echo "layout: magic wrote no $*.gds (build/layout/$*.tmp/magic.log)" >&2; exit 1; }
+	mv build/layout/$*.tmp/$*.gds $@
+	cp build/layout/$*.tmp/magic.log build/layout/$*.log && rm -rf build/layout/$*.tmp
+
+extract: layout
+	@set -e; for cell in $(DRAWN); do $(SIGNOFF) extract signoff/$$cell.toml $$cell; done
+
+model evm:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
+
+FORCE:

@@ -1,11 +1,13 @@
 auto-bias control loop, loop gain and tracking response
 
-* envelope, control voltage and rail
+* envelope, control voltage and rail through a package feed
 vvenv venvsrc 0 dc 0.7 ac 0
 rvenv venvsrc venv 1
 vvc vcsrc 0 dc 1.4
 rvc vcsrc vc 50
-vvddh vddh 0 dc {vddh}
+vvddh vddhsrc 0 dc {vddh}
+lvddh vddhsrc vddhfeed 1n
+rvddh vddhfeed vddh 0.5
 
 * control circuit, loop broken between vco and fb
 xbias venv vc vco fb vddh 0 pa_autobias

@@ -3,36 +3,49 @@ start-up of the whole PA from both supply orders and from a steady rail, drive h
 .include ../circuits/pa_top.sp
 
 * a: control rail first
-Vvddh_a vddh_a 0 pwl(0 0 0.1u 0 1.1u {vddh})
+Vvddh_a vddhsrc_a 0 pwl(0 0 0.1u 0 1.1u {vddh})
 Venv_a envsrc_a 0 pwl(0 0 1.1u 0 2.1u 1.1)
 Renv_a envsrc_a venvpin_a 1
 Vc_a vcsrc_a 0 1.4
 Rc_a vcsrc_a vcpin_a 50
 Rrf_a rfin_a 0 50
 Rload_a rfout_a 0 50
-Xpa_a rfin_a rfout_a venvpin_a vcpin_a vddh_a vdrv 0 pa_top
+Lvddh_a vddhsrc_a vddhfeed_a 1n
+Rvddh_a vddhfeed_a vddh_a 0.5
+Lvdrv_a vdrvsrc vdrvfeed_a 1n
+Rvdrv_a vdrvfeed_a vdrv_a 0.5
+Xpa_a rfin_a rfout_a venvpin_a vcpin_a vddh_a vdrv_a 0 pa_top
 
 * b: envelope first
-Vvddh_b vddh_b 0 pwl(0 0 1.1u 0 2.1u {vddh})
+Vvddh_b vddhsrc_b 0 pwl(0 0 1.1u 0 2.1u {vddh})
 Venv_b envsrc_b 0 pwl(0 0 0.1u 0 1.1u 1.1)
 Renv_b envsrc_b venvpin_b 1
 Vc_b vcsrc_b 0 1.4
 Rc_b vcsrc_b vcpin_b 50
 Rrf_b rfin_b 0 50
 Rload_b rfout_b 0 50
-Xpa_b rfin_b rfout_b venvpin_b vcpin_b vddh_b vdrv 0 pa_top
+Lvddh_b vddhsrc_b vddhfeed_b 1n
+Rvddh_b vddhfeed_b vddh_b 0.5
+Lvdrv_b vdrvsrc vdrvfeed_b 1n
+Rvdrv_b vdrvfeed_b vdrv_b 0.5
+Xpa_b rfin_b rfout_b venvpin_b vcpin_b vddh_b vdrv_b 0 pa_top
 
 * c: both rails steady, bias released from its zero-current state
-Vvddh_c vddh_c 0 {vddh}
+Vvddh_c vddhsrc_c 0 {vddh}
 Venv_c envsrc_c 0 1.1
 Renv_c envsrc_c venvpin_c 1
 Vc_c vcsrc_c 0 1.4
 Rc_c vcsrc_c vcpin_c 50
 Rrf_c rfin_c 0 50
 Rload_c rfout_c 0 50
-Xpa_c rfin_c rfout_c venvpin_c vcpin_c vddh_c vdrv 0 pa_top
+Lvddh_c vddhsrc_c vddhfeed_c 1n
+Rvddh_c vddhfeed_c vddh_c 0.5
+Lvdrv_c vdrvsrc vdrvfeed_c 1n
+Rvdrv_c vdrvfeed_c vdrv_c 0.5
+Xpa_c rfin_c rfout_c venvpin_c vcpin_c vddh_c vdrv_c 0 pa_top
 
-Vvdrv vdrv 0 {vdd}
+* driver rail, each copy through its own package feed
+Vvdrv vdrvsrc 0 {vdd}
 
 * a 1 us rail ramp can start a dead bias by displacement current alone, so run c
 * holds the bias gates at their rails through the operating point instead

@@ -3,15 +3,23 @@ sweep of the whole PA over the envelope supply
 .include ../circuits/pa_top.sp
 .param venv=1.1
 
-* drive, envelope and control sources
+* drive, envelope and control
 Vrf rfsrc 0 pulse(0 {vdd} 0 30p 30p 162.3p 384.6p)
 Rrf rfsrc rfin 50
 Venv envsrc 0 {venv}
 Renv envsrc venvpin 1
 Vc vcsrc 0 1.4
 Rc vcsrc vcpin 50
-Vvddh vddh 0 {vddh}
-Vvdrv vdrv 0 {vdd}
+
+* rails through a package feed
+Vvddh vddhsrc 0 {vddh}
+Lvddh vddhsrc vddhfeed 1n
+Rvddh vddhfeed vddh 0.5
+Vvdrv vdrvsrc 0 {vdd}
+Lvdrv vdrvsrc vdrvfeed 1n
+Rvdrv vdrvfeed vdrv 0.5
+
+* load
 Rload rfout 0 50
 
 Xpa rfin rfout venvpin vcpin vddh vdrv 0 pa_top
@@ -20,8 +28,8 @@ Xpa rfin rfout venvpin vcpin vddh vdrv 0 pa_top
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfsrc) v(rfout) v(venvpin) v(vcpin) v(xpa.vco) v(xpa.g) v(xpa.s) v(xpa.d) i(venv) i(vvddh) i(vvdrv)
-foreach point 0.30 0.40 0.50 0.60 0.70 0.80 0.90 1.00 1.10
+save v(rfsrc) v(rfout) v(venvpin) v(vcpin) v(xpa.vco) v(xpa.g) v(xpa.s) v(xpa.d) i(venv) i(vvddh) i(vvdrv) v(vdrv) v(vddh)
+foreach point 0.00 0.30 0.40 0.50 0.60 0.70 0.80 0.90 1.00 1.10
   alterparam venv=$point
   reset
   tran 2p 44n 0 2p
@@ -36,8 +44,10 @@ foreach point 0.30 0.40 0.50 0.60 0.70 0.80 0.90 1.00 1.10
   let g = v(xpa.g)
   let s = v(xpa.s)
   let d = v(xpa.d)
+  let vdrvpin = v(vdrv)
+  let vddhpin = v(vddh)
   set file = sweep_{$point}.dat
-  wrdata $file rfsrc rfout venvpin ienv vcpin vco ivddh ivdrv g s d
+  wrdata $file rfsrc rfout venvpin ienv vcpin vco ivddh ivdrv g s d vdrvpin vddhpin
   destroy all
 end
 .endc

@@ -9,8 +9,16 @@ Venv envsrc 0 pwl(0 0.3 40n 0.3 41n 0.5 60n 0.5 61n 0.7 80n 0.7 81n 0.9 100n 0.9
 Renv envsrc venvpin 1
 Vc vcsrc 0 1.4
 Rc vcsrc vcpin 50
-Vvddh vddh 0 {vddh}
-Vvdrv vdrv 0 {vdd}
+
+* rails through a package feed
+Vvddh vddhsrc 0 {vddh}
+Lvddh vddhsrc vddhfeed 1n
+Rvddh vddhfeed vddh 0.5
+Vvdrv vdrvsrc 0 {vdd}
+Lvdrv vdrvsrc vdrvfeed 1n
+Rvdrv vdrvfeed vdrv 0.5
+
+* load
 Rload rfout 0 50
 
 Xpa rfin rfout venvpin vcpin vddh vdrv 0 pa_top

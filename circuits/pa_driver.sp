@@ -26,10 +26,22 @@ XP6 OUT n5 VDRV VDRV sg13_lv_pmos w=1054.1u l=0.13u ng=220
 XCW5 n5 VSS cparasitic c=10f
 XCW6 OUT VSS cparasitic c=45f
 
-* rail decoupling, 38 pF for about 2% ripple behind a 1 ohm, 0.5 nH feed
+* rail decoupling, 16 units of 9.6 pf (154 pf) behind the package feed of 1 nh and 0.5 ohm;
+* 38 pf let the rail ring and sag enough to fail the envelope ratio at ss_hot
 XCD1 VDRV VSS cap_cmim w=80u l=80u
 XCD2 VDRV VSS cap_cmim w=80u l=80u
 XCD3 VDRV VSS cap_cmim w=80u l=80u
 XCD4 VDRV VSS cap_cmim w=80u l=80u
-
+XCD5 VDRV VSS cap_cmim w=80u l=80u
+XCD6 VDRV VSS cap_cmim w=80u l=80u
+XCD7 VDRV VSS cap_cmim w=80u l=80u
+XCD8 VDRV VSS cap_cmim w=80u l=80u
+XCD9 VDRV VSS cap_cmim w=80u l=80u
+XCD10 VDRV VSS cap_cmim w=80u l=80u
+XCD11 VDRV VSS cap_cmim w=80u l=80u
+XCD12 VDRV VSS cap_cmim w=80u l=80u
+XCD13 VDRV VSS cap_cmim w=80u l=80u
+XCD14 VDRV VSS cap_cmim w=80u l=80u
+XCD15 VDRV VSS cap_cmim w=80u l=80u
+XCD16 VDRV VSS cap_cmim w=80u l=80u
 .ends pa_driver

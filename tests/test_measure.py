@@ -43,6 +43,51 @@ def test_relative_phase_of_a_delayed_output_is_negative():
     assert measure.relative_phase_deg(drive, output) == pytest.approx(360 * F0 * delay, abs=0.1)
 
 
+def harmonic_signal(time, second_dbc, third_dbc):
+    omega = 2 * math.pi * F0
+    return (0.25 + 0.8 * np.cos(omega * time + math.radians(20))
+            + 0.8 * 10 ** (second_dbc / 20) * np.cos(2 * omega * time + math.radians(50))
+            + 0.8 * 10 ** (third_dbc / 20) * np.cos(3 * omega * time - math.radians(70)))
+
+
+def test_harmonics_in_dbc_are_not_swapped():
+    time = uneven_time(10e-9)
+    signal = harmonic_signal(time, -12.0, -20.0)
+    assert measure.harmonic_dbc(time, signal, F0, 2, 10) == pytest.approx(-12.0, abs=0.1)
+    assert measure.harmonic_dbc(time, signal, F0, 3, 10) == pytest.approx(-20.0, abs=0.1)
+    swapped = harmonic_signal(time, -20.0, -12.0)
+    assert measure.harmonic_dbc(time, swapped, F0, 2, 10) == pytest.approx(-20.0, abs=0.1)
+    assert measure.harmonic_dbc(time, swapped, F0, 3, 10) == pytest.approx(-12.0, abs=0.1)
+
+
+def test_harmonic_phasor_is_that_of_a_cosine():
+    time = uneven_time(10e-9)
+    second = measure.harmonic(time, harmonic_signal(time, -12.0, -20.0), F0, 10, order=2)
+    assert abs(second) == pytest.approx(0.8 * 10 ** (-12 / 20), rel=2e-3)
+    assert math.degrees(np.angle(second)) == pytest.approx(50, abs=0.3)
+
+
+def test_harmonic_refusals():
+    time = uneven_time(10e-9)
+    with pytest.raises(MeasureError):
+        measure.harmonic_dbc(time, np.zeros_like(time), F0, 2, 10)
+    with pytest.raises(MeasureError):
+        measure.harmonic_dbc(time, np.cos(2 * math.pi * F0 * time), F0, 1, 10)
+    with pytest.raises(MeasureError):
+        measure.harmonic(time, np.cos(2 * math.pi * F0 * time), F0, 10, order=1.5)
+    with pytest.raises(MeasureError):
+        measure.harmonic_dbc(time, np.cos(2 * math.pi * F0 * time), F0, 2, 40)
+
+
+def test_ratio_in_db():
+    assert measure.ratio_db(0.033, 3.3) == pytest.approx(-40.0)
+    assert measure.ratio_db(3.3, 0.033) == pytest.approx(40.0)
+    with pytest.raises(MeasureError):
+        measure.ratio_db(0.0, 3.3)
+    with pytest.raises(MeasureError):
+        measure.ratio_db(0.033, -3.3)
+
+
 def test_fundamental_refuses_a_window_outside_the_data():
     time = np.linspace(0, 2e-9, 1000)
     with pytest.raises(MeasureError):
@@ -79,6 +124,21 @@ def test_efficiency_and_its_refusals():
         measure.efficiency_pct(-0.01, 0.04)
 
 
+def test_total_efficiency_with_unequal_rails():
+    rails = {"venv": 0.050, "vdrv": 0.020, "vddh": 0.005}
+    assert measure.total_efficiency_pct(0.030, rails) == pytest.approx(40.0)
+    assert measure.total_efficiency_pct(0.030, {"venv": 0.050, "vdrv": 0.020}) == pytest.approx(100 * 0.03 / 0.07)
+
+
+def test_total_efficiency_refuses_a_rail_that_is_not_drawn():
+    with pytest.raises(MeasureError, match="vdrv"):
+        measure.total_efficiency_pct(0.030, {"venv": 0.050, "vdrv": -0.020, "vddh": 0.005})
+    with pytest.raises(MeasureError, match="vddh"):
+        measure.total_efficiency_pct(0.030, {"venv": 0.050, "vdrv": 0.020, "vddh": 0.0})
+    with pytest.raises(MeasureError):
+        measure.total_efficiency_pct(0.030, {})
+
+
 def test_window_mean():
     time = np.linspace(0, 1, 1001)
     assert measure.window_mean(time, time, 0.2, 0.6) == pytest.approx(0.4, abs=1e-6)
@@ -89,6 +149,25 @@ def test_peak_counts_only_from_the_start():
     signal = np.array([9, 1, 2, 3, 4, 5, 4, 3, 2, 1, 0], dtype=float)
     assert measure.peak(time, signal, 0.0) == 9
     assert measure.peak(time, signal, 0.1) == 5
+
+
+def test_extremes_of_a_rippled_rail_inside_the_window():
+    time = uneven_time(10e-9)
+    omega = 2 * math.pi * F0
+    rail = 1.18 + 0.004 * np.cos(2 * omega * time) - 0.2 * np.exp(-((time - 2e-9) / 20e-12) ** 2)
+    low, high = measure.extremes(time, rail, 5e-9, 5e-9 + 10 / F0)
+    assert high - low == pytest.approx(0.008, abs=2e-5)
+    assert low == pytest.approx(1.176, abs=1e-5)
+    low, _ = measure.extremes(time, rail, 1e-9)
+    assert low == pytest.approx(0.98 + 0.004 * math.cos(2 * omega * 2e-9), abs=1e-3)
+
+
+def test_extremes_take_the_window_ends_between_samples():
+    time = np.linspace(0, 1, 11)
+    assert measure.extremes(time, time, 0.25, 0.75) == pytest.approx((0.25, 0.75))
+    assert measure.extremes(time, -time, 0.25) == pytest.approx((-1.0, -0.25))
+    with pytest.raises(MeasureError):
+        measure.extremes(time, time, 0.5, 1.5)
 
 
 # linearity
@@ -143,6 +222,53 @@ def test_edge_times_refuse_a_flat_signal():
     time = np.linspace(0, 4e-9, 1000)
     with pytest.raises(MeasureError):
         measure.edge_times(time, np.zeros_like(time), 0.0, 1.2, 0.0)
+
+
+def test_first_rise_of_a_drive():
+    period = 1 / F0
+    time = np.linspace(0, 4 * period, 4001)
+    assert measure.first_rise(time, 0.6 + 0.7 * np.cos(2 * math.pi * F0 * time)) == pytest.approx(0.75 * period, rel=1e-4)
+    pulse = np.where((time % period) > 0.4 * period, 1.2, 0.0)
+    assert measure.first_rise(time, pulse) == pytest.approx(0.4 * period, abs=period / 1000)
+
+
+def test_first_rise_refuses_a_flat_or_falling_signal():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.first_rise(time, np.full_like(time, 1.2))
+    with pytest.raises(MeasureError):
+        measure.first_rise(time, np.where(time < 0.5e-9, 1.2, 0.0))
+
+
+# gate rises over 0 to 0.1 of a cycle and falls over 0.5 to 0.6, s falls in a ramp
+def gate_and_switch(cycles=10):
+    period = 1 / F0
+    time = np.linspace(0, cycles * period, cycles * 2000 + 1)
+    cycle = (time % period) / period
+    gate = 1.2 * np.clip(np.minimum(cycle / 0.1, (0.6 - cycle) / 0.1), 0, 1)
+    switch = 0.8 - 0.75 / 0.58 * (cycle - 0.01)
+    return time, gate, switch
+
+
+def test_value_at_the_rising_ten_percent_point():
+    time, gate, switch = gate_and_switch()
+    stop = time[-1]
+    start = stop - 8 / F0
+    # s is 0.8 at the rising 10 % point, 0.05 at the falling one and 0.697 at the rising 90 % one
+    assert measure.mean_at_rising_edges(time, gate, 0.12, switch, start, stop) == pytest.approx(0.8, abs=1e-3)
+    assert measure.mean_at_rising_edges(time, -gate, -0.12, switch, start, stop) == pytest.approx(0.05, abs=1e-3)
+    assert measure.mean_at_rising_edges(time, gate, 1.08, switch, start, stop) == pytest.approx(0.8 - 0.75 * 0.08 / 0.58, abs=1e-3)
+
+
+def test_value_at_rising_edges_refuses_too_few_edges():
+    time, gate, switch = gate_and_switch()
+    stop = time[-1]
+    with pytest.raises(MeasureError):
+        measure.mean_at_rising_edges(time, gate, 0.12, switch, stop - 2 / F0, stop)
+    with pytest.raises(MeasureError):
+        measure.mean_at_rising_edges(time, gate, 1.5, switch, stop - 8 / F0, stop)
+    with pytest.raises(MeasureError):
+        measure.mean_at_rising_edges(time, gate, 0.12, switch, stop - 8 / F0, stop + 1e-9)
 
 
 # loop

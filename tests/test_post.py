@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 import subprocess
 import sys
 
@@ -30,6 +31,13 @@ def write(path, columns):
         np.savetxt(handle, rows, fmt="%.10e")
 
 
+TIME = np.arange(0, 10e-9 + 1e-15, 1e-12)
+FEEDTHROUGH_V = 0.033
+HARMONICS_DBC = {2: -15.0, 3: -25.0}
+VDRV_PIN = VDD - 0.02
+VDDH_PIN = 3.3
+
+
 def amplitude_of(volts):
     return 3.0 * volts + (0.05 if abs(volts - 0.8) < 1e-9 else 0.0)
 
@@ -38,27 +46,64 @@ def phase_of(volts):
     return 20.0 + 10.0 * (volts - 0.5)
 
 
-def sweep_point(folder, bench, volts, stress=None, leak=0.0):
-    time = np.arange(0, 10e-9 + 1e-15, 0.5e-12)
+def bump(moment, height, width=20e-12):
+    return height * np.exp(-((TIME - moment) / width) ** 2)
+
+
+def sweep_point(folder, bench, volts, stress=None, leak=0.0, offsets=None):
+    time = TIME
     omega = 2 * math.pi * F0
     cycle = (time * F0) % 1.0
     gate = VDD * np.clip(np.minimum(cycle / 0.1, (0.6 - cycle) / 0.1), 0, 1)
+    amplitude = amplitude_of(volts) + leak
+    rfout = amplitude * np.cos(omega * time + math.radians(phase_of(volts)))
+    for order, level in HARMONICS_DBC.items():
+        rfout += amplitude * 10 ** (level / 20) * np.cos(order * omega * time + math.radians(40 * order))
+    # s and d fall together within each cycle, so d - s holds and s is known at every gate edge
+    ramp = 0.5 * cycle
     stress = stress or {}
     columns = {
         "time": time,
         "rfsrc": 0.6 + 0.7 * np.cos(omega * time),
-        "rfout": (amplitude_of(volts) + leak) * np.cos(omega * time + math.radians(phase_of(volts))),
+        "rfout": rfout,
         "venvpin": np.full_like(time, volts),
         "ienv": np.full_like(time, 0.05 * volts),
         "vcpin": np.full_like(time, 1.4),
         "vco": np.full_like(time, volts + 0.7 + 0.001 * volts),
         "ivddh": np.full_like(time, 1e-3 + 1e-4 * volts),
-        "ivdrv": np.full_like(time, 3e-3),
+        "ivdrv": 6e-3 + 2e-3 * np.cos(2 * omega * time),
         "g": gate,
-        "s": np.full_like(time, stress.get("s", 1.0)),
-        "d": np.full_like(time, stress.get("d", 3.0)),
+        "s": stress.get("s", 1.0) - ramp,
+        "d": stress.get("d", 2.0 + volts) - ramp,
+        "vdrvpin": VDRV_PIN + 0.004 * np.cos(2 * omega * time),
+        "vddhpin": VDDH_PIN + 0.002 * np.cos(omega * time),
     }
+    for name, offset in (offsets or {}).items():
+        columns[name] = columns[name] + offset
     write(os.path.join(folder, pa_post.point_file(bench, volts)), columns)
+
+
+def write_sweep(folder, stress=None, offsets=None):
+    """Every sweep point, with a feedthrough at 0 V and per-point stress or column offsets."""
+    stress = stress or {}
+    offsets = offsets or {}
+    for volts in pa_post.SWEEP_POINTS:
+        leak = FEEDTHROUGH_V if volts == 0 else 0.0
+        sweep_point(folder, "sweep", volts, stress.get(volts), leak, offsets.get(volts))
+
+
+@pytest.fixture(scope="module")
+def plain_sweep(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("plain_sweep")
+    write_sweep(folder)
+    return folder
+
+
+@pytest.fixture
+def sweep_copy(plain_sweep, tmp_path):
+    folder = tmp_path / "sweep"
+    shutil.copytree(plain_sweep, folder)
+    return folder
 
 
 def run_post(bench, folder):
@@ -73,9 +118,7 @@ def run_post(bench, folder):
 
 
 def test_sweep_figures(tmp_path):
-    for volts in pa_post.SWEEP_POINTS:
-        stress = {"s": 1.3, "d": 3.5} if volts == 0.7 else None
-        sweep_point(tmp_path, "sweep", volts, stress)
+    write_sweep(tmp_path, stress={0.7: {"s": 1.3, "d": 3.5}})
     code, figures, error = run_post("sweep", tmp_path)
     assert code == 0, error
     assert figures["pout_dbm"] == pytest.approx(10 * math.log10(3.3 ** 2 / 100 / 1e-3), abs=0.01)
@@ -98,22 +141,131 @@ def test_sweep_figures(tmp_path):
     assert figures["am_error_pct"] > 1.0
 
 
-def test_sweep_fails_on_a_missing_point(tmp_path):
-    for volts in pa_post.SWEEP_POINTS[:-1]:
-        sweep_point(tmp_path, "sweep", volts)
+def test_sweep_design_prints(sweep_copy):
+    code, figures, error = run_post("sweep", sweep_copy)
+    assert code == 0, error
+    assert figures["feedthrough_db"] == pytest.approx(-40.0, abs=0.01)
+    assert figures["feedthrough_phase_deg"] == pytest.approx(phase_of(0.0), abs=0.05)
+    assert figures["h2_dbc"] == pytest.approx(-15.0, abs=0.05)
+    assert figures["h3_dbc"] == pytest.approx(-25.0, abs=0.05)
+    assert figures["phase_0p00_deg"] == pytest.approx(15.0, abs=0.05)
+    assert figures["amplitude_0p00_v"] == pytest.approx(FEEDTHROUGH_V, rel=1e-3)
+
+    # rail powers at the pins, with the driver current in phase with its rail ripple
+    driver_w = VDRV_PIN * 6e-3 + 0.004 * 2e-3 / 2
+    control_w = VDDH_PIN * 1.11e-3
+    assert figures["driver_mw"] == pytest.approx(1e3 * driver_w, rel=1e-4)
+    assert figures["control_mw"] == pytest.approx(1e3 * control_w, rel=1e-4)
+    total = (3.3 ** 2 / 100) / (1.1 * 0.055 + driver_w + control_w)
+    assert figures["total_eff_pct"] == pytest.approx(100 * total, rel=1e-4)
+
+    # the gate rises through 10 % of the driver rail at cycle 0.0098 and falls through it at 0.59
+    rising = 0.1 * (0.1 * VDRV_PIN / VDD)
+    assert figures["turnon_vds_v"] == pytest.approx(1.0 - 0.5 * rising, abs=5e-4)
+
+    assert figures["vdrv_ripple_mv"] == pytest.approx(8.0, abs=0.05)
+    assert figures["vdrv_min_v"] == pytest.approx(VDRV_PIN - 0.004, abs=1e-4)
+    assert figures["vdrv_max_v"] == pytest.approx(VDRV_PIN + 0.004, abs=1e-4)
+    assert figures["vddh_min_v"] == pytest.approx(VDDH_PIN - 0.002, abs=1e-4)
+    assert figures["vddh_max_v"] == pytest.approx(VDDH_PIN + 0.002, abs=1e-4)
+
+
+@pytest.mark.parametrize("deep, shallow", [(0.0, 1.1), (1.1, 0.0)])
+@pytest.mark.parametrize("rail, level", [("vdrvpin", VDRV_PIN), ("vddhpin", VDDH_PIN)])
+def test_sweep_rail_extremes_in_both_orders(tmp_path, deep, shallow, rail, level):
+    # bumps at whole cycles, where the ripple of either rail is at its top
+    top = level + (0.004 if rail == "vdrvpin" else 0.002)
+    dip = 5 / F0
+    rise = 9 / F0
+    offsets = {
+        deep: {rail: bump(dip, -0.03) + bump(rise, 0.02)},
+        shallow: {rail: bump(dip, -0.01) + bump(rise, 0.01)},
+    }
+    write_sweep(tmp_path, offsets=offsets)
     code, figures, error = run_post("sweep", tmp_path)
+    assert code == 0, error
+    name = rail[:-3]
+    assert figures[f"{name}_min_v"] == pytest.approx(top - 0.03, abs=2e-4)
+    assert figures[f"{name}_max_v"] == pytest.approx(top + 0.02, abs=2e-4)
+    # both bumps end before the measured window
+    assert figures["vdrv_ripple_mv"] == pytest.approx(8.0, abs=0.05)
+
+
+def test_sweep_rail_extremes_start_at_the_first_drive_edge(tmp_path):
+    # the drive first rises at three quarters of a cycle, after this dip and overshoot
+    early = 0.25 / F0
+    offsets = {0.5: {"vdrvpin": bump(early, -0.2), "vddhpin": bump(early, 0.3)}}
+    write_sweep(tmp_path, offsets=offsets)
+    code, figures, error = run_post("sweep", tmp_path)
+    assert code == 0, error
+    assert figures["vdrv_min_v"] == pytest.approx(VDRV_PIN - 0.004, abs=1e-4)
+    assert figures["vddh_max_v"] == pytest.approx(VDDH_PIN + 0.002, abs=1e-4)
+
+
+def test_sweep_keeps_the_zero_point_out_of_the_tracking_rows(tmp_path):
+    # a Vco far off at 0 V must not reach the Vco error, while the stress and ictl rows take it
+    offsets = {0.0: {"vco": np.full_like(TIME, 0.05), "ivddh": np.full_like(TIME, 1e-3)}}
+    write_sweep(tmp_path, stress={0.0: {"s": 1.4}}, offsets=offsets)
+    code, figures, error = run_post("sweep", tmp_path)
+    assert code == 0, error
+    assert figures["vco_error_mv"] == pytest.approx(1.1, abs=1e-3)
+    assert figures["pm_spread_deg"] == pytest.approx(6.0, abs=0.05)
+    assert figures["envelope_ratio"] == pytest.approx(1.5 / 3.3, rel=1e-3)
+    assert figures["vds_switch_peak_v"] == pytest.approx(1.4)
+    assert figures["ictl_ma"] == pytest.approx(2.0, abs=1e-4)
+
+
+def test_sweep_fails_on_a_missing_point(sweep_copy):
+    os.remove(sweep_copy / "sweep_1.10.dat")
+    code, figures, error = run_post("sweep", sweep_copy)
     assert code == 1
     assert figures == {}
     assert "sweep_1.10.dat" in error
 
 
-def test_sweep_fails_on_a_missing_vector(tmp_path):
-    for volts in pa_post.SWEEP_POINTS:
-        sweep_point(tmp_path, "sweep", volts)
-    path = tmp_path / "sweep_0.50.dat"
+def test_sweep_fails_on_a_missing_zero_point(sweep_copy):
+    os.remove(sweep_copy / "sweep_0.00.dat")
+    code, figures, error = run_post("sweep", sweep_copy)
+    assert code == 1 and figures == {}
+    assert "sweep_0.00.dat" in error
+
+
+def rename_column(path, old, new):
     lines = path.read_text().splitlines()
-    lines[0] = lines[0].replace("vco", "vcx")
+    names = lines[0].split()
+    assert old in names
+    lines[0] = " ".join(new if name == old else name for name in names)
     path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("point, column", [("0.50", "vco"), ("1.10", "vdrvpin"), ("0.00", "vddhpin"),
+                                           ("0.30", "vdrvpin")])
+def test_sweep_fails_on_a_missing_vector(sweep_copy, point, column):
+    rename_column(sweep_copy / f"sweep_{point}.dat", column, column[:-1] + "x")
+    code, figures, error = run_post("sweep", sweep_copy)
+    assert code == 1 and figures == {}
+    assert column in error
+
+
+def test_sweep_fails_on_a_garbled_zero_point(sweep_copy):
+    path = sweep_copy / "sweep_0.00.dat"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, error = run_post("sweep", sweep_copy)
+    assert code == 1 and figures == {}
+    assert "sweep_0.00.dat" in error
+
+
+def test_sweep_fails_on_a_rail_drawn_backwards(tmp_path):
+    write_sweep(tmp_path, offsets={1.1: {"ivdrv": -2 * (6e-3 + 2e-3 * np.cos(4 * math.pi * F0 * TIME))}})
+    code, figures, error = run_post("sweep", tmp_path)
+    assert code == 1 and figures == {}
+    assert "vdrv" in error
+
+
+def test_sweep_fails_without_a_gate_edge_in_the_window(tmp_path):
+    write_sweep(tmp_path, offsets={1.1: {"g": np.where(TIME > 6e-9, -2 * VDD, 0.0)}})
     code, figures, _ = run_post("sweep", tmp_path)
     assert code == 1 and figures == {}
 
@@ -188,10 +340,16 @@ def test_typ_spread_and_table(tmp_path):
     code, figures, error = run_post("typ", tmp_path)
     assert code == 0, error
     assert figures["pm_spread_deg"] == pytest.approx(6.0, abs=0.05)
+    assert figures["pm_spread_low_deg"] == pytest.approx(9.0, abs=0.05)
+    assert figures["feedthrough_db"] == pytest.approx(20 * math.log10(0.02 / 3.32), abs=0.01)
     assert figures["amplitude_0p75_v"] == pytest.approx(2.27, rel=1e-3)
     result = subprocess.run([sys.executable, os.path.join(TOOLS, "pa_post.py"), "typ", str(tmp_path), "--table"],
                             capture_output=True, text=True)
-    rows = {line.split()[0]: line.split()[1:] for line in result.stdout.splitlines()[2:]}
+    lines = result.stdout.splitlines()
+    header = lines.index("vdd_v  amplitude_v  phase_deg")
+    assert "pm_spread_deg = 6" in lines[0]
+    assert any(line.startswith("feedthrough_db = ") for line in lines[:header])
+    rows = {line.split()[0]: line.split()[1:] for line in lines[header + 1:]}
     assert len(rows) == 23
     assert float(rows["1.10"][0]) == pytest.approx(3.32, rel=1e-3)
     assert float(rows["0.50"][1]) == pytest.approx(20.0, abs=0.05)
@@ -203,3 +361,11 @@ def test_typ_fails_where_the_output_is_exactly_zero(tmp_path):
     code, figures, error = run_post("typ", tmp_path)
     assert code == 1 and figures == {}
     assert "zero phasor" in error
+
+
+def test_typ_fails_on_a_missing_zero_point(tmp_path):
+    for volts in pa_post.TYP_POINTS[1:]:
+        sweep_point(tmp_path, "typ", volts, leak=0.02)
+    code, figures, error = run_post("typ", tmp_path)
+    assert code == 1 and figures == {}
+    assert "typ_0.00.dat" in error

@@ -1,4 +1,5 @@
-"""Measurements of the PA benches: fundamentals, power, efficiency, linearity and loop figures.
+"""Measurements of the PA benches: fundamentals and harmonics, power, efficiency, rail levels,
+edges, linearity and loop figures.
 
 Every function refuses input that it cannot measure with MeasureError, so a bench that
 cannot make a figure fails instead of printing a stale or default value.
@@ -77,13 +78,15 @@ def _window(time, start, stop):
     return time
 
 
-def fundamental(time, signal, frequency, cycles, stop=None, points_per_cycle=512):
-    """Complex amplitude of the fundamental over the last `cycles` periods before `stop`.
+def harmonic(time, signal, frequency, cycles, order=1, stop=None, points_per_cycle=512):
+    """Complex amplitude at order times `frequency` over the last `cycles` periods before `stop`.
 
-    The phasor is that of a cosine: signal = |c| cos(2 pi f t + angle(c)).
+    The phasor is that of a cosine: signal = |c| cos(2 pi order f t + angle(c)).
     """
     if frequency <= 0 or cycles < 1:
         raise MeasureError("frequency and cycles must be positive")
+    if order < 1 or order != int(order):
+        raise MeasureError(f"harmonic order {order} is not a whole number of 1 or more")
     time = np.asarray(time, dtype=float)
     if stop is None:
         stop = time[-1]
@@ -93,7 +96,31 @@ def fundamental(time, signal, frequency, cycles, stop=None, points_per_cycle=512
     count = int(cycles * points_per_cycle)
     grid = start + (np.arange(count) + 0.5) * (stop - start) / count
     samples = np.interp(grid, time, np.asarray(signal, dtype=float))
-    return 2.0 * np.mean(samples * np.exp(-2j * math.pi * frequency * grid))
+    return 2.0 * np.mean(samples * np.exp(-2j * math.pi * order * frequency * grid))
+
+
+def fundamental(time, signal, frequency, cycles, stop=None, points_per_cycle=512):
+    return harmonic(time, signal, frequency, cycles, 1, stop, points_per_cycle)
+
+
+def harmonic_dbc(time, signal, frequency, order, cycles, stop=None):
+    """Level of one harmonic against the fundamental of the same window, in dBc."""
+    if order < 2:
+        raise MeasureError(f"harmonic order {order} is not above the fundamental")
+    carrier = abs(fundamental(time, signal, frequency, cycles, stop))
+    if carrier == 0:
+        raise MeasureError("harmonic level against a zero fundamental")
+    level = abs(harmonic(time, signal, frequency, cycles, order, stop))
+    if level == 0:
+        raise MeasureError(f"harmonic {order} is exactly zero, so it has no level in dB")
+    return 20.0 * math.log10(level / carrier)
+
+
+def ratio_db(amplitude, reference):
+    """Amplitude against a reference amplitude, in dB."""
+    if not amplitude > 0 or not reference > 0:
+        raise MeasureError(f"ratio of amplitudes {amplitude:.4g} and {reference:.4g} has no level in dB")
+    return 20.0 * math.log10(amplitude / reference)
 
 
 def relative_phase_deg(output, reference):
@@ -134,6 +161,16 @@ def efficiency_pct(output_w, supply_w):
     return 100.0 * output_w / supply_w
 
 
+def total_efficiency_pct(output_w, rail_w):
+    """Output power over the sum of named rail powers, each of which must be drawn by the IP."""
+    if not rail_w:
+        raise MeasureError("no rail powers to sum")
+    for name, power in rail_w.items():
+        if not power > 0:
+            raise MeasureError(f"rail {name} draws {power:.4g} W, which is not positive")
+    return efficiency_pct(output_w, sum(rail_w.values()))
+
+
 def peak(time, signal, start):
     """Largest value from `start` to the end of the data."""
     time = np.asarray(time, dtype=float)
@@ -141,6 +178,18 @@ def peak(time, signal, start):
     if start >= time[-1]:
         raise MeasureError(f"peak window starts at {start} s, after the data ends")
     return float(np.max(signal[time >= start]))
+
+
+def extremes(time, signal, start, stop=None):
+    """Least and largest value from `start` to `stop` (the end of the data by default)."""
+    time = np.asarray(time, dtype=float)
+    if stop is None:
+        stop = time[-1]
+    _window(time, start, stop)
+    signal = np.asarray(signal, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    values = np.concatenate([np.interp([start, stop], time, signal), signal[inside]])
+    return float(np.min(values)), float(np.max(values))
 
 
 def best_line_error_pct(x, y, full_scale):
@@ -175,6 +224,41 @@ def worst(values, sense):
     raise MeasureError(f"unknown sense {sense}")
 
 
+def _crossings(time, signal, level, rising):
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def first_rise(time, signal):
+    """Moment at which a signal first rises through the middle of its range."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    low = np.min(signal)
+    high = np.max(signal)
+    if not high > low:
+        raise MeasureError("a flat signal has no edge")
+    moments = _crossings(time, signal, 0.5 * (low + high), True)
+    if len(moments) == 0:
+        raise MeasureError("the signal never rises through the middle of its range")
+    return float(moments[0])
+
+
+def mean_at_rising_edges(time, trigger, level, signal, start, stop):
+    """Mean of `signal` at the moments `trigger` rises through `level` within the window."""
+    time = _window(time, start, stop)
+    trigger = np.asarray(trigger, dtype=float)
+    keep = (time >= start) & (time <= stop)
+    moments = _crossings(time[keep], trigger[keep], level, True)
+    if len(moments) < 3:
+        raise MeasureError(f"fewer than three rising edges through {level:.4g} in the window")
+    return float(np.mean(np.interp(moments, time, np.asarray(signal, dtype=float))))
+
+
 def edge_times(time, signal, low, high, start):
     """Mean 10-90% rise and fall times of a periodic signal after `start`."""
     time = np.asarray(time, dtype=float)
@@ -188,15 +272,6 @@ def edge_times(time, signal, low, high, start):
     time = time[keep]
     signal = signal[keep]
 
-    def crossings(level, rising):
-        above = signal > level
-        if rising:
-            index = np.nonzero(~above[:-1] & above[1:])[0]
-        else:
-            index = np.nonzero(above[:-1] & ~above[1:])[0]
-        fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-        return time[index] + fraction * (time[index + 1] - time[index])
-
     def mean_edge(first, second):
         pairs = []
         for moment in first:
@@ -207,8 +282,8 @@ def edge_times(time, signal, low, high, start):
             raise MeasureError("fewer than three edges in the window")
         return float(np.mean(pairs))
 
-    rise = mean_edge(crossings(level10, True), crossings(level90, True))
-    fall = mean_edge(crossings(level90, False), crossings(level10, False))
+    rise = mean_edge(_crossings(time, signal, level10, True), _crossings(time, signal, level90, True))
+    fall = mean_edge(_crossings(time, signal, level90, False), _crossings(time, signal, level10, False))
     return rise, fall
 
 

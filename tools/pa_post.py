@@ -13,21 +13,23 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from pa_measure import (MeasureError, average_power, bandwidth_3db, best_line_error_pct,  # noqa: E402
-                        edge_times, efficiency_pct, fundamental, peak, phase_margin_deg,
-                        power_dbm, read_wrdata, relative_phase_deg, spread_deg, vector,
-                        window_mean, worst)
+                        edge_times, efficiency_pct, extremes, first_rise, fundamental,
+                        harmonic_dbc, mean_at_rising_edges, peak, phase_margin_deg, power_dbm,
+                        ratio_db, read_wrdata, relative_phase_deg, spread_deg,
+                        total_efficiency_pct, vector, window_mean, worst)
 
 CARRIER_HZ = 2.6e9
 MEASURED_CYCLES = 10
 LOAD_OHM = 50.0
 
-SWEEP_POINTS = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1]
+SWEEP_POINTS = [0.0, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1]
 TYP_POINTS = [round(0.05 * step, 2) for step in range(23)]
 TRACK_STEPS = [(0.3, 40e-9), (0.5, 60e-9), (0.7, 80e-9), (0.9, 100e-9), (1.1, 120e-9)]
 LOOP_CASES = [f"{tag}_{state}" for tag in ("0p3", "0p7", "1p1") for state in ("on", "off")]
 STARTUP_RUNS = ["a", "b", "c"]
 STARTUP_SETTLE_S = 2e-6
 IDLE_WINDOW_S = 0.5e-6
+TURNON_FRACTION = 0.1
 
 
 def tag(volts):
@@ -55,16 +57,19 @@ def point_figures(path):
     vc = window_mean(time, get("vcpin"), start, stop)
     vco = window_mean(time, get("vco"), start, stop)
     return {
+        "path": path,
         "time": time,
         "data": data,
         "start": start,
+        "stop": stop,
         "amplitude": amplitude,
         "phase": relative_phase_deg(output, drive),
         "output_w": output_w,
         "supply_w": supply_w,
         "vco_error": vco - (venv + vc / 2.0),
         "ictl": window_mean(time, get("ivddh"), start, stop),
-        "idrv": window_mean(time, get("ivdrv"), start, stop),
+        "driver_w": average_power(time, get("vdrvpin"), get("ivdrv"), start, stop),
+        "control_w": average_power(time, get("vddhpin"), get("ivddh"), start, stop),
         "vds_switch": peak(time, get("s"), time[0]),
         "vds_cascode": peak(time, get("d") - get("s"), time[0]),
         "vgd_cascode": peak(time, np.abs(get("d") - get("vco")), time[0]),
@@ -78,23 +83,46 @@ def load_points(folder, bench, points):
     return results
 
 
+def span(points, low, high):
+    """The points from low to high, both of which must be there."""
+    inside = [volts for volts in sorted(points) if low - 1e-9 <= volts <= high + 1e-9]
+    if not inside or abs(inside[0] - low) > 1e-9 or abs(inside[-1] - high) > 1e-9:
+        raise MeasureError(f"the figures over {low:.2f} to {high:.2f} V need points at both ends")
+    return inside
+
+
 def envelope_figures(points):
     """Phase spread, best-line error and envelope ratio over 0.5 to 1.1 V."""
-    span = [volts for volts in sorted(points) if 0.5 - 1e-9 <= volts <= 1.1 + 1e-9]
-    if span[0] != 0.5 or span[-1] != 1.1:
-        raise MeasureError("the envelope figures need points at 0.5 and 1.1 V")
-    amplitudes = [points[volts]["amplitude"] for volts in span]
+    envelope = span(points, 0.5, 1.1)
+    amplitudes = [points[volts]["amplitude"] for volts in envelope]
     return {
-        "pm_spread_deg": spread_deg([points[volts]["phase"] for volts in span]),
-        "am_error_pct": best_line_error_pct(span, amplitudes, points[1.1]["amplitude"]),
+        "pm_spread_deg": spread_deg([points[volts]["phase"] for volts in envelope]),
+        "am_error_pct": best_line_error_pct(envelope, amplitudes, points[1.1]["amplitude"]),
         "envelope_ratio": points[0.5]["amplitude"] / points[1.1]["amplitude"],
     }
+
+
+def feedthrough_db(points):
+    span(points, 0.0, 1.1)
+    return ratio_db(points[0.0]["amplitude"], points[1.1]["amplitude"])
+
+
+def rail_extremes(points, column):
+    """Least minimum and largest maximum of a rail over every point, after the first drive edge."""
+    lows = {}
+    highs = {}
+    for volts, point in points.items():
+        get = lambda name: vector(point["data"], name, point["path"])  # noqa: E731
+        edge = first_rise(point["time"], get("rfsrc"))
+        lows[volts], highs[volts] = extremes(point["time"], get(column), edge)
+    return worst(lows, "min")[1], worst(highs, "max")[1]
 
 
 def sweep(folder):
     points = load_points(folder, "sweep", SWEEP_POINTS)
     full = points[1.1]
     low = points[0.5]
+    tracked = {volts: point for volts, point in points.items() if volts >= 0.3 - 1e-9}
     figures = {
         "pout_dbm": power_dbm(full["amplitude"], LOAD_OHM),
         "drain_eff_pct": efficiency_pct(full["output_w"], full["supply_w"]),
@@ -102,7 +130,7 @@ def sweep(folder):
         "vds_switch_peak_v": worst({v: p["vds_switch"] for v, p in points.items()}, "max")[1],
         "vds_cascode_peak_v": worst({v: p["vds_cascode"] for v, p in points.items()}, "max")[1],
         "vgd_cascode_peak_v": worst({v: p["vgd_cascode"] for v, p in points.items()}, "max")[1],
-        "vco_error_mv": 1e3 * worst({v: abs(p["vco_error"]) for v, p in points.items()}, "max")[1],
+        "vco_error_mv": 1e3 * worst({v: abs(p["vco_error"]) for v, p in tracked.items()}, "max")[1],
         "ictl_ma": 1e3 * worst({v: p["ictl"] for v, p in points.items()}, "max")[1],
     }
     figures.update(envelope_figures(points))
@@ -110,11 +138,37 @@ def sweep(folder):
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not np.isfinite(vdd):
         raise MeasureError("SIGNOFF_VDD is not set, so the gate edges have no levels")
-    rise, fall = edge_times(full["time"], vector(full["data"], "g"), 0.0, vdd, full["start"])
+    get = lambda name: vector(full["data"], name, full["path"])  # noqa: E731
+    time = full["time"]
+    window = (full["start"], full["stop"])
+    rise, fall = edge_times(time, get("g"), 0.0, vdd, full["start"])
+
+    # the gate swings from 0 to the driver rail at the pins, not to the source's level
+    rail = window_mean(time, get("vdrvpin"), *window)
+    if not rail > 0:
+        raise MeasureError(f"{full['path']}: driver rail {rail:.4g} V is not positive")
+    turnon = mean_at_rising_edges(time, get("g"), TURNON_FRACTION * rail, get("s"), *window)
+
+    ripple_low, ripple_high = extremes(time, get("vdrvpin"), *window)
+    vdrv_min, vdrv_max = rail_extremes(points, "vdrvpin")
+    vddh_min, vddh_max = rail_extremes(points, "vddhpin")
+    rails = {"venv": full["supply_w"], "vdrv": full["driver_w"], "vddh": full["control_w"]}
     design = {
         "gate_rise_ps": 1e12 * rise,
         "gate_fall_ps": 1e12 * fall,
-        "driver_mw": 1e3 * vdd * full["idrv"],
+        "driver_mw": 1e3 * full["driver_w"],
+        "control_mw": 1e3 * full["control_w"],
+        "total_eff_pct": total_efficiency_pct(full["output_w"], rails),
+        "feedthrough_db": feedthrough_db(points),
+        "feedthrough_phase_deg": points[0.0]["phase"],
+        "h2_dbc": harmonic_dbc(time, get("rfout"), CARRIER_HZ, 2, MEASURED_CYCLES),
+        "h3_dbc": harmonic_dbc(time, get("rfout"), CARRIER_HZ, 3, MEASURED_CYCLES),
+        "turnon_vds_v": turnon,
+        "vdrv_ripple_mv": 1e3 * (ripple_high - ripple_low),
+        "vdrv_min_v": vdrv_min,
+        "vdrv_max_v": vdrv_max,
+        "vddh_min_v": vddh_min,
+        "vddh_max_v": vddh_max,
     }
     for volts in SWEEP_POINTS:
         design[f"phase_{tag(volts)}_deg"] = points[volts]["phase"]
@@ -125,7 +179,10 @@ def sweep(folder):
 def typ(folder):
     points = load_points(folder, "typ", TYP_POINTS)
     figures = {"pm_spread_deg": envelope_figures(points)["pm_spread_deg"]}
-    design = {}
+    design = {
+        "pm_spread_low_deg": spread_deg([points[volts]["phase"] for volts in span(points, 0.2, 1.1)]),
+        "feedthrough_db": feedthrough_db(points),
+    }
     for volts in TYP_POINTS:
         design[f"amplitude_{tag(volts)}_v"] = points[volts]["amplitude"]
         design[f"phase_{tag(volts)}_deg"] = points[volts]["phase"]
@@ -198,13 +255,16 @@ BENCHES = {"sweep": sweep, "typ": typ, "track": track, "loop": loop, "startup": 
 
 
 def table(design):
-    """Amplitude and phase against Vdd, one line a point, from the per-point figures."""
-    lines = ["vdd_v  amplitude_v  phase_deg"]
+    """Amplitude and phase against Vdd, one line a point, after the design prints of the whole sweep."""
+    rows = ["vdd_v  amplitude_v  phase_deg"]
+    shown = set()
     for name, value in design.items():
         if name.startswith("amplitude_"):
             point = name[len("amplitude_"):-len("_v")]
-            lines.append(f"{point.replace('p', '.'):>5}  {value:11.4f}  {design[f'phase_{point}_deg']:9.2f}")
-    return lines
+            phase = f"phase_{point}_deg"
+            rows.append(f"{point.replace('p', '.'):>5}  {value:11.4f}  {design[phase]:9.2f}")
+            shown.update({name, phase})
+    return [f"{name} = {value:.6g}" for name, value in design.items() if name not in shown] + rows
 
 
 def main(arguments):
