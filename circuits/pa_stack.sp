@@ -2,7 +2,7 @@
 
 * switch and cascode
 XM1 S G VSS VSS sg13_lv_nmos w=950u l=0.13u ng=95 ; near m2's width for the least s-node charge per on-conductance at 0.5 v, ss_cold
-XM2 drain2 VCO source2 VSS sg13_hv_nmos w=830u l=0.45u ng=83 ; its gate-channel charge is most of the s-node charge, so it stays narrow and relies on xcc for overdrive
+XM2 D VCO S VSS sg13_hv_nmos w=830u l=0.45u ng=83 ; its gate-channel charge is most of the s-node charge, so it stays narrow and relies on xcc for overdrive
 
 * cascode gate bypass
 XC1 VCO VSS cap_cmim w=28.8u l=28.8u ; four 1.25 pf units make 5 pf
@@ -17,10 +17,4 @@ XCC G VCO cap_cmim w=33.8u l=33.8u ; 1.72 pf, vco sits 60 to 80 mv above its mea
 * source node shunt
 XCS2 S VSS cap_cmim w=28.4u l=28.4u ; 1.21 pf, damps the turn-on kick at s and flattens the phase over vdd
 
-* drain and source straps
-RD D drain2 0.2 tc1=3.53e-3
-XCD D VSS cparasitic c=40f
-RS S source2 0.15 tc1=3.53e-3
-XCS S VSS cparasitic c=30f
-XCG VCO VSS cparasitic c=15f
 .ends pa_stack
