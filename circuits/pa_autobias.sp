@@ -36,11 +36,4 @@ XR3 vcmid inp VSS rppd w=3u l=57u ; unit
 XR4 FB inn VSS rppd w=3u l=57u ; unit
 XR5 inn fbmid VSS rppd w=3u l=57u ; unit
 XR6 fbmid VSS VSS rppd w=3u l=57u ; unit
-
-* wire loads
-XCW1 VCO VSS cparasitic c=30f ; output run to the cascode gate
-XCW2 FB VSS cparasitic c=10f
-XCW3 first VSS cparasitic c=5f
-XCW4 inn VSS cparasitic c=5f
-XCW5 inp VSS cparasitic c=5f
 .ends pa_autobias
