@@ -22,7 +22,7 @@ measure-test:
 signoff:
 	@set -e; for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config; done
 
-test: measure-test layout signoff
+test: measure-test extract signoff
 
 # always rebuilt, since a planted fault patches a script; magic writes into a scratch folder, and
 # the GDS is moved into place only when the script ended cleanly
@@ -37,8 +37,13 @@ build/layout/%.gds: layout/%.tcl FORCE
 	mv build/layout/$*.tmp/$*.gds $@
 	cp build/layout/$*.tmp/magic.log build/layout/$*.log && rm -rf build/layout/$*.tmp
 
+# the whole PA is simulated on the extracted core with each transistor's fingers joined into one
+# multi-finger instance, as the kit's model expects them
 extract: layout
-	@set -e; for cell in $(DRAWN); do $(SIGNOFF) extract signoff/$$cell.toml $$cell; done
+	@set -e; for cell in $(DRAWN); do \
+	  $(SIGNOFF) extract signoff/$$cell.toml $$cell; \
+	  $(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice; \
+	done
 
 model evm:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1

@@ -117,6 +117,40 @@ Output power, phase spread and envelope ratio at the slow corners
    1.1 V alone. With ff_cold's spread in the search, the whole PA meets every row at every corner
    (README, results). The cost is driver-rail power: 29.6 mW at tt and 37.3 mW at ff_cold.
 
+Driver rail behind the package feed
+   With VDRV fed through 1 nH and 0.5 ohm and the first cut's 38 pF of decoupling, the rail rang
+   against the feed. On the sweep bench (schematic, 38 pF) the rail at the pins spanned 1.14 to
+   1.45 V at ff_cold, with 135 mV of ripple over the measured cycles at 1.1 V, and the switch peak
+   rose to 1.472 V. At ss_hot the envelope ratio fell to 0.3516 and the efficiency to 22.9 %. The
+   decoupling was raised to sixteen 80 by 80 um cap_cmim units (154 pF). The same runs then gave
+   34 mV of ripple and a rail from 1.23 to 1.36 V at ff_cold, a switch peak of 1.432 V, and at
+   ss_hot a ratio of 0.359, 8.37 dBm and 24.8 %. The driver's comment had claimed 2 % ripple for
+   38 pF, a figure that no run had made.
+
+Capacitor on the S node
+   The 1.21 pF from S to VSS is charged to about 1.0 to 1.3 V while the switch is off and is dumped
+   through M1 at each turn-on (M1's Vds at the gate's 10 % point is printed as turnon_vds_v). Two
+   smaller values were run on the sweep bench (schematic, 154 pF of driver decoupling) at tt,
+   ss_hot and ff_cold. With the capacitor removed, the phase spread rose to 10.0, 10.4 and 10.0 deg
+   and the switch peak at ff_cold to 1.562 V. With 0.6 pF the spread was 7.98 deg at tt and
+   8.71 deg at ff_cold, and the switch peak at ff_cold 1.503 V. The turn-on Vds moved by less than
+   0.1 V in both cases (1.11 V at tt without the capacitor), because the drain is still high when
+   the switch turns on in this sub-optimum class-E. The capacitor stays at 1.21 pF, since both
+   smaller values fail the phase-spread and switch-peak rows.
+
+Finger-by-finger extraction
+   Magic extracts every gate finger of the stack as a transistor of its own, 178 instances where
+   the schematic has two. One sweep point took about 140 s instead of 22 s (tt, one thread), which
+   puts the typ and track benches far past the CI budget. The single-finger instances also differ
+   from the kit's multi-finger instance of the same total size. For M1 alone at tt, the
+   finger-by-finger netlist gave 7 % more saturation current and about 1.5 fF more capacitance
+   at S per finger than one ng = 95 instance with the same summed junction areas and perimeters,
+   while the hv cascode agreed within 0.1 %. On the whole PA the phase at Vdd = 0.3 V differed by
+   16 deg between the two forms. tools/merge_fingers.py joins the fingers of each transistor into
+   one multi-finger instance with summed junction areas and perimeters and keeps every extracted
+   capacitor, and signoff/pa.toml simulates that netlist (its extracted key). The analog
+   configurations of the two blocks still judge Magic's own netlist.
+
 Corner crossings
 ----------------
 
