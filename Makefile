@@ -2,19 +2,23 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 MAGIC ?= magic
 CONFIG := signoff/pa.toml
-BENCHES := sweep typ track loop startup
+CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := pa_stack pa_autobias
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: FORCE typ corners test measure-test signoff layout extract model evm
 
-typ:
-	$(SIGNOFF) sim $(CONFIG) typ --corner tt
-	$(PYTHON) tools/pa_post.py typ build/signoff/pa.sim.typ/spec/typ/tt --table
+typ: extract
+	$(SIGNOFF) sim $(CONFIG) typ --corner tt --out build/typ
+	$(PYTHON) tools/pa_post.py typ build/typ/spec/typ/tt --table
 
-corners:
-	@set -e; for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench; done
+# every bench at every corner of its rows, and the mismatch samples at all five corners
+corners: extract
+	@set -e; for bench in sweep typ loop startup; do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --out build/corners/$$bench; \
+	done
+	$(SIGNOFF) sim $(CONFIG) track --corner $(CORNERS) --samples 30 --out build/corners/track
 
 measure-test:
 	$(PYTHON) -m pytest -q tests

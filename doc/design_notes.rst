@@ -151,19 +151,69 @@ Finger-by-finger extraction
    capacitor, and signoff/pa.toml simulates that netlist (its extracted key). The analog
    configurations of the two blocks still judge Magic's own netlist.
 
-Corner crossings
-----------------
+Drawn core
+----------
+
+Port label moved onto a via (pa_stack)
+   The G label was first placed over the G bus's via3 area, and Magic moved it onto via3, where it
+   no longer labels Metal3. It now sits on plain Metal3 between the via areas. A port label must lie
+   on plain paint of its own layer in the top cell.
+
+Stacked vias losing cuts (pa_stack)
+   Painting via3, via4 and TopVia1 over one area wrote only the TopVia1 cuts. via2, via3 and via4
+   stacked in one area keep all three. TopVia1 is therefore always drawn beside the other vias.
+
+Contact bars at shared guard rings (pa_autobias)
+   Abutted generator cells each drew contacts on their common ring side at their own pitch, and the
+   DRC deck read the merged contacts as contact bars (CntB.a1, CntB.b, CntB.b2, CntB.h1). Only one
+   cell of each abutted pair now draws contacts on the shared side.
+
+Metal2 spacing at small and long devices (pa_autobias)
+   With full via coverage the 1 um start-up device's Metal2 stubs came 0.145 um from its gate bars
+   (M2.b), so it uses half coverage with a Metal2 pad on the source stub for M2.d. The gate bars of
+   the 2 um long mirror devices end in narrower tabs, and a drain stub extended to meet them left a
+   notch (M2.a, M2.b), so the diode patch covers the full height of the bar. The Metal2 pads of
+   strap vias sat 0.16 um from ring vias (M2.b); those ring vias became Metal1 ties from the end
+   source column to the ring.
+
+Wells on a body that is not a supply (pa_autobias)
+   The input pair's body is the tail net and the larger device of the constant-gm pair has its body
+   on its source, so each needs an n-well and tie ring of its own. Rings at least 3.34 um apart
+   (1.8 um of well spacing and the 0.77 um well overhang on each side) pass DRC.
+
+Row on a deck with no driver rail (pa_autobias)
+   The block's own bench never uses {vdd}, and signoff refused it as a deck that does not follow
+   the corner. The row carries the reason that the control circuit has no driver-rail pin and
+   follows the corner through {vddh}.
+
+Leak on the extracted core
+   On the extracted core the output at Vdd = 0 is 0.5 to 1.1 dB lower than on the schematic at tt,
+   ff_cold and ff_hot, but 0.9 dB higher at ss_cold (-28.1 against -29.0 dB of A(1.1 V)) and 0.1 dB
+   higher at ss_hot. The extraction puts 0.01 fF between G and D, and 139 fF between the drain and
+   source columns of M2 and 326 fF from S to VSS, almost all of it between the generated cells'
+   own finger columns. The leak stays below -25 dB at every corner, and the worst corner (ff_cold)
+   improved from -24.2 to -25.3 dB.
+
+Corner crossings and the sf and fs corners
+------------------------------------------
 
 The crossings of passives against transistors were run outside CI on the whole PA: slow devices
 with bcs passives (ss_cold_bcs, ss_hot_bcs) and fast devices with wcs passives (ff_cold_wcs,
-ff_hot_wcs), each with the supplies and temperature of its corner, through a copy of the
+ff_hot_wcs), each with the supplies and temperature of its corner, through a scratch copy of the
 configuration whose corners were the crossings. With the first cut, the sweep showed the misses of
-the main corners and no new one, and the switch peak reached 1.485 V at ff_cold_wcs. With the
-current design every row of the sweep, loop and startup benches is met at all four crossings. The
-least margins are the output power at ss_hot_bcs (8.20 dBm), the efficiency at ff_hot_wcs (22.6 %,
-15.8 % at 0.5 V) and the phase spread at ff_cold_wcs (6.99 deg). The switch peak is 1.39 V at
-ff_cold_wcs, the loop keeps at least 49.1 MHz (ff_hot_wcs) and 67.4 deg (ss_hot_bcs), and every
-start-up run settles within 0.65 mV.
+the main corners and no new one. With the coupled cascode gate, on the schematic and with the
+driver rail fed ideally, every row of the sweep, loop and startup benches was met at all four.
+
+With the package feed, the 154 pF of driver decoupling and the extracted core, the sweep bench
+was run once more at the four crossings, and at the kit's sf and fs MOS corners at the typical
+supplies and 27 C (sf_tt, fs_tt) and at the low supplies and 85 C (sf_hot, fs_hot), because the
+drive duty rests on a skewed stage (`signoff sim` of the sweep bench on a scratch copy with those
+corners). Every row of the sweep bench is met at all eight. The least margins are the output
+power at ss_hot_bcs (8.45 dBm), the efficiency at ff_hot_wcs (22.8 %, 15.9 % at 0.5 V), the switch
+peak at ff_cold_wcs (1.392 V) and the phase spread at ff_cold_wcs (5.35 deg). The sf and fs corners
+lie inside the main corners: 8.58 and 8.73 dBm at sf_hot and fs_hot, spreads of 3.3 to 4.3 deg,
+switch-gate edges of 44 to 60 ps with rise and fall within 4 ps of each other, and an output at
+Vdd = 0 of -26.0 to -26.3 dB. The loop and startup benches were not rerun at these corners.
 
 Benches and tools
 -----------------

@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed against the specification before the first circuit was drawn, and again
-when the blocks were first joined. Each finding below is a failing case that was worked through by
+The plan was reviewed against the specification before the first circuit was drawn, again when
+the blocks were first joined, and a third time after the coupled cascode gate had met every row on
+the schematic (R14 to R18). Each finding below is a failing case that was worked through by
 hand or shown by a short simulation, the severity that it carried for the plan, the change that
 answers it, and the bench, row or test that covers it now. No limit of the specification was eased
 for any of them.
@@ -117,3 +118,48 @@ for any of them.
        ff_cold) is stated in the README. The RF-averaged Vco error is judged on the whole PA.
      - loop bench (phase_margin, track_bw rows), sweep bench (vco_error row, gate edges and
        driver power printed), track bench
+   * - R14
+     - Drive feedthrough sets much of the main figure. At Vdd = 0 the output still carries
+       -25.6 dB of full scale at -163 deg (tt, schematic), and a leak turned into phase with the main path
+       could flatten the 0.5 to 1.1 V spread while the envelope below 0.5 V degrades. A drawn gate
+       bus could grow the leak.
+     - high
+     - The sweep bench has a point at 0 V and prints the output there against A(1.1 V) and its
+       phase at every corner, and the typ bench prints the spread over 0.2 to 1.1 V. No change was
+       made to buy the 0.5 to 1.1 V spread with the leak. The drawn stack keeps G away from D
+       (0.01 fF between them in the extraction), and the extracted core leaks no more than the
+       schematic (README, design prints).
+     - sweep bench (feedthrough_db, feedthrough_phase_deg), typ bench (pm_spread_low_deg), both on
+       the extracted core
+   * - R15
+     - The phase below 0.5 V is not judged, although an OFDM envelope spends most of its time
+       there. The phase moves 19.5 deg from 0.2 to 1.1 V at tt (schematic).
+     - medium
+     - The typ bench prints the spread over 0.2 to 1.1 V. The EVM's PM term and the statement that
+       the drive is gated while the envelope is at zero wait for the model and the datasheet.
+     - typ bench (pm_spread_low_deg); model bench and datasheet (signoff/pending)
+   * - R16
+     - Every bench fed the driver rail from an ideal source. With 1 nH and 0.5 ohm and the 38 pF of
+       decoupling, the rail rings against the feed, the envelope ratio at ss_hot falls to the
+       limit and the switch peak at ff_cold comes within 30 mV of it.
+     - high
+     - Every bench feeds VDRV and VDDH through 1 nH and 0.5 ohm. The driver's decoupling is 154 pF,
+       and the README states the feed as a supply requirement of the IP.
+     - every bench; sweep bench (envelope_ratio and vds_switch rows; vdrv_ripple_mv, vdrv_min_v,
+       vdrv_max_v, driver_mw, total_eff_pct printed)
+   * - R17
+     - The output network does no filtering, so H2 at RFOUT is about -11 dBc.
+     - medium
+     - H2 and H3 are printed. A trap at twice the carrier waits until the whole specification is
+       built, because it costs output power where the margin is least (ss_hot).
+     - sweep bench (h2_dbc, h3_dbc printed)
+   * - R18
+     - The switch turns on hard with the 1.21 pF on S still charged to 1.0 to 1.3 V, which dumps
+       about 2 mW through M1 each cycle and biases M1 for hot carriers at every turn-on.
+     - medium
+     - M1's Vds at the switch gate's 10 % point is printed. Removing the capacitor or halving it
+       was run at tt, ss_hot and ff_cold, and both fail the phase-spread and switch-peak rows, so
+       the capacitor stays (design notes). The turn-on Vds barely moves with it, because the drain
+       is still high at turn-on in this sub-optimum class-E. The hot-carrier lifetime of the
+       switch is not assessed.
+     - sweep bench (turnon_vds_v printed; pm_spread and vds_switch rows)

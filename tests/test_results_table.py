@@ -1,0 +1,60 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+TOOLS = os.path.join(os.path.dirname(__file__), "..", "tools")
+sys.path.insert(0, TOOLS)
+import results_table  # noqa: E402
+
+
+def post_log(folder, bench, corner, text):
+    path = folder / bench / corner
+    path.mkdir(parents=True, exist_ok=True)
+    (path / "post.log").write_text(text)
+
+
+def test_each_figure_lands_in_its_own_corner(tmp_path):
+    post_log(tmp_path, "sweep", "ss_hot", "pout_dbm = 8.25\n")
+    post_log(tmp_path, "sweep", "ff_cold", "pout_dbm = 10.5\n")
+    lines = results_table.table("rows", results_table.collect([str(tmp_path)])).splitlines()
+    power = next(line for line in lines if line.startswith("| output power"))
+    assert [text.strip() for text in power.split("|")[3:8]] == ["", "", "8.25", "10.50", ""]
+
+
+def test_a_later_folder_wins(tmp_path):
+    first, second = tmp_path / "first", tmp_path / "second"
+    post_log(first, "typ", "tt", "pm_spread_deg = 6\n")
+    post_log(second, "typ", "tt", "pm_spread_deg = 5\n")
+    runs = results_table.collect([str(first), str(second)])
+    assert runs[("typ", "tt")]["pm_spread_deg"] == 5
+
+
+@pytest.mark.parametrize("text", ["pout_dbm = nine\n", "pout_dbm 9\n", "sweep tt: pout_dbm=9\n"])
+def test_garbled_post_log_fails(tmp_path, text):
+    post_log(tmp_path, "sweep", "tt", text)
+    result = subprocess.run([sys.executable, os.path.join(TOOLS, "results_table.py"), "rows", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 1 and "results_table:" in result.stderr and not result.stdout
+
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(results_table.TableError):
+        results_table.collect([str(tmp_path / "missing")])
+
+
+def test_mismatch_picks_the_worst_sample_in_either_order(tmp_path):
+    post_log(tmp_path, "track", "tt_sample_1", "vco_error_mv = 6.5\n")
+    post_log(tmp_path, "track", "tt_sample_2", "vco_error_mv = 2.0\n")
+    post_log(tmp_path, "track", "ss_hot_sample_1", "vco_error_mv = 1.0\n")
+    post_log(tmp_path, "track", "ss_hot_sample_2", "vco_error_mv = 9.25\n")
+    text = results_table.mismatch_table(results_table.collect_samples([str(tmp_path)]))
+    assert "| tt | 2 | 6.50 | 1 |" in text
+    assert "| ss_hot | 2 | 9.25 | 2 |" in text
+
+
+def test_mismatch_without_samples_fails(tmp_path):
+    post_log(tmp_path, "sweep", "tt", "pout_dbm = 9\n")
+    with pytest.raises(results_table.TableError):
+        results_table.collect_samples([str(tmp_path)])

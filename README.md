@@ -23,88 +23,221 @@ III).
 ```
 
 RFIN idles low. The driver has an even number of inverters, so an idle drive leaves the switch off.
-VDDH must be present whenever VENV is above 0.3 V.
+The switch gate is coupled onto the cascode gate through 1.72 pF, so the cascode gains overdrive
+while the switch conducts. The loop still sets the RF average of VCO, and the control law is
+unchanged.
+
+## Pins and supplies
+
+| pin | range | feed that the IP is designed for |
+|---|---|---|
+| VENV | 0 to 1.1 V, the envelope | at most 1 ohm from the envelope source |
+| VDRV | 1.08 to 1.32 V, the driver rail | 1 nH and 0.5 ohm in series (bond wire and pad) |
+| VDDH | 3.0 to 3.6 V, the control rail | 1 nH and 0.5 ohm in series (bond wire and pad) |
+| VC | 1.4 V | 50 ohm |
+| RFIN | 0 to VDRV, 2.6 GHz, idles low | 50 ohm |
+| RFOUT | into 50 ohm | |
+| VSS | ground | |
+
+The driver's 154 pF of on-chip decoupling is sized for the VDRV feed above. With the first 38 pF the
+rail rang against that feed and the envelope ratio at ss_hot fell to its limit (doc/design_notes.rst),
+so a feed with more inductance needs its own check on the sweep bench. VDDH must be present whenever
+VENV is above 0.3 V. Every bench feeds the rails this way.
 
 ## Blocks
 
-| block | file | ports | contents |
-|---|---|---|---|
-| pa_driver | circuits/pa_driver.sp | IN OUT VDRV VSS | six sg13_lv inverters, stage 5 skewed for a 56 % switch-gate duty, last stage sized for the switch and the coupling capacitor, 38 pF of VDRV decoupling |
-| pa_stack | circuits/pa_stack.sp | D G S VCO VSS | M1 sg13_lv 950/0.13 um, M2 sg13_hv 830/0.45 um, 5 pF cap_cmim bypass on VCO, 1.72 pF from G to VCO, 1.21 pF from S to VSS |
-| pa_autobias | circuits/pa_autobias.sp | VENV VC VCO FB VDDH VSS | constant-gm bias with start-up, PMOS-input two-stage Miller op-amp, summer of six 3 by 57 um rppd units |
-| pa_loadnet | circuits/pa_loadnet.sp | D X RFOUT VENV VSS | Csh, C0 and 40 pF of VENV decoupling, all cap_cmim |
-| pa_outnet | circuits/pa_outnet.sp | VENV D X | coils Lp and L0 as series L and R with Q = 10 at 2.6 GHz |
+| block | file | ports | contents | drawn |
+|---|---|---|---|---|
+| pa_driver | circuits/pa_driver.sp | IN OUT VDRV VSS | six sg13_lv inverters, stage 5 skewed for a 56 % switch-gate duty, last stage sized for the switch and the coupling capacitor, 154 pF of VDRV decoupling | no |
+| pa_stack | circuits/pa_stack.sp | D G S VCO VSS | M1 sg13_lv 950/0.13 um, M2 sg13_hv 830/0.45 um, 5 pF cap_cmim bypass on VCO, 1.72 pF from G to VCO, 1.21 pF from S to VSS | layout/pa_stack.tcl |
+| pa_autobias | circuits/pa_autobias.sp | VENV VC VCO FB VDDH VSS | constant-gm bias with start-up, PMOS-input two-stage Miller op-amp, summer of six 3 by 57 um rppd units | layout/pa_autobias.tcl |
+| pa_loadnet | circuits/pa_loadnet.sp | D X RFOUT VENV VSS | Csh, C0 and 40 pF of VENV decoupling, all cap_cmim | no |
+| pa_outnet | circuits/pa_outnet.sp | VENV D X | coils Lp and L0 as series L and R with Q = 10 at 2.6 GHz | no |
 
-circuits/pa_top.sp joins the blocks (VCO and FB at the cascode gate) and is included by every bench.
+circuits/pa_top.sp joins the blocks (VCO and FB at the cascode gate), carries the wire loads
+between them, and is included by every bench.
+
+## Drawn core
+
+The stack and the control circuit are drawn by two Magic Tcl scripts on the kit's device
+generators with hand-placed wiring. `make layout` writes build/layout/pa_stack.gds and
+build/layout/pa_autobias.gds. Neither the GDS nor any extraction is committed.
+
+| cell | area | size | wiring capacitance | own row, worst corner |
+|---|---|---|---|---|
+| pa_stack | 8953 um2 | 136.5 by 65.6 um | 781 fF | stack resistance at Vdd = 0.5 V, 10.15 ohm at ss_hot (at most 15) |
+| pa_autobias | 7432 um2 | 85.8 by 86.6 um | 732 fF | DC Vco error alone, 0.89 mV at ff_cold (at most 30) |
+
+In pa_stack, M2 lies above M1 with the drain strap on Metal3 to Metal5 along the top edge, the S
+strap joins M2's source to M1's drain through a Metal4 bridge, and M1's source strap carries VSS.
+The G bus runs on Metal3 under M1 straight to the coupling capacitor, so it never passes the drain
+(0.01 fF from G to D in the extraction). The bypass units sit beside M2's gate column. In
+pa_autobias the input pair is a common-centroid quad in its own n-well on the tail net, the mirror
+is interdigitated (A B B A), the larger device of the constant-gm pair is split on both sides of
+the smaller one in wells on its source net, and the six summer units lie side by side with a
+dummy at each end. The Miller capacitor sits over the output stage's load devices.
+
+![pa_stack](doc/pa_stack_layout.png)
+
+![pa_autobias](doc/pa_autobias_layout.png)
+
+The pictures are made by `$PYTHON_EXE tools/layout_png.py build/layout/CELL.gds CELL doc/CELL_layout.png`.
+
+Each drawn block has a configuration of kind analog (signoff/pa_stack.toml, signoff/pa_autobias.toml)
+with the PA's five corners, DRC, LVS, its own row on the extracted block and, for pa_stack, the layout
+fault. Both end in SIGNOFF PASS. signoff/pa.toml simulates the whole PA on the extracted core.
+Magic writes every gate finger as a transistor of its own, which is six times slower to simulate and
+differs from the kit's multi-finger device (doc/design_notes.rst), so `make extract` joins each
+transistor's fingers into one instance with tools/merge_fingers.py and keeps every extracted
+capacitor, and signoff/pa.toml names that netlist as the extraction of each drawn cell.
 
 ## Results
 
-All figures are from the schematic (kit models, junction areas from the kit's wrappers, estimated
-wire loads), made by `signoff sim signoff/pa.toml BENCH --corner CORNER` on the circuits of the
-commit that adds the coupled cascode gate. The track row is the worst of 30 fixed-seed mismatch
-samples at tt (`--samples 30`). Every transistor row is met at every corner. The model rows (phase
-agreement and EVM) have no bench yet.
+All figures below were made on the circuits and layouts of commit f705345, which later commits
+leave unchanged. The rows on the extracted core come from `signoff run signoff/pa.toml` (SIGNOFF
+OPEN, with only the model row open), and the schematic rows from
+`signoff sim signoff/pa.toml BENCH --corner CORNER --schematic`. The tables are written by
+`tools/results_table.py` from those runs' folders. Every row of the specification that has a bench
+is met at every corner, on the schematic and on the extracted core. The Vco error with mismatch has
+its own table below.
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
-|---|---|---|---|---|---|---|---|
-| output power at 1.1 V (dBm) | >= 8 | 9.48 | 9.63 | 8.18 | 10.29 | 8.60 | sweep |
-| drain efficiency at 1.1 V (%) | >= 20 | 28.4 | 32.9 | 24.8 | 31.5 | 23.4 | sweep |
-| drain efficiency at 0.5 V (%), stretch | >= 15 | 22.5 | 26.2 | 17.4 | 26.6 | 16.5 | sweep |
-| switch peak Vds (V) | <= 1.5 | 1.26 | 1.18 | 1.17 | 1.40 | 1.29 | sweep |
-| cascode peak Vds (V) | <= 3.6 | 1.23 | 1.10 | 1.06 | 1.31 | 1.17 | sweep |
-| cascode peak Vgd (V) | <= 3.6 | 1.72 | 1.72 | 1.65 | 1.77 | 1.64 | sweep |
-| phase spread, 0.5 to 1.1 V (deg) | <= 8 | 5.95 | 4.39 | 4.52 | 7.43 | 6.18 | sweep |
-| AM error from best line (% of full scale) | <= 5 | 0.36 | 0.15 | 0.53 | 0.28 | 0.48 | sweep |
-| envelope ratio A(0.5 V)/A(1.1 V) | 0.35 to 0.60 | 0.392 | 0.383 | 0.364 | 0.413 | 0.382 | sweep |
-| phase spread, fine sweep (deg) | <= 8 | 5.95 | | | | | typ |
-| Vco error, 0.3 to 1.1 V (mV) | <= 30 | 0.13 | 0.25 | 0.89 | 0.56 | 0.22 | sweep |
-| Vco error with mismatch (mV) | <= 30 | 8.76 | | | | | track |
-| tracking bandwidth (MHz) | >= 30 | 63.9 | 54.2 | 49.8 | 82.3 | 73.4 | loop |
-| phase margin (deg) | >= 55 | 70.9 | 73.7 | 73.2 | 67.6 | 66.7 | loop |
-| Vco error after start-up (mV) | <= 30 | 0.19 | 0.06 | 0.35 | 0.66 | 0.28 | startup |
-| control-rail current (mA) | <= 3 | 1.48 | | | | | sweep |
-| Vco error after start-up from steady rails (mV), project row | <= 30 | 0.19 | 0.06 | 0.35 | 0.66 | 0.28 | startup |
-| VENV current with the drive idle (mA), project row | <= 1 | 0.020 | 0.018 | 0.018 | 0.022 | 0.019 | startup |
+Extracted core (pa_stack and pa_autobias from their layouts, the rest from the schematic):
 
-The tightest margins are the output power at ss_hot (0.18 dB), the phase spread at ff_cold
-(0.57 deg), the envelope ratio at ss_hot (0.014) and the efficiency at ff_hot.
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| output power at 1.1 V (dBm) | >= 8 | 9.69 | 9.92 | 8.44 | 10.47 | 8.79 |
+| drain efficiency at 1.1 V (%) | >= 20 | 28.6 | 33.4 | 25.1 | 31.6 | 23.4 |
+| drain efficiency at 0.5 V (%), stretch | >= 15 | 22.9 | 26.8 | 17.7 | 26.8 | 16.4 |
+| switch peak Vds (V) | <= 1.5 | 1.268 | 1.188 | 1.148 | 1.406 | 1.292 |
+| cascode peak Vds (V) | <= 3.6 | 1.20 | 1.18 | 1.09 | 1.24 | 1.17 |
+| cascode peak Vgd (V) | <= 3.6 | 1.71 | 1.71 | 1.65 | 1.76 | 1.63 |
+| phase spread, 0.5 to 1.1 V (deg) | <= 8 | 4.00 | 2.26 | 2.19 | 5.77 | 4.13 |
+| AM error from best line (% of full scale) | <= 5 | 0.37 | 0.16 | 0.56 | 0.29 | 0.48 |
+| envelope ratio A(0.5 V)/A(1.1 V) | 0.35 to 0.60 | 0.390 | 0.380 | 0.361 | 0.410 | 0.378 |
+| phase spread, fine sweep (deg) | <= 8 | 4.00 |  |  |  |  |
+| Vco error, 0.3 to 1.1 V (mV) | <= 30 | 0.56 | 0.22 | 0.75 | 0.96 | 0.38 |
+| tracking bandwidth (MHz) | >= 30 | 64.4 | 54.8 | 50.3 | 82.5 | 73.6 |
+| phase margin (deg) | >= 55 | 70.4 | 73.1 | 72.6 | 67.3 | 66.3 |
+| Vco error after start-up (mV) | <= 30 | 0.19 | 0.06 | 0.35 | 0.66 | 0.28 |
+| control-rail current (mA) | <= 3 | 1.34 | 1.08 | 1.42 | 1.35 | 1.77 |
+| Vco error from a steady rail (mV), project row | <= 30 | 0.19 | 0.06 | 0.35 | 0.66 | 0.28 |
+| VENV current, drive idle (mA), project row | <= 1 | 0.020 | 0.018 | 0.018 | 0.022 | 0.019 |
 
-Printed for design and not judged (sweep bench): switch-gate edges of 45 and 46 ps at tt and 68 and
-71 ps at ss_hot, and a driver-rail power of 29.6 mW at tt and 37.3 mW at ff_cold. The driver
-charges the coupling capacitor as well as the switch gate, and this power is outside the drain
-efficiency, which is taken on VENV alone. The VENV current with the drive idle is -20 uA at tt
-(the summer's current back into the envelope source).
+Schematic:
 
-One sweep point takes about 14 s on one thread (a tt sweep of nine points took 124 s). The whole of
-`.ci/run` on a clean clone took 6.1 minutes on 8 cores (30 CPU minutes), with the 30 mismatch
-samples and both planted faults, before the coupled cascode gate was added.
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| output power at 1.1 V (dBm) | >= 8 | 9.65 | 9.81 | 8.37 | 10.45 | 8.80 |
+| drain efficiency at 1.1 V (%) | >= 20 | 28.5 | 32.7 | 24.8 | 31.7 | 23.7 |
+| drain efficiency at 0.5 V (%), stretch | >= 15 | 22.4 | 25.6 | 17.1 | 26.7 | 16.6 |
+| switch peak Vds (V) | <= 1.5 | 1.290 | 1.207 | 1.170 | 1.432 | 1.311 |
+| cascode peak Vds (V) | <= 3.6 | 1.26 | 1.24 | 1.13 | 1.32 | 1.21 |
+| cascode peak Vgd (V) | <= 3.6 | 1.71 | 1.71 | 1.65 | 1.76 | 1.64 |
+| phase spread, 0.5 to 1.1 V (deg) | <= 8 | 5.72 | 4.00 | 4.17 | 7.27 | 5.96 |
+| AM error from best line (% of full scale) | <= 5 | 0.37 | 0.14 | 0.55 | 0.29 | 0.48 |
+| envelope ratio A(0.5 V)/A(1.1 V) | 0.35 to 0.60 | 0.389 | 0.378 | 0.359 | 0.411 | 0.379 |
+| phase spread, fine sweep (deg) | <= 8 | 5.72 |  |  |  |  |
+| Vco error, 0.3 to 1.1 V (mV) | <= 30 | 0.17 | 0.23 | 0.88 | 0.64 | 0.24 |
+| tracking bandwidth (MHz) | >= 30 | 63.4 | 53.6 | 49.3 | 81.7 | 72.9 |
+| phase margin (deg) | >= 55 | 71.3 | 74.2 | 73.7 | 68.1 | 67.1 |
+| Vco error after start-up (mV) | <= 30 | 0.19 | 0.06 | 0.35 | 0.66 | 0.28 |
+| control-rail current (mA) | <= 3 | 1.47 | 1.13 | 1.45 | 1.51 | 1.85 |
+| Vco error from a steady rail (mV), project row | <= 30 | 0.19 | 0.06 | 0.35 | 0.66 | 0.28 |
+| VENV current, drive idle (mA), project row | <= 1 | 0.020 | 0.018 | 0.018 | 0.022 | 0.019 |
+
+The control-rail current binds at tt alone; the other corners are printed. The tightest margins on
+the extracted core are the output power at ss_hot (0.44 dB), the efficiency at ff_hot (3.4 points),
+the envelope ratio at ss_hot (0.011) and the switch peak at ff_cold (94 mV).
+
+### Mismatch
+
+@@MISMATCH@@
+
+### Design prints
+
+These are printed by the sweep and typ benches and judged by no row. Extracted core:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| output at Vdd = 0 against A(1.1 V) (dB) | -26.1 | -28.1 | -26.6 | -25.3 | -25.9 |
+| phase at Vdd = 0 (deg) | -157 | 121 | 106 | -95 | -176 |
+| phase spread, 0.2 to 1.1 V (deg) | 14.9 |  |  |  |  |
+| H2 at 1.1 V (dBc) | -10.7 | -12.9 | -12.7 | -10.2 | -11.0 |
+| H3 at 1.1 V (dBc) | -26.7 | -32.4 | -28.7 | -24.4 | -20.8 |
+| efficiency over all rails at 1.1 V (%) | 14.4 | 18.4 | 13.3 | 14.9 | 12.5 |
+| driver-rail power at 1.1 V (mW) | 27.8 | 20.7 | 20.3 | 34.9 | 23.0 |
+| control-rail power at 1.1 V (mW) | 4.4 | 3.2 | 4.2 | 4.7 | 5.2 |
+| driver-rail ripple at the pins, 1.1 V (mV p-p) | 23 | 16 | 15 | 32 | 22 |
+| driver rail at the pins, least (V) | 1.131 | 1.027 | 1.028 | 1.234 | 1.013 |
+| driver rail at the pins, greatest (V) | 1.230 | 1.102 | 1.102 | 1.357 | 1.108 |
+| M1 Vds at the gate's 10 % point, 1.1 V (V) | 1.15 | 1.07 | 1.03 | 1.27 | 1.23 |
+| switch-gate rise, 10 to 90 % (ps) | 45 | 63 | 68 | 32 | 48 |
+| switch-gate fall, 90 to 10 % (ps) | 45 | 66 | 70 | 31 | 49 |
+
+Schematic:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| output at Vdd = 0 against A(1.1 V) (dB) | -25.6 | -29.0 | -26.7 | -24.2 | -24.8 |
+| phase at Vdd = 0 (deg) | -163 | 116 | 100 | -97 | -178 |
+| phase spread, 0.2 to 1.1 V (deg) | 19.5 |  |  |  |  |
+| H2 at 1.1 V (dBc) | -11.0 | -13.6 | -13.2 | -10.5 | -11.1 |
+| H3 at 1.1 V (dBc) | -30.4 | -25.1 | -28.1 | -28.6 | -22.5 |
+| efficiency over all rails at 1.1 V (%) | 13.9 | 17.7 | 12.9 | 14.4 | 12.3 |
+| driver-rail power at 1.1 V (mW) | 29.0 | 21.5 | 21.1 | 36.6 | 24.1 |
+| control-rail power at 1.1 V (mW) | 4.8 | 3.4 | 4.3 | 5.4 | 5.5 |
+| driver-rail ripple at the pins, 1.1 V (mV p-p) | 24 | 17 | 16 | 34 | 24 |
+| driver rail at the pins, least (V) | 1.127 | 1.025 | 1.026 | 1.230 | 1.009 |
+| driver rail at the pins, greatest (V) | 1.232 | 1.103 | 1.103 | 1.359 | 1.109 |
+| M1 Vds at the gate's 10 % point, 1.1 V (V) | 1.15 | 1.07 | 1.03 | 1.27 | 1.23 |
+| switch-gate rise, 10 to 90 % (ps) | 48 | 67 | 72 | 34 | 51 |
+| switch-gate fall, 90 to 10 % (ps) | 47 | 70 | 74 | 33 | 52 |
+
+The output at Vdd = 0 is drive feedthrough. On the extracted core it stays below -25 dB of A(1.1 V)
+at every corner and is lower than on the schematic at tt, ff_cold and ff_hot, but 0.9 dB higher at
+ss_cold and 0.1 dB higher at ss_hot (doc/design_notes.rst). The efficiency over all rails counts the driver and control rails as well as VENV,
+and the driver rail draws more than the PA delivers. H2 is not filtered by the output network.
+
+One sweep point takes about 22 s on one thread (tt, schematic: 221 s for the ten points).
 
 ## Use
 
 On a fresh machine, from the project's root:
 
 ```
-make typ     # fine sweep at tt, amplitude and phase from 0 to 1.1 V
-make test    # measurement tests, then signoff run on every configuration in signoff/
+make layout    # the drawn core, build/layout/{cell}.gds
+make extract   # signoff extract on both cells, and the fingers joined for the whole-PA runs
+make typ       # fine sweep at tt, amplitude and phase from 0 to 1.1 V
+make corners   # every bench at every corner, and 30 mismatch samples at each of the five corners
+make test      # measurement tests, layout, extraction, then signoff run on every configuration
 ```
 
-`make corners` runs every bench at every corner. `bash .ci/run` installs the Python packages, prints
-signoff/pending and runs `make test`.
+`bash .ci/run` installs the system and Python packages, prints signoff/pending and runs `make test`.
 
-The tools needed are ngspice 45, Python 3 with NumPy and pytest, the IHP SG13G2 kit under
-$PDK_ROOT, and `signoff`, the sign-off command. Its last line is the verdict. Only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
+The tools needed are ngspice 45, Magic, Netgen, KLayout, Python 3 with NumPy and pytest, the IHP
+SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command. Its last line is the verdict.
+Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 
 ## Faults
 
-Two circuit faults are planted by signoff in a copy of the project, each from a patch in
-tests/faults/: the Miller capacitor returned to VSS must fail the phase-margin row, and the summer's
-weights swapped must fail the start-up row. The layout fault waits for the drawn core.
+Each fault is planted by signoff in a copy of the project from a patch in tests/faults/.
+
+| fault | patches | build | must fail |
+|---|---|---|---|
+| Miller capacitor returned to VSS | circuits/pa_autobias.sp, layout/pa_autobias.tcl | make extract | phase margin (signoff/pa.toml) |
+| summer weights swapped | circuits/pa_autobias.sp, layout/pa_autobias.tcl | make extract | start-up (signoff/pa.toml), DC Vco error (signoff/pa_autobias.toml) |
+| bypass bottom plate off VSS | layout/pa_stack.tcl | make build/layout/pa_stack.gds | LVS (signoff/pa_stack.toml) |
+
+The circuit faults patch the schematic and the layout script together, because the whole PA is
+simulated from the extracted layout. Their build remakes the extraction as well as the layout.
 
 ## Open items
 
 signoff/pending lists every part of the specification not built yet: the model and EVM benches, the
-drawn core, the layout fault and the datasheet, and two design prints of the sweep bench that
-cannot be measured as it stands. `.ci/run` prints it. doc/design_review.rst holds the review of the plan, and
-doc/design_notes.rst the failures met while building the circuit, the attempts on the rows that
-missed in the first cut, and the runs at the crossings of passives against transistors.
+circuit fault that must move a figure of the model, the datasheet, and two design prints of the
+sweep bench that cannot be measured as it stands. `.ci/run` prints it. doc/design_review.rst holds
+the reviews of the plan, and doc/design_notes.rst the failures met while building the circuit and
+the layout, the attempts on the rows that missed in the first cut, and the runs at the corner
+crossings and the kit's sf and fs corners.
+
+@@CI@@
