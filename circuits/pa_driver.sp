@@ -27,7 +27,7 @@ XCW5 n5 VSS cparasitic c=10f
 XCW6 OUT VSS cparasitic c=45f
 
 * rail decoupling, 16 units of 9.6 pf (154 pf) behind the package feed of 1 nh and 0.5 ohm;
-* 38 pf let the rail ring and sag enough to fail the envelope ratio at ss_hot
+* 38 pf let the rail ring against the feed and left the envelope ratio at ss_hot on its limit
 XCD1 VDRV VSS cap_cmim w=80u l=80u
 XCD2 VDRV VSS cap_cmim w=80u l=80u
 XCD3 VDRV VSS cap_cmim w=80u l=80u

@@ -244,3 +244,12 @@ rppd temperature coefficient
    Before the summer was trusted over temperature, a DC run of one 3 by 57 um rppd unit on the
    typical resistor corner gave 4.910, 4.944 and 4.998 kohm at -20, 27 and 85 C, about 170 ppm/K,
    which is the model's tc1. The resistor keeps its temperature coefficient in ngspice.
+
+Circuit faults in a drawn block
+   The two control-circuit faults patch circuits/pa_autobias.sp and layout/pa_autobias.tcl
+   together. In signoff/pa.toml their build is make extract, not make layout alone, because the
+   whole PA is simulated from the netlist with the fingers joined, which a rebuilt GDS leaves
+   stale. With that build both faults were caught (faults check of `signoff run signoff/pa.toml`,
+   36 s). On copies, the patched layouts still match their patched schematics in LVS, so each fault
+   is caught by its row and not by LVS.
+

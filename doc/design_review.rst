@@ -120,15 +120,16 @@ for any of them.
        driver power printed), track bench
    * - R14
      - Drive feedthrough sets much of the main figure. At Vdd = 0 the output still carries
-       -25.6 dB of full scale at -163 deg (tt, schematic), and a leak turned into phase with the main path
-       could flatten the 0.5 to 1.1 V spread while the envelope below 0.5 V degrades. A drawn gate
-       bus could grow the leak.
+       -25.6 dB of full scale at -163 deg (tt, schematic), and a leak turned into phase with the
+       main path could flatten the 0.5 to 1.1 V spread while the envelope below 0.5 V degrades. A
+       drawn gate bus could grow the leak.
      - high
      - The sweep bench has a point at 0 V and prints the output there against A(1.1 V) and its
        phase at every corner, and the typ bench prints the spread over 0.2 to 1.1 V. No change was
        made to buy the 0.5 to 1.1 V spread with the leak. The drawn stack keeps G away from D
-       (0.01 fF between them in the extraction), and the extracted core leaks no more than the
-       schematic (README, design prints).
+       (0.01 fF between them in the extraction). On the extracted core the leak stays below
+       -25 dB at every corner and falls at the worst corner (ff_cold), but rises by 0.9 dB at
+       ss_cold (design notes).
      - sweep bench (feedthrough_db, feedthrough_phase_deg), typ bench (pm_spread_low_deg), both on
        the extracted core
    * - R15

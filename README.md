@@ -93,8 +93,8 @@ capacitor, and signoff/pa.toml names that netlist as the extraction of each draw
 
 ## Results
 
-All figures below were made on the circuits and layouts of commit f705345, which later commits
-leave unchanged. The rows on the extracted core come from `signoff run signoff/pa.toml` (SIGNOFF
+All figures below were made on the circuits and layouts of commit f705345. Later commits change
+no device, value or layout. The rows on the extracted core come from `signoff run signoff/pa.toml` (SIGNOFF
 OPEN, with only the model row open), and the schematic rows from
 `signoff sim signoff/pa.toml BENCH --corner CORNER --schematic`. The tables are written by
 `tools/results_table.py` from those runs' folders. Every row of the specification that has a bench
@@ -151,7 +151,18 @@ the envelope ratio at ss_hot (0.011) and the switch peak at ff_cold (94 mV).
 
 ### Mismatch
 
-@@MISMATCH@@
+The track bench's Vco error over 30 fixed-seed mismatch samples on the extracted core. The tt
+samples come from `signoff run signoff/pa.toml`, which draws them at tt alone, and the other corners
+from the track command of `make corners` (`signoff sim signoff/pa.toml track --corner ... --samples 30`,
+1099 s on 8 cores, 140 CPU minutes for the 120 samples). The same seed is the worst at every corner.
+
+| corner | samples | worst Vco error (mV) | worst sample | limit |
+|---|---|---|---|---|
+| tt | 30 | 6.64 | 28 | <= 30 |
+| ss_cold | 30 | 5.95 | 28 | <= 30 |
+| ss_hot | 30 | 6.35 | 28 | <= 30 |
+| ff_cold | 30 | 6.34 | 28 | <= 30 |
+| ff_hot | 30 | 6.78 | 28 | <= 30 |
 
 ### Design prints
 
@@ -226,7 +237,7 @@ Each fault is planted by signoff in a copy of the project from a patch in tests/
 |---|---|---|---|
 | Miller capacitor returned to VSS | circuits/pa_autobias.sp, layout/pa_autobias.tcl | make extract | phase margin (signoff/pa.toml) |
 | summer weights swapped | circuits/pa_autobias.sp, layout/pa_autobias.tcl | make extract | start-up (signoff/pa.toml), DC Vco error (signoff/pa_autobias.toml) |
-| bypass bottom plate off VSS | layout/pa_stack.tcl | make build/layout/pa_stack.gds | LVS (signoff/pa_stack.toml) |
+| bypass bottom plate off VSS | layout/pa_stack.tcl | make layout | LVS (signoff/pa_stack.toml) |
 
 The circuit faults patch the schematic and the layout script together, because the whole PA is
 simulated from the extracted layout. Their build remakes the extraction as well as the layout.
