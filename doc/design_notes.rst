@@ -253,3 +253,9 @@ Circuit faults in a drawn block
    36 s). On copies, the patched layouts still match their patched schematics in LVS, so each fault
    is caught by its row and not by LVS.
 
+CI time
+   `bash .ci/run` on a clean clone of commit 8eb5bf2 with an empty HOME took 672 s on 8 cores and
+   66 CPU minutes, with 30 mismatch samples at tt, both circuit faults on the extracted core and
+   the two drawn blocks' configurations. The first cut's CI had taken 6.1 minutes before the core
+   was drawn.
+

@@ -251,4 +251,10 @@ the reviews of the plan, and doc/design_notes.rst the failures met while buildin
 the layout, the attempts on the rows that missed in the first cut, and the runs at the corner
 crossings and the kit's sf and fs corners.
 
-@@CI@@
+## CI time
+
+`bash .ci/run` on a clean clone of commit 8eb5bf2, with an empty HOME, took 672 s on 8 cores
+(66 CPU minutes). The measurement tests took 43 s, and `signoff run signoff/pa.toml` spent 553 s
+on its rows and 30 s on its two faults. The layout, the extraction and the two drawn blocks'
+configurations take the rest. `make corners` adds the mismatch samples at four more corners, about
+140 CPU minutes, and is not part of CI.
