@@ -145,7 +145,7 @@ Finger-by-finger extraction
    from the kit's multi-finger instance of the same total size. For M1 alone at tt, the
    finger-by-finger netlist gave 7 % more saturation current and about 1.5 fF more capacitance
    at S per finger than one ng = 95 instance with the same summed junction areas and perimeters,
-   while the hv cascode agreed within 0.1 %. On the whole PA the phase at Vdd = 0.3 V differed by
+   while the hv cascode's capacitance agreed within 0.1 %. On the whole PA the phase at Vdd = 0.3 V differed by
    16 deg between the two forms. tools/merge_fingers.py joins the fingers of each transistor into
    one multi-finger instance with summed junction areas and perimeters and keeps every extracted
    capacitor, and signoff/pa.toml simulates that netlist (its extracted key). The analog
@@ -238,7 +238,8 @@ Design prints that did not move
 
 Concurrent runs of one bench
    Two 'signoff sim' runs of the same bench at different corners, started together from one
-   project folder, lost their results. Corners of one bench are run one after another.
+   project folder, lost their results. Corners of one bench are run one after another, or each run
+   gets its own folder with `signoff sim --out` (make typ and make corners use one each).
 
 rppd temperature coefficient
    Before the summer was trusted over temperature, a DC run of one 3 by 57 um rppd unit on the
