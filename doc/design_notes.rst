@@ -259,4 +259,6 @@ CI time
    66 CPU minutes, with 30 mismatch samples at tt, both circuit faults on the extracted core and
    the two drawn blocks' configurations. The first cut's CI had taken 6.1 minutes before the core
    was drawn.
+   `make corners` on a clean clone of commit 0136c9d took 2158 s on 8 cores and 197 CPU minutes,
+   most of it the 150 mismatch samples of the track bench.
 

@@ -151,10 +151,11 @@ the envelope ratio at ss_hot (0.011) and the switch peak at ff_cold (94 mV).
 
 ### Mismatch
 
-The track bench's Vco error over 30 fixed-seed mismatch samples on the extracted core. The tt
-samples come from `signoff run signoff/pa.toml`, which draws them at tt alone, and the other corners
-from the track command of `make corners` (`signoff sim signoff/pa.toml track --corner ... --samples 30`,
-1099 s on 8 cores, 140 CPU minutes for the 120 samples). The same seed is the worst at every corner.
+The track bench's Vco error over 30 fixed-seed mismatch samples on the extracted core at each of the
+five corners, from `make corners` on a clean clone of commit 0136c9d (the whole target took 2158 s on
+8 cores, 197 CPU minutes, of which the 150 track samples took most). The 30 samples at tt agree with
+those of `signoff run signoff/pa.toml`, which draws them at tt alone. The same seed is the worst at
+every corner.
 
 | corner | samples | worst Vco error (mV) | worst sample | limit |
 |---|---|---|---|---|
@@ -256,5 +257,4 @@ crossings and the kit's sf and fs corners.
 `bash .ci/run` on a clean clone of commit 8eb5bf2, with an empty HOME, took 672 s on 8 cores
 (66 CPU minutes). The measurement tests took 43 s, and `signoff run signoff/pa.toml` spent 553 s
 on its rows and 30 s on its two faults. The layout, the extraction and the two drawn blocks'
-configurations take the rest. `make corners` adds the mismatch samples at four more corners, about
-140 CPU minutes, and is not part of CI.
+configurations take the rest. `make corners` is not part of CI.
