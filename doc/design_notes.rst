@@ -187,9 +187,11 @@ Row on a deck with no driver rail (pa_autobias)
    follows the corner through {vddh}.
 
 Leak on the extracted core
-   On the extracted core the output at Vdd = 0 is 0.5 to 1.1 dB lower than on the schematic at tt,
+   On the extracted core (`signoff run signoff/pa.toml`, against `signoff sim --schematic` of the
+   sweep bench) the output at Vdd = 0 is 0.5 to 1.1 dB lower than on the schematic at tt,
    ff_cold and ff_hot, but 0.9 dB higher at ss_cold (-28.1 against -29.0 dB of A(1.1 V)) and 0.1 dB
-   higher at ss_hot. The extraction puts 0.01 fF between G and D, and 139 fF between the drain and
+   higher at ss_hot. The extraction (`signoff extract signoff/pa_stack.toml pa_stack`) puts 0.01 fF
+   between G and D, and 139 fF between the drain and
    source columns of M2 and 326 fF from S to VSS, almost all of it between the generated cells'
    own finger columns. The leak stays below -25 dB at every corner, and the worst corner (ff_cold)
    improved from -24.2 to -25.3 dB.
@@ -261,4 +263,10 @@ CI time
    was drawn.
    `make corners` on a clean clone of commit 0136c9d took 2158 s on 8 cores and 197 CPU minutes,
    most of it the 150 mismatch samples of the track bench.
+
+Row status on a partly extracted PA
+   signoff reports the whole-PA rows as met on the schematic, and writes schematic in the netlist
+   column of values.csv, while pa_driver, pa_loadnet and pa_outnet stay schematic. Its notes line
+   names exactly those three as simulated from the SPICE netlist, and the runs' cells.spice holds
+   the extracted pa_stack and pa_autobias, so the README marks these figures as extracted.
 
