@@ -325,3 +325,71 @@ def test_missing_vector_is_an_error():
     data = measure.read_wrdata(os.path.join(CASES, "complex_pair.dat"))
     with pytest.raises(MeasureError):
         measure.vector(data, "vco", "complex_pair.dat")
+
+
+# envelope track and step delay
+
+EDGE = 0.5e-9
+
+
+def ramp(time, start):
+    return np.clip((time - start) / EDGE, 0.0, 1.0)
+
+
+def carrier(amplitude, time):
+    return amplitude * np.cos(2 * math.pi * F0 * time + 0.4)
+
+
+def test_envelope_track_follows_a_known_amplitude():
+    time = uneven_time(20e-9, count=60000)
+    amplitude = 0.3 + 0.6 * ramp(time, 10e-9)
+    centres, track = measure.envelope_track(time, carrier(amplitude, time), F0, 1e-9, 19e-9)
+    assert centres[1] - centres[0] == pytest.approx(1 / (8 * F0))
+    assert centres[0] == pytest.approx(1e-9 + 0.5 / F0)
+    assert np.allclose(track[centres < 9.5e-9], 0.3, rtol=3e-3)
+    assert np.allclose(track[centres > 11e-9], 0.9, rtol=3e-3)
+
+
+@pytest.mark.parametrize("delay", [100e-12, 300e-12, 1.2e-9])
+def test_step_delay_of_a_delayed_carrier(delay):
+    time = uneven_time(40e-9, count=120000)
+    amplitude = 0.4 + 0.4 * ramp(time, 15e-9 + delay)
+    reference = 0.5 + 0.5 * ramp(time, 15e-9)
+    centres, track = measure.envelope_track(time, carrier(amplitude, time), F0, 5e-9, 39e-9)
+    _, supply = measure.cycle_means(time, reference, F0, 5e-9, 39e-9)
+    windows = ((6e-9, 14e-9), (32e-9, 38e-9), 14e-9, 38e-9)
+    assert measure.step_delay_s(centres, track, supply, *windows) == pytest.approx(delay, abs=8e-12)
+    assert measure.step_delay_s(centres, supply, track, *windows) == pytest.approx(-delay, abs=8e-12)
+
+
+def test_step_delay_of_a_falling_first_order_response_is_its_time_constant():
+    # the area of a first-order response lags its input by exactly the time constant
+    time = np.linspace(0, 60e-9, 240001)
+    tau = 2e-9
+    reference = 1.0 - 0.5 * ramp(time, 15e-9)
+    spacing = time[1] - time[0]
+    amplitude = np.empty_like(time)
+    amplitude[0] = 0.9
+    target = 0.3 + 0.6 * (reference - 0.5) / 0.5
+    for index in range(1, len(time)):
+        amplitude[index] = amplitude[index - 1] + (target[index] - amplitude[index - 1]) * spacing / tau
+    centres, track = measure.envelope_track(time, carrier(amplitude, time), F0, 5e-9, 59e-9)
+    _, supply = measure.cycle_means(time, reference, F0, 5e-9, 59e-9)
+    found = measure.step_delay_s(centres, track, supply, (6e-9, 14e-9), (50e-9, 58e-9), 14e-9, 58e-9)
+    assert found == pytest.approx(tau, rel=0.01)
+
+
+def test_step_delay_refuses_a_flat_track_and_an_empty_window():
+    centres = np.linspace(0, 10e-9, 27)
+    flat = np.full(27, 0.5)
+    stepped = np.where(centres > 5e-9, 1.0, 0.0)
+    with pytest.raises(MeasureError):
+        measure.step_area_s(centres, flat, (0, 4e-9), (6e-9, 10e-9), 0, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.step_area_s(centres, stepped, (20e-9, 30e-9), (6e-9, 10e-9), 0, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.step_area_s(centres[::-1], stepped, (0, 4e-9), (6e-9, 10e-9), 0, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.step_area_s(centres, stepped[:-1], (0, 4e-9), (6e-9, 10e-9), 0, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.cycle_centres(F0, 0, 0.9 / F0)

@@ -369,3 +369,29 @@ def test_typ_fails_on_a_missing_zero_point(tmp_path):
     code, figures, error = run_post("typ", tmp_path)
     assert code == 1 and figures == {}
     assert "typ_0.00.dat" in error
+
+
+def test_fixedbias_figures_and_held_gate(tmp_path):
+    for volts in pa_post.SWEEP_POINTS:
+        sweep_point(tmp_path, "fixedbias", volts, leak=FEEDTHROUGH_V if volts == 0 else 0.0,
+                    offsets={"vco": 1.8 - (volts + 0.7 + 0.001 * volts) + 0.01 * volts})
+    code, figures, error = run_post("fixedbias", tmp_path)
+    assert code == 0, error
+    assert figures["pout_dbm"] == pytest.approx(10 * math.log10(3.3 ** 2 / 100 / 1e-3), abs=0.01)
+    assert figures["drain_eff_pct"] == pytest.approx(100 * (3.3 ** 2 / 100) / (1.1 * 0.055), rel=1e-3)
+    assert figures["drain_eff_low_pct"] == pytest.approx(100 * (1.5 ** 2 / 100) / (0.5 * 0.025), rel=1e-3)
+    assert figures["pm_spread_deg"] == pytest.approx(6.0, abs=0.05)
+    assert figures["envelope_ratio"] == pytest.approx(1.5 / 3.3, rel=1e-3)
+    assert figures["vco_1p10_v"] == pytest.approx(1.811, abs=1e-6)
+    assert figures["vco_0p50_v"] == pytest.approx(1.805, abs=1e-6)
+    assert figures["feedthrough_db"] == pytest.approx(20 * math.log10(FEEDTHROUGH_V / 3.3), abs=0.01)
+    assert "vco_error_mv" not in figures
+
+
+def test_fixedbias_fails_on_a_missing_point(tmp_path):
+    for volts in pa_post.SWEEP_POINTS:
+        if volts != 0.5:
+            sweep_point(tmp_path, "fixedbias", volts, leak=FEEDTHROUGH_V if volts == 0 else 0.0)
+    code, figures, error = run_post("fixedbias", tmp_path)
+    assert code == 1 and figures == {}
+    assert "fixedbias_0.50.dat" in error

@@ -58,3 +58,22 @@ def test_mismatch_without_samples_fails(tmp_path):
     post_log(tmp_path, "sweep", "tt", "pout_dbm = 9\n")
     with pytest.raises(results_table.TableError):
         results_table.collect_samples([str(tmp_path)])
+
+
+def test_the_model_bench_is_read_from_its_command_log(tmp_path):
+    path = tmp_path / "model" / "ff_hot"
+    path.mkdir(parents=True)
+    (path / "command.log").write_text("phase_error_deg = 0.125\nevm_db = -22.5\n")
+    lines = results_table.table("rows", results_table.collect([str(tmp_path)])).splitlines()
+    row = next(line for line in lines if line.startswith("| model phase"))
+    assert [text.strip() for text in row.split("|")[3:8]] == ["", "", "", "", "0.12"]
+    evm = next(line for line in lines if line.startswith("| EVM"))
+    assert evm.split("|")[7].strip() == "-22.5"
+
+
+def test_a_garbled_command_log_fails(tmp_path):
+    path = tmp_path / "model" / "tt"
+    path.mkdir(parents=True)
+    (path / "command.log").write_text("model_bench: ngspice exit code 1\n")
+    with pytest.raises(results_table.TableError):
+        results_table.collect([str(tmp_path)])

@@ -328,3 +328,68 @@ def bandwidth_3db(frequency, response):
     log_m = np.log(magnitude[index - 1:index + 1])
     weight = (math.log(target) - log_m[0]) / (log_m[1] - log_m[0])
     return float(math.exp(log_f[0] + weight * (log_f[1] - log_f[0])))
+
+
+def cycle_centres(frequency, start, stop, per_cycle=1):
+    """Centres of one-cycle windows that fit between start and stop, per_cycle of them a period."""
+    if frequency <= 0 or per_cycle < 1 or per_cycle != int(per_cycle):
+        raise MeasureError("frequency must be positive and per_cycle a whole number of 1 or more")
+    period = 1.0 / frequency
+    step = period / per_cycle
+    count = int(math.floor((stop - start - period) / step + 1e-9)) + 1
+    if stop - start < period * (1 - 1e-9):
+        raise MeasureError(f"no whole cycle between {start:.4g} and {stop:.4g} s")
+    return start + 0.5 * period + np.arange(count) * step
+
+
+def envelope_track(time, signal, frequency, start, stop, per_cycle=8):
+    """Amplitude of the fundamental over one-cycle windows from start to stop, at the windows' centres.
+
+    The windows overlap (per_cycle a period) because a single window's amplitude carries a ripple at
+    twice the carrier while the envelope moves, and the overlap averages it out of a step's area.
+    """
+    centres = cycle_centres(frequency, start, stop, per_cycle)
+    half = 0.5 / frequency
+    amplitudes = [abs(fundamental(time, signal, frequency, 1, stop=centre + half)) for centre in centres]
+    return centres, np.array(amplitudes)
+
+
+def cycle_means(time, signal, frequency, start, stop, per_cycle=8):
+    """Mean of a signal over one-cycle windows from start to stop, at the windows' centres."""
+    centres = cycle_centres(frequency, start, stop, per_cycle)
+    half = 0.5 / frequency
+    return centres, np.array([window_mean(time, signal, centre - half, centre + half) for centre in centres])
+
+
+def step_area_s(centres, values, before, after, start, stop):
+    """Area above a step response normalised from its level over `before` to that over `after`.
+
+    For a step at t0 that the response follows after a delay d, the area from start to stop is
+    (t0 - start) + d, so the difference of two such areas over the same span is a delay.
+    """
+    centres = np.asarray(centres, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if centres.ndim != 1 or len(centres) != len(values) or len(centres) < 3:
+        raise MeasureError("a step track needs three or more centres and as many values")
+    if np.any(np.diff(centres) <= 0):
+        raise MeasureError("the centres of a step track must rise strictly")
+    levels = []
+    for low, high in (before, after):
+        inside = (centres >= low) & (centres <= high)
+        if not np.any(inside):
+            raise MeasureError(f"no point of the track between {low:.4g} and {high:.4g} s")
+        levels.append(float(np.mean(values[inside])))
+    step = levels[1] - levels[0]
+    if abs(step) <= 1e-6 * max(abs(levels[0]), abs(levels[1]), 1e-30):
+        raise MeasureError("the track does not step between its two levels")
+    span = (centres >= start) & (centres < stop)
+    if np.count_nonzero(span) < 2:
+        raise MeasureError(f"the track has too few points between {start:.4g} and {stop:.4g} s")
+    spacing = float(np.mean(np.diff(centres)))
+    return float(np.sum(1.0 - (values[span] - levels[0]) / step) * spacing)
+
+
+def step_delay_s(centres, response, reference, before, after, start, stop):
+    """Delay of a step response behind its reference step, both tracks on the same centres."""
+    return (step_area_s(centres, response, before, after, start, stop)
+            - step_area_s(centres, reference, before, after, start, stop))

@@ -1,6 +1,6 @@
 """Figures of the PA benches from the data files that each deck writes into its run folder.
 
-usage: pa_post.py sweep|typ|track|loop|startup [RUN_FOLDER] [--table]
+usage: pa_post.py sweep|typ|track|loop|startup|fixedbias [RUN_FOLDER] [--table]
 
 The run folder defaults to $SIGNOFF_DIR. Figures are printed as 'name = value'. Any missing
 file, vector or point is an error (exit 1), and nothing is printed for that bench.
@@ -176,6 +176,49 @@ def sweep(folder):
     return figures, design
 
 
+def reference_point(path):
+    """One envelope point of the fixed-bias reference run, which has no control circuit."""
+    data = read_wrdata(path)
+    get = lambda name: vector(data, name, path)  # noqa: E731
+    time = get("time")
+    stop = time[-1]
+    start = stop - MEASURED_CYCLES / CARRIER_HZ
+    output = fundamental(time, get("rfout"), CARRIER_HZ, MEASURED_CYCLES)
+    drive = fundamental(time, get("rfsrc"), CARRIER_HZ, MEASURED_CYCLES)
+    amplitude = abs(output)
+    return {
+        "amplitude": amplitude,
+        "phase": relative_phase_deg(output, drive),
+        "output_w": amplitude ** 2 / (2.0 * LOAD_OHM),
+        "supply_w": average_power(time, get("venvpin"), get("ienv"), start, stop),
+        "driver_w": average_power(time, get("vdrvpin"), get("ivdrv"), start, stop),
+        "vco": window_mean(time, get("vco"), start, stop),
+    }
+
+
+def fixedbias(folder):
+    """The sweep's envelope figures with the cascode gate held by a fixed source (a reference run)."""
+    points = {volts: reference_point(os.path.join(folder, point_file("fixedbias", volts)))
+              for volts in SWEEP_POINTS}
+    full = points[1.1]
+    low = points[0.5]
+    figures = {
+        "pout_dbm": power_dbm(full["amplitude"], LOAD_OHM),
+        "drain_eff_pct": efficiency_pct(full["output_w"], full["supply_w"]),
+        "drain_eff_low_pct": efficiency_pct(low["output_w"], low["supply_w"]),
+    }
+    figures.update(envelope_figures(points))
+    design = {
+        "feedthrough_db": feedthrough_db(points),
+        "vco_1p10_v": full["vco"],
+        "vco_0p50_v": low["vco"],
+    }
+    for volts in SWEEP_POINTS:
+        design[f"phase_{tag(volts)}_deg"] = points[volts]["phase"]
+        design[f"amplitude_{tag(volts)}_v"] = points[volts]["amplitude"]
+    return figures, design
+
+
 def typ(folder):
     points = load_points(folder, "typ", TYP_POINTS)
     figures = {"pm_spread_deg": envelope_figures(points)["pm_spread_deg"]}
@@ -251,7 +294,8 @@ def startup(folder):
     return figures, design
 
 
-BENCHES = {"sweep": sweep, "typ": typ, "track": track, "loop": loop, "startup": startup}
+BENCHES = {"sweep": sweep, "typ": typ, "track": track, "loop": loop, "startup": startup,
+           "fixedbias": fixedbias}
 
 
 def table(design):

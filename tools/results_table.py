@@ -3,8 +3,9 @@
 usage: results_table.py rows|prints|mismatch SPEC_FOLDER [SPEC_FOLDER ...]
 
 SPEC_FOLDER is a 'spec' folder of a signoff run or sim (build/signoff/pa/spec, or the --out folder
-of a sim followed by /spec). Each BENCH/CORNER/post.log in it gives the figures of that run; where
-two folders hold the same run, the later folder wins. A figure that no folder holds is printed as
+of a sim followed by /spec). Each BENCH/CORNER/post.log in it gives the figures of that run (for
+the command bench model, BENCH/CORNER/command.log); where two folders hold the same run, the later
+folder wins. A figure that no folder holds is printed as
 an empty cell, and a post.log line that is not 'name = number' is an error. The mismatch table
 gives the worst Vco error of the track bench's samples (track/CORNER_sample_N) at each corner.
 """
@@ -34,6 +35,10 @@ ROWS = [
     ("control-rail current (mA)", "<= 3", "sweep", "ictl_ma", "{:.2f}"),
     ("Vco error from a steady rail (mV), project row", "<= 30", "startup", "steady_rail_error_mv", "{:.2f}"),
     ("VENV current, drive idle (mA), project row", "<= 1", "startup", "venv_idle_ma", "{:.3f}"),
+    ("model phase against transistors, 0.55 to 1.05 V (deg)", "<= 1.5", "model", "phase_error_deg", "{:.2f}"),
+    ("model efficiency at 0.5 V over that at 1.1 V, project row", ">= 0.6", "model", "efficiency_ratio",
+     "{:.3f}"),
+    ("EVM through the model (dB), stretch", "<= -25", "model", "evm_db", "{:.1f}"),
 ]
 
 PRINTS = [
@@ -51,6 +56,21 @@ PRINTS = [
     ("M1 Vds at the gate's 10 % point, 1.1 V (V)", "sweep", "turnon_vds_v", "{:.2f}"),
     ("switch-gate rise, 10 to 90 % (ps)", "sweep", "gate_rise_ps", "{:.0f}"),
     ("switch-gate fall, 90 to 10 % (ps)", "sweep", "gate_fall_ps", "{:.0f}"),
+    ("model amplitude against transistors, 0.55 to 1.05 V (% of A(1.1 V))", "model", "amplitude_error_pct",
+     "{:.2f}"),
+    ("model phase spread, 0.5 to 1.1 V (deg)", "model", "pm_spread_deg", "{:.2f}"),
+    ("model phase spread, 0.2 to 1.1 V (deg)", "model", "pm_spread_wide_deg", "{:.1f}"),
+    ("model AM error from best line (% of full scale)", "model", "am_error_pct", "{:.2f}"),
+    ("model drain efficiency at 0.5 V (%)", "model", "drain_eff_low_pct", "{:.1f}"),
+    ("model drain efficiency at 1.1 V (%)", "model", "drain_eff_pct", "{:.1f}"),
+    ("envelope-path delay, step up (ps)", "model", "delay_up_ps", "{:.0f}"),
+    ("envelope-path delay, step down (ps)", "model", "delay_down_ps", "{:.0f}"),
+    ("envelope-path delay in the model, mean (ps)", "model", "delay_ps", "{:.0f}"),
+    ("EVM, AM term (dB)", "model", "evm_am_db", "{:.1f}"),
+    ("EVM, PM term (dB)", "model", "evm_pm_db", "{:.1f}"),
+    ("EVM, delay term (dB)", "model", "evm_delay_db", "{:.1f}"),
+    ("EVM, clipping alone (dB)", "model", "evm_clip_db", "{:.1f}"),
+    ("model bench CPU time (s)", "model", "cpu_s", "{:.0f}"),
 ]
 
 
@@ -82,11 +102,13 @@ def collect(folders):
             raise TableError(f"{folder}: no such folder")
         for bench in sorted(os.listdir(folder)):
             for corner in CORNERS:
-                path = os.path.join(folder, bench, corner, "post.log")
-                if os.path.isfile(path):
-                    runs[(bench, corner)] = read_post_log(path)
+                for name in ("post.log", "command.log"):
+                    path = os.path.join(folder, bench, corner, name)
+                    if os.path.isfile(path):
+                        runs[(bench, corner)] = read_post_log(path)
+                        break
     if not runs:
-        raise TableError("no post.log under " + ", ".join(folders))
+        raise TableError("no post.log or command.log under " + ", ".join(folders))
     return runs
 
 
