@@ -7,7 +7,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := pa_stack pa_autobias
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: FORCE typ corners test measure-test signoff layout extract model evm
+MODEL_JOBS ?= 6
+MODEL_RUN := build/model/spec/model/tt
+
+.PHONY: FORCE typ corners test measure-test signoff layout extract model evm fixedbias plots
 
 typ: extract
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt --out build/typ
@@ -49,7 +52,21 @@ extract: layout
 	  $(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice; \
 	done
 
-model evm:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
+# the model's table at tt from whole-PA runs on the extracted core, and its agreement with them
+model: extract
+	MODEL_JOBS=$(MODEL_JOBS) $(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model
+	@cat $(MODEL_RUN)/table.txt
+
+# 16-QAM OFDM through the model of the tt table, with its AM, PM and delay terms
+evm: model
+	$(PYTHON) tools/pa_evm.py $(MODEL_RUN)/table.txt --out build/evm
+
+# reference run with the control circuit replaced by a fixed source; it judges no row
+fixedbias: extract
+	$(SIGNOFF) sim $(CONFIG) fixedbias --corner tt,ss_cold --out build/fixedbias
+
+# the datasheet plots, from the model tables of a whole signoff run
+plots:
+	$(PYTHON) tools/pa_plots.py build/signoff/pa/spec/model doc
 
 FORCE:

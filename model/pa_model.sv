@@ -1,0 +1,141 @@
+`timescale 1ps/1fs
+
+module pa_model (
+  input  real venv,            // V
+  input  real drive_phase,     // deg, phase of the switch drive
+  output real rf_amp,          // V peak
+  output real rf_phase,        // deg
+  output real supply_current   // A, mean current drawn from VENV
+);
+
+  localparam int MAX_POINTS = 64;
+
+  real delay_ps;
+  int  points;
+  real vdd [MAX_POINTS];
+  real amplitude [MAX_POINTS];
+  real phase [MAX_POINTS];
+  real supply [MAX_POINTS];
+
+  real envelope = 0.0;
+  real envelope_clamped;
+  int  row;
+
+  // value - value is zero only when the value is finite, and an exponent out of range reads as inf
+  function automatic bit is_real(string text);
+    real value;
+    string rest;
+    if ($sscanf(text, "%f%s", value, rest) != 1) return 0;
+    return value - value == 0.0;
+  endfunction
+
+  function automatic bit is_int(string text);
+    int value;
+    string rest;
+    return $sscanf(text, "%d%s", value, rest) == 1;
+  endfunction
+
+  task automatic read_table(input string path);
+    int    file, line_number, fields, rows;
+    string line, where, first, second, third, fourth, rest;
+    real   v, a, p, c;
+    bit    have_delay, have_points;
+
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "pa_model: cannot open the table %s", path);
+
+    line_number = 0;
+    rows = 0;
+    have_delay = 0;
+    have_points = 0;
+    while ($fgets(line, file) > 0) begin
+      line_number++;
+      if (line[line.len() - 1] == "\n") line = line.substr(0, line.len() - 2);
+      where = $sformatf("%s:%0d", path, line_number);
+      fields = $sscanf(line, "%s %s %s %s %s", first, second, third, fourth, rest);
+      if (fields > 0 && first[0] != "#") begin
+        if (!have_delay) begin
+          if (fields != 2 || first != "delay_ps" || !is_real(second))
+            $fatal(1, "pa_model: %s: expected 'delay_ps D', got: %s", where, line);
+          delay_ps = second.atoreal();
+          if (delay_ps < 0.0) $fatal(1, "pa_model: %s: negative delay %g ps", where, delay_ps);
+          have_delay = 1;
+
+        end else if (!have_points) begin
+          if (fields != 2 || first != "points" || !is_int(second))
+            $fatal(1, "pa_model: %s: expected 'points N', got: %s", where, line);
+          points = second.atoi();
+          if (points < 2 || points > MAX_POINTS)
+            $fatal(1, "pa_model: %s: %0d points, the table holds 2 to %0d", where, points, MAX_POINTS);
+          have_points = 1;
+
+        end else if (rows < points) begin
+          if (fields != 4 || !is_real(first) || !is_real(second) || !is_real(third) || !is_real(fourth))
+            $fatal(1, "pa_model: %s: expected 'vdd_v amplitude_v phase_deg supply_a', got: %s", where, line);
+          v = first.atoreal();
+          a = second.atoreal();
+          p = third.atoreal();
+          c = fourth.atoreal();
+          if (rows > 0 && v <= vdd[rows - 1])
+            $fatal(1, "pa_model: %s: vdd %g V does not rise above %g V", where, v, vdd[rows - 1]);
+          if (a < 0.0) $fatal(1, "pa_model: %s: negative amplitude %g V", where, a);
+          if (c < 0.0) $fatal(1, "pa_model: %s: negative supply current %g A", where, c);
+          vdd[rows] = v;
+          amplitude[rows] = a;
+          phase[rows] = p;
+          supply[rows] = c;
+          rows++;
+
+        end else
+          $fatal(1, "pa_model: %s: text after the last of %0d rows: %s", where, points, line);
+      end
+    end
+    $fclose(file);
+
+    if (!have_delay) $fatal(1, "pa_model: %s: no delay_ps line", path);
+    if (!have_points) $fatal(1, "pa_model: %s: no points line", path);
+    if (rows < points) $fatal(1, "pa_model: %s: %0d of %0d rows", path, rows, points);
+  endtask
+
+  function automatic real clamp(real e);
+    if (e < vdd[0]) return vdd[0];
+    if (e > vdd[points - 1]) return vdd[points - 1];
+    return e;
+  endfunction
+
+  // row i with vdd[i] <= e <= vdd[i + 1], for e within the table
+  function automatic int interval(real e);
+    int low = 0, high = points - 1, middle;
+    while (high - low > 1) begin
+      middle = (low + high) / 2;
+      if (e < vdd[middle]) high = middle;
+      else low = middle;
+    end
+    return low;
+  endfunction
+
+  function automatic real interpolate(real e, int i, real low, real high);
+    return low + (high - low) * (e - vdd[i]) / (vdd[i + 1] - vdd[i]);
+  endfunction
+
+  task automatic evaluate();
+    envelope_clamped = clamp(envelope);
+    row = interval(envelope_clamped);
+    rf_amp = interpolate(envelope_clamped, row, amplitude[row], amplitude[row + 1]);
+    rf_phase = drive_phase + interpolate(envelope_clamped, row, phase[row], phase[row + 1]);
+    supply_current = interpolate(envelope_clamped, row, supply[row], supply[row + 1]);
+  endtask
+
+  initial begin
+    string path;
+    if (!$value$plusargs("table=%s", path)) $fatal(1, "pa_model: no +table=FILE");
+    read_table(path);
+    evaluate();
+  end
+
+  // transport delay, so every change of venv arrives, in order
+  always @(venv) envelope <= #(delay_ps) venv;
+
+  always @(envelope or drive_phase) evaluate();
+
+endmodule

@@ -1,0 +1,346 @@
+"""Model bench: the PA's amplitude and phase table from whole-PA transients, and the model against them.
+
+usage: model_bench.py
+
+Run by signoff as the command of bench model, at one corner: it reads $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, works in $SIGNOFF_DIR and prints figures as 'name = value'. MODEL_JOBS sets how many
+ngspice runs go at once (default 2), each with one thread and its own folder. Any failed run, missing
+file or unmeasurable figure is an error (exit 1), and then no figure is printed.
+"""
+
+import os
+import resource
+import subprocess
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from pa_measure import (MeasureError, best_line_error_pct, cycle_means, envelope_track,  # noqa: E402
+                        fundamental, read_wrdata, relative_phase_deg, step_delay_s, vector,
+                        window_mean)
+from pa_evm import evm_figures  # noqa: E402
+from pa_model_run import ModelError, read_table, run_model, write_table  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CARRIER_HZ = 2.6e9
+MEASURED_CYCLES = 10
+POINT_STOP_S = 44e-9
+LOAD_OHM = 50.0
+
+GRID = [round(0.1 * step, 2) for step in range(12)]
+CHECKS = [round(0.55 + 0.1 * step, 2) for step in range(6)]
+FINE_LOW = [round(0.2 + 0.01 * step, 2) for step in range(91)]
+
+# envelope steps: settle at the low level, step up, settle, step down, settle
+STEP_LOW = 0.5
+STEP_HIGH = 1.0
+STEP_EDGE_S = 0.5e-9
+STEP_UP_S = 36e-9
+STEP_DOWN_S = 60e-9
+STEP_STOP_S = 84e-9
+SETTLE_S = 4e-9
+GUARD_S = 1e-9
+
+MODEL_PERIOD_S = 10e-9
+EVM_SYMBOLS = 200
+
+KIT_OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def tag(volts):
+    return f"{volts:.2f}".replace(".", "p")
+
+
+def spiceinit():
+    kit = os.environ.get("PDK_ROOT", "")
+    folder = os.path.join(kit, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for name in KIT_OSDI:
+        path = os.path.join(folder, name)
+        if not os.path.isfile(path):
+            raise BenchError(f"the kit's compiled model {path} is missing (PDK_ROOT={kit!r})")
+        lines.append(f"osdi {path}")
+    return "\n".join(lines) + "\n"
+
+
+def deck(title, header, netlist, envelope, stop_s, saved, file_name):
+    names = " ".join(name for name, _ in saved)
+    lets = "\n".join(f"let {name} = {expression}" for name, expression in saved)
+    probes = " ".join(expression for _, expression in saved)
+    return f"""{title}
+.include {header}
+.include {netlist}
+.include {os.path.join(ROOT, 'circuits', 'pa_top.sp')}
+
+* drive, envelope and control
+Vrf rfsrc 0 pulse(0 {{vdd}} 0 30p 30p 162.3p 384.6p)
+Rrf rfsrc rfin 50
+Venv envsrc 0 {envelope}
+Renv envsrc venvpin 1
+Vc vcsrc 0 1.4
+Rc vcsrc vcpin 50
+
+* rails through a package feed
+Vvddh vddhsrc 0 {{vddh}}
+Lvddh vddhsrc vddhfeed 1n
+Rvddh vddhfeed vddh 0.5
+Vvdrv vdrvsrc 0 {{vdd}}
+Lvdrv vdrvsrc vdrvfeed 1n
+Rvdrv vdrvfeed vdrv 0.5
+
+Rload rfout 0 50
+Xpa rfin rfout venvpin vcpin vddh vdrv 0 pa_top
+
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save {probes}
+tran 2p {stop_s * 1e9:g}n 0 2p
+{lets}
+wrdata {file_name} {names}
+.endc
+.end
+"""
+
+
+def point_deck(header, netlist, volts):
+    saved = [("rfsrc", "v(rfsrc)"), ("rfout", "v(rfout)"), ("venvpin", "v(venvpin)"), ("ienv", "-i(venv)")]
+    return deck(f"model bench point at Vdd = {volts:.2f} V", header, netlist, f"{volts:.4f}",
+                POINT_STOP_S, saved, "point.dat")
+
+
+def step_deck(header, netlist):
+    rise = STEP_UP_S + STEP_EDGE_S
+    fall = STEP_DOWN_S + STEP_EDGE_S
+    envelope = (f"pwl(0 {STEP_LOW} {STEP_UP_S * 1e9:g}n {STEP_LOW} {rise * 1e9:g}n {STEP_HIGH} "
+                f"{STEP_DOWN_S * 1e9:g}n {STEP_HIGH} {fall * 1e9:g}n {STEP_LOW})")
+    saved = [("rfout", "v(rfout)"), ("venvpin", "v(venvpin)")]
+    return deck("model bench envelope steps", header, netlist, envelope, STEP_STOP_S, saved, "step.dat")
+
+
+def run_ngspice(folder, text, data_name, stop_s):
+    """One ngspice run in its own folder; returns the data it wrote, or raises BenchError."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(spiceinit())
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(text)
+    data_path = os.path.join(folder, data_name)
+    if os.path.exists(data_path):
+        os.remove(data_path)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BenchError(f"{folder}: ngspice exit code {result.returncode} (run.log)")
+    with open(os.path.join(folder, "run.log")) as log:
+        for line in log:
+            if line.strip().lower().startswith("error"):
+                raise BenchError(f"{folder}: ngspice: {line.strip()}")
+    try:
+        data = read_wrdata(data_path)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    end = vector(data, "time", data_path)[-1]
+    if end < stop_s * (1 - 1e-6):
+        raise BenchError(f"{folder}: the transient stopped at {end:.4g} s of {stop_s:.4g} s")
+    return data, data_path
+
+
+def point_figures(data, path):
+    """Amplitude and phase of the output fundamental, and the mean envelope-supply current."""
+    time = vector(data, "time", path)
+    stop = time[-1]
+    start = stop - MEASURED_CYCLES / CARRIER_HZ
+    output = fundamental(time, vector(data, "rfout", path), CARRIER_HZ, MEASURED_CYCLES)
+    drive = fundamental(time, vector(data, "rfsrc", path), CARRIER_HZ, MEASURED_CYCLES)
+    current = window_mean(time, vector(data, "ienv", path), start, stop)
+    return abs(output), relative_phase_deg(output, drive), current
+
+
+def envelope_delays(data, path):
+    """Delay of the output amplitude behind the VENV pin for the up and the down step."""
+    time = vector(data, "time", path)
+    start = STEP_UP_S - SETTLE_S
+    centres, amplitude = envelope_track(time, vector(data, "rfout", path), CARRIER_HZ, start, STEP_STOP_S)
+    _, supply = cycle_means(time, vector(data, "venvpin", path), CARRIER_HZ, start, STEP_STOP_S)
+    last = centres[-1]
+
+    # the level windows end a guard before each edge, since a one-cycle window reaches half a cycle ahead
+    low = (start, STEP_UP_S - GUARD_S)
+    high = (STEP_DOWN_S - SETTLE_S, STEP_DOWN_S - GUARD_S)
+    settled = (last - SETTLE_S, last)
+    up = step_delay_s(centres, amplitude, supply, low, high, STEP_UP_S - SETTLE_S / 2, STEP_DOWN_S - SETTLE_S / 2)
+    down = step_delay_s(centres, amplitude, supply, high, settled, STEP_DOWN_S - SETTLE_S / 2, last - SETTLE_S / 2)
+    return up, down
+
+
+def unwrap_from_top(phases_deg):
+    """Phases along the grid made continuous, with the last point kept where it was measured."""
+    unwrapped = np.degrees(np.unwrap(np.radians(phases_deg)))
+    return unwrapped - 360.0 * round((unwrapped[-1] - phases_deg[-1]) / 360.0)
+
+
+def held(points, repeats=2):
+    """A model stimulus that holds each point for `repeats` periods; the last period of each is read."""
+    venv = np.repeat(np.asarray(points, dtype=float), repeats)
+    return venv, np.zeros_like(venv)
+
+
+def model_response(table, points, workdir):
+    """Amplitude, phase and supply current of the model at each point, held until the delay has passed."""
+    venv, phase = held(points)
+    output, current = run_model(table, venv, phase, MODEL_PERIOD_S, workdir, with_supply=True)
+    return np.abs(output[1::2]), np.degrees(np.angle(output[1::2])), current[1::2]
+
+
+def efficiency_pct(amplitude, volts, current):
+    return 100.0 * (amplitude ** 2 / (2.0 * LOAD_OHM)) / (volts * current)
+
+
+def wrapped(difference_deg):
+    return (np.asarray(difference_deg) + 180.0) % 360.0 - 180.0
+
+
+def simulate(header, netlist, folder, jobs):
+    runs = {f"grid_{tag(volts)}": ("point", volts) for volts in GRID}
+    runs.update({f"check_{tag(volts)}": ("point", volts) for volts in CHECKS})
+    runs["step"] = ("step", None)
+
+    def one(name):
+        kind, volts = runs[name]
+        place = os.path.join(folder, "runs", name)
+        if kind == "point":
+            return run_ngspice(place, point_deck(header, netlist, volts), "point.dat", POINT_STOP_S)
+        return run_ngspice(place, step_deck(header, netlist), "step.dat", STEP_STOP_S)
+
+    # the step run is the longest, so it starts first
+    order = ["step"] + [name for name in runs if name != "step"]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {name: pool.submit(one, name) for name in order}
+        results = {}
+        failures = []
+        for name in order:
+            try:
+                results[name] = futures[name].result()
+            except BenchError as error:
+                failures.append(str(error))
+    if failures:
+        raise BenchError("; ".join(failures))
+    return results
+
+
+def bench(folder, header, netlist, jobs):
+    started = clock.time()
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise BenchError(f"{path}: no such file")
+    with open(netlist) as handle:
+        if ".subckt pa_stack" not in handle.read().lower():
+            raise BenchError(f"{netlist}: holds no pa_stack")
+
+    results = simulate(header, netlist, folder, jobs)
+
+    # table from the grid runs
+    grid = [point_figures(*results[f"grid_{tag(volts)}"]) for volts in GRID]
+    amplitude = np.array([point[0] for point in grid])
+    phase = unwrap_from_top(np.array([point[1] for point in grid]))
+    current = np.array([point[2] for point in grid])
+    up, down = envelope_delays(*results["step"])
+    delay = 0.5 * (up + down)
+    if delay < 0:
+        raise BenchError(f"the measured envelope-path delay is negative ({delay * 1e12:.0f} ps)")
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    table = os.path.join(folder, "table.txt")
+    write_table(table, GRID, amplitude, phase, current, delay, comments=[
+        f"pa_model table at corner {corner}, generated by tools/model_bench.py; do not edit",
+        f"from whole-PA transients of the netlist {netlist}",
+        f"delay: mean of the step up ({up * 1e12:.1f} ps) and down ({down * 1e12:.1f} ps), {STEP_LOW} to {STEP_HIGH} V",
+    ])
+    read_table(table)
+
+    # model against transistor runs off the grid
+    model_folder = os.path.join(folder, "model")
+    checks = [point_figures(*results[f"check_{tag(volts)}"]) for volts in CHECKS]
+    model_amplitude, model_phase, _ = model_response(table, CHECKS, model_folder)
+    phase_errors = np.abs(wrapped(model_phase - np.array([point[1] for point in checks])))
+    full_scale = amplitude[-1]
+    amplitude_errors = 100.0 * np.abs(model_amplitude - np.array([point[0] for point in checks])) / full_scale
+
+    # the model's own envelope figures
+    fine_amplitude, fine_phase, fine_current = model_response(table, FINE_LOW, model_folder)
+    fine_phase = np.degrees(np.unwrap(np.radians(fine_phase)))
+    envelope = np.array(FINE_LOW) >= 0.5 - 1e-9
+    half = FINE_LOW.index(0.5)
+    top = fine_amplitude[-1]
+    low = fine_amplitude[half]
+    efficiency_full = efficiency_pct(top, FINE_LOW[-1], fine_current[-1])
+    efficiency_low = efficiency_pct(low, FINE_LOW[half], fine_current[half])
+    figures = {
+        "phase_error_deg": float(np.max(phase_errors)),
+        "amplitude_error_pct": float(np.max(amplitude_errors)),
+        "pm_spread_deg": float(np.ptp(fine_phase[envelope])),
+        "pm_spread_wide_deg": float(np.ptp(fine_phase)),
+        "am_error_pct": best_line_error_pct(np.array(FINE_LOW)[envelope], fine_amplitude[envelope], top),
+        "envelope_ratio": float(low / top),
+        "efficiency_ratio": float(efficiency_low / efficiency_full),
+        "drain_eff_pct": float(efficiency_full),
+        "drain_eff_low_pct": float(efficiency_low),
+        "delay_ps": 1e12 * delay,
+        "delay_up_ps": 1e12 * up,
+        "delay_down_ps": 1e12 * down,
+    }
+
+    evm = evm_figures(table, os.path.join(folder, "evm"), symbols=EVM_SYMBOLS)
+    for name in ("evm_db", "evm_am_db", "evm_pm_db", "evm_delay_db", "evm_clip_db", "rms_v",
+                 "clipped_fraction", "below_0p5_fraction", "clip_db"):
+        figures[name] = evm[name]
+
+    for volts, error in zip(CHECKS, phase_errors):
+        figures[f"phase_error_{tag(volts)}_deg"] = float(error)
+    for volts, value_amplitude, value_phase, value_current in zip(GRID, amplitude, phase, current):
+        figures[f"table_amplitude_{tag(volts)}_v"] = float(value_amplitude)
+        figures[f"table_phase_{tag(volts)}_deg"] = float(value_phase)
+        figures[f"table_supply_{tag(volts)}_ma"] = 1e3 * float(value_current)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = children.ru_utime + children.ru_stime
+    figures["wall_s"] = clock.time() - started
+    return figures
+
+
+def main(arguments):
+    if arguments:
+        print(__doc__.strip().splitlines()[2], file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", "")
+    header = os.environ.get("SIGNOFF_HEADER", "")
+    netlist = os.environ.get("SIGNOFF_NETLIST", "")
+    if not folder or not header or not netlist:
+        print("model_bench: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+        return 2
+    try:
+        jobs = int(os.environ.get("MODEL_JOBS", "2"))
+    except ValueError:
+        print(f"model_bench: MODEL_JOBS={os.environ['MODEL_JOBS']!r} is not a whole number", file=sys.stderr)
+        return 2
+    if jobs < 1:
+        print("model_bench: MODEL_JOBS must be 1 or more", file=sys.stderr)
+        return 2
+    try:
+        figures = bench(folder, header, netlist, jobs)
+    except (BenchError, MeasureError, ModelError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(f"{name} = {value:.6g}" for name, value in figures.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,239 @@
+"""Table files of the PA's real-number model, and runs of model/pa_model.sv in Icarus Verilog.
+
+The reader refuses what the model refuses, and every failure of a run raises ModelError.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SOURCES = [os.path.join(ROOT, "model", "pa_model.sv"), os.path.join(ROOT, "model", "pa_model_tb.sv")]
+TOP = "pa_model_tb"
+MAX_POINTS = 64
+
+# the forms that the model's %f and %d accept
+REAL = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+INTEGER = re.compile(r"[-+]?\d+")
+
+
+class ModelError(Exception):
+    pass
+
+
+def _real(text, where):
+    if not REAL.fullmatch(text):
+        raise ModelError(f"{where}: not a number: {text}")
+    value = float(text)
+    if not np.isfinite(value):
+        raise ModelError(f"{where}: out of range: {text}")
+    return value
+
+
+def _check_table(vdd, amplitude, phase_deg, supply_a, delay_s, source):
+    columns = [np.asarray(column, dtype=float) for column in (vdd, amplitude, phase_deg, supply_a)]
+    vdd, amplitude, phase_deg, supply_a = columns
+    if vdd.ndim != 1 or any(column.shape != vdd.shape for column in columns):
+        raise ModelError(f"{source}: vdd, amplitude, phase and supply current must be vectors of one length")
+    if not 2 <= len(vdd) <= MAX_POINTS:
+        raise ModelError(f"{source}: {len(vdd)} points, the table holds 2 to {MAX_POINTS}")
+    if not all(np.all(np.isfinite(column)) for column in columns):
+        raise ModelError(f"{source}: holds nan or inf")
+    for row in range(1, len(vdd)):
+        if not vdd[row] > vdd[row - 1]:
+            raise ModelError(f"{source}: row {row + 1}: vdd {vdd[row]:g} V does not rise above {vdd[row - 1]:g} V")
+    for row in range(len(vdd)):
+        if amplitude[row] < 0:
+            raise ModelError(f"{source}: row {row + 1}: negative amplitude {amplitude[row]:g} V")
+        if supply_a[row] < 0:
+            raise ModelError(f"{source}: row {row + 1}: negative supply current {supply_a[row]:g} A")
+    delay_s = float(delay_s)
+    if not np.isfinite(delay_s) or delay_s < 0:
+        raise ModelError(f"{source}: delay {delay_s:g} s is not a delay")
+    return vdd, amplitude, phase_deg, supply_a, delay_s
+
+
+def read_table(path):
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.readlines()
+    except OSError as error:
+        raise ModelError(f"{path}: cannot open the table: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise ModelError(f"{path}: not a text table") from None
+
+    delay_ps = None
+    points = None
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        where = f"{path}:{number}"
+
+        if delay_ps is None:
+            if len(fields) != 2 or fields[0] != "delay_ps":
+                raise ModelError(f"{where}: expected 'delay_ps D', got: {line.strip()}")
+            delay_ps = _real(fields[1], where)
+            if delay_ps < 0:
+                raise ModelError(f"{where}: negative delay {delay_ps:g} ps")
+
+        elif points is None:
+            if len(fields) != 2 or fields[0] != "points" or not INTEGER.fullmatch(fields[1]):
+                raise ModelError(f"{where}: expected 'points N', got: {line.strip()}")
+            points = int(fields[1])
+            if not 2 <= points <= MAX_POINTS:
+                raise ModelError(f"{where}: {points} points, the table holds 2 to {MAX_POINTS}")
+
+        elif len(rows) < points:
+            if len(fields) != 4 or not all(REAL.fullmatch(field) for field in fields):
+                raise ModelError(f"{where}: expected 'vdd_v amplitude_v phase_deg supply_a', got: {line.strip()}")
+            rows.append([_real(field, where) for field in fields])
+
+        else:
+            raise ModelError(f"{where}: text after the last of {points} rows: {line.strip()}")
+
+    if delay_ps is None:
+        raise ModelError(f"{path}: no delay_ps line")
+    if points is None:
+        raise ModelError(f"{path}: no points line")
+    if len(rows) < points:
+        raise ModelError(f"{path}: {len(rows)} of {points} rows")
+
+    data = np.array(rows)
+    vdd, amplitude, phase_deg, supply_a, delay_s = _check_table(*data.T, delay_ps * 1e-12, path)
+    return dict(delay_s=delay_s, vdd=vdd, amplitude=amplitude, phase_deg=phase_deg, supply_a=supply_a)
+
+
+def write_table(path, vdd, amplitude, phase_deg, supply_a, delay_s, comments=()):
+    vdd, amplitude, phase_deg, supply_a, delay_s = _check_table(vdd, amplitude, phase_deg, supply_a, delay_s, path)
+    comments = [str(comment) for comment in comments]
+    for comment in comments:
+        if "\n" in comment or "\r" in comment:
+            raise ModelError(f"{path}: a comment must be one line: {comment!r}")
+
+    # the model resolves 1 fs, so the delay is written to that step
+    lines = [f"# {comment}".rstrip() for comment in comments]
+    lines.append(f"delay_ps {round(delay_s * 1e15) / 1e3!r}")
+    lines.append(f"points {len(vdd)}")
+    for row in zip(vdd, amplitude, phase_deg, supply_a):
+        lines.append(" ".join(repr(float(value)) for value in row))
+
+    folder = os.path.dirname(os.path.abspath(path))
+    handle = tempfile.NamedTemporaryFile("w", dir=folder, prefix=f".{os.path.basename(path)}.", suffix=".tmp",
+                                         delete=False, encoding="ascii")
+    try:
+        with handle:
+            handle.write("\n".join(lines) + "\n")
+        os.chmod(handle.name, 0o644)
+        os.replace(handle.name, path)
+    except BaseException:
+        if os.path.exists(handle.name):
+            os.remove(handle.name)
+        raise
+
+
+def _tool(name):
+    found = shutil.which(name)
+    if found is None:
+        raise ModelError(f"{name} is not on PATH; the model runs in Icarus Verilog (iverilog and vvp)")
+    return found
+
+
+def compile_model(workdir):
+    """Compile the model and its testbench into workdir, unless a build newer than both sources is there."""
+    os.makedirs(workdir, exist_ok=True)
+    program = os.path.join(workdir, f"{TOP}.vvp")
+    for source in SOURCES:
+        if not os.path.isfile(source):
+            raise ModelError(f"{source}: no such source")
+    if os.path.isfile(program) and os.path.getmtime(program) >= max(os.path.getmtime(source) for source in SOURCES):
+        return program
+
+    iverilog = _tool("iverilog")
+    partial = program + ".tmp"
+    result = subprocess.run([iverilog, "-g2012", "-s", TOP, "-o", partial, *SOURCES],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.isfile(partial):
+        raise ModelError(f"iverilog could not compile the model (exit {result.returncode}):\n"
+                         f"{(result.stdout + result.stderr).strip()}")
+    os.replace(partial, program)
+    return program
+
+
+def simulate(program, plusargs):
+    """Run a compiled testbench and return its log.
+
+    vvp of Icarus 13 exits with 1 after $fatal, and the log is searched for FATAL and ERROR lines as
+    well, so that a runtime that exits with 0 after a failure is caught too.
+    """
+    vvp = _tool("vvp")
+    result = subprocess.run([vvp, "-n", program, *plusargs], capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    failures = [line for line in log.splitlines() if line.lstrip().startswith(("FATAL", "ERROR"))]
+    if result.returncode != 0 or failures:
+        raise ModelError(f"vvp failed (exit {result.returncode}):\n" + "\n".join(failures or log.splitlines()[-20:]))
+    return log
+
+
+def _read_output(path, samples):
+    """Complex output and supply current of each sample, from the testbench's lines of i q current."""
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: the testbench wrote no output")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if len(lines) != samples:
+        raise ModelError(f"{path}: {len(lines)} output lines for {samples} samples")
+    values = np.empty(samples, dtype=complex)
+    currents = np.empty(samples)
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        where = f"{path}:{number}"
+        if len(fields) != 3:
+            raise ModelError(f"{where}: expected 'i q current', got: {line}")
+        inphase, quadrature, current = (_real(field, where) for field in fields)
+        values[number - 1] = complex(inphase, quadrature)
+        currents[number - 1] = current
+    return values, currents
+
+
+def run_stream(table_path, stimulus_path, period_s, workdir, samples):
+    """Run the stream testbench on a stimulus file of samples lines; return the output and the current."""
+    period_s = float(period_s)
+    if not (np.isfinite(period_s) and period_s > 0):
+        raise ModelError(f"period {period_s:g} s is not a period")
+    program = compile_model(workdir)
+    output = os.path.join(workdir, "output.txt")
+    if os.path.exists(output):
+        os.remove(output)
+    with open(os.path.join(workdir, "vvp.log"), "w") as handle:
+        handle.write(simulate(program, [f"+table={os.path.abspath(table_path)}",
+                                        f"+stimulus={os.path.abspath(stimulus_path)}",
+                                        f"+output={os.path.abspath(output)}",
+                                        f"+period_ps={period_s * 1e12!r}"]))
+    return _read_output(output, samples)
+
+
+def run_model(table_path, venv, phase_deg, period_s, workdir, with_supply=False):
+    """Complex output (V peak) averaged over each sample period, one for each sample of venv and phase_deg.
+
+    With with_supply, the supply current (A) averaged over each period is returned as well.
+    """
+    venv = np.asarray(venv, dtype=float)
+    phase_deg = np.asarray(phase_deg, dtype=float)
+    if venv.ndim != 1 or phase_deg.shape != venv.shape or len(venv) == 0:
+        raise ModelError("venv and phase_deg must be vectors of one length, with one sample or more")
+    if not (np.all(np.isfinite(venv)) and np.all(np.isfinite(phase_deg))):
+        raise ModelError("venv or phase_deg holds nan or inf")
+
+    os.makedirs(workdir, exist_ok=True)
+    stimulus = os.path.join(workdir, "stimulus.txt")
+    with open(stimulus, "w") as handle:
+        for sample in zip(venv, phase_deg):
+            handle.write(f"{float(sample[0])!r} {float(sample[1])!r}\n")
+    output, current = run_stream(table_path, stimulus, period_s, workdir, len(venv))
+    return (output, current) if with_supply else output
