@@ -79,7 +79,6 @@ module pa_model (
           if (rows > 0 && v <= vdd[rows - 1])
             $fatal(1, "pa_model: %s: vdd %g V does not rise above %g V", where, v, vdd[rows - 1]);
           if (a < 0.0) $fatal(1, "pa_model: %s: negative amplitude %g V", where, a);
-          if (c < 0.0) $fatal(1, "pa_model: %s: negative supply current %g A", where, c);
           vdd[rows] = v;
           amplitude[rows] = a;
           phase[rows] = p;

@@ -271,3 +271,31 @@ def test_missing_or_garbled_table_is_refused(tmp_path, table):
 def test_bad_symbol_count_is_refused(tmp_path):
     with pytest.raises(ModelError):
         pa_evm.evm_figures(os.path.join(CASES, "evm_made_up.txt"), str(tmp_path), symbols=0)
+
+
+# static predistortion from the table
+
+def test_predistortion_inverts_a_known_table(tmp_path):
+    path = str(tmp_path / "bent.txt")
+    write_table(path, [0.0, 0.5, 1.1], [0.1, 0.3, 0.9], [-100.0, -90.0, -80.0], [0.0, 0.01, 0.02], 0.0)
+    mapped, turned = pa_evm.predistorted(path, np.array([0.55, 0.0, 1.1]), np.array([10.0, 10.0, -5.0]))
+    # 0.55 V wants 0.45 V of output, which the table gives at 0.65 V, where its phase is -87.5 deg
+    assert mapped == pytest.approx([0.65, 0.0, 1.1])
+    assert turned == pytest.approx([17.5, 30.0, -5.0])
+
+
+def test_predistortion_of_a_bent_table_gives_the_clip_only_figure(tmp_path):
+    vdd = np.round(np.arange(12) * 0.1, 2)
+    path = str(tmp_path / "bent.txt")
+    write_table(path, vdd, 0.05 + 0.85 * (vdd / 1.1) ** 1.5, -80.0 + 40.0 * (1.1 - vdd) ** 2, 0.01 * vdd, 0.0)
+    figures = pa_evm.evm_figures(path, str(tmp_path / "run"), symbols=LINE_SYMBOLS, clip_db=LINE_CLIP_DB)
+    expected, _ = clip_only_figure(LINE_CLIP_DB, LINE_SYMBOLS)
+    assert figures["evm_db"] > expected + 5
+    assert figures["evm_predistorted_db"] == pytest.approx(expected, abs=0.1)
+
+
+def test_predistortion_refuses_an_amplitude_that_folds_back(tmp_path):
+    path = str(tmp_path / "folded.txt")
+    write_table(path, [0.0, 0.5, 1.1], [0.1, 0.5, 0.4], [0.0, 0.0, 0.0], [0.0, 0.01, 0.02], 0.0)
+    with pytest.raises(pa_evm.EvmError, match="does not rise strictly"):
+        pa_evm.predistorted(path, np.array([0.5]), np.array([0.0]))

@@ -132,7 +132,6 @@ REFUSED = [
     ("model_too_many_rows.txt", "model_too_many_rows.txt:6: text after the last of 3 rows"),
     ("model_vdd_not_increasing.txt", "vdd 0.2 V does not rise above 0.2 V"),
     ("model_negative_amplitude.txt", "negative amplitude -0.3 V"),
-    ("model_negative_current.txt", "negative supply current -0.0046 A"),
     ("model_negative_delay.txt", "negative delay -5 ps"),
 ]
 
@@ -147,6 +146,14 @@ def test_reader_refuses(name, reason):
 def test_model_refuses(name, reason, workdir):
     with pytest.raises(ModelError, match=reason):
         model.run_model(os.path.join(CASES, name), [0.5, 0.6], [0.0, 0.0], PERIOD, workdir)
+
+
+def test_a_current_returned_to_the_supply_is_read_and_interpolated(workdir):
+    # at Vdd = 0 the rectified drive leak can push current back into the envelope source
+    path = os.path.join(CASES, "model_returned_current.txt")
+    assert model.read_table(path)["supply_a"][0] == pytest.approx(-0.0046)
+    _, current = model.run_model(path, [0.0, 0.1, 0.5], [0.0, 0.0, 0.0], PERIOD, workdir, with_supply=True)
+    assert current == pytest.approx([-0.0046, -0.0046 + 0.5 * (0.0012 + 0.0046), 0.0058])
 
 
 def test_model_refuses_a_run_without_a_table(tmp_path, workdir):
@@ -187,7 +194,6 @@ def test_written_table_reads_back(tmp_path):
     ([0.0, 0.2, 0.2, 1.1], AMPLITUDE, PHASE, SUPPLY, 0.0),
     ([0.0, 0.5, 0.2, 1.1], AMPLITUDE, PHASE, SUPPLY, 0.0),
     (VDD, [0.10, -0.30, 0.45, 0.93], PHASE, SUPPLY, 0.0),
-    (VDD, AMPLITUDE, PHASE, [0.0012, -0.0046, 0.0058, 0.0121], 0.0),
     (VDD, AMPLITUDE, PHASE, SUPPLY, -1e-12),
     (VDD, AMPLITUDE, [-150.0, np.nan, -90.0, -30.0], SUPPLY, 0.0),
     (VDD, AMPLITUDE, PHASE, [0.0012, 0.0046, np.inf, 0.0121], 0.0),

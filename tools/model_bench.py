@@ -299,7 +299,7 @@ def bench(folder, header, netlist, jobs):
     }
 
     evm = evm_figures(table, os.path.join(folder, "evm"), symbols=EVM_SYMBOLS)
-    for name in ("evm_db", "evm_am_db", "evm_pm_db", "evm_delay_db", "evm_clip_db", "rms_v",
+    for name in ("evm_db", "evm_am_db", "evm_pm_db", "evm_delay_db", "evm_clip_db", "evm_predistorted_db", "rms_v",
                  "clipped_fraction", "below_0p5_fraction", "clip_db"):
         figures[name] = evm[name]
 

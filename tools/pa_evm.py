@@ -3,7 +3,8 @@
 The signal's envelope, clipped at clip_db above its RMS level, drives VENV with the clip level at
 1.1 V, and its phase drives the switch. The receiver fits one complex gain over every used carrier
 and measures the error on the data carriers. The AM, PM, delay and clip terms are each a model run
-with that impairment alone, and every term includes the clipping of the envelope at 1.1 V.
+with that impairment alone, and every term includes the clipping of the envelope at 1.1 V. The
+predistorted figure is the whole table behind a static inverse of its own amplitude and phase.
 
     python3 tools/pa_evm.py TABLE --out DIR [--symbols N] [--clip-db X]
 """
@@ -27,6 +28,10 @@ POINTS = 512
 PREFIX = 128
 SYMBOL_LENGTH = POINTS + PREFIX
 SAMPLE_PERIOD = 6.25e-9
+
+# 6 dB above the RMS level keeps the clipping alone near -30 dB, 5 dB under the stretch row, and
+# lifts most samples out of the region below 0.5 V where the phase and amplitude bend
+CLIP_DB = 6.0
 
 USED = np.concatenate([np.arange(-26, 0), np.arange(1, 27)])
 PILOTS = np.array([-21, -7, 7, 21])
@@ -162,7 +167,24 @@ def term_tables(table_path, workdir):
     return paths
 
 
-def evm_figures(table_path, workdir, symbols=200, clip_db=8.0, seed=1):
+def predistorted(table_path, venv, phase_deg):
+    """The envelope and phase mapped through the inverse of the table's amplitude and phase.
+
+    This is the static predistortion that a transmitter could apply from the table; the delay is
+    left in. The amplitude must rise strictly over the table for its inverse to exist.
+    """
+    table = read_table(table_path)
+    vdd = table["vdd"]
+    amplitude = table["amplitude"]
+    if np.any(np.diff(amplitude) <= 0):
+        raise EvmError(f"{table_path}: the amplitude does not rise strictly, so it has no inverse")
+    wanted = amplitude[-1] * np.asarray(venv) / VENV_MAX
+    mapped = np.interp(wanted, amplitude, vdd)
+    turned = np.asarray(phase_deg) - (np.interp(mapped, vdd, table["phase_deg"]) - table["phase_deg"][-1])
+    return mapped, turned
+
+
+def evm_figures(table_path, workdir, symbols=200, clip_db=CLIP_DB, seed=1):
     """EVM in dB of the whole table and of each impairment alone, with the envelope's levels.
 
     Every term includes the clipping of the envelope at 1.1 V. gain_v and gain_phase_deg are the
@@ -185,6 +207,12 @@ def evm_figures(table_path, workdir, symbols=200, clip_db=8.0, seed=1):
         if term == "full":
             gain = term_gain
 
+    # the whole table again, behind a static predistortion of its own amplitude and phase
+    mapped, turned = predistorted(table_path, venv, phase_deg)
+    output = run_model(table_path, mapped, turned, SAMPLE_PERIOD, workdir)
+    value, _ = evm(demodulate(output, symbols), source["carriers"])
+    figures["evm_predistorted_db"] = 20 * math.log10(value)
+
     figures.update(levels)
     figures["symbols"] = int(symbols)
     figures["clip_db"] = float(clip_db)
@@ -199,6 +227,7 @@ PRINTED = (
     ("evm_pm_db", "{:.3f}"),
     ("evm_delay_db", "{:.3f}"),
     ("evm_clip_db", "{:.3f}"),
+    ("evm_predistorted_db", "{:.3f}"),
     ("rms_v", "{:.4f}"),
     ("clip_v", "{:.4f}"),
     ("clipped_fraction", "{:.5f}"),
@@ -213,7 +242,7 @@ def main(argv=None):
     parser.add_argument("table", help="model table (delay_ps, points, rows of vdd amplitude phase supply)")
     parser.add_argument("--out", required=True, help="work folder for the term tables and the model runs")
     parser.add_argument("--symbols", type=int, default=200)
-    parser.add_argument("--clip-db", type=float, default=8.0)
+    parser.add_argument("--clip-db", type=float, default=CLIP_DB)
     args = parser.parse_args(argv)
 
     try:

@@ -49,8 +49,6 @@ def _check_table(vdd, amplitude, phase_deg, supply_a, delay_s, source):
     for row in range(len(vdd)):
         if amplitude[row] < 0:
             raise ModelError(f"{source}: row {row + 1}: negative amplitude {amplitude[row]:g} V")
-        if supply_a[row] < 0:
-            raise ModelError(f"{source}: row {row + 1}: negative supply current {supply_a[row]:g} A")
     delay_s = float(delay_s)
     if not np.isfinite(delay_s) or delay_s < 0:
         raise ModelError(f"{source}: delay {delay_s:g} s is not a delay")

@@ -70,6 +70,7 @@ PRINTS = [
     ("EVM, PM term (dB)", "model", "evm_pm_db", "{:.1f}"),
     ("EVM, delay term (dB)", "model", "evm_delay_db", "{:.1f}"),
     ("EVM, clipping alone (dB)", "model", "evm_clip_db", "{:.1f}"),
+    ("EVM behind a static predistortion from the table (dB)", "model", "evm_predistorted_db", "{:.1f}"),
     ("model bench CPU time (s)", "model", "cpu_s", "{:.0f}"),
 ]
 
