@@ -59,7 +59,7 @@ model: extract
 
 # 16-QAM OFDM through the model of the tt table, with its AM, PM and delay terms
 evm: model
-	$(PYTHON) tools/pa_evm.py $(MODEL_RUN)/table.txt --out build/evm
+	$(PYTHON) tools/pa_evm.py $(MODEL_RUN)/table.txt --out build/evm --jobs $(MODEL_JOBS)
 
 # reference run with the control circuit replaced by a fixed source; it judges no row
 fixedbias: extract

@@ -217,6 +217,101 @@ lie inside the main corners: 8.58 and 8.73 dBm at sf_hot and fs_hot, spreads of 
 switch-gate edges of 44 to 60 ps with rise and fall within 4 ps of each other, and an output at
 Vdd = 0 of -26.0 to -26.3 dB. The loop and startup benches were not rerun at these corners.
 
+Model and EVM
+-------------
+
+Icarus Verilog 13 limits
+   The first model passed tables to functions as unpacked arrays, returned values through function
+   outputs and read characters with string.getc, which Icarus 13 rejects. Interpolation now takes
+   the interval's row, the number checks return a bit before atoreal or atoi reads the value, the
+   outputs are set in tasks, and strings are indexed as str[i].
+
+Icarus Verilog 12 on the same machine
+   Debian's Icarus 12 in /usr/bin has no continue and no return from a task, and cannot $fgets into
+   a string. The first two were removed from the model, but the third is how the model reads its
+   table, so the model needs Icarus 13 or newer. .ci/run stops with the version it found when the
+   iverilog on PATH is older.
+
+Verilator
+   Verilator 5.046 builds the model and its testbench (verilator --binary --timing) without a
+   warning, but the run stops while reading the table, because its $sscanf returns -1 whenever the
+   input ends before the format does, where Icarus returns the fields it read. A scratch copy with
+   a character tokenizer ran the 128,000-sample stream in 2.1 s against 15.5 s in Icarus, with
+   identical output, but read worse and was not adopted. A loop of the form
+   while (!found && $fgets(...)) lost every second stimulus line in Verilator, and the testbench
+   now tests $feof instead.
+
+Testbench wake-up on the supply current
+   With supply_current left out of the testbench's sensitivity list every test still passed,
+   because in each table the amplitude moved whenever the current did. A table with flat amplitude
+   and phase and a moving current now catches it.
+
+Step delay of the envelope
+   A fundamental taken over single carrier cycles carries a ripple at twice the carrier while the
+   envelope moves, and on synthetic carriers with hard amplitude steps the delay came out up to
+   50 ps off. The track now uses one-cycle windows placed eight to a cycle, and the bench steps VENV
+   with a 0.5 ns edge, which gives the known delay within 4 ps. The settled levels were first
+   taken up to the next edge, so the one-cycle windows reached into it and a known 1500 ps delay
+   read 1533 ps. The level windows now end 1 ns before each edge.
+
+Current returned to the envelope supply
+   At ss_cold the whole PA draws -92 uA from VENV at Vdd = 0 (model bench on the extracted core,
+   scratch copy of commit db85dba), because the rectified drive leak pushes current back into the
+   source, and the table's first rules refused a negative current. A returned current is now
+   accepted by the model and its reader, and a test reads and interpolates one.
+
+Model figure for the summer fault
+   The summer with swapped weights moves the phase and amplitude of the table too little for a row
+   on them to fail at every corner. The sweep bench on a patched copy gave phase spreads of 4.18,
+   2.92, 3.50, 4.55 and 6.59 deg (tt, ss_cold, ss_hot, ff_cold, ff_hot) against 4.00, 2.26, 2.19,
+   5.77 and 4.13 deg unpatched, and AM errors under 2 %. What it does move at every corner is the
+   efficiency at 0.5 V, because the cascode gate then sits 0.45 V high there. The table therefore
+   carries the envelope-supply current, and the project row model_backoff_efficiency holds the
+   model's efficiency at 0.5 V to at least 0.6 of that at 1.1 V. The model bench on a patched copy
+   (make extract, then `signoff sim signoff/pa.toml model` at the five corners) gave 0.51, 0.54,
+   0.49, 0.54 and 0.54 against 0.80, 0.70, 0.85 and 0.70 at tt, ss_hot, ff_cold and ff_hot
+   unpatched. The fixed-bias reference run gives 0.46 at tt and ss_cold on the sweep bench.
+
+Envelope delay that a pure delay cannot hold
+   The output amplitude follows a VENV step up with 1.56 ns of delay at tt but a step down with
+   0.22 ns (2.49 and 0.55 ns at ss_hot), because on the way up it waits for the control loop to
+   raise the cascode gate, and on the way down the drain supply limits it at once. The model holds
+   one delay, the mean of the two.
+
+EVM test time
+   Twenty symbols through the model made the EVM tests take 21.6 s. With 8 symbols no sample
+   clipped at an 8 dB clip, so the clip-only comparison had nothing to measure. The tests through
+   the model now use 8 symbols at a 6 dB clip (99 of 5,120 samples clipped).
+
+Clip level of the OFDM envelope
+   The EVM was first taken with the clip 8 dB above the RMS level. Through the tt and ss_hot tables
+   (model bench at commit db85dba, scratch copy), 200 symbols gave these figures in dB:
+
+   ======== ====== ====== ====== ====== ====== ======
+   clip     5 dB   6 dB   7 dB   8 dB   9 dB   10 dB
+   ======== ====== ====== ====== ====== ====== ======
+   tt       -23.65 -23.60 -22.93 -22.26 -21.75 -21.30
+   ss_hot   -21.99 -21.42 -20.69 -20.16 -19.89 -19.75
+   ======== ====== ====== ====== ====== ====== ======
+
+   At 6 dB the clipping alone is -30.5 dB and 1.9 % of samples clip, and 56 % of samples lie below
+   0.5 V (73 % at 8 dB). The clip is now 6 dB, the lowest level at which the clipping alone stays
+   5 dB under the stretch row.
+
+EVM stretch row
+   The EVM through the model misses the -25 dB stretch row at every corner (-21.4 to -24.1 dB,
+   `signoff run signoff/pa.toml` at commit 5f8a2b2). Its AM term is the largest at every corner
+   but ff_cold, because the output amplitude bends below about 0.3 V and leaves 5 % of full scale
+   at Vdd = 0. Three attempts were recorded, each through the tt and ss_hot tables
+   above at a 6 dB clip. The clip level itself (above) gains at most 0.6 dB over 6 dB. Gating the
+   drive wherever the envelope is below 30 mV changes the figure by less than 0.02 dB (scratch
+   script on the model output). A static predistortion of the envelope and phase through the
+   inverse of the table reaches -29.5 dB at tt and -28.0 dB at ss_hot (-27.3 and -27.4 dB with
+   the amplitude alone), but it belongs to the transmitter and not to the PA, so the row keeps
+   the plain envelope and the model bench prints the predistorted figure beside it. Earlier, the
+   neutralisation of the drive leak tried for R14 made the EVM through the tt table about 6 dB
+   worse. The row stands in signoff/pending with its best figure.
+
 Benches and tools
 -----------------
 

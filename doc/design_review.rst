@@ -68,13 +68,16 @@ for any of them.
      - track bench, vco_error_mismatch row (30 samples)
    * - R8
      - Once pa_autobias is drawn, a fault patched into its SPICE alone never reaches the extracted
-       netlist.
+       netlist, and the weight swap cannot fail the model's phase row, because the table is
+       rebuilt from the same faulty transistors.
      - medium
-     - A circuit fault in a drawn block patches the SPICE and the layout script together and
-       rebuilds the layout. While pa_autobias is simulated as a schematic, its two faults patch the
-       SPICE alone, and the weight swap is caught by the startup row, not by the model.
-     - faults: miller_on_wrong_node fails phase_margin (9 deg at tt), summer_weights_swapped fails
-       startup (149 mV at tt). The layout fault waits for the drawn core (signoff/pending).
+     - Each circuit fault in a drawn block patches the SPICE and the layout script together, and its
+       build is make extract. The weight swap is caught by the startup row and, through the model,
+       by the project row on the table's back-off efficiency (model_backoff_efficiency), since the
+       table carries the envelope-supply current.
+     - faults: miller_on_wrong_node fails phase_margin, summer_weights_swapped fails startup,
+       summer_weights_swapped_model fails model_backoff_efficiency at every corner,
+       bypass_plate_off_vss fails LVS (signoff/pa_stack.toml)
    * - R9
      - The output-power budget left out the feed coil's loss.
      - low
@@ -83,8 +86,9 @@ for any of them.
    * - R10
      - The EVM's envelope scaling was left open, and most OFDM samples fall below 0.5 V.
      - low
-     - The clip level maps to 1.1 V and the table starts at 0 V.
-     - model bench (not built yet, listed in signoff/pending)
+     - The clip level maps to 1.1 V and lies 6 dB above the RMS level, the table starts at 0 V, and
+       the model bench prints the RMS level and the fractions of samples clipped and below 0.5 V.
+     - model bench (evm stretch row; rms_v, clipped_fraction, below_0p5_fraction printed); datasheet
    * - R11
      - With an odd number of inverters, RFIN idling low before a transmission puts the switch
        gate high. With Vco near 1.8 V the cascode is on too, and the feed coil passes about 88 mA
@@ -136,9 +140,10 @@ for any of them.
      - The phase below 0.5 V is not judged, although an OFDM envelope spends most of its time
        there. The phase moves 19.5 deg from 0.2 to 1.1 V at tt (schematic).
      - medium
-     - The typ bench prints the spread over 0.2 to 1.1 V. The EVM's PM term and the statement that
-       the drive is gated while the envelope is at zero wait for the model and the datasheet.
-     - typ bench (pm_spread_low_deg); model bench and datasheet (signoff/pending)
+     - The typ bench prints the spread over 0.2 to 1.1 V, the model bench prints the PM term of the
+       EVM and the model's own spread over 0.2 to 1.1 V, and the datasheet states that the drive is
+       gated while the envelope is at zero.
+     - typ bench (pm_spread_low_deg); model bench (evm_pm_db, pm_spread_wide_deg); datasheet
    * - R16
      - Every bench fed the driver rail from an ideal source. With 1 nH and 0.5 ohm and the 38 pF of
        decoupling, the rail rings against the feed, the envelope ratio at ss_hot falls to the

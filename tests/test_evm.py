@@ -299,3 +299,14 @@ def test_predistortion_refuses_an_amplitude_that_folds_back(tmp_path):
     write_table(path, [0.0, 0.5, 1.1], [0.1, 0.5, 0.4], [0.0, 0.0, 0.0], [0.0, 0.01, 0.02], 0.0)
     with pytest.raises(pa_evm.EvmError, match="does not rise strictly"):
         pa_evm.predistorted(path, np.array([0.5]), np.array([0.0]))
+
+
+def test_runs_at_once_give_the_same_figures(line_figures, tmp_path):
+    ideal, _ = line_figures
+    path = str(tmp_path / "ideal.txt")
+    line_table(path, 0.9, 0.0)
+    together = pa_evm.evm_figures(path, str(tmp_path / "run"), symbols=LINE_SYMBOLS, clip_db=LINE_CLIP_DB, jobs=3)
+    for name in TERM_NAMES + ("evm_predistorted_db",):
+        assert together[name] == ideal[name], name
+    with pytest.raises(pa_evm.EvmError, match="jobs"):
+        pa_evm.evm_figures(path, str(tmp_path / "bad"), symbols=LINE_SYMBOLS, jobs=0)

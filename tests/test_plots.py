@@ -28,12 +28,13 @@ def run(*arguments):
 
 
 def test_curves_of_a_known_table():
-    table = {"vdd": np.array([0.0, 0.5, 1.1]), "amplitude": np.array([0.1, 0.5, 1.0]),
-             "phase_deg": np.array([-100.0, -85.0, -80.0]), "supply_a": np.array([0.001, 0.01, 0.02])}
+    table = {"vdd": np.array([0.0, 0.2, 0.5, 1.1]), "amplitude": np.array([0.05, 0.1, 0.5, 1.0]),
+             "phase_deg": np.array([-120.0, -100.0, -85.0, -80.0]),
+             "supply_a": np.array([-0.0001, 0.001, 0.01, 0.02])}
     curve = pa_plots.curves(table)
-    assert curve["pout"] == pytest.approx([10 * np.log10(0.1 ** 2 / 100 / 1e-3), 10 * np.log10(0.5 ** 2 / 100 / 1e-3),
-                                           10.0])
-    assert list(curve["phase"]) == [-20.0, -5.0, 0.0]
+    assert curve["pout"][1:] == pytest.approx([10 * np.log10(0.1 ** 2 / 100 / 1e-3),
+                                               10 * np.log10(0.5 ** 2 / 100 / 1e-3), 10.0])
+    assert list(curve["phase"]) == [-40.0, -20.0, -5.0, 0.0]
     assert list(curve["efficiency_vdd"]) == [0.5, 1.1]
     assert curve["efficiency"] == pytest.approx([100 * 0.0025 / 0.005, 100 * 0.01 / 0.022])
 

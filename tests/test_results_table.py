@@ -77,3 +77,19 @@ def test_a_garbled_command_log_fails(tmp_path):
     (path / "command.log").write_text("model_bench: ngspice exit code 1\n")
     with pytest.raises(results_table.TableError):
         results_table.collect([str(tmp_path)])
+
+
+def test_rst_list_table_keeps_every_cell_in_its_place():
+    text = results_table.rst("| row | tt | ss_hot |\n|---|---|---|\n| power | 9.5 |  |\n| spread | | 2.25 |")
+    assert text.splitlines() == [
+        ".. list-table::", "   :header-rows: 1", "",
+        "   * - row", "     - tt", "     - ss_hot",
+        "   * - power", "     - 9.5", "     - \\",
+        "   * - spread", "     - \\", "     - 2.25",
+    ]
+
+
+@pytest.mark.parametrize("text", ["| a | b |\n| 1 |", "| a | b |", "a | b\n1 | 2"])
+def test_rst_refuses_a_ragged_or_bare_table(text):
+    with pytest.raises(results_table.TableError):
+        results_table.rst(text)

@@ -4,7 +4,7 @@ usage: model_bench.py
 
 Run by signoff as the command of bench model, at one corner: it reads $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and prints figures as 'name = value'. MODEL_JOBS sets how many
-ngspice runs go at once (default 2), each with one thread and its own folder. Any failed run, missing
+ngspice runs go at once (default 4), each with one thread and its own folder. Any failed run, missing
 file or unmeasurable figure is an error (exit 1), and then no figure is printed.
 """
 
@@ -298,7 +298,7 @@ def bench(folder, header, netlist, jobs):
         "delay_down_ps": 1e12 * down,
     }
 
-    evm = evm_figures(table, os.path.join(folder, "evm"), symbols=EVM_SYMBOLS)
+    evm = evm_figures(table, os.path.join(folder, "evm"), symbols=EVM_SYMBOLS, jobs=jobs)
     for name in ("evm_db", "evm_am_db", "evm_pm_db", "evm_delay_db", "evm_clip_db", "evm_predistorted_db", "rms_v",
                  "clipped_fraction", "below_0p5_fraction", "clip_db"):
         figures[name] = evm[name]
@@ -326,7 +326,7 @@ def main(arguments):
         print("model_bench: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
         return 2
     try:
-        jobs = int(os.environ.get("MODEL_JOBS", "2"))
+        jobs = int(os.environ.get("MODEL_JOBS", "4"))
     except ValueError:
         print(f"model_bench: MODEL_JOBS={os.environ['MODEL_JOBS']!r} is not a whole number", file=sys.stderr)
         return 2

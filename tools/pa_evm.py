@@ -6,13 +6,14 @@ and measures the error on the data carriers. The AM, PM, delay and clip terms ar
 with that impairment alone, and every term includes the clipping of the envelope at 1.1 V. The
 predistorted figure is the whole table behind a static inverse of its own amplitude and phase.
 
-    python3 tools/pa_evm.py TABLE --out DIR [--symbols N] [--clip-db X]
+    python3 tools/pa_evm.py TABLE --out DIR [--symbols N] [--clip-db X] [--jobs N]
 """
 
 import argparse
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -184,34 +185,41 @@ def predistorted(table_path, venv, phase_deg):
     return mapped, turned
 
 
-def evm_figures(table_path, workdir, symbols=200, clip_db=CLIP_DB, seed=1):
+def evm_figures(table_path, workdir, symbols=200, clip_db=CLIP_DB, seed=1, jobs=1):
     """EVM in dB of the whole table and of each impairment alone, with the envelope's levels.
 
     Every term includes the clipping of the envelope at 1.1 V. gain_v and gain_phase_deg are the
-    fitted gain of the whole table, in volts of output per unit RMS of the input.
+    fitted gain of the whole table, in volts of output per unit RMS of the input. The model runs go
+    `jobs` at a time, each in its own folder under workdir.
     """
+    if not isinstance(jobs, int) or jobs < 1:
+        raise EvmError(f"jobs must be a whole number of at least 1, not {jobs!r}")
     os.makedirs(workdir, exist_ok=True)
     paths = term_tables(table_path, workdir)
 
     source = ofdm_source(symbols, seed)
     venv, phase_deg, levels = envelope(source["samples"], clip_db)
 
-    figures = {}
-    gain = None
-    for term in TERMS:
-        output = run_model(paths[term], venv, phase_deg, SAMPLE_PERIOD, workdir)
-        value, term_gain = evm(demodulate(output, symbols), source["carriers"])
-        if value <= 0:
-            raise EvmError(f"{term} term: the EVM came out as {value}")
-        figures["evm_db" if term == "full" else f"evm_{term}_db"] = 20 * math.log10(value)
-        if term == "full":
-            gain = term_gain
-
     # the whole table again, behind a static predistortion of its own amplitude and phase
     mapped, turned = predistorted(table_path, venv, phase_deg)
-    output = run_model(table_path, mapped, turned, SAMPLE_PERIOD, workdir)
-    value, _ = evm(demodulate(output, symbols), source["carriers"])
-    figures["evm_predistorted_db"] = 20 * math.log10(value)
+    runs = {term: (paths[term], venv, phase_deg) for term in TERMS}
+    runs["predistorted"] = (table_path, mapped, turned)
+
+    def one(name):
+        path, envelope_v, drive_deg = runs[name]
+        output = run_model(path, envelope_v, drive_deg, SAMPLE_PERIOD, os.path.join(workdir, name))
+        return evm(demodulate(output, symbols), source["carriers"])
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {name: pool.submit(one, name) for name in runs}
+        results = {name: future.result() for name, future in futures.items()}
+
+    figures = {}
+    for name, (value, _) in results.items():
+        if value <= 0:
+            raise EvmError(f"{name} term: the EVM came out as {value}")
+        figures["evm_db" if name == "full" else f"evm_{name}_db"] = 20 * math.log10(value)
+    gain = results["full"][1]
 
     figures.update(levels)
     figures["symbols"] = int(symbols)
@@ -243,10 +251,11 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="work folder for the term tables and the model runs")
     parser.add_argument("--symbols", type=int, default=200)
     parser.add_argument("--clip-db", type=float, default=CLIP_DB)
+    parser.add_argument("--jobs", type=int, default=3, help="model runs at once, each on one thread")
     args = parser.parse_args(argv)
 
     try:
-        figures = evm_figures(args.table, args.out, symbols=args.symbols, clip_db=args.clip_db)
+        figures = evm_figures(args.table, args.out, symbols=args.symbols, clip_db=args.clip_db, jobs=args.jobs)
     except (ModelError, OSError) as error:
         print(f"pa_evm: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,6 @@
 """Markdown tables of the bench figures for the README, from the run folders that signoff leaves.
 
-usage: results_table.py rows|prints|mismatch SPEC_FOLDER [SPEC_FOLDER ...]
+usage: results_table.py [--rst] rows|prints|mismatch SPEC_FOLDER [SPEC_FOLDER ...]
 
 SPEC_FOLDER is a 'spec' folder of a signoff run or sim (build/signoff/pa/spec, or the --out folder
 of a sim followed by /spec). Each BENCH/CORNER/post.log in it gives the figures of that run (for
@@ -8,6 +8,7 @@ the command bench model, BENCH/CORNER/command.log); where two folders hold the s
 folder wins. A figure that no folder holds is printed as
 an empty cell, and a post.log line that is not 'name = number' is an error. The mismatch table
 gives the worst Vco error of the track bench's samples (track/CORNER_sample_N) at each corner.
+The tables are Markdown, or reStructuredText list tables with --rst.
 """
 
 import os
@@ -161,15 +162,37 @@ def table(kind, runs):
     return "\n".join(lines)
 
 
+def rst(markdown):
+    """A Markdown pipe table as a reStructuredText list table, an empty cell as a lone backslash."""
+    rows = []
+    for line in markdown.splitlines():
+        if not (line.startswith("|") and line.endswith("|")):
+            raise TableError(f"not a table line: {line}")
+        cells = [cell.strip() for cell in line[1:-1].split("|")]
+        if all(set(cell) <= {"-"} and cell for cell in cells):
+            continue
+        rows.append(cells)
+    if len(rows) < 2 or len({len(row) for row in rows}) != 1:
+        raise TableError("a table needs a header and rows of equal length")
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in rows:
+        lines.append(f"   * - {row[0] or chr(92)}")
+        lines += [f"     - {cell or chr(92)}" for cell in row[1:]]
+    return "\n".join(lines)
+
+
 def main(arguments):
+    as_rst = "--rst" in arguments
+    arguments = [argument for argument in arguments if argument != "--rst"]
     if len(arguments) < 2 or arguments[0] not in ("rows", "prints", "mismatch"):
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
     try:
         if arguments[0] == "mismatch":
-            print(mismatch_table(collect_samples(arguments[1:])))
+            text = mismatch_table(collect_samples(arguments[1:]))
         else:
-            print(table(arguments[0], collect(arguments[1:])))
+            text = table(arguments[0], collect(arguments[1:]))
+        print(rst(text) if as_rst else text)
     except TableError as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

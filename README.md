@@ -91,6 +91,38 @@ differs from the kit's multi-finger device (doc/design_notes.rst), so `make extr
 transistor's fingers into one instance with tools/merge_fingers.py and keeps every extracted
 capacitor, and signoff/pa.toml names that netlist as the extraction of each drawn cell.
 
+## Model
+
+model/pa_model.sv is a real-number SystemVerilog model of the whole PA for system simulation. It
+holds a table of the output amplitude, its phase against the drive and the envelope-supply current
+against Vdd, interpolates linearly between the table's points and delays the envelope path:
+
+| port | direction | unit | meaning |
+|---|---|---|---|
+| venv | in | V | envelope supply Vdd, held at the table's ends outside it |
+| drive_phase | in | deg | phase of the switch drive |
+| rf_amp | out | V peak | fundamental at RFOUT into 50 ohm, A(Vdd(t - delay)) |
+| rf_phase | out | deg | drive_phase + P(Vdd(t - delay)) |
+| supply_current | out | A | mean current from the envelope supply, I(Vdd(t - delay)) |
+
+The table is read at time 0 from the file named by +table=FILE. It is written by the model bench
+(tools/model_bench.py) from whole-PA transients on the extracted core at the bench's own corner, on
+a grid from 0 to 1.1 V in 0.1 V steps, and its delay is the mean delay of the output amplitude
+behind a VENV step up and down between 0.5 and 1.0 V. Any malformed table stops the model with
+$fatal. The model runs in Icarus Verilog 13 (`iverilog -g2012`). Verilator 5.046 builds it but
+stops while reading the table, because its $sscanf counts fields differently
+(doc/design_notes.rst), so the model is not supported in Verilator. model/pa_model_tb.sv is the
+stream testbench that the EVM and the model bench use, and tools/pa_model_run.py runs it.
+
+The model bench compares the model with transistor runs off the grid (0.55 to 1.05 V), prints the
+model's own phase spread, AM error and efficiency at 0.5 and 1.1 V, and passes an 802.11a-style
+16-QAM OFDM signal (52 carriers in 20 MHz, 200 symbols with a cyclic prefix, eight-fold
+oversampled, seed 1) through the model (tools/pa_evm.py). The envelope is clipped 6 dB above its
+RMS level, the clip level maps to Vdd = 1.1 V, and the phase drives the switch. The receiver fits
+one complex gain over all used carriers. The EVM is split into AM, PM and delay terms, each a model
+run with that impairment alone and each including the clipping, and the clipping alone. The
+datasheet (doc/datasheet.rst) holds every figure.
+
 ## Results
 
 All figures below were made on the circuits and layouts of commit f705345. Later commits change
