@@ -57,8 +57,10 @@ model: extract
 	MODEL_JOBS=$(MODEL_JOBS) $(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model
 	@cat $(MODEL_RUN)/table.txt
 
-# 16-QAM OFDM through the model of the tt table, with its AM, PM and delay terms
-evm: model
+# 16-QAM OFDM through the model of the tt table, with its AM, PM and delay terms; the table of an
+# earlier make model is used as it stands
+evm:
+	@test -f $(MODEL_RUN)/table.txt || $(MAKE) model
 	$(PYTHON) tools/pa_evm.py $(MODEL_RUN)/table.txt --out build/evm --jobs $(MODEL_JOBS)
 
 # reference run with the control circuit replaced by a fixed source; it judges no row

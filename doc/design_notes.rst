@@ -310,7 +310,11 @@ EVM stretch row
    the amplitude alone), but it belongs to the transmitter and not to the PA, so the row keeps
    the plain envelope and the model bench prints the predistorted figure beside it. Earlier, the
    neutralisation of the drive leak tried for R14 made the EVM through the tt table about 6 dB
-   worse. The row stands in signoff/pending with its best figure.
+   worse. The planted summer fault (Vco = Vdd/2 + 1.4 V) gives -24.3 to -26.3 dB (its fault run in
+   the same signoff run), because a cascode gate held higher at low Vdd bends the amplitude less,
+   but it breaks the control law that the Vco error rows fix and costs about 40 % of the efficiency
+   at 0.5 V, so no change of the control law is open to the EVM. The row stands in
+   signoff/pending with its best figure.
 
 Benches and tools
 -----------------

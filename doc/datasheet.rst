@@ -1,0 +1,1065 @@
+diptrack-pa datasheet
+=====================
+
+2.6 GHz auto-biased cascode class-E power amplifier for a polar (EER) transmitter, IHP SG13G2.
+
+Description
+-----------
+
+diptrack-pa is transistor-level hard IP. A constant-envelope 2.6 GHz drive switches an sg13_lv
+device under an sg13_hv cascode, and the envelope arrives as the supply VENV (Vdd, 0 to 1.1 V). An
+auto-bias control circuit holds the cascode gate at Vco = Vdd + Vc/2 with Vc = 1.4 V, so the output
+amplitude follows Vdd and its phase stays nearly constant from 0.5 to 1.1 V. The technique is that
+of "A Design of 2.6 GHz Auto-Biasing Cascode Class-E PA with Vdd/AM and Vdd/PM Compensations in EER
+System" (sections II and III). The IP delivers 8.4 to 10.5 dBm into 50 ohm at Vdd = 1.1 V over the
+five corners, with 23 to 33 % drain efficiency.
+
+The IP consists of five blocks: the six-inverter driver (pa_driver), the switch and cascode stack
+(pa_stack), the control circuit (pa_autobias), the capacitor network (pa_loadnet) and the two coils
+(pa_outnet). The stack and the control circuit form the drawn core. The coils have a Q of 10 at
+2.6 GHz and stay outside it. A real-number model of the whole PA (model/pa_model.sv) is delivered
+with it.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - type
+     - description
+   * - RFIN
+     - input
+     - 2.6 GHz drive from 0 to VDRV, from 50 ohm, idles low
+   * - RFOUT
+     - output
+     - RF output into a 50 ohm load
+   * - VENV
+     - supply
+     - envelope supply Vdd, 0 to 1.1 V, carries 40 pF of on-chip decoupling
+   * - VC
+     - input
+     - 1.4 V reference of the control law, from 50 ohm
+   * - VDDH
+     - supply
+     - control rail, 3.0 to 3.6 V
+   * - VDRV
+     - supply
+     - driver rail, 1.08 to 1.32 V
+   * - VSS
+     - ground
+     - common ground of every block
+
+Supplies and feed
+-----------------
+
+The IP is designed for the feeds below, and every bench feeds the rails this way. The driver's
+154 pF of on-chip decoupling is sized for the VDRV feed. A feed with more inductance than this needs
+its own check on the sweep bench, because with the first 38 pF of decoupling the driver rail rang
+against the feed and the envelope ratio fell to its limit at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - range
+     - required feed
+   * - VENV
+     - 0 to 1.1 V
+     - at most 1 ohm from the envelope source
+   * - VDRV
+     - 1.08 to 1.32 V
+     - 1 nH and 0.5 ohm in series (bond wire and pad)
+   * - VDDH
+     - 3.0 to 3.6 V
+     - 1 nH and 0.5 ohm in series (bond wire and pad)
+   * - VC
+     - 1.4 V
+     - 50 ohm
+   * - RFIN
+     - 0 to VDRV
+     - 50 ohm
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - value
+   * - carrier
+     - 2.6 GHz, switch-gate duty near 56 %
+   * - load
+     - 50 ohm at RFOUT
+   * - envelope supply
+     - 0 to 1.1 V
+   * - temperature
+     - -20 to 85 C
+   * - process corners judged
+     - tt (1.2 V, 3.3 V, 27 C), ss_cold and ss_hot (1.08 V, 3.0 V, -20 and 85 C, wcs passives),
+       ff_cold (1.32 V, 3.6 V, -20 C, bcs passives), ff_hot (1.08 V, 3.0 V, 85 C, bcs passives)
+
+Sequencing
+----------
+
+VDDH and VENV may come up in either order. The startup bench ramps each first in turn, and 2 us after
+the second rail is up Vco is within 0.7 mV of Vdd + Vc/2 at every corner. A bias released from its
+zero-current state with both rails already steady settles as well. VDDH must be present whenever
+VENV is above 0.3 V, since the cascode gate is driven from it.
+
+RFIN must be held low while the rails come up and whenever the envelope is at zero. The driver has
+an even number of inverters, so a low RFIN keeps the switch off, and VENV then draws 0.02 mA. With
+the drive running at Vdd = 0 the output still carries the drive feedthrough, 25 to 28 dB below the
+full-scale amplitude and far from its phase, and from 0.2 to 1.1 V the phase moves by 8.8 to 18.6 degrees, most of it
+below 0.5 V (model bench). The transmitter therefore gates the drive while the envelope is at
+zero. The benches hold VDRV steady from the start; a ramped VDRV was not simulated.
+
+Results
+-------
+
+Every row of the specification is met at every corner on the extracted core, and every transistor
+row on the schematic as well, except the stretch row on the EVM, which is missed at every corner
+(below). The model rows were not run on the schematic.
+
+The extracted figures come from `signoff run signoff/pa.toml` at commit 5f8a2b2, in which pa_stack
+and pa_autobias are simulated from their extracted layouts (capacitance only, fingers joined by
+tools/merge_fingers.py) and the driver, the capacitor network and the coils from their schematics.
+The model rows are made by the model bench of that run from whole-PA transients on the same
+extracted core and from the model's runs on its own table. The schematic figures come from
+`signoff sim signoff/pa.toml BENCH --corner CORNER --schematic` on the circuits of commit f705345,
+which later commits leave unchanged. The extracted tables are written by tools/results_table.py
+--rst from the signoff run's folder, and the schematic tables are those of the README, which the
+same tool wrote from the schematic runs' folders.
+
+Extracted core and model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - output power at 1.1 V (dBm)
+     - >= 8
+     - 9.69
+     - 9.92
+     - 8.44
+     - 10.47
+     - 8.79
+   * - drain efficiency at 1.1 V (%)
+     - >= 20
+     - 28.6
+     - 33.4
+     - 25.1
+     - 31.6
+     - 23.4
+   * - drain efficiency at 0.5 V (%), stretch
+     - >= 15
+     - 22.9
+     - 26.8
+     - 17.7
+     - 26.8
+     - 16.4
+   * - switch peak Vds (V)
+     - <= 1.5
+     - 1.268
+     - 1.188
+     - 1.148
+     - 1.406
+     - 1.292
+   * - cascode peak Vds (V)
+     - <= 3.6
+     - 1.20
+     - 1.18
+     - 1.09
+     - 1.24
+     - 1.17
+   * - cascode peak Vgd (V)
+     - <= 3.6
+     - 1.71
+     - 1.71
+     - 1.65
+     - 1.76
+     - 1.63
+   * - phase spread, 0.5 to 1.1 V (deg)
+     - <= 8
+     - 4.00
+     - 2.26
+     - 2.19
+     - 5.77
+     - 4.13
+   * - AM error from best line (% of full scale)
+     - <= 5
+     - 0.37
+     - 0.16
+     - 0.56
+     - 0.29
+     - 0.48
+   * - envelope ratio A(0.5 V)/A(1.1 V)
+     - 0.35 to 0.60
+     - 0.390
+     - 0.380
+     - 0.361
+     - 0.410
+     - 0.378
+   * - phase spread, fine sweep (deg)
+     - <= 8
+     - 4.00
+     - \
+     - \
+     - \
+     - \
+   * - Vco error, 0.3 to 1.1 V (mV)
+     - <= 30
+     - 0.56
+     - 0.22
+     - 0.75
+     - 0.96
+     - 0.38
+   * - tracking bandwidth (MHz)
+     - >= 30
+     - 64.4
+     - 54.8
+     - 50.3
+     - 82.5
+     - 73.6
+   * - phase margin (deg)
+     - >= 55
+     - 70.4
+     - 73.1
+     - 72.6
+     - 67.3
+     - 66.3
+   * - Vco error after start-up (mV)
+     - <= 30
+     - 0.19
+     - 0.06
+     - 0.35
+     - 0.66
+     - 0.28
+   * - control-rail current (mA)
+     - <= 3
+     - 1.34
+     - 1.08
+     - 1.42
+     - 1.35
+     - 1.77
+   * - Vco error from a steady rail (mV), project row
+     - <= 30
+     - 0.19
+     - 0.06
+     - 0.35
+     - 0.66
+     - 0.28
+   * - VENV current, drive idle (mA), project row
+     - <= 1
+     - 0.020
+     - 0.018
+     - 0.018
+     - 0.022
+     - 0.019
+   * - model phase against transistors, 0.55 to 1.05 V (deg)
+     - <= 1.5
+     - 0.05
+     - 0.02
+     - 0.04
+     - 0.05
+     - 0.06
+   * - model efficiency at 0.5 V over that at 1.1 V, project row
+     - >= 0.6
+     - 0.801
+     - 0.805
+     - 0.705
+     - 0.849
+     - 0.702
+   * - EVM through the model (dB), stretch
+     - <= -25
+     - -23.6
+     - -22.2
+     - -21.4
+     - -24.1
+     - -22.5
+
+
+The output power, efficiency, stress, envelope and control-loop rows come from the sweep, typ,
+loop and startup benches. The phase spread of the fine sweep is judged at tt alone, and the
+control-rail current binds at tt alone (its other corners are printed). The drain efficiency is
+the fundamental output power over the power into the VENV pin. The model's own efficiency counts
+the power delivered by the envelope source, 1 ohm of feed included, so it reads about 1 point lower.
+The model's phase row compares the model with transistor runs off its grid, the back-off
+efficiency row is the project's own (it catches the summer fault through the model), and the EVM
+row is a stretch row, which gates nothing.
+
+Schematic (transistor rows only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - output power at 1.1 V (dBm)
+     - >= 8
+     - 9.65
+     - 9.81
+     - 8.37
+     - 10.45
+     - 8.80
+   * - drain efficiency at 1.1 V (%)
+     - >= 20
+     - 28.5
+     - 32.7
+     - 24.8
+     - 31.7
+     - 23.7
+   * - drain efficiency at 0.5 V (%), stretch
+     - >= 15
+     - 22.4
+     - 25.6
+     - 17.1
+     - 26.7
+     - 16.6
+   * - switch peak Vds (V)
+     - <= 1.5
+     - 1.290
+     - 1.207
+     - 1.170
+     - 1.432
+     - 1.311
+   * - cascode peak Vds (V)
+     - <= 3.6
+     - 1.26
+     - 1.24
+     - 1.13
+     - 1.32
+     - 1.21
+   * - cascode peak Vgd (V)
+     - <= 3.6
+     - 1.71
+     - 1.71
+     - 1.65
+     - 1.76
+     - 1.64
+   * - phase spread, 0.5 to 1.1 V (deg)
+     - <= 8
+     - 5.72
+     - 4.00
+     - 4.17
+     - 7.27
+     - 5.96
+   * - AM error from best line (% of full scale)
+     - <= 5
+     - 0.37
+     - 0.14
+     - 0.55
+     - 0.29
+     - 0.48
+   * - envelope ratio A(0.5 V)/A(1.1 V)
+     - 0.35 to 0.60
+     - 0.389
+     - 0.378
+     - 0.359
+     - 0.411
+     - 0.379
+   * - phase spread, fine sweep (deg)
+     - <= 8
+     - 5.72
+     - \
+     - \
+     - \
+     - \
+   * - Vco error, 0.3 to 1.1 V (mV)
+     - <= 30
+     - 0.17
+     - 0.23
+     - 0.88
+     - 0.64
+     - 0.24
+   * - tracking bandwidth (MHz)
+     - >= 30
+     - 63.4
+     - 53.6
+     - 49.3
+     - 81.7
+     - 72.9
+   * - phase margin (deg)
+     - >= 55
+     - 71.3
+     - 74.2
+     - 73.7
+     - 68.1
+     - 67.1
+   * - Vco error after start-up (mV)
+     - <= 30
+     - 0.19
+     - 0.06
+     - 0.35
+     - 0.66
+     - 0.28
+   * - control-rail current (mA)
+     - <= 3
+     - 1.47
+     - 1.13
+     - 1.45
+     - 1.51
+     - 1.85
+   * - Vco error from a steady rail (mV), project row
+     - <= 30
+     - 0.19
+     - 0.06
+     - 0.35
+     - 0.66
+     - 0.28
+   * - VENV current, drive idle (mA), project row
+     - <= 1
+     - 0.020
+     - 0.018
+     - 0.018
+     - 0.022
+     - 0.019
+
+Area
+----
+
+The drawn core is 16,385 um2, and neither the GDS nor any extraction is delivered. The driver, the
+capacitor network and the coils are not drawn. From their schematics, the MIM capacitors alone take
+102,400 um2 in the driver (its VDRV decoupling) and 28,900 um2 in the capacitor network, and the two
+coils are external to the core. These two figures are plate areas summed from the device sizes, not
+a layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area
+     - size
+     - wiring capacitance
+   * - pa_stack
+     - 8953 um2
+     - 136.5 by 65.6 um
+     - 781 fF
+   * - pa_autobias
+     - 7432 um2
+     - 85.8 by 86.6 um
+     - 732 fF
+
+.. image:: pa_stack_layout.png
+
+.. image:: pa_autobias_layout.png
+
+The layout pictures are made by `$PYTHON_EXE tools/layout_png.py build/layout/CELL.gds CELL
+doc/CELL_layout.png` from the GDS of `make layout`.
+
+Power and efficiency over all rails
+-----------------------------------
+
+At Vdd = 1.1 V on the extracted core (sweep bench, same signoff run). The VENV power is the output
+power over the drain efficiency. The driver rail draws about as much as the PA delivers from VENV,
+so the efficiency over all three rails is about half the drain efficiency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - output power (mW)
+     - 9.32
+     - 9.82
+     - 6.98
+     - 11.15
+     - 7.57
+   * - VENV power (mW)
+     - 32.6
+     - 29.4
+     - 27.8
+     - 35.2
+     - 32.3
+   * - VDRV power (mW)
+     - 27.8
+     - 20.7
+     - 20.3
+     - 34.9
+     - 23.0
+   * - VDDH power (mW)
+     - 4.4
+     - 3.2
+     - 4.2
+     - 4.7
+     - 5.2
+   * - efficiency over all rails (%)
+     - 14.4
+     - 18.4
+     - 13.3
+     - 14.9
+     - 12.5
+
+Design prints
+-------------
+
+These are printed by the sweep, typ and model benches of the same signoff run and are judged by no
+row. H2 at RFOUT is -10.2 to -12.9 dBc, because the output network does no filtering, so the
+integrator must filter the second harmonic. The output at Vdd = 0 is the drive feedthrough. The
+envelope-path delay is the delay of the output amplitude behind the VENV pin, from the area above
+each normalised step of a VENV step from 0.5 to 1.0 V and back (0.5 ns edges). It is longer for the
+step up, which waits for the control loop to raise the cascode gate, than for the step down, and
+the model holds the mean of the two.
+
+Extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - output at Vdd = 0 against A(1.1 V) (dB)
+     - -26.1
+     - -28.1
+     - -26.6
+     - -25.3
+     - -25.9
+   * - phase at Vdd = 0 (deg)
+     - -157
+     - 121
+     - 106
+     - -95
+     - -176
+   * - phase spread, 0.2 to 1.1 V (deg)
+     - 14.9
+     - \
+     - \
+     - \
+     - \
+   * - H2 at 1.1 V (dBc)
+     - -10.7
+     - -12.9
+     - -12.7
+     - -10.2
+     - -11.0
+   * - H3 at 1.1 V (dBc)
+     - -26.7
+     - -32.4
+     - -28.7
+     - -24.4
+     - -20.8
+   * - efficiency over all rails at 1.1 V (%)
+     - 14.4
+     - 18.4
+     - 13.3
+     - 14.9
+     - 12.5
+   * - driver-rail power at 1.1 V (mW)
+     - 27.8
+     - 20.7
+     - 20.3
+     - 34.9
+     - 23.0
+   * - control-rail power at 1.1 V (mW)
+     - 4.4
+     - 3.2
+     - 4.2
+     - 4.7
+     - 5.2
+   * - driver-rail ripple at the pins, 1.1 V (mV p-p)
+     - 23
+     - 16
+     - 15
+     - 32
+     - 22
+   * - driver rail at the pins, least (V)
+     - 1.131
+     - 1.027
+     - 1.028
+     - 1.234
+     - 1.013
+   * - driver rail at the pins, greatest (V)
+     - 1.230
+     - 1.102
+     - 1.102
+     - 1.357
+     - 1.108
+   * - M1 Vds at the gate's 10 % point, 1.1 V (V)
+     - 1.15
+     - 1.07
+     - 1.03
+     - 1.27
+     - 1.23
+   * - switch-gate rise, 10 to 90 % (ps)
+     - 45
+     - 63
+     - 68
+     - 32
+     - 48
+   * - switch-gate fall, 90 to 10 % (ps)
+     - 45
+     - 66
+     - 70
+     - 31
+     - 49
+   * - model amplitude against transistors, 0.55 to 1.05 V (% of A(1.1 V))
+     - 0.04
+     - 0.03
+     - 0.07
+     - 0.03
+     - 0.05
+   * - model phase spread, 0.5 to 1.1 V (deg)
+     - 4.00
+     - 2.26
+     - 2.19
+     - 5.77
+     - 4.13
+   * - model phase spread, 0.2 to 1.1 V (deg)
+     - 14.9
+     - 8.8
+     - 12.0
+     - 18.6
+     - 16.8
+   * - model AM error from best line (% of full scale)
+     - 0.44
+     - 0.20
+     - 0.68
+     - 0.34
+     - 0.57
+   * - model drain efficiency at 0.5 V (%)
+     - 22.2
+     - 26.1
+     - 17.2
+     - 25.9
+     - 15.9
+   * - model drain efficiency at 1.1 V (%)
+     - 27.7
+     - 32.4
+     - 24.4
+     - 30.5
+     - 22.7
+   * - envelope-path delay, step up (ps)
+     - 1563
+     - 2887
+     - 2491
+     - 915
+     - 862
+   * - envelope-path delay, step down (ps)
+     - 220
+     - 781
+     - 546
+     - 67
+     - 153
+   * - envelope-path delay in the model, mean (ps)
+     - 892
+     - 1834
+     - 1518
+     - 491
+     - 507
+   * - EVM, AM term (dB)
+     - -25.5
+     - -23.4
+     - -22.4
+     - -28.3
+     - -24.0
+   * - EVM, PM term (dB)
+     - -26.4
+     - -28.6
+     - -27.8
+     - -24.8
+     - -25.8
+   * - EVM, delay term (dB)
+     - -29.5
+     - -27.3
+     - -28.0
+     - -30.2
+     - -30.2
+   * - EVM, clipping alone (dB)
+     - -30.5
+     - -30.5
+     - -30.5
+     - -30.5
+     - -30.5
+   * - EVM behind a static predistortion from the table (dB)
+     - -29.5
+     - -27.2
+     - -28.0
+     - -30.2
+     - -30.2
+   * - model bench CPU time (s)
+     - 538
+     - 518
+     - 516
+     - 595
+     - 529
+
+
+Schematic (commit f705345):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - output at Vdd = 0 against A(1.1 V) (dB)
+     - -25.6
+     - -29.0
+     - -26.7
+     - -24.2
+     - -24.8
+   * - phase at Vdd = 0 (deg)
+     - -163
+     - 116
+     - 100
+     - -97
+     - -178
+   * - phase spread, 0.2 to 1.1 V (deg)
+     - 19.5
+     - \
+     - \
+     - \
+     - \
+   * - H2 at 1.1 V (dBc)
+     - -11.0
+     - -13.6
+     - -13.2
+     - -10.5
+     - -11.1
+   * - H3 at 1.1 V (dBc)
+     - -30.4
+     - -25.1
+     - -28.1
+     - -28.6
+     - -22.5
+   * - efficiency over all rails at 1.1 V (%)
+     - 13.9
+     - 17.7
+     - 12.9
+     - 14.4
+     - 12.3
+   * - driver-rail power at 1.1 V (mW)
+     - 29.0
+     - 21.5
+     - 21.1
+     - 36.6
+     - 24.1
+   * - control-rail power at 1.1 V (mW)
+     - 4.8
+     - 3.4
+     - 4.3
+     - 5.4
+     - 5.5
+   * - driver-rail ripple at the pins, 1.1 V (mV p-p)
+     - 24
+     - 17
+     - 16
+     - 34
+     - 24
+   * - driver rail at the pins, least (V)
+     - 1.127
+     - 1.025
+     - 1.026
+     - 1.230
+     - 1.009
+   * - driver rail at the pins, greatest (V)
+     - 1.232
+     - 1.103
+     - 1.103
+     - 1.359
+     - 1.109
+   * - M1 Vds at the gate's 10 % point, 1.1 V (V)
+     - 1.15
+     - 1.07
+     - 1.03
+     - 1.27
+     - 1.23
+   * - switch-gate rise, 10 to 90 % (ps)
+     - 48
+     - 67
+     - 72
+     - 34
+     - 51
+   * - switch-gate fall, 90 to 10 % (ps)
+     - 47
+     - 70
+     - 74
+     - 33
+     - 52
+
+EVM
+---
+
+The EVM is taken through the model with the table of each corner (model bench) by tools/pa_evm.py.
+The signal is an 802.11a-style OFDM signal: 64-point symbols at 20 MHz with 52 used carriers, 48
+of them 16-QAM data carriers and 4 BPSK pilots, a 16-sample cyclic prefix, 200 symbols of random
+data from seed 1, eight-fold oversampled (6.25 ns a sample). Its envelope is clipped 6 dB above its
+RMS level, and the clip level maps to Vdd = 1.1 V, so the RMS level is 0.551 V. 1.86 % of the
+samples are clipped and 56.0 % lie below 0.5 V. The phase of the signal drives the switch. The
+receiver drops the prefix, takes the 52 used carriers and fits one complex gain over all of them,
+which takes out the PA's linear gain and phase and nothing else. The EVM is the RMS error over the
+data carriers.
+
+Each term is the model run with that impairment alone, from a table that keeps the measured
+amplitude (AM), the measured phase (PM) or the measured delay (delay) and makes the rest ideal (a
+straight amplitude line through zero, a flat phase, no delay). Every term includes the clipping,
+which alone gives -30.5 dB. The terms therefore do not add up to the whole figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (dB)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - EVM, stretch row at most -25
+     - -23.6
+     - -22.2
+     - -21.4
+     - -24.1
+     - -22.5
+   * - AM term
+     - -25.5
+     - -23.4
+     - -22.4
+     - -28.3
+     - -24.0
+   * - PM term
+     - -26.4
+     - -28.6
+     - -27.8
+     - -24.8
+     - -25.8
+   * - delay term
+     - -29.5
+     - -27.3
+     - -28.0
+     - -30.2
+     - -30.2
+   * - clipping alone
+     - -30.5
+     - -30.5
+     - -30.5
+     - -30.5
+     - -30.5
+   * - behind a static predistortion from the table
+     - -29.5
+     - -27.2
+     - -28.0
+     - -30.2
+     - -30.2
+
+The stretch row is missed at every corner. The AM term is the largest at every corner but
+ff_cold, because the amplitude bends below about 0.3 V and leaves 5 % of full scale at Vdd = 0.
+With a static predistortion of the envelope and the phase through the inverse of the table, which
+the transmitter would apply, the figure reaches -27.2 to -30.2 dB, and the delay term then remains.
+The clip level, gating of the drive at low envelope and the predistortion were each tried against
+the row (design notes). A -25 dB EVM on the PA alone, without predistortion, is out of reach of the
+present circuit.
+
+`make evm` runs the same measurement on the tt table of `make model` and prints these figures
+(fresh clone of commit 3efe6d0):
+
+::
+
+    $ make evm
+    python3 tools/pa_evm.py build/model/spec/model/tt/table.txt --out build/evm --jobs 6
+    # each term is a model run with that impairment alone, and every term includes the clipping at 1.1 V
+    evm_db = -23.595
+    evm_am_db = -25.489
+    evm_pm_db = -26.384
+    evm_delay_db = -29.498
+    evm_clip_db = -30.544
+    evm_predistorted_db = -29.478
+    rms_v = 0.5513
+    clip_v = 1.1000
+    clipped_fraction = 0.01864
+    below_0p5_fraction = 0.56030
+    symbols = 200
+    clip_db = 6.00
+
+Mismatch
+--------
+
+The Vco error of the track bench over 30 fixed-seed mismatch samples on the extracted core, from
+`make corners` on a clean clone of commit 0136c9d. The 30 samples at tt agree with those of the
+signoff run, which draws them at tt alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - samples
+     - worst Vco error (mV)
+     - worst sample
+     - limit
+   * - tt
+     - 30
+     - 6.64
+     - 28
+     - <= 30
+   * - ss_cold
+     - 30
+     - 5.95
+     - 28
+     - <= 30
+   * - ss_hot
+     - 30
+     - 6.35
+     - 28
+     - <= 30
+   * - ff_cold
+     - 30
+     - 6.34
+     - 28
+     - <= 30
+   * - ff_hot
+     - 30
+     - 6.78
+     - 28
+     - <= 30
+
+Fixed-bias comparison
+---------------------
+
+This is a reference run, as in the reference paper's comparison, and it judges no row. The same
+circuit is simulated with the control circuit replaced by a source of its output at Vdd = 1.1 V
+(Vdd + Vc/2 = 1.8 V) behind 2 kohm, on the sweep bench (benches/fixedbias.sp, `make fixedbias`,
+commit 5f8a2b2, extracted core). The RF average of the cascode gate is then 1.804 V at Vdd = 1.1 V
+and 1.809 V at 0.5 V (tt). The auto-bias figures are those of the results above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - fixed bias, tt
+     - auto-bias, tt
+     - fixed bias, ss_cold
+     - auto-bias, ss_cold
+   * - phase spread, 0.5 to 1.1 V (deg)
+     - 7.50
+     - 4.00
+     - 5.81
+     - 2.26
+   * - AM error from best line (% of full scale)
+     - 1.53
+     - 0.37
+     - 0.79
+     - 0.16
+   * - drain efficiency at 0.5 V (%)
+     - 13.0
+     - 22.9
+     - 15.4
+     - 26.8
+   * - drain efficiency at 1.1 V (%)
+     - 28.2
+     - 28.6
+     - 33.1
+     - 33.4
+   * - output power at 1.1 V (dBm)
+     - 9.72
+     - 9.69
+     - 9.97
+     - 9.92
+   * - envelope ratio A(0.5 V)/A(1.1 V)
+     - 0.384
+     - 0.390
+     - 0.394
+     - 0.380
+
+The auto-bias halves the phase spread, cuts the AM error by four to five and raises the drain
+efficiency at 0.5 V by about 10 points, while the figures at 1.1 V, where both bias the cascode gate
+alike, move by less than 0.05 dB and 0.5 points.
+
+Behavioural model
+-----------------
+
+model/pa_model.sv models the whole PA for system simulation. It reads a table of the output
+amplitude A, its phase P against the drive and the envelope-supply current I at each Vdd from the
+file that +table=FILE names, and evaluates
+
+    e(t) = venv(t - delay), clamped to the table's range
+
+    rf_amp = A(e), rf_phase = drive_phase + P(e), supply_current = I(e)
+
+with linear interpolation between the table's points. Every change of venv reaches e after the
+delay, in order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - unit
+   * - venv
+     - in
+     - V
+   * - drive_phase
+     - in
+     - deg
+   * - rf_amp
+     - out
+     - V peak at RFOUT into 50 ohm
+   * - rf_phase
+     - out
+     - deg
+   * - supply_current
+     - out
+     - A, from the envelope supply
+
+The model bench writes a table at each corner from whole-PA transients on the extracted core, on
+a grid from 0 to 1.1 V in 0.1 V steps, with the measured delay. A table starts with a line
+delay_ps D and a line points N, followed by N rows of vdd_v amplitude_v phase_deg supply_a, and
+lines that start with # are comments. Anything else stops the model with $fatal. The model runs
+in Icarus Verilog 13 (iverilog -g2012). Verilator 5.046 builds it but stops while reading the table,
+so the model is not supported in Verilator. Against transistor runs off the grid (0.55 to 1.05 V)
+the model's phase is within 0.06 deg and its amplitude within 0.07 % of full scale at every corner.
+The model holds no dynamics beyond the delay: the step response's slow part, from the control loop,
+is not in it.
+
+Plots
+-----
+
+Amplitude and phase against Vdd at every corner, the phase also over 0.5 to 1.1 V alone, from the
+model bench's tables of the signoff run (extracted core):
+
+.. image:: pa_amplitude_phase.png
+
+Output power and drain efficiency against Vdd, from the same tables. The efficiency is shown from
+0.3 V up, because below it the output is mostly drive feedthrough:
+
+.. image:: pa_power_efficiency.png
+
+The two plots are written by `make plots` (tools/pa_plots.py) from build/signoff/pa/spec/model.
+
+Unmet and pending
+-----------------
+
+- The EVM stretch row is missed at every corner (-21.4 dB at ss_hot to -24.1 dB at ff_cold), with
+  three attempts recorded in the design notes.
+- Two design prints of the sweep bench, the cascode's Vds - Vdsat at its current peak and the least
+  second-stage current in a carrier cycle, are not printed, because the devices' operating values
+  in a transient hold their operating-point value.
+- Wire and coil losses are plain resistors with the temperature coefficient of the kit's
+  Rparasitic, because signoff refuses that element in a listed cell.
+- Not assessed: the hot-carrier lifetime of the switch, a ramped VDRV, overshoot of the envelope
+  above 1.1 V and tolerance of Vc. The loop and startup benches were not run at the crossings of
+  passives against transistors or at the sf and fs corners, where the sweep bench meets every row.
+
+signoff/pending lists the open items, and CI prints it.

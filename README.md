@@ -126,12 +126,13 @@ datasheet (doc/datasheet.rst) holds every figure.
 ## Results
 
 All figures below were made on the circuits and layouts of commit f705345. Later commits change
-no device, value or layout. The rows on the extracted core come from `signoff run signoff/pa.toml` (SIGNOFF
-OPEN, with only the model row open), and the schematic rows from
-`signoff sim signoff/pa.toml BENCH --corner CORNER --schematic`. The tables are written by
-`tools/results_table.py` from those runs' folders. Every row of the specification that has a bench
-is met at every corner, on the schematic and on the extracted core. The Vco error with mismatch has
-its own table below.
+no device, value or layout. The rows on the extracted core and the model rows come from
+`signoff run signoff/pa.toml` at commit 5f8a2b2, and the schematic rows from
+`signoff sim signoff/pa.toml BENCH --corner CORNER --schematic` at commit f705345. The tables are
+written by `tools/results_table.py` from those runs' folders. Every row of the specification that
+has a bench is met at every corner on the extracted core, and every transistor row on the schematic
+as well, except the stretch row on the EVM, which is missed at every corner. The model rows were
+not run on the schematic. The Vco error with mismatch has its own table below.
 
 Extracted core (pa_stack and pa_autobias from their layouts, the rest from the schematic):
 
@@ -154,6 +155,9 @@ Extracted core (pa_stack and pa_autobias from their layouts, the rest from the s
 | control-rail current (mA) | <= 3 | 1.34 | 1.08 | 1.42 | 1.35 | 1.77 |
 | Vco error from a steady rail (mV), project row | <= 30 | 0.19 | 0.06 | 0.35 | 0.66 | 0.28 |
 | VENV current, drive idle (mA), project row | <= 1 | 0.020 | 0.018 | 0.018 | 0.022 | 0.019 |
+| model phase against transistors, 0.55 to 1.05 V (deg) | <= 1.5 | 0.05 | 0.02 | 0.04 | 0.05 | 0.06 |
+| model efficiency at 0.5 V over that at 1.1 V, project row | >= 0.6 | 0.801 | 0.805 | 0.705 | 0.849 | 0.702 |
+| EVM through the model (dB), stretch | <= -25 | -23.6 | -22.2 | -21.4 | -24.1 | -22.5 |
 
 Schematic:
 
@@ -199,7 +203,7 @@ every corner.
 
 ### Design prints
 
-These are printed by the sweep and typ benches and judged by no row. Extracted core:
+These are printed by the sweep, typ and model benches and judged by no row. Extracted core:
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -217,6 +221,21 @@ These are printed by the sweep and typ benches and judged by no row. Extracted c
 | M1 Vds at the gate's 10 % point, 1.1 V (V) | 1.15 | 1.07 | 1.03 | 1.27 | 1.23 |
 | switch-gate rise, 10 to 90 % (ps) | 45 | 63 | 68 | 32 | 48 |
 | switch-gate fall, 90 to 10 % (ps) | 45 | 66 | 70 | 31 | 49 |
+| model amplitude against transistors, 0.55 to 1.05 V (% of A(1.1 V)) | 0.04 | 0.03 | 0.07 | 0.03 | 0.05 |
+| model phase spread, 0.5 to 1.1 V (deg) | 4.00 | 2.26 | 2.19 | 5.77 | 4.13 |
+| model phase spread, 0.2 to 1.1 V (deg) | 14.9 | 8.8 | 12.0 | 18.6 | 16.8 |
+| model AM error from best line (% of full scale) | 0.44 | 0.20 | 0.68 | 0.34 | 0.57 |
+| model drain efficiency at 0.5 V (%) | 22.2 | 26.1 | 17.2 | 25.9 | 15.9 |
+| model drain efficiency at 1.1 V (%) | 27.7 | 32.4 | 24.4 | 30.5 | 22.7 |
+| envelope-path delay, step up (ps) | 1563 | 2887 | 2491 | 915 | 862 |
+| envelope-path delay, step down (ps) | 220 | 781 | 546 | 67 | 153 |
+| envelope-path delay in the model, mean (ps) | 892 | 1834 | 1518 | 491 | 507 |
+| EVM, AM term (dB) | -25.5 | -23.4 | -22.4 | -28.3 | -24.0 |
+| EVM, PM term (dB) | -26.4 | -28.6 | -27.8 | -24.8 | -25.8 |
+| EVM, delay term (dB) | -29.5 | -27.3 | -28.0 | -30.2 | -30.2 |
+| EVM, clipping alone (dB) | -30.5 | -30.5 | -30.5 | -30.5 | -30.5 |
+| EVM behind a static predistortion from the table (dB) | -29.5 | -27.2 | -28.0 | -30.2 | -30.2 |
+| model bench CPU time (s) | 538 | 518 | 516 | 595 | 529 |
 
 Schematic:
 
@@ -253,13 +272,22 @@ make layout    # the drawn core, build/layout/{cell}.gds
 make extract   # signoff extract on both cells, and the fingers joined for the whole-PA runs
 make typ       # fine sweep at tt, amplitude and phase from 0 to 1.1 V
 make corners   # every bench at every corner, and 30 mismatch samples at each of the five corners
+make model     # the model's table at tt (build/model/spec/model/tt/table.txt) and its agreement check
+make evm       # 16-QAM OFDM through the model of that table, with its AM, PM and delay terms
+make fixedbias # reference run with the control circuit replaced by a fixed source, at tt and ss_cold
+make plots     # the datasheet plots, from the model tables of the last signoff run
 make test      # measurement tests, layout, extraction, then signoff run on every configuration
 ```
 
+make model runs the model bench through `signoff sim` at tt alone, six ngspice runs at a time
+(MODEL_JOBS), outside `signoff run`. make evm uses the table of an earlier make model as it stands,
+and runs make model first when there is none.
+
 `bash .ci/run` installs the system and Python packages, prints signoff/pending and runs `make test`.
 
-The tools needed are ngspice 45, Magic, Netgen, KLayout, Python 3 with NumPy and pytest, the IHP
-SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command. Its last line is the verdict.
+The tools needed are ngspice 45, Magic, Netgen, KLayout, Icarus Verilog 13 or newer, Python 3 with
+NumPy, matplotlib and pytest, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off
+command. Its last line is the verdict.
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 
 ## Faults
@@ -269,19 +297,24 @@ Each fault is planted by signoff in a copy of the project from a patch in tests/
 | fault | patches | build | must fail |
 |---|---|---|---|
 | Miller capacitor returned to VSS | circuits/pa_autobias.sp, layout/pa_autobias.tcl | make extract | phase margin (signoff/pa.toml) |
-| summer weights swapped | circuits/pa_autobias.sp, layout/pa_autobias.tcl | make extract | start-up (signoff/pa.toml), DC Vco error (signoff/pa_autobias.toml) |
+| summer weights swapped | circuits/pa_autobias.sp, layout/pa_autobias.tcl | make extract | start-up and, through the model, the back-off efficiency row at every corner (signoff/pa.toml), DC Vco error (signoff/pa_autobias.toml) |
 | bypass bottom plate off VSS | layout/pa_stack.tcl | make layout | LVS (signoff/pa_stack.toml) |
 
 The circuit faults patch the schematic and the layout script together, because the whole PA is
-simulated from the extracted layout. Their build remakes the extraction as well as the layout.
+simulated from the extracted layout. Their build remakes the extraction as well as the layout. The
+summer fault has two entries in signoff/pa.toml. Its second moves a figure of the model: with the
+weights swapped the cascode gate sits 0.45 V high at Vdd = 0.5 V, and the model's drain efficiency
+at 0.5 V falls to 0.49 to 0.54 of that at 1.1 V, under the project row's 0.6 (0.70 to 0.85 without
+the fault).
 
 ## Open items
 
-signoff/pending lists every part of the specification not built yet: the model and EVM benches, the
-circuit fault that must move a figure of the model, the datasheet, and two design prints of the
-sweep bench that cannot be measured as it stands. `.ci/run` prints it. doc/design_review.rst holds
-the reviews of the plan, and doc/design_notes.rst the failures met while building the circuit and
-the layout, the attempts on the rows that missed in the first cut, and the runs at the corner
+signoff/pending lists what stays open, and `.ci/run` prints it: the EVM stretch row, missed at every
+corner with its three attempts in doc/design_notes.rst, two design prints of the sweep bench that
+cannot be measured as it stands, and the 'tool:' row on the kit's wire resistor. doc/datasheet.rst
+is the reference manual with every figure, its source and its run. doc/design_review.rst holds the
+reviews of the plan, and doc/design_notes.rst the failures met while building the circuit, the
+layout, the model and the EVM, the attempts on rows that missed, and the runs at the corner
 crossings and the kit's sf and fs corners.
 
 ## CI time
