@@ -362,6 +362,11 @@ CI time
    was drawn.
    `make corners` on a clean clone of commit 0136c9d took 2158 s on 8 cores and 197 CPU minutes,
    most of it the 150 mismatch samples of the track bench.
+   With the model bench, `signoff run signoff/pa.toml` at commit 5f8a2b2 took 1960 s and 165 CPU
+   minutes, of which the faults took 1017 s: signoff runs a fault's corners two at a time, and
+   each model bench then ran only two ngspice runs at once. With four at once and the EVM's model
+   runs side by side, `bash .ci/run` on a clean clone of commit 3fe2634 took 1617 s, with 490 s of
+   faults.
 
 Row status on a partly extracted PA
    signoff reports the whole-PA rows as met on the schematic, and writes schematic in the netlist

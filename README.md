@@ -319,7 +319,9 @@ crossings and the kit's sf and fs corners.
 
 ## CI time
 
-`bash .ci/run` on a clean clone of commit 8eb5bf2, with an empty HOME, took 672 s on 8 cores
-(66 CPU minutes). The measurement tests took 43 s, and `signoff run signoff/pa.toml` spent 553 s
-on its rows and 30 s on its two faults. The layout, the extraction and the two drawn blocks'
-configurations take the rest. `make corners` is not part of CI.
+`bash .ci/run` on a clean clone of commit 3fe2634, with an empty HOME, took 1617 s on 8 cores. The
+measurement tests took 89 s, and `signoff run signoff/pa.toml` spent 986 s on its rows and 490 s
+on its three faults, most of it the model bench at every corner (516 to 595 CPU seconds a corner,
+and the same again in the summer fault's run). The layout, the extraction and the two drawn blocks'
+configurations take the rest. A whole `signoff run signoff/pa.toml` took 165 CPU minutes
+(commit 5f8a2b2, with two model runs at a time). `make corners` is not part of CI.
