@@ -262,15 +262,16 @@ Current returned to the envelope supply
 
 Model figure for the summer fault
    The summer with swapped weights moves the phase and amplitude of the table too little for a row
-   on them to fail at every corner. The sweep bench on a patched copy gave phase spreads of 4.18,
+   on them to fail at every corner. The sweep bench on a patched scratch copy of commit d29ec35
+   (make extract, then `signoff sim` at the five corners) gave phase spreads of 4.18,
    2.92, 3.50, 4.55 and 6.59 deg (tt, ss_cold, ss_hot, ff_cold, ff_hot) against 4.00, 2.26, 2.19,
    5.77 and 4.13 deg unpatched, and AM errors under 2 %. What it does move at every corner is the
    efficiency at 0.5 V, because the cascode gate then sits 0.45 V high there. The table therefore
    carries the envelope-supply current, and the project row model_backoff_efficiency holds the
-   model's efficiency at 0.5 V to at least 0.6 of that at 1.1 V. The model bench on a patched copy
-   (make extract, then `signoff sim signoff/pa.toml model` at the five corners) gave 0.51, 0.54,
-   0.49, 0.54 and 0.54 against 0.80, 0.70, 0.85 and 0.70 at tt, ss_hot, ff_cold and ff_hot
-   unpatched. The fixed-bias reference run gives 0.46 at tt and ss_cold on the sweep bench.
+   model's efficiency at 0.5 V to at least 0.6 of that at 1.1 V. In `signoff run signoff/pa.toml`
+   at commit 5f8a2b2 the fault's run gave 0.512, 0.539, 0.492, 0.543 and 0.543 at tt, ss_cold, ss_hot,
+   ff_cold and ff_hot, against 0.801, 0.805, 0.705, 0.849 and 0.702 unpatched. The fixed-bias reference
+   run gives 0.46 at tt and ss_cold on the sweep bench.
 
 Envelope delay that a pure delay cannot hold
    The output amplitude follows a VENV step up with 1.56 ns of delay at tt but a step down with
@@ -315,6 +316,12 @@ EVM stretch row
    but it breaks the control law that the Vco error rows fix and costs about 40 % of the efficiency
    at 0.5 V, so no change of the control law is open to the EVM. The row stands in
    signoff/pending with its best figure.
+
+Efficiency plot below 0.3 V
+   The first plot of the drain efficiency against Vdd rose again below 0.2 V (31 % at 0.1 V at
+   ss_cold), because the output there is mostly drive feedthrough, which VENV does not pay for. The
+   plot now starts at 0.3 V. Its first PNGs were also written with mode 600 from their temporary
+   file; the file is now made readable before it is moved into place.
 
 Benches and tools
 -----------------

@@ -225,3 +225,18 @@ def test_fatal_line_fails_even_with_exit_code_zero(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(ModelError, match="FATAL: pa_model.sv:1: refused"):
         model.simulate(tmp_path / "program.vvp", [])
+
+
+def test_replace_file_keeps_the_old_file_when_the_writer_fails(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("old\n")
+
+    def broken(temporary):
+        with open(temporary, "w") as handle:
+            handle.write("half")
+        raise OSError("disk full")
+
+    with pytest.raises(OSError):
+        model.replace_file(str(path), broken)
+    assert path.read_text() == "old\n"
+    assert os.listdir(tmp_path) == ["table.txt"]

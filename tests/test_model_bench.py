@@ -145,6 +145,24 @@ def test_the_larger_phase_error_is_reported_in_either_order(tmp_path, monkeypatc
         assert figures["phase_error_deg"] == pytest.approx(1.025, abs=3e-3)
 
 
+def test_the_larger_amplitude_error_is_reported_in_either_order(tmp_path, monkeypatch):
+    def scaled(order):
+        results = fake_results()
+        for name, factor in zip(("check_0p55", "check_1p05"), order):
+            data, path = results[name]
+            results[name] = (dict(data, rfout=factor * data["rfout"]), path)
+        return results
+
+    monkeypatch.setattr(bench, "EVM_SYMBOLS", 2)
+    header, netlist = inputs(tmp_path)
+    for order, volts in (((1.02, 0.95), 1.05), ((0.95, 1.02), 0.55)):
+        monkeypatch.setattr(bench, "simulate", lambda *arguments, order=order: scaled(order))
+        figures = bench.bench(str(tmp_path), header, netlist, 1)
+        # the straight amplitude is interpolated exactly, so the error is the 5 % scaling alone
+        expected = 100 * 0.05 * amplitude_of(volts) / amplitude_of(1.1)
+        assert figures["amplitude_error_pct"] == pytest.approx(expected, rel=1e-3)
+
+
 def test_a_netlist_without_the_stack_is_refused(tmp_path):
     header, netlist = inputs(tmp_path, ".subckt pa_driver IN OUT VDRV VSS\n.ends\n")
     with pytest.raises(bench.BenchError):

@@ -117,15 +117,20 @@ def run_post(bench, folder):
     return result.returncode, figures, result.stderr
 
 
-def test_sweep_figures(tmp_path):
-    write_sweep(tmp_path, stress={0.7: {"s": 1.3, "d": 3.5}})
-    code, figures, error = run_post("sweep", tmp_path)
-    assert code == 0, error
+def assert_envelope_figures(figures):
+    """Power, efficiency and envelope figures of the points that sweep_point writes."""
     assert figures["pout_dbm"] == pytest.approx(10 * math.log10(3.3 ** 2 / 100 / 1e-3), abs=0.01)
     assert figures["drain_eff_pct"] == pytest.approx(100 * (3.3 ** 2 / 100) / (1.1 * 0.055), rel=1e-3)
     assert figures["drain_eff_low_pct"] == pytest.approx(100 * (1.5 ** 2 / 100) / (0.5 * 0.025), rel=1e-3)
     assert figures["pm_spread_deg"] == pytest.approx(6.0, abs=0.05)
     assert figures["envelope_ratio"] == pytest.approx(1.5 / 3.3, rel=1e-3)
+
+
+def test_sweep_figures(tmp_path):
+    write_sweep(tmp_path, stress={0.7: {"s": 1.3, "d": 3.5}})
+    code, figures, error = run_post("sweep", tmp_path)
+    assert code == 0, error
+    assert_envelope_figures(figures)
     assert figures["vds_switch_peak_v"] == pytest.approx(1.3)
     assert figures["vds_cascode_peak_v"] == pytest.approx(2.2)
     assert figures["vgd_cascode_peak_v"] == pytest.approx(3.5 - 0.7 - 0.7 - 0.0007, abs=1e-6)
@@ -377,11 +382,7 @@ def test_fixedbias_figures_and_held_gate(tmp_path):
                     offsets={"vco": 1.8 - (volts + 0.7 + 0.001 * volts) + 0.01 * volts})
     code, figures, error = run_post("fixedbias", tmp_path)
     assert code == 0, error
-    assert figures["pout_dbm"] == pytest.approx(10 * math.log10(3.3 ** 2 / 100 / 1e-3), abs=0.01)
-    assert figures["drain_eff_pct"] == pytest.approx(100 * (3.3 ** 2 / 100) / (1.1 * 0.055), rel=1e-3)
-    assert figures["drain_eff_low_pct"] == pytest.approx(100 * (1.5 ** 2 / 100) / (0.5 * 0.025), rel=1e-3)
-    assert figures["pm_spread_deg"] == pytest.approx(6.0, abs=0.05)
-    assert figures["envelope_ratio"] == pytest.approx(1.5 / 3.3, rel=1e-3)
+    assert_envelope_figures(figures)
     assert figures["vco_1p10_v"] == pytest.approx(1.811, abs=1e-6)
     assert figures["vco_0p50_v"] == pytest.approx(1.805, abs=1e-6)
     assert figures["feedthrough_db"] == pytest.approx(20 * math.log10(FEEDTHROUGH_V / 3.3), abs=0.01)

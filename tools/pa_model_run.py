@@ -121,12 +121,21 @@ def write_table(path, vdd, amplitude, phase_deg, supply_a, delay_s, comments=())
     for row in zip(vdd, amplitude, phase_deg, supply_a):
         lines.append(" ".join(repr(float(value)) for value in row))
 
-    folder = os.path.dirname(os.path.abspath(path))
-    handle = tempfile.NamedTemporaryFile("w", dir=folder, prefix=f".{os.path.basename(path)}.", suffix=".tmp",
-                                         delete=False, encoding="ascii")
-    try:
-        with handle:
+    def write(temporary):
+        with open(temporary, "w", encoding="ascii") as handle:
             handle.write("\n".join(lines) + "\n")
+
+    replace_file(path, write)
+
+
+def replace_file(path, write):
+    """Call write(temporary) on a file beside path, then move it onto path; on any failure no file is left."""
+    folder = os.path.dirname(os.path.abspath(path))
+    handle = tempfile.NamedTemporaryFile(dir=folder, prefix=f".{os.path.basename(path)}.", suffix=".tmp",
+                                         delete=False)
+    handle.close()
+    try:
+        write(handle.name)
         os.chmod(handle.name, 0o644)
         os.replace(handle.name, path)
     except BaseException:

@@ -9,12 +9,11 @@ OUT_FOLDER/pa_power_efficiency.png. A missing or refused table is an error, and 
 
 import os
 import sys
-import tempfile
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from pa_model_run import ModelError, read_table  # noqa: E402
+from pa_model_run import ModelError, read_table, replace_file  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 LOAD_OHM = 50.0
@@ -62,17 +61,8 @@ def curves(table):
 
 
 def save(figure, path, description):
-    folder = os.path.dirname(os.path.abspath(path))
-    handle = tempfile.NamedTemporaryFile(dir=folder, prefix=".plot.", suffix=".png", delete=False)
-    handle.close()
-    try:
-        figure.savefig(handle.name, dpi=100, metadata={"Software": GENERATOR, "Description": description})
-        os.chmod(handle.name, 0o644)
-        os.replace(handle.name, path)
-    except BaseException:
-        if os.path.exists(handle.name):
-            os.remove(handle.name)
-        raise
+    replace_file(path, lambda temporary: figure.savefig(
+        temporary, format="png", dpi=100, metadata={"Software": GENERATOR, "Description": description}))
 
 
 def plot(tables, out_folder):

@@ -40,23 +40,17 @@ def point_file(bench, volts):
     return f"{bench}_{volts:.2f}.dat"
 
 
-def point_figures(path):
-    """Everything one envelope point of the whole PA gives."""
+def carrier_figures(path):
+    """The output fundamental and the envelope-supply power of one point, over its last cycles."""
     data = read_wrdata(path)
     get = lambda name: vector(data, name, path)  # noqa: E731
     time = get("time")
     stop = time[-1]
     start = stop - MEASURED_CYCLES / CARRIER_HZ
-
     output = fundamental(time, get("rfout"), CARRIER_HZ, MEASURED_CYCLES)
     drive = fundamental(time, get("rfsrc"), CARRIER_HZ, MEASURED_CYCLES)
     amplitude = abs(output)
-    output_w = amplitude ** 2 / (2.0 * LOAD_OHM)
-    supply_w = average_power(time, get("venvpin"), get("ienv"), start, stop)
-    venv = window_mean(time, get("venvpin"), start, stop)
-    vc = window_mean(time, get("vcpin"), start, stop)
-    vco = window_mean(time, get("vco"), start, stop)
-    return {
+    return get, {
         "path": path,
         "time": time,
         "data": data,
@@ -64,16 +58,28 @@ def point_figures(path):
         "stop": stop,
         "amplitude": amplitude,
         "phase": relative_phase_deg(output, drive),
-        "output_w": output_w,
-        "supply_w": supply_w,
+        "output_w": amplitude ** 2 / (2.0 * LOAD_OHM),
+        "supply_w": average_power(time, get("venvpin"), get("ienv"), start, stop),
+        "driver_w": average_power(time, get("vdrvpin"), get("ivdrv"), start, stop),
+    }
+
+
+def point_figures(path):
+    """Everything one envelope point of the whole PA gives."""
+    get, point = carrier_figures(path)
+    time, start, stop = point["time"], point["start"], point["stop"]
+    venv = window_mean(time, get("venvpin"), start, stop)
+    vc = window_mean(time, get("vcpin"), start, stop)
+    vco = window_mean(time, get("vco"), start, stop)
+    point.update({
         "vco_error": vco - (venv + vc / 2.0),
         "ictl": window_mean(time, get("ivddh"), start, stop),
-        "driver_w": average_power(time, get("vdrvpin"), get("ivdrv"), start, stop),
         "control_w": average_power(time, get("vddhpin"), get("ivddh"), start, stop),
         "vds_switch": peak(time, get("s"), time[0]),
         "vds_cascode": peak(time, get("d") - get("s"), time[0]),
         "vgd_cascode": peak(time, np.abs(get("d") - get("vco")), time[0]),
-    }
+    })
+    return point
 
 
 def load_points(folder, bench, points):
@@ -178,22 +184,9 @@ def sweep(folder):
 
 def reference_point(path):
     """One envelope point of the fixed-bias reference run, which has no control circuit."""
-    data = read_wrdata(path)
-    get = lambda name: vector(data, name, path)  # noqa: E731
-    time = get("time")
-    stop = time[-1]
-    start = stop - MEASURED_CYCLES / CARRIER_HZ
-    output = fundamental(time, get("rfout"), CARRIER_HZ, MEASURED_CYCLES)
-    drive = fundamental(time, get("rfsrc"), CARRIER_HZ, MEASURED_CYCLES)
-    amplitude = abs(output)
-    return {
-        "amplitude": amplitude,
-        "phase": relative_phase_deg(output, drive),
-        "output_w": amplitude ** 2 / (2.0 * LOAD_OHM),
-        "supply_w": average_power(time, get("venvpin"), get("ienv"), start, stop),
-        "driver_w": average_power(time, get("vdrvpin"), get("ivdrv"), start, stop),
-        "vco": window_mean(time, get("vco"), start, stop),
-    }
+    get, point = carrier_figures(path)
+    point["vco"] = window_mean(point["time"], get("vco"), point["start"], point["stop"])
+    return point
 
 
 def fixedbias(folder):

@@ -321,7 +321,8 @@ crossings and the kit's sf and fs corners.
 
 `bash .ci/run` on a clean clone of commit 3fe2634, with an empty HOME, took 1617 s on 8 cores. The
 measurement tests took 89 s, and `signoff run signoff/pa.toml` spent 986 s on its rows and 490 s
-on its three faults, most of it the model bench at every corner (516 to 595 CPU seconds a corner,
-and the same again in the summer fault's run). The layout, the extraction and the two drawn blocks'
-configurations take the rest. A whole `signoff run signoff/pa.toml` took 165 CPU minutes
-(commit 5f8a2b2, with two model runs at a time). `make corners` is not part of CI.
+on its three faults, most of it the model bench at every corner (657 to 748 CPU seconds a corner
+among the rows, 479 to 605 s in the summer fault's run). The layout, the extraction and the two
+drawn blocks' configurations take the rest. A whole `signoff run signoff/pa.toml` took 165 CPU
+minutes (commit 5f8a2b2, with two model runs at a time, where the model bench took 516 to 595 CPU
+seconds a corner). `make corners` is not part of CI.
