@@ -49,7 +49,7 @@ build/layout/%.gds: layout/%.tcl FORCE
 extract: layout
 	@set -e; for cell in $(DRAWN); do \
 	  $(SIGNOFF) extract signoff/$$cell.toml $$cell; \
-	  $(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice; \
+	  $(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice circuits/$$cell.sp; \
 	done
 
 # the model's table at tt from whole-PA runs on the extracted core, and its agreement with them

@@ -2,7 +2,24 @@
 
 * switch and cascode
 XM1 S G VSS VSS sg13_lv_nmos w=950u l=0.13u ng=95 ; near m2's width for the least s-node charge per on-conductance at 0.5 v, ss_cold
-XM2 D VCO S VSS sg13_hv_nmos w=830u l=0.45u ng=83 ; its gate-channel charge is most of the s-node charge, so it stays narrow and relies on xcc for overdrive
+* the cascode as 16 instances, so the kit's 35 ohm per instance falls to about 2.6 ohm at the
+* gate, near the drawn gate that is contacted on every finger (83 fingers in all)
+XM2_1 D VCO S VSS sg13_hv_nmos w=60u l=0.45u ng=6 ; its gate-channel charge is most of the s-node charge, so it stays narrow and relies on xcc for overdrive
+XM2_2 D VCO S VSS sg13_hv_nmos w=60u l=0.45u ng=6
+XM2_3 D VCO S VSS sg13_hv_nmos w=60u l=0.45u ng=6
+XM2_4 D VCO S VSS sg13_hv_nmos w=50u l=0.45u ng=5
+XM2_5 D VCO S VSS sg13_hv_nmos w=50u l=0.45u ng=5
+XM2_6 D VCO S VSS sg13_hv_nmos w=50u l=0.45u ng=5
+XM2_7 D VCO S VSS sg13_hv_nmos w=50u l=0.45u ng=5
+XM2_8 D VCO S VSS sg13_hv_nmos w=50u l=0.45u ng=5
+XM2_9 D VCO S VSS sg13_hv_nmos w=50u l=0.45u ng=5
+XM2_10 D VCO S VSS sg13_hv_nmos w=50u l=0.45u ng=5
+XM2_11 D VCO S VSS sg13_hv_nmos w=50u l=0.45u ng=5
+XM2_12 D VCO S VSS sg13_hv_nmos w=50u l=0.45u ng=5
+XM2_13 D VCO S VSS sg13_hv_nmos w=50u l=0.45u ng=5
+XM2_14 D VCO S VSS sg13_hv_nmos w=50u l=0.45u ng=5
+XM2_15 D VCO S VSS sg13_hv_nmos w=50u l=0.45u ng=5
+XM2_16 D VCO S VSS sg13_hv_nmos w=50u l=0.45u ng=5
 
 * cascode gate bypass
 XC1 VCO VSS cap_cmim w=28.8u l=28.8u ; four 1.25 pf units make 5 pf

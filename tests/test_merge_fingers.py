@@ -36,7 +36,8 @@ def test_fingers_add_up_with_drain_and_source_kept_apart():
     assert float(params["pd"]) == pytest.approx((10 + 80 + 160) * 1e-6)
     assert float(params["ps"]) == pytest.approx((20 + 40 + 320) * 1e-6)
     assert float(params["l"]) == pytest.approx(0.13e-6)
-    assert params["pre_layout"] == "0"
+    # pre_layout=0 would drop the overlap capacitance that the extraction does not add back
+    assert params["pre_layout"] == "1"
 
 
 def test_continuation_lines_and_other_elements_are_kept():
@@ -89,3 +90,73 @@ def test_command_writes_the_merged_netlist(tmp_path):
                              os.path.join(CASES, "fingers.spice"), str(target)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert target.read_text() == merged("fingers.spice")
+
+
+SCHEMATIC = """.subckt stack D G S VCO VSS
+XM1 S G VSS VSS sg13_lv_nmos w=30u l=0.13u ng=3 ; switch
+XM2_1 D VCO S VSS sg13_hv_nmos w=5u l=0.45u ng=1
+XM2_2 D VCO S VSS sg13_hv_nmos w=5u l=0.45u ng=1
+.ends stack
+"""
+
+
+def test_fingers_follow_the_schematics_instances():
+    source = open(os.path.join(CASES, "fingers.spice")).read()
+    text = merge_fingers.merge(source, SCHEMATIC)
+    assert instance(text, "X0")[1]["ng"] == "3"
+    for name in ("X3_1", "X3_2"):
+        nets, params = instance(text, name)
+        assert nets[1:] == ["D", "VCO", "S", "VSS", "sg13_hv_nmos"]
+        assert params["ng"] == "1"
+        assert float(params["w"]) == pytest.approx(5e-6)
+        assert params["pre_layout"] == "1"
+    assert "X3 " not in text
+    assert text.count("sg13_hv_nmos") == 2
+
+
+def test_unequal_schematic_instances_take_their_own_finger_counts():
+    source = open(os.path.join(CASES, "fingers.spice")).read()
+    schematic = SCHEMATIC.replace("XM1 S G VSS VSS sg13_lv_nmos w=30u l=0.13u ng=3",
+                                  "XM1_1 S G VSS VSS sg13_lv_nmos w=20u l=0.13u ng=2\n"
+                                  "XM1_2 S G VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1")
+    text = merge_fingers.merge(source, schematic)
+    assert instance(text, "X0_1")[1]["ng"] == "2"
+    assert instance(text, "X0_2")[1]["ng"] == "1"
+    # the first two fingers in netlist order, X1 turned round
+    assert float(instance(text, "X0_1")[1]["ad"]) == pytest.approx((1 + 8) * 1e-12)
+    assert float(instance(text, "X0_2")[1]["ad"]) == pytest.approx(16e-12)
+
+
+def test_a_finger_count_unlike_the_schematics_is_refused():
+    source = open(os.path.join(CASES, "fingers.spice")).read()
+    schematic = SCHEMATIC.replace("XM2_2 D VCO S VSS sg13_hv_nmos w=5u l=0.45u ng=1",
+                                  "XM2_2 D VCO S VSS sg13_hv_nmos w=10u l=0.45u ng=2")
+    with pytest.raises(merge_fingers.MergeError, match="2 extracted fingers against 3"):
+        merge_fingers.merge(source, schematic)
+
+
+def test_a_schematic_instance_between_two_extracted_devices_is_refused():
+    source = open(os.path.join(CASES, "fingers.spice")).read().replace(
+        "X2 S G VSS VSS sg13_lv_nmos ad=16p pd=160u as=32p ps=320u w=10u l=0.13u pre_layout=0",
+        "X2 S G VSS VSS sg13_lv_nmos ad=16p pd=160u as=32p ps=320u w=20u l=0.13u ng=2 pre_layout=0").replace(
+        "X0 S G VSS VSS sg13_lv_nmos ad=1p pd=10u as=2p ps=20u w=10u l=0.13u pre_layout=0\n", "")
+    schematic = SCHEMATIC.replace("XM1 S G VSS VSS sg13_lv_nmos w=30u l=0.13u ng=3",
+                                  "XM1_1 S G VSS VSS sg13_lv_nmos w=20u l=0.13u ng=2\n"
+                                  "XM1_2 S G VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1")
+    with pytest.raises(merge_fingers.MergeError, match="straddles"):
+        merge_fingers.merge(source, schematic)
+
+
+def test_command_follows_a_schematic(tmp_path):
+    schematic = tmp_path / "stack.sp"
+    schematic.write_text(SCHEMATIC)
+    target = tmp_path / "merged.spice"
+    result = subprocess.run([sys.executable, os.path.join(TOOLS, "merge_fingers.py"),
+                             os.path.join(CASES, "fingers.spice"), str(target), str(schematic)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "X3_2 " in target.read_text()
+    missing = subprocess.run([sys.executable, os.path.join(TOOLS, "merge_fingers.py"),
+                              os.path.join(CASES, "fingers.spice"), str(target), str(tmp_path / "none.sp")],
+                             capture_output=True, text=True)
+    assert missing.returncode == 1 and "no such netlist" in missing.stderr

@@ -1,12 +1,16 @@
-"""Merge the fingers of an extracted netlist's transistors into one multi-finger instance each.
+"""Join the fingers of an extracted netlist's transistors into the schematic's instances.
 
-usage: merge_fingers.py EXTRACTED MERGED
+usage: merge_fingers.py EXTRACTED MERGED [SCHEMATIC]
 
 Magic writes one instance for every gate finger, which makes a transient of the whole PA about six
-times slower than the schematic's single ng instance. Fingers of one model with the same length,
-finger width, gate, bulk and pair of source/drain nets are joined into one instance whose width,
-finger count, junction areas and perimeters are the sums of its fingers'. Every other line is kept
-as it is. Anything that cannot be read is an error, and no output is written then.
+times slower than the schematic. Fingers of one model with the same length, finger width, gate,
+bulk and pair of source/drain nets form a group. Where the schematic has instances of that model,
+length and finger width on the same four nets, the group is cut into instances with the
+schematic's finger counts, so that the kit's per-instance gate resistance is the schematic's;
+otherwise it becomes one instance. Width, finger count, junction areas and perimeters are the sums
+of the fingers'. Joined devices get pre_layout=1, because Magic's pre_layout=0 drops the overlap
+capacitance that its capacitance-only extraction does not put back. Every other line is kept as it
+is. Anything that cannot be read is an error, and no output is written then.
 """
 
 import os
@@ -78,7 +82,7 @@ def group_key(device):
             device["gate"], device["bulk"], pair, others)
 
 
-def merged_line(devices):
+def merged_line(devices, name):
     first = devices[0]
     drain, source = sorted((first["drain"], first["source"]))
     totals = {key: 0.0 for key in SUMMED}
@@ -94,15 +98,63 @@ def merged_line(devices):
         totals["ps"] += number(params["pd" if flipped else "ps"])
     width = sum(device["width"] for device in devices)
     fingers = sum(device["fingers"] for device in devices)
-    fields = [first["name"], drain, first["gate"], source, first["bulk"], first["model"],
+    fields = [name, drain, first["gate"], source, first["bulk"], first["model"],
               f"w={width:.6g}", f"l={first['length']:.6g}", f"ng={fingers}"]
     fields += [f"{key}={totals[key]:.6g}" for key in SUMMED]
     fields += [f"{key}={value}" for key, value in first["params"].items()
-               if key not in ("w", "l", "ng") + SUMMED]
+               if key not in ("w", "l", "ng", "pre_layout") + SUMMED]
+    fields.append("pre_layout=1")
     return " ".join(fields)
 
 
-def merge(text):
+def schematic_groups(text):
+    """Finger counts of the schematic's transistors, by model, length, finger width and nets."""
+    groups = {}
+    for where, line in logical_lines(text):
+        fields = line.split(";")[0].split()
+        if len(fields) < 6 or fields[0][0].upper() != "X" or not MOS_MODEL.match(fields[5]):
+            continue
+        device = parse_mos(fields, f"schematic line {where}")
+        key = group_key(device)[:6]
+        groups.setdefault(key, []).append(device["fingers"])
+    return groups
+
+
+def split(devices, counts, where):
+    """The group's fingers cut into instances of the schematic's finger counts, in netlist order."""
+    fingers = sum(device["fingers"] for device in devices)
+    if sum(counts) != fingers:
+        raise MergeError(f"{where}: {fingers} extracted fingers against {sum(counts)} in the schematic")
+    parts = []
+    start = 0
+    for count in counts:
+        taken = 0
+        part = []
+        while taken < count:
+            device = devices[start]
+            if taken + device["fingers"] > count:
+                raise MergeError(f"{where}: an extracted device of {device['fingers']} fingers "
+                                 f"straddles two schematic instances")
+            part.append(device)
+            taken += device["fingers"]
+            start += 1
+        parts.append(part)
+    return parts
+
+
+def joined_lines(devices, schematic):
+    first = devices[0]
+    key = group_key(first)[:6]
+    counts = schematic.get(key) if schematic else None
+    if not counts or len(counts) == 1:
+        return [merged_line(devices, first["name"])]
+    where = f"{first['model']} on {first['gate']}"
+    return [merged_line(part, f"{first['name']}_{index}")
+            for index, part in enumerate(split(devices, counts, where), start=1)]
+
+
+def merge(text, schematic_text=None):
+    schematic = schematic_groups(schematic_text) if schematic_text is not None else {}
     lines = logical_lines(text)
     if not any(line.lower().startswith(".subckt") for _, line in lines):
         raise MergeError("no .subckt in the netlist")
@@ -130,20 +182,25 @@ def merge(text):
             raise MergeError(f"line {where}: cannot read: {line}")
     if not groups:
         raise MergeError("no transistors of the kit in the netlist")
-    return "\n".join(merged_line(groups[item]) if isinstance(item, tuple) else item
-                     for item in output) + "\n"
+    merged = []
+    for item in output:
+        merged += joined_lines(groups[item], schematic) if isinstance(item, tuple) else [item]
+    return "\n".join(merged) + "\n"
 
 
 def main(arguments):
-    if len(arguments) != 2:
+    if len(arguments) not in (2, 3):
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
-    source, target = arguments
+    source, target = arguments[:2]
     try:
-        if not os.path.isfile(source):
-            raise MergeError(f"{source}: no such netlist")
-        with open(source) as handle:
-            text = merge(handle.read())
+        texts = []
+        for path in [source] + arguments[2:]:
+            if not os.path.isfile(path):
+                raise MergeError(f"{path}: no such netlist")
+            with open(path) as handle:
+                texts.append(handle.read())
+        text = merge(*texts)
     except MergeError as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
