@@ -393,3 +393,65 @@ def test_step_delay_refuses_a_flat_track_and_an_empty_window():
         measure.step_area_s(centres, stepped[:-1], (0, 4e-9), (6e-9, 10e-9), 0, 10e-9)
     with pytest.raises(MeasureError):
         measure.cycle_centres(F0, 0, 0.9 / F0)
+
+
+def test_line_through_zero_sees_the_offset_that_the_best_line_hides():
+    x = np.array([0.5, 0.7, 0.9, 1.1])
+    offset = 2.0 * x - 0.2
+    assert measure.best_line_error_pct(x, offset, 2.0) == pytest.approx(0.0, abs=1e-9)
+    # slope through zero 2 - 0.2 * 3.2 / 2.76, worst at 0.5 V: 0.8 - 0.5 * 1.768116 = -0.084058
+    expected = 100.0 * 0.0840580 / 2.0
+    assert measure.zero_line_error_pct(x, offset, 2.0) == pytest.approx(expected, rel=1e-5)
+    assert measure.zero_line_error_pct(x, 3.0 * x, 3.3) == pytest.approx(0.0, abs=1e-9)
+    # the same offset upwards gives the same error, a doubled full scale half of it
+    assert measure.zero_line_error_pct(x, 2.0 * x + 0.2, 2.0) == pytest.approx(expected, rel=1e-5)
+    assert measure.zero_line_error_pct(x, offset, 4.0) == pytest.approx(expected / 2.0)
+
+
+def test_line_through_zero_refuses_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.zero_line_error_pct([1.0], [1.0], 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.zero_line_error_pct([0.5, 1.0], [1.0], 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.zero_line_error_pct([0.0, 0.0], [1.0, 2.0], 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.zero_line_error_pct([0.5, 1.0], [1.0, 2.0], 0.0)
+
+
+GATE_HZ = np.linspace(0.5e9, 20e9, 196)
+
+
+def gate_node(resistance, capacitance, bypass=5e-12, bypass_esr=0.01375, stray=0.4e-12):
+    omega = 2 * np.pi * GATE_HZ
+    branch = 1 / (resistance + 1 / (1j * omega * capacitance))
+    other = 1 / (bypass_esr + 1 / (1j * omega * bypass)) + 1j * omega * stray
+    return branch + other
+
+
+@pytest.mark.parametrize("resistance, capacitance", [(3.0, 1.84e-12), (6.0, 1.84e-12), (3.0, 0.92e-12),
+                                                       (35.7, 1.84e-12)])
+def test_series_rc_of_a_gate_behind_a_bypass(resistance, capacitance):
+    fit = measure.series_rc(GATE_HZ, gate_node(resistance, capacitance), 0.5e9, 20e9)
+    assert fit["resistance"] == pytest.approx(resistance, rel=1e-3)
+    assert fit["capacitance"] == pytest.approx(capacitance, rel=1e-3)
+    assert fit["misfit"] < 1e-4
+
+
+def test_series_rc_does_not_read_the_bypass_loss_as_the_gate():
+    plain = measure.series_rc(GATE_HZ, gate_node(3.0, 1.84e-12, bypass_esr=0.0), 0.5e9, 20e9)
+    lossy = measure.series_rc(GATE_HZ, gate_node(3.0, 1.84e-12, bypass_esr=0.05), 0.5e9, 20e9)
+    assert plain["resistance"] == pytest.approx(3.0, rel=1e-3)
+    assert lossy["resistance"] == pytest.approx(3.0, rel=3e-3)
+
+
+def test_series_rc_refuses_what_it_cannot_fit():
+    with pytest.raises(measure.MeasureError, match="fewer than five"):
+        measure.series_rc(GATE_HZ, gate_node(3.0, 1.84e-12), 30e9, 40e9)
+    with pytest.raises(measure.MeasureError, match="equal length"):
+        measure.series_rc(GATE_HZ[:-1], gate_node(3.0, 1.84e-12), 0.5e9, 20e9)
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        measure.series_rc(GATE_HZ, -gate_node(3.0, 1.84e-12), 0.5e9, 20e9)
+    lossless = 1j * 2 * np.pi * GATE_HZ * 5e-12 + 1e-9 * (2 * np.pi * GATE_HZ) ** 2 * 1e-12
+    with pytest.raises(measure.MeasureError):
+        measure.series_rc(GATE_HZ, lossless, 0.5e9, 20e9)

@@ -144,6 +144,11 @@ def test_sweep_figures(tmp_path):
     residual = np.max(np.abs(y - np.polyval(np.polyfit(x, y, 1), x)))
     assert figures["am_error_pct"] == pytest.approx(100 * residual / 3.3, rel=1e-3)
     assert figures["am_error_pct"] > 1.0
+    # the amplitude is proportional but for the bump, so the line through zero sees the bump alone
+    slope = np.dot(x, y) / np.dot(x, x)
+    through_zero = np.max(np.abs(y - slope * x))
+    assert figures["am_error_zero_pct"] == pytest.approx(100 * through_zero / 3.3, rel=1e-3)
+    assert figures["am_error_zero_pct"] > 1.0
 
 
 def test_sweep_design_prints(sweep_copy):
@@ -396,3 +401,51 @@ def test_fixedbias_fails_on_a_missing_point(tmp_path):
     code, figures, error = run_post("fixedbias", tmp_path)
     assert code == 1 and figures == {}
     assert "fixedbias_0.50.dat" in error
+
+
+def write_gate(folder, cascode_res=3.0, cascode_cap=1.84e-12, stray_esr=0.01375):
+    frequency = np.linspace(0.5e9, 20e9, 196)
+    omega = 2 * np.pi * frequency
+    cascode = (1 / (cascode_res + 1 / (1j * omega * cascode_cap))
+               + 1 / (stray_esr + 1 / (1j * omega * 5e-12)))
+    switch = 1 / (0.07 + 1 / (1j * omega * 3.3e-12))
+    for name, admittance in (("cascode", cascode), ("switch", switch)):
+        write(os.path.join(folder, f"{name}.dat"),
+              {"frequency": frequency, "yre": np.real(admittance), "yim": np.imag(admittance)})
+
+
+def test_gate_figures(tmp_path):
+    write_gate(tmp_path)
+    code, figures, error = run_post("gate", tmp_path)
+    assert code == 0, error
+    assert figures["cascode_gate_res_ohm"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["cascode_gate_cap_ff"] == pytest.approx(1840, rel=1e-3)
+    assert figures["switch_node_res_ohm"] == pytest.approx(0.07, rel=1e-6)
+    assert figures["switch_node_cap_ff"] == pytest.approx(3300, rel=1e-4)
+    write_gate(tmp_path, cascode_res=6.0, cascode_cap=0.92e-12)
+    code, figures, error = run_post("gate", tmp_path)
+    assert code == 0, error
+    assert figures["cascode_gate_res_ohm"] == pytest.approx(6.0, rel=1e-3)
+    assert figures["cascode_gate_cap_ff"] == pytest.approx(920, rel=1e-3)
+
+
+def test_gate_fails_on_a_missing_file_a_missing_carrier_or_a_poor_fit(tmp_path):
+    write_gate(tmp_path)
+    os.remove(tmp_path / "switch.dat")
+    code, _, error = run_post("gate", tmp_path)
+    assert code == 1 and "switch.dat" in error
+
+    frequency = np.linspace(3e9, 20e9, 100)
+    write(tmp_path / "switch.dat", {"frequency": frequency, "yre": 0 * frequency + 1e-3,
+                                    "yim": 2 * np.pi * frequency * 1e-12})
+    code, _, error = run_post("gate", tmp_path)
+    assert code == 1 and "carrier" in error
+
+    # two gate branches of unlike time constants are not one series RC
+    write_gate(tmp_path)
+    frequency = np.linspace(0.5e9, 20e9, 196)
+    omega = 2 * np.pi * frequency
+    admittance = 1 / (3.0 + 1 / (1j * omega * 1e-12)) + 1 / (60.0 + 1 / (1j * omega * 1e-12))
+    write(tmp_path / "cascode.dat", {"frequency": frequency, "yre": np.real(admittance), "yim": np.imag(admittance)})
+    code, _, error = run_post("gate", tmp_path)
+    assert code == 1 and "misfit" in error

@@ -204,6 +204,72 @@ def best_line_error_pct(x, y, full_scale):
     return float(100.0 * np.max(np.abs(y - (slope * x + offset))) / full_scale)
 
 
+def zero_line_error_pct(x, y, full_scale):
+    """Largest deviation of y from its least-squares line through the origin, in % of full_scale."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) != len(y) or len(x) < 2:
+        raise MeasureError("a line through zero needs two or more points of equal length")
+    if full_scale <= 0:
+        raise MeasureError("full scale must be positive")
+    if not np.any(x != 0):
+        raise MeasureError("a line through zero needs a point away from zero")
+    slope = float(np.dot(x, y) / np.dot(x, x))
+    return float(100.0 * np.max(np.abs(y - slope * x)) / full_scale)
+
+
+def series_rc(frequency, admittance, low, high):
+    """Series R and C of the one lossy branch behind a driven node, from the node's admittance.
+
+    Every other branch is taken as a capacitor, lossless or with a small series resistance of
+    its own, so the real part follows G/w^2 = a/(1 + b w^2) + c, with a = R C^2 and b = (R C)^2;
+    c holds the other branches' losses. The fit runs over low to high (Hz) and gives R = b/a and
+    C = a/sqrt(b), with the largest relative misfit of G.
+    """
+    frequency = np.real(np.asarray(frequency))
+    admittance = np.asarray(admittance)
+    if frequency.shape != admittance.shape or frequency.ndim != 1:
+        raise MeasureError("frequency and admittance must be vectors of equal length")
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 5:
+        raise MeasureError(f"fewer than five points between {low:.3g} and {high:.3g} Hz")
+    omega = 2.0 * math.pi * frequency[inside]
+    conductance = np.real(admittance[inside])
+    if np.any(conductance <= 0):
+        raise MeasureError("the node's conductance is not positive over the fit band")
+    scaled = conductance / omega ** 2
+
+    def fit(time_constant):
+        basis = np.column_stack([1.0 / (1.0 + (omega * time_constant) ** 2), np.ones_like(omega)])
+        weights = 1.0 / scaled
+        coefficients = np.linalg.lstsq(basis * weights[:, None], scaled * weights, rcond=None)[0]
+        misfit = np.max(np.abs(basis @ coefficients - scaled) / scaled)
+        return misfit, coefficients
+
+    # the branch's time constant from a log grid over the band, then refined around the best
+    span = 1.0 / (2.0 * math.pi * np.array([high * 1e3, low * 1e-1]))
+    grid = np.geomspace(*span, 400)
+    errors = [fit(value)[0] for value in grid]
+    best = int(np.argmin(errors))
+    if best in (0, len(grid) - 1):
+        raise MeasureError("the series time constant lies outside what the fit band can resolve")
+    left, right = grid[best - 1], grid[best + 1]
+    for _ in range(60):
+        first = left + (right - left) * 0.382
+        second = left + (right - left) * 0.618
+        if fit(first)[0] < fit(second)[0]:
+            right = second
+        else:
+            left = first
+    time_constant = 0.5 * (left + right)
+    misfit, (a, c) = fit(time_constant)
+    if a <= 0:
+        raise MeasureError("no lossy branch with a positive series resistance")
+    resistance = time_constant ** 2 / a
+    return {"resistance": float(resistance), "capacitance": float(a / time_constant),
+            "misfit": float(misfit)}
+
+
 def spread_deg(phases_deg):
     """Peak-to-peak spread of a list of phases, unwrapped along the list."""
     phases = np.asarray(phases_deg, dtype=float)

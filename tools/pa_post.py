@@ -1,6 +1,6 @@
 """Figures of the PA benches from the data files that each deck writes into its run folder.
 
-usage: pa_post.py sweep|typ|track|loop|startup|fixedbias [RUN_FOLDER] [--table]
+usage: pa_post.py sweep|typ|track|loop|startup|fixedbias|gate [RUN_FOLDER] [--table]
 
 The run folder defaults to $SIGNOFF_DIR. Figures are printed as 'name = value'. Any missing
 file, vector or point is an error (exit 1), and nothing is printed for that bench.
@@ -15,8 +15,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from pa_measure import (MeasureError, average_power, bandwidth_3db, best_line_error_pct,  # noqa: E402
                         edge_times, efficiency_pct, extremes, first_rise, fundamental,
                         harmonic_dbc, mean_at_rising_edges, peak, phase_margin_deg, power_dbm,
-                        ratio_db, read_wrdata, relative_phase_deg, spread_deg,
-                        total_efficiency_pct, vector, window_mean, worst)
+                        ratio_db, read_wrdata, relative_phase_deg, series_rc, spread_deg,
+                        total_efficiency_pct, vector, window_mean, worst, zero_line_error_pct)
 
 CARRIER_HZ = 2.6e9
 MEASURED_CYCLES = 10
@@ -28,6 +28,8 @@ TRACK_STEPS = [(0.3, 40e-9), (0.5, 60e-9), (0.7, 80e-9), (0.9, 100e-9), (1.1, 12
 LOOP_CASES = [f"{tag}_{state}" for tag in ("0p3", "0p7", "1p1") for state in ("on", "off")]
 STARTUP_RUNS = ["a", "b", "c"]
 STARTUP_SETTLE_S = 2e-6
+GATE_FIT_HZ = (0.5e9, 20e9)
+GATE_MISFIT = 0.01
 IDLE_WINDOW_S = 0.5e-6
 TURNON_FRACTION = 0.1
 
@@ -104,6 +106,7 @@ def envelope_figures(points):
     return {
         "pm_spread_deg": spread_deg([points[volts]["phase"] for volts in envelope]),
         "am_error_pct": best_line_error_pct(envelope, amplitudes, points[1.1]["amplitude"]),
+        "am_error_zero_pct": zero_line_error_pct(envelope, amplitudes, points[1.1]["amplitude"]),
         "envelope_ratio": points[0.5]["amplitude"] / points[1.1]["amplitude"],
     }
 
@@ -287,8 +290,39 @@ def startup(folder):
     return figures, design
 
 
+def carrier_point(frequency, admittance, path):
+    """The admittance at the carrier, which must be one of the sweep's points."""
+    index = int(np.argmin(np.abs(frequency - CARRIER_HZ)))
+    if abs(frequency[index] - CARRIER_HZ) > 1e6:
+        raise MeasureError(f"{path}: no point at the carrier (nearest {frequency[index]:.4g} Hz)")
+    return admittance[index]
+
+
+def gate(folder):
+    """Series resistance and capacitance behind the cascode gate and the switch gate."""
+    figures = {}
+    design = {}
+    for name in ("cascode", "switch"):
+        path = os.path.join(folder, f"{name}.dat")
+        data = read_wrdata(path)
+        frequency = np.real(vector(data, "frequency", path))
+        admittance = vector(data, "yre", path) + 1j * vector(data, "yim", path)
+        carrier = carrier_point(frequency, admittance, path)
+        design[f"{name}_node_cap_ff"] = 1e15 * carrier.imag / (2.0 * np.pi * CARRIER_HZ)
+        design[f"{name}_node_res_ohm"] = float(np.real(1.0 / carrier))
+        if name == "cascode":
+            # the bypass holds the node, so the gate's own branch is fitted apart from it
+            branch = series_rc(frequency, admittance, *GATE_FIT_HZ)
+            if branch["misfit"] > GATE_MISFIT:
+                raise MeasureError(f"{path}: one series RC does not fit the cascode gate "
+                                   f"({100 * branch['misfit']:.2g} % misfit)")
+            figures["cascode_gate_res_ohm"] = branch["resistance"]
+            design["cascode_gate_cap_ff"] = 1e15 * branch["capacitance"]
+    return figures, design
+
+
 BENCHES = {"sweep": sweep, "typ": typ, "track": track, "loop": loop, "startup": startup,
-           "fixedbias": fixedbias}
+           "fixedbias": fixedbias, "gate": gate}
 
 
 def table(design):
