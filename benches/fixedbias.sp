@@ -43,7 +43,7 @@ save v(rfsrc) v(rfout) v(venvpin) v(xpa.vco) v(xpa.g) v(xpa.s) v(xpa.d) i(venv) 
 foreach point 0.00 0.30 0.40 0.50 0.60 0.70 0.80 0.90 1.00 1.10
   alterparam venv=$point
   reset
-  tran 2p 44n 0 2p
+  tran 2p 32n 0 2p
   let ienv = -i(venv)
   let ivdrv = -i(vvdrv)
   let rfsrc = v(rfsrc)

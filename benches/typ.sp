@@ -32,7 +32,7 @@ save v(rfsrc) v(rfout) v(venvpin) v(vcpin) v(xpa.vco) v(xpa.g) v(xpa.s) v(xpa.d)
 foreach point 0.00 0.05 0.10 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10
   alterparam venv=$point
   reset
-  tran 2p 44n 0 2p
+  tran 2p 32n 0 2p
   let ienv = -i(venv)
   let ivddh = -i(vvddh)
   let ivdrv = -i(vvdrv)

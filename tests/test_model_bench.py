@@ -28,7 +28,7 @@ def current_of(volts):
 
 
 def point_data(volts):
-    time = np.arange(30e-9, bench.POINT_STOP_S + STEP / 2, STEP)
+    time = np.arange(bench.POINT_STOP_S - 14e-9, bench.POINT_STOP_S + STEP / 2, STEP)
     omega = 2 * math.pi * F0
     return {
         "time": time,

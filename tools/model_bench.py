@@ -27,7 +27,7 @@ from pa_model_run import ModelError, read_table, run_model, write_table  # noqa:
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CARRIER_HZ = 2.6e9
 MEASURED_CYCLES = 10
-POINT_STOP_S = 44e-9
+POINT_STOP_S = 32e-9
 LOAD_OHM = 50.0
 
 GRID = [round(0.1 * step, 2) for step in range(12)]
