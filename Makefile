@@ -48,7 +48,7 @@ build/layout/%.gds: layout/%.tcl FORCE
 # multi-finger instance, as the kit's model expects them
 extract: layout
 	@set -e; for cell in $(DRAWN); do \
-	  $(SIGNOFF) extract signoff/$$cell.toml $$cell; \
+	  $(SIGNOFF) extract -D joined= signoff/$$cell.toml $$cell; \
 	  $(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice circuits/$$cell.sp; \
 	done
 
