@@ -16,12 +16,30 @@ typ: extract
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt --out build/typ
 	$(PYTHON) tools/pa_post.py typ build/typ/spec/typ/tt --table
 
-# every bench at every corner of its rows, and the mismatch samples at all five corners
+# every bench at every corner of its rows, the model bench at each corner, and 30 mismatch samples
+# at each of the five corners, as one timed signoff sim on one core for each bench and corner, JOBS
+# of them at once; build/corners/times.txt lists the CPU and wall seconds of each
+JOBS ?= 8
+comma := ,
+CORNER_NAMES := $(subst $(comma), ,$(CORNERS))
+CORNER_RUNS := $(foreach bench,sweep harm loop startup model track,$(foreach corner,$(CORNER_NAMES),build/corners/$(bench)/$(corner).time)) \
+	build/corners/typ/tt.time
+
 corners: extract
-	@set -e; for bench in sweep typ loop startup; do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --out build/corners/$$bench; \
-	done
-	$(SIGNOFF) sim $(CONFIG) track --corner $(CORNERS) --samples 30 --out build/corners/track
+	@rm -rf build/corners
+	$(MAKE) -j$(JOBS) $(CORNER_RUNS)
+	@echo "bench corner user_s system_s wall_s" > build/corners/times.txt
+	@cat $(CORNER_RUNS) >> build/corners/times.txt
+	@cat build/corners/times.txt
+
+build/corners/%.time:
+	@mkdir -p $(dir $@)
+	@bench=$(word 1,$(subst /, ,$*)); corner=$(word 2,$(subst /, ,$*)); \
+	samples=$$(test $$bench = track && echo "--samples 30"); \
+	MODEL_JOBS=1 /usr/bin/time -f "$$bench $$corner %U %S %e" -o $@.part \
+	  $(SIGNOFF) sim -j 1 $(CONFIG) $$bench --corner $$corner $$samples --out build/corners/$* > build/corners/$*.log 2>&1 \
+	  || { tail -n 5 build/corners/$*.log >&2; exit 1; }
+	@mv $@.part $@
 
 measure-test:
 	$(PYTHON) -m pytest -q tests
