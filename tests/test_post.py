@@ -149,6 +149,8 @@ def test_sweep_figures(tmp_path):
     through_zero = np.max(np.abs(y - slope * x))
     assert figures["am_error_zero_pct"] == pytest.approx(100 * through_zero / 3.3, rel=1e-3)
     assert figures["am_error_zero_pct"] > 1.0
+    # the mean envelope-supply current at 1.1 V, which the stack's straps carry
+    assert figures["venv_current_ma"] == pytest.approx(55.0, rel=1e-6)
 
 
 def test_sweep_design_prints(sweep_copy):

@@ -165,6 +165,7 @@ def sweep(folder):
     design = {
         "gate_rise_ps": 1e12 * rise,
         "gate_fall_ps": 1e12 * fall,
+        "venv_current_ma": 1e3 * window_mean(time, get("ienv"), *window),
         "driver_mw": 1e3 * full["driver_w"],
         "control_mw": 1e3 * full["control_w"],
         "total_eff_pct": total_efficiency_pct(full["output_w"], rails),
