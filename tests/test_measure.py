@@ -315,6 +315,16 @@ def test_read_complex_pairs():
     assert data["frequency"][1] == pytest.approx(2e6)
 
 
+def test_read_keeps_the_later_row_of_a_repeated_time():
+    data = measure.read_wrdata(os.path.join(CASES, "repeated_time.dat"))
+    assert list(data["time"]) == [0.0, 1e-12, 2e-12]
+    assert list(data["v"]) == [0.0, 0.7, 0.9]
+    assert list(data["i"]) == [1.0, 3.0, 4.0]
+    # a time that falls is left in, for the window to refuse
+    with pytest.raises(MeasureError, match="rise strictly"):
+        measure.window_mean(np.array([0.0, 2e-12, 1e-12, 3e-12]), np.ones(4), 0.0, 3e-12)
+
+
 @pytest.mark.parametrize("name", ["garbled_number.dat", "short_row.dat", "header_only.dat", "missing.dat"])
 def test_read_refuses_bad_files(name):
     with pytest.raises(MeasureError):

@@ -19,7 +19,7 @@ def read_wrdata(path):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
     A complex vector appears as two columns of the same name (real, imaginary) and is
-    returned as one complex array.
+    returned as one complex array. Of rows that repeat a time, only the last is kept.
     """
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such data file")
@@ -56,6 +56,12 @@ def read_wrdata(path):
         else:
             vectors[name] = data[:, column]
             column += 1
+
+    # ngspice writes a breakpoint's time twice; the later row is the one after the breakpoint
+    if "time" in vectors:
+        kept = np.append(np.diff(vectors["time"]) != 0, True)
+        if not np.all(kept):
+            vectors = {name: values[kept] for name, values in vectors.items()}
     return vectors
 
 
