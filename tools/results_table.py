@@ -40,15 +40,20 @@ ROWS = [
     ("model efficiency at 0.5 V over that at 1.1 V, project row", ">= 0.6", "model", "efficiency_ratio",
      "{:.3f}"),
     ("EVM through the model (dB), stretch", "<= -25", "model", "evm_db", "{:.1f}"),
+    ("H2 at 1.1 V, one-point bench (dBc), project row", "<= -30", "harm", "h2_dbc", "{:.1f}"),
+    ("H3 at 1.1 V, one-point bench (dBc), project row", "<= -30", "harm", "h3_dbc", "{:.1f}"),
 ]
 
 PRINTS = [
     ("output at Vdd = 0 against A(1.1 V) (dB)", "sweep", "feedthrough_db", "{:.1f}"),
     ("phase at Vdd = 0 (deg)", "sweep", "feedthrough_phase_deg", "{:.0f}"),
     ("phase spread, 0.2 to 1.1 V (deg)", "typ", "pm_spread_low_deg", "{:.1f}"),
+    ("AM error from a line through zero, 0.5 to 1.1 V (% of full scale)", "sweep", "am_error_zero_pct",
+     "{:.2f}"),
     ("H2 at 1.1 V (dBc)", "sweep", "h2_dbc", "{:.1f}"),
     ("H3 at 1.1 V (dBc)", "sweep", "h3_dbc", "{:.1f}"),
     ("efficiency over all rails at 1.1 V (%)", "sweep", "total_eff_pct", "{:.1f}"),
+    ("envelope-supply current at 1.1 V (mA)", "sweep", "venv_current_ma", "{:.1f}"),
     ("driver-rail power at 1.1 V (mW)", "sweep", "driver_mw", "{:.1f}"),
     ("control-rail power at 1.1 V (mW)", "sweep", "control_mw", "{:.1f}"),
     ("driver-rail ripple at the pins, 1.1 V (mV p-p)", "sweep", "vdrv_ripple_mv", "{:.0f}"),
