@@ -15,12 +15,13 @@ XP4 n4 n3 VDRV VDRV sg13_lv_pmos w=63u l=0.13u ng=12
 
 * a strong nmos and weak pmos in stage 5 hold the switch gate high for about 56 % of the
 * period, which gains output power over an even duty because the drain never returns to zero
-XN5 n5 n4 VSS VSS sg13_lv_nmos w=140.4u l=0.13u ng=33
-XP5 n5 n4 VDRV VDRV sg13_lv_pmos w=251.0u l=0.13u ng=55
+XN5 n5 n4 VSS VSS sg13_lv_nmos w=70.2u l=0.13u ng=17
+XP5 n5 n4 VDRV VDRV sg13_lv_pmos w=125.5u l=0.13u ng=28
 
-* fan-out near 1.4 into the 950 um switch and the 1.72 pf coupling onto the cascode gate, 45 ps edges at tt
-XN6 OUT n5 VSS VSS sg13_lv_nmos w=351.4u l=0.13u ng=80
-XP6 OUT n5 VDRV VDRV sg13_lv_pmos w=1054.1u l=0.13u ng=220
+* stages 5 and 6 at half their width for the 600 um switch: 61 and 63 ps edges at tt
+* and 92 and 96 ps at ss_hot, and the driver rail draws 19.3 mw at tt against 28.7 mw
+XN6 OUT n5 VSS VSS sg13_lv_nmos w=175.7u l=0.13u ng=40
+XP6 OUT n5 VDRV VDRV sg13_lv_pmos w=527.0u l=0.13u ng=110
 
 * wire loads on the wide nets
 XCW5 n5 VSS cparasitic c=10f

@@ -1,7 +1,7 @@
 .subckt pa_stack D G S VCO VSS
 
 * switch and cascode
-XM1 S G VSS VSS sg13_lv_nmos w=950u l=0.13u ng=95 ; near m2's width for the least s-node charge per on-conductance at 0.5 v, ss_cold
+XM1 S G VSS VSS sg13_lv_nmos w=600u l=0.13u ng=60 ; gains 1.5 points of drain efficiency over 950 um at tt for 0.2 db of output
 * the cascode as 16 instances, so the kit's 35 ohm per instance falls to about 2.6 ohm at the
 * gate, near the drawn gate that is contacted on every finger (83 fingers in all)
 XM2_1 D VCO S VSS sg13_hv_nmos w=60u l=0.45u ng=6 ; its gate-channel charge is most of the s-node charge, so it stays narrow and relies on xcc for overdrive
@@ -29,9 +29,9 @@ XC4 VCO VSS cap_cmim w=28.8u l=28.8u
 
 * the switch gate is coupled onto the cascode gate, so the cascode gains overdrive while the switch
 * conducts and s settles lower while it is off. The loop still sets the RF average of VCO.
-XCC G VCO cap_cmim w=33.8u l=33.8u ; 1.72 pf, vco sits 60 to 80 mv above its mean while the switch is on
+XCC G VCO cap_cmim w=33.8u l=33.8u ; 1.72 pf, vco sits 20 to 65 mv above its mean while the switch is on (tt)
 
 * source node shunt
-XCS2 S VSS cap_cmim w=28.4u l=28.4u ; 1.21 pf, damps the turn-on kick at s and flattens the phase over vdd
+XCS2 S VSS cap_cmim w=20u l=20u ; 0.60 pf, since 1.21 pf cost efficiency at turn-on and none raised the output at vdd = 0 to -24.5 db at ff_cold
 
 .ends pa_stack
