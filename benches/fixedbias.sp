@@ -9,8 +9,8 @@ reference sweep: the PA with its control circuit replaced by a fixed cascode-gat
 Xdriver RFIN GD VDRV VSS pa_driver
 Xstack D G S VCO VSS pa_stack
 Rfix VFIX VCO 2k
-Xload D X RFOUT VENV VSS pa_loadnet
-Xcoils VENV D X pa_outnet
+Xload D X RFOUT VENV VSS TRAP pa_loadnet
+Xcoils VENV D X RFOUT TRAP pa_outnet
 
 * the wire loads of pa_top, less the control circuit's feedback wire
 RG GD G 0.3 tc1=3.53e-3

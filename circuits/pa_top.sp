@@ -2,8 +2,8 @@
 Xdriver RFIN GD VDRV VSS pa_driver
 Xstack D G S VCO VSS pa_stack
 Xbias VENV VC VCO FB VDDH VSS pa_autobias
-Xload D X RFOUT VENV VSS pa_loadnet
-Xcoils VENV D X pa_outnet
+Xload D X RFOUT VENV VSS TRAP pa_loadnet
+Xcoils VENV D X RFOUT TRAP pa_outnet
 
 * wire loads between the blocks
 RG GD G 0.3 tc1=3.53e-3

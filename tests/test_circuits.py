@@ -54,7 +54,7 @@ def test_coil_losses_give_a_q_of_10_at_the_carrier():
     lines = [text for name, _, text in netlist_lines() if name == "pa_outnet.sp"]
     coils = {fields[0]: fields for fields in (text.split() for text in lines) if fields[0][0] in "Ll"}
     resistors = {fields[1]: fields for fields in (text.split() for text in lines) if fields[0][0] in "Rr"}
-    assert len(coils) == 2
+    assert sorted(coils) == ["L0", "L2", "Lp"]
     for coil in coils.values():
         inductance = value(coil[3])
         loss = resistors[coil[2]]

@@ -275,6 +275,64 @@ def test_sweep_fails_without_a_gate_edge_in_the_window(tmp_path):
     assert code == 1 and figures == {}
 
 
+def test_harm_figures(tmp_path):
+    sweep_point(tmp_path, "harm", pa_post.HARM_POINT)
+    code, figures, error = run_post("harm", tmp_path)
+    assert code == 0, error
+    assert figures["h2_dbc"] == pytest.approx(-15.0, abs=0.05)
+    assert figures["h3_dbc"] == pytest.approx(-25.0, abs=0.05)
+    assert figures["pout_dbm"] == pytest.approx(10 * math.log10(3.3 ** 2 / 100 / 1e-3), abs=0.01)
+    assert figures["drain_eff_pct"] == pytest.approx(100 * (3.3 ** 2 / 100) / (1.1 * 0.055), rel=1e-3)
+
+
+def test_harm_follows_a_harmonic_that_grows(tmp_path):
+    # the second harmonic replaced by one of half the output amplitude, -6.02 dBc
+    second = 2 * 2 * math.pi * F0 * TIME
+    swap = 1.65 * np.cos(second) - 3.3 * 10 ** (-15 / 20) * np.cos(second + math.radians(80))
+    sweep_point(tmp_path, "harm", pa_post.HARM_POINT, offsets={"rfout": swap})
+    code, figures, error = run_post("harm", tmp_path)
+    assert code == 0, error
+    assert figures["h2_dbc"] == pytest.approx(-6.02, abs=0.05)
+    assert figures["h3_dbc"] == pytest.approx(-25.0, abs=0.05)
+
+
+def test_harm_fails_on_a_missing_point(tmp_path):
+    sweep_point(tmp_path, "harm", 1.0)
+    code, figures, error = run_post("harm", tmp_path)
+    assert code == 1 and figures == {}
+    assert "harm_1.10.dat" in error
+
+
+@pytest.mark.parametrize("column", ["rfout", "ienv", "rfsrc"])
+def test_harm_fails_on_a_missing_vector(tmp_path, column):
+    sweep_point(tmp_path, "harm", pa_post.HARM_POINT)
+    rename_column(tmp_path / "harm_1.10.dat", column, column[:-1] + "x")
+    code, figures, error = run_post("harm", tmp_path)
+    assert code == 1 and figures == {}
+    assert column in error
+
+
+def test_harm_fails_on_a_garbled_point(tmp_path):
+    sweep_point(tmp_path, "harm", pa_post.HARM_POINT)
+    path = tmp_path / "harm_1.10.dat"
+    lines = path.read_text().splitlines()
+    lines[-3] = lines[-3].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, error = run_post("harm", tmp_path)
+    assert code == 1 and figures == {}
+    assert "harm_1.10.dat" in error
+
+
+def test_harm_fails_on_a_point_that_stopped_early(tmp_path):
+    sweep_point(tmp_path, "harm", pa_post.HARM_POINT)
+    path = tmp_path / "harm_1.10.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:3001]) + "\n")
+    code, figures, error = run_post("harm", tmp_path)
+    assert code == 1 and figures == {}
+    assert "outside the data" in error
+
+
 def loop_case(folder, case, crossover, margin):
     frequency = np.logspace(4, 10, 241)
     second = crossover / math.tan(math.radians(90 - margin))

@@ -1,6 +1,6 @@
 """Figures of the PA benches from the data files that each deck writes into its run folder.
 
-usage: pa_post.py sweep|typ|track|loop|startup|fixedbias [RUN_FOLDER] [--table]
+usage: pa_post.py sweep|harm|typ|track|loop|startup|fixedbias [RUN_FOLDER] [--table]
 
 The run folder defaults to $SIGNOFF_DIR. Figures are printed as 'name = value'. Any missing
 file, vector or point is an error (exit 1), and nothing is printed for that bench.
@@ -23,6 +23,7 @@ MEASURED_CYCLES = 10
 LOAD_OHM = 50.0
 
 SWEEP_POINTS = [0.0, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1]
+HARM_POINT = 1.1
 TYP_POINTS = [round(0.05 * step, 2) for step in range(23)]
 TRACK_STEPS = [(0.3, 40e-9), (0.5, 60e-9), (0.7, 80e-9), (0.9, 100e-9), (1.1, 120e-9)]
 LOOP_CASES = [f"{tag}_{state}" for tag in ("0p3", "0p7", "1p1") for state in ("on", "off")]
@@ -167,8 +168,7 @@ def sweep(folder):
         "total_eff_pct": total_efficiency_pct(full["output_w"], rails),
         "feedthrough_db": feedthrough_db(points),
         "feedthrough_phase_deg": points[0.0]["phase"],
-        "h2_dbc": harmonic_dbc(time, get("rfout"), CARRIER_HZ, 2, MEASURED_CYCLES),
-        "h3_dbc": harmonic_dbc(time, get("rfout"), CARRIER_HZ, 3, MEASURED_CYCLES),
+        **harmonics_dbc(full),
         "turnon_vds_v": turnon,
         "vdrv_ripple_mv": 1e3 * (ripple_high - ripple_low),
         "vdrv_min_v": vdrv_min,
@@ -179,6 +179,22 @@ def sweep(folder):
     for volts in SWEEP_POINTS:
         design[f"phase_{tag(volts)}_deg"] = points[volts]["phase"]
         design[f"amplitude_{tag(volts)}_v"] = points[volts]["amplitude"]
+    return figures, design
+
+
+def harmonics_dbc(point):
+    """H2 and H3 at the output against its fundamental, over the measured cycles of one point."""
+    rfout = vector(point["data"], "rfout", point["path"])
+    return {f"h{order}_dbc": harmonic_dbc(point["time"], rfout, CARRIER_HZ, order, MEASURED_CYCLES)
+            for order in (2, 3)}
+
+
+def harm(folder):
+    """The output harmonics of one point at full envelope, for the harmonic rows."""
+    _, point = carrier_figures(os.path.join(folder, point_file("harm", HARM_POINT)))
+    figures = harmonics_dbc(point)
+    figures["pout_dbm"] = power_dbm(point["amplitude"], LOAD_OHM)
+    design = {"drain_eff_pct": efficiency_pct(point["output_w"], point["supply_w"])}
     return figures, design
 
 
@@ -287,7 +303,7 @@ def startup(folder):
     return figures, design
 
 
-BENCHES = {"sweep": sweep, "typ": typ, "track": track, "loop": loop, "startup": startup,
+BENCHES = {"sweep": sweep, "harm": harm, "typ": typ, "track": track, "loop": loop, "startup": startup,
            "fixedbias": fixedbias}
 
 
