@@ -428,6 +428,62 @@ Schematic (transistor rows only):
      - 0.022
      - 0.019
 
+Output filter
+-------------
+
+A tank of L0 and CP in the series arm resonates at 4.97 GHz and blocks H2 from the drain, and a
+trap of L2 and C2 from RFOUT to VSS resonates at 6.76 GHz, between H2 and H3 (README, Output
+filter). The rows h2 and h3 of signoff/pa.toml hold both at -30 dBc or below at Vdd = 1.1 V on the
+harm bench, which runs the sweep bench's 1.1 V point alone. Figures from `signoff sim` of the harm
+bench at commit 6094057, the extracted core from make extract at that commit, and the coil
+tolerance from copies of pa_outnet with every coil scaled by 0.95 and 1.05.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - H2, schematic (dBc)
+     - -33.9
+     - -32.7
+     - -32.2
+     - -38.6
+     - -36.0
+   * - H3, schematic (dBc)
+     - -35.7
+     - -40.5
+     - -46.4
+     - -36.2
+     - -38.4
+   * - H2, extracted core (dBc)
+     - -34.0
+     - -33.0
+     - -32.4
+     - -38.7
+     - -36.1
+   * - H3, extracted core (dBc)
+     - -33.7
+     - -40.9
+     - -36.3
+     - -35.7
+     - -36.4
+   * - worst H2, schematic, coils +-5 % (dBc)
+     - -32.1
+     - -32.3
+     - -31.8
+     - -32.5
+     - -31.8
+   * - worst H3, schematic, coils +-5 % (dBc)
+     - -34.6
+     - -37.7
+     - -41.5
+     - -34.5
+     - -35.9
+
 Area
 ----
 
@@ -511,8 +567,8 @@ Design prints
 -------------
 
 These are printed by the sweep, typ and model benches of the same signoff run and are judged by no
-row. H2 at RFOUT is -10.2 to -12.9 dBc, because the output network does no filtering, so the
-integrator must filter the second harmonic. The output at Vdd = 0 is the drive feedthrough. The
+row. H2 at RFOUT in these tables is -10.2 to -12.9 dBc, because the output network of that run did
+no filtering. The output filter now holds H2 and H3 at RFOUT below -30 dBc (section Output filter). The output at Vdd = 0 is the drive feedthrough. The
 envelope-path delay is the delay of the output amplitude behind the VENV pin, from the area above
 each normalised step of a VENV step from 0.5 to 1.0 V and back (0.5 ns edges). It is longer for the
 step up, which waits for the control loop to raise the cascode gate, than for the step down, and

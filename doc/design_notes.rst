@@ -151,6 +151,47 @@ Finger-by-finger extraction
    capacitor, and signoff/pa.toml simulates that netlist (its extracted key). The analog
    configurations of the two blocks still judge Magic's own netlist.
 
+Output filter
+   Without a filter H2 at RFOUT is -8.0 to -11.2 dBc and H3 -16.3 to -26.6 dBc (harm bench, commit
+   75ea831). A single trap of Q 10 from RFOUT to VSS misses -30 dBc at the capacitor corners,
+   because cap_cmim's +-10 % moves it by -4.7 to +5.4 % (design-review.md, R33). The design runs
+   below were made on scratch copies of commit 75ea831 with the network replaced, on the harm bench
+   and on a copy of the sweep bench that runs only its 0.5 and 1.1 V points (schematic).
+
+   The ports of pa_loadnet and pa_outnet allowed only one net, X, between a coil and a capacitor,
+   so a trap to VSS could not be drawn beside a series coil. Within those ports the filter is a
+   tank across L0 with shunt capacitors at X and RFOUT. The best of about 70 such designs, with Lp
+   and C0 retuned, gave 25.8 % at ss_hot and an envelope ratio of 0.356, with H2 of -32.3 dBc at
+   ss_hot and -34.1 dBc at ff_hot, which a linear model of the network moved to about -30 dBc with
+   the coils at +-5 %. With 1 pF at D as the first arm of a pi section, efficiency at ss_hot fell to
+   20.1 and 22.7 %, because the drain then sees a low impedance at the harmonics. TRAP was
+   added to both blocks and RFOUT to pa_outnet, and pa_top and the fixed-bias bench follow them.
+
+   A trap tuned near 2f0 behind the 2f0 tank gave H2 below -41 dBc at ss_hot, but H3 of -21 to
+   -25 dBc at ff_hot and ff_cold (trap 1.5 nH at 5.6 GHz, tank 1.0 nH at 5.05 GHz). Above its
+   resonance the tank is capacitive and the trap inductive, and the two are series resonant near
+   3f0. The trap was moved between H2 and H3, where it is a capacitor at 2f0 and an inductor at
+   3f0. A shunt capacitor at RFOUT beside that trap made H3 worse (0.15 pF: -28.4 dBc at tt on the
+   extracted core with the coils at +5 %), because it is parallel resonant with the trap near 3f0.
+
+   The first balance (L0 1.55 nH, trap at 6.60 GHz) met both rows on the schematic with the coils
+   at +-5 %, but H3 at tt on the extracted core with the coils at +5 % was -29.5 dBc. L0 of 1.6 nH
+   and the trap at 6.76 GHz give -31.6 dBc there and keep H2 at -32.0 dBc or below. A larger Lp
+   raises the envelope ratio at ss_hot (2.3 nH: 0.358) but lets H3 at tt rise to -29.4 dBc in the
+   same case, so Lp stays at 2.1 nH and the ratio at ss_hot is 0.354.
+
+   Drain efficiency rises with the filter at tt, ss_cold, ff_cold and ff_hot, because the power
+   that the open network delivered at 2f0 and 3f0 is no longer wasted. It falls from 29.3 to 28.1 %
+   at ss_hot, and stays under 30 % at ss_hot and ff_hot as it was without the filter (sweep bench,
+   commit 6094057 against 75ea831).
+
+Trap capacitor fault
+   The planted fault doubles the trap capacitor. Its first description said that H2 would rise,
+   but the run showed the opposite: the trap moves to 4.78 GHz, close to 2f0, H2 falls to -38 to
+   -60 dBc and H3 rises to -20.7 to -21.6 dBc at every corner (harm bench, schematic), and to -19.3
+   to -20.3 dBc on the extracted core. The fault is aimed at the h3 row, and its description was
+   written from those runs.
+
 Drawn core
 ----------
 

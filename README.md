@@ -13,13 +13,16 @@ III).
             |                    |            \
  RFIN -->[pa_driver]--G-->+      +--Lp--+      +---[pa_autobias]<-- VC (1.4 V)
   50 ohm   6 inverters    |     coil    |            constant-gm bias, two-stage
-                          |             D--L0--X--C0-- RFOUT (50 ohm)   Miller op-amp,
-                          |             |                  |             summer gain 1.5
-                          |   [pa_stack]+--Csh             VDDH (3.0..3.6 V)
+                          |             |            Miller op-amp, summer gain 1.5
+                          |             D--+--L0--+X--C0--+-- RFOUT (50 ohm)
+                          |             |  +--CP--+       |
+                          |             |                 L2
+                          |             |                 TRAP--C2--VSS
+                          |   [pa_stack]+--Csh              VDDH (3.0..3.6 V)
                           +---G  M2 hv cascode, gate VCO <----- VCO (op-amp output)
                                  M1 lv switch        |    +---> FB (top of the divider)
                                                    Cbyp 5 pF   VCO and FB join at the gate
- pa_outnet: Lp, L0 (Q = 10)     pa_loadnet: Csh, C0, VENV decoupling (cap_cmim)
+ pa_outnet: Lp, L0, L2 (Q = 10)     pa_loadnet: Csh, CP, C0, C2, VENV decoupling (cap_cmim)
 ```
 
 RFIN idles low. The driver has an even number of inverters, so an idle drive leaves the switch off.
@@ -51,11 +54,66 @@ VENV is above 0.3 V. Every bench feeds the rails this way.
 | pa_driver | circuits/pa_driver.sp | IN OUT VDRV VSS | six sg13_lv inverters, stage 5 skewed for a 56 % switch-gate duty, last stage sized for the switch and the coupling capacitor, 154 pF of VDRV decoupling | no |
 | pa_stack | circuits/pa_stack.sp | D G S VCO VSS | M1 sg13_lv 950/0.13 um, M2 sg13_hv 830/0.45 um, 5 pF cap_cmim bypass on VCO, 1.72 pF from G to VCO, 1.21 pF from S to VSS | layout/pa_stack.tcl |
 | pa_autobias | circuits/pa_autobias.sp | VENV VC VCO FB VDDH VSS | constant-gm bias with start-up, PMOS-input two-stage Miller op-amp, summer of six 3 by 57 um rppd units | layout/pa_autobias.tcl |
-| pa_loadnet | circuits/pa_loadnet.sp | D X RFOUT VENV VSS | Csh, C0 and 40 pF of VENV decoupling, all cap_cmim | no |
-| pa_outnet | circuits/pa_outnet.sp | VENV D X | coils Lp and L0 as series L and R with Q = 10 at 2.6 GHz | no |
+| pa_loadnet | circuits/pa_loadnet.sp | D X RFOUT VENV VSS TRAP | Csh, the tank capacitor CP, C0, the trap capacitor C2 and 40 pF of VENV decoupling, all cap_cmim | no |
+| pa_outnet | circuits/pa_outnet.sp | VENV D X RFOUT TRAP | coils Lp, L0 and L2 as series L and R with Q = 10 at 2.6 GHz | no |
 
 circuits/pa_top.sp joins the blocks (VCO and FB at the cascode gate), carries the wire loads
 between them, and is included by every bench.
+
+## Output filter
+
+The output network filters the harmonics at RFOUT with two resonators. L0 and CP form a tank in the
+series arm that resonates at 4.97 GHz, just below 2f0, so it blocks H2 from the drain and is still
+the series inductance at the carrier. L2 and C2 form a trap from RFOUT to VSS that resonates at
+6.76 GHz, between H2 and H3. The trap is a capacitor at 2f0, where it divides against the tank, and
+an inductor at 3f0, where it divides against the tank's capacitive side, so neither harmonic rests on
+a narrow notch. A trap tuned to 2f0 itself would be series resonant with the tank near 3f0 and lift
+H3. The tank sits below 2f0 because the ff corners draw the most H2 and their bcs capacitors move
+every resonance up by 5.4 %. Lp and C0 set the drain load at the carrier with the filter in place.
+
+| element | value | resonance | file |
+|---|---|---|---|
+| Lp | 2.1 nH, 3.43 ohm | | pa_outnet |
+| L0 | 1.6 nH, 2.61 ohm | 4.97 GHz with CP | pa_outnet |
+| L2 | 0.9 nH, 1.47 ohm | 6.76 GHz with C2 | pa_outnet |
+| Csh | 0.06 pF (6.2 by 6.2 um) | | pa_loadnet |
+| CP | 0.64 pF (20.6 by 20.6 um), D to X | | pa_loadnet |
+| C0 | 1.75 pF (34.1 by 34.1 um), X to RFOUT | | pa_loadnet |
+| C2 | 0.615 pF (20.2 by 20.2 um), TRAP to VSS | | pa_loadnet |
+
+The filter is designed for the capacitor corners and a coil tolerance of +-5 %, with the resistance
+of each coil scaled with it. The rows h2 and h3 (at most -30 dBc) are judged on the harm bench, the
+sweep bench's 1.1 V point run alone, which prints the same H2 and H3 as the sweep. The figures below
+are from `signoff sim signoff/pa.toml harm --schematic` on the circuits of commit 6094057, the coil
+tolerance from copies of pa_outnet with every coil scaled, and the unfiltered network from commit
+75ea831.
+
+| figure (harm bench, schematic) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| H2 (dBc) | -33.9 | -32.7 | -32.2 | -38.6 | -36.0 |
+| H3 (dBc) | -35.7 | -40.5 | -46.4 | -36.2 | -38.4 |
+| H2, coils -5 % / +5 % (dBc) | -36.6 / -32.1 | -33.7 / -32.3 | -33.2 / -31.8 | -32.5 / -37.9 | -31.8 / -35.9 |
+| H3, coils -5 % / +5 % (dBc) | -36.4 / -34.6 | -37.7 / -41.8 | -43.4 / -41.5 | -38.2 / -34.5 | -40.9 / -35.9 |
+| H2 unfiltered (dBc) | -8.7 | -11.2 | -11.2 | -8.0 | -8.3 |
+| H3 unfiltered (dBc) | -21.1 | -16.3 | -18.1 | -21.8 | -26.6 |
+| drain efficiency at 1.1 V (%) | 35.2 | 39.2 | 28.1 | 40.9 | 29.6 |
+| drain efficiency unfiltered (%) | 33.5 | 38.0 | 29.3 | 37.5 | 28.7 |
+| output power at 1.1 V (dBm) | 10.88 | 11.20 | 9.50 | 11.60 | 9.97 |
+| output power unfiltered (dBm) | 10.68 | 10.85 | 9.49 | 11.43 | 9.95 |
+| envelope ratio (sweep bench) | 0.391 | 0.372 | 0.354 | 0.417 | 0.392 |
+| envelope ratio unfiltered | 0.394 | 0.383 | 0.366 | 0.415 | 0.393 |
+| harm bench CPU time (s) | 16.6 | 16.7 | 16.2 | 18.1 | 15.7 |
+
+With pa_stack and pa_autobias taken from their extraction (make extract at commit 6094057), the
+harm bench gives H2 of -32.4 to -38.7 dBc and H3 of -33.7 to -40.9 dBc, and with the coils at
++-5 % the least margins are H3 at tt (-31.6 dBc, coils +5 %) and H2 at ss_hot and ff_hot (-32.0
+dBc). The bench takes 18.8 to 20.6 CPU seconds a corner on the extracted core.
+
+Every row of the sweep bench is met at every corner on the schematic with the filter (sweep bench,
+commit 6094057). Blocking the harmonics returns power that the unfiltered network delivered at 2f0
+and 3f0, so the efficiency rises at four corners. At ss_hot it falls by 1.1 points and the envelope
+ratio falls to 0.354, 0.004 above its limit. Drain efficiency stays under 30 % at ss_hot and ff_hot,
+as it was without the filter.
 
 ## Drawn core
 
@@ -125,11 +183,11 @@ datasheet (doc/datasheet.rst) holds every figure.
 
 ## Results
 
-All figures below were made on the circuits and layouts of commit f705345. Later commits change
-no device, value or layout. The rows on the extracted core and the model rows come from
-`signoff run signoff/pa.toml` at commit 5f8a2b2, and the schematic rows from
-`signoff sim signoff/pa.toml BENCH --corner CORNER --schematic` at commit f705345. The tables are
-written by `tools/results_table.py` from those runs' folders. Every row of the specification that
+All figures below were made on the circuits and layouts of commit f705345. Later commits split the
+cascode into 16 instances and add the output filter, whose figures are in its own section. The rows
+on the extracted core and the model rows come from `signoff run signoff/pa.toml` at commit 5f8a2b2,
+and the schematic rows from `signoff sim signoff/pa.toml BENCH --corner CORNER --schematic` at commit
+f705345. The tables are written by `tools/results_table.py` from those runs' folders. Every row of the specification that
 has a bench is met at every corner on the extracted core, and every transistor row on the schematic
 as well, except the stretch row on the EVM, which is missed at every corner. The model rows were
 not run on the schematic. The Vco error with mismatch has its own table below.
@@ -259,7 +317,8 @@ Schematic:
 The output at Vdd = 0 is drive feedthrough. On the extracted core it stays below -25 dB of A(1.1 V)
 at every corner and is lower than on the schematic at tt, ff_cold and ff_hot, but 0.9 dB higher at
 ss_cold and 0.1 dB higher at ss_hot (doc/design_notes.rst). The efficiency over all rails counts the driver and control rails as well as VENV,
-and the driver rail draws more than the PA delivers. H2 is not filtered by the output network.
+and the driver rail draws more than the PA delivers. The H2 and H3 figures of these tables predate the
+output filter (section Output filter).
 
 One sweep point takes about 22 s on one thread (tt, schematic: 221 s for the ten points).
 
@@ -299,10 +358,18 @@ Each fault is planted by signoff in a copy of the project from a patch in tests/
 | Miller capacitor returned to VSS | circuits/pa_autobias.sp, layout/pa_autobias.tcl | make extract | phase margin (signoff/pa.toml) |
 | summer weights swapped | circuits/pa_autobias.sp, layout/pa_autobias.tcl | make extract | start-up and, through the model, the back-off efficiency row at every corner (signoff/pa.toml), DC Vco error (signoff/pa_autobias.toml) |
 | bypass bottom plate off VSS | layout/pa_stack.tcl | make layout | LVS (signoff/pa_stack.toml) |
+| trap capacitor drawn at twice its value | circuits/pa_loadnet.sp | none | h3 at every corner, harm bench (signoff/pa.toml) |
 
-The circuit faults patch the schematic and the layout script together, because the whole PA is
-simulated from the extracted layout. Their build remakes the extraction as well as the layout. The
-summer fault has two entries in signoff/pa.toml. Its second moves a figure of the model: with the
+The control-circuit faults patch the schematic and the layout script together, because the whole PA
+is simulated from the extracted layout. Their build remakes the extraction as well as the layout.
+pa_loadnet is not drawn, so the filter fault patches its schematic alone and needs no build. With the
+trap capacitor at 1.23 pF the trap resonates at 4.78 GHz, and H3 at RFOUT rises to -19.3 to -20.3 dBc
+at the five corners on the extracted core (-33.7 to -40.9 dBc without the fault). The fault's check
+took 40 and 44 s for the five corners, run as two halves of three and two corners, 177 CPU seconds
+in all (`signoff run --only faults` at commit 6094057 on a copy whose configuration held only the
+harm bench, the h3 row and this fault).
+
+The summer fault has two entries in signoff/pa.toml. Its second moves a figure of the model: with the
 weights swapped the cascode gate sits 0.45 V high at Vdd = 0.5 V, and the model's drain efficiency
 at 0.5 V falls to 0.49 to 0.54 of that at 1.1 V, under the project row's 0.6 (0.70 to 0.85 without
 the fault).
@@ -326,3 +393,8 @@ among the rows, 479 to 605 s in the summer fault's run). The layout, the extract
 drawn blocks' configurations take the rest. A whole `signoff run signoff/pa.toml` took 165 CPU
 minutes (commit 5f8a2b2, with two model runs at a time, where the model bench took 516 to 595 CPU
 seconds a corner). `make corners` is not part of CI.
+
+The harm bench adds 16 to 18 CPU seconds a corner on the schematic and 19 to 21 s on the extracted
+core to the rows, and the filter fault reruns it at every corner (commit 6094057). The sweep bench
+with the filter took 147 to 176 CPU seconds a corner on the schematic. CI was not re-timed with the
+filter.
