@@ -11,12 +11,18 @@ device under an sg13_hv cascode, and the envelope arrives as the supply VENV (Vd
 auto-bias control circuit holds the cascode gate at Vco = Vdd + Vc/2 with Vc = 1.4 V, so the output
 amplitude follows Vdd and its phase stays nearly constant from 0.5 to 1.1 V. The technique is that
 of "A Design of 2.6 GHz Auto-Biasing Cascode Class-E PA with Vdd/AM and Vdd/PM Compensations in EER
-System" (sections II and III). The IP delivers 8.4 to 10.5 dBm into 50 ohm at Vdd = 1.1 V over the
-five corners, with 23 to 33 % drain efficiency.
+System" (sections II and III). The IP delivers 9.2 to 11.5 dBm into 50 ohm at Vdd = 1.1 V over the
+five corners, with 31 to 45 % drain efficiency and 18 to 26 % over all three rails, and holds H2
+and H3 at -34 dBc or lower with its output filter (extracted core, commit dcc8cdc).
+
+The figures that were signed off up to commit d8b87c6 were made with the cascode modelled as one
+instance, which the kit's hv card gives 35 ohm of gate resistance. The drawn gate has about 1 ohm.
+Every table here comes from the second-generation core, in which the cascode is 16 instances
+(about 3 ohm) and the core was retuned on that basis.
 
 The IP consists of five blocks: the six-inverter driver (pa_driver), the switch and cascode stack
-(pa_stack), the control circuit (pa_autobias), the capacitor network (pa_loadnet) and the two coils
-(pa_outnet). The stack and the control circuit form the drawn core. The coils have a Q of 10 at
+(pa_stack), the control circuit (pa_autobias), the capacitor network with the filter's capacitors
+(pa_loadnet) and the three coils (pa_outnet). The stack and the control circuit form the drawn core. The coils have a Q of 10 at
 2.6 GHz and stay outside it. A real-number model of the whole PA (model/pa_model.sv) is delivered
 with it.
 
@@ -516,6 +522,181 @@ a layout.
 The layout pictures are made by `$PYTHON_EXE tools/layout_png.py build/layout/CELL.gds CELL
 doc/CELL_layout.png` from the GDS of `make layout`.
 
+Straps and current density
+--------------------------
+
+The stack's average current is the envelope-supply current, 29.3 mA at Vdd = 1.1 V at ff_cold,
+the worst corner (sweep bench, extracted core, `signoff run signoff/pa.toml` at commit dcc8cdc;
+28.5 mA at tt). It flows from D through M2 and M1 to VSS. G and VCO carry no average current. The
+densities are against the SG13G2 Process Specification (section 2.15): Metal2 to Metal5 2 mA/um
+(0.6 mA for lines of 0.2 to 0.3 um), TopMetal1 15 mA/um, Via1 to Via4 0.4 mA and TopVia1 1.4 mA per
+cut. A strap fed along its length is given with its width across the current; the TopMetal1
+straps are given as if all the current left from one end, although each pin covers its whole
+strap. The finger stubs are estimates: each carries the current of the part of its finger that
+lies beyond its Via2 band, about 55 % of the finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - item
+     - layer
+     - width (um) or cuts
+     - current (mA)
+     - density
+     - kit figure
+   * - D
+     - strap and pin, 68.3 um long
+     - TopMetal1
+     - 6.46
+     - 29.3
+     - 4.5 mA/um
+     - 15 mA/um
+   * - D
+     - strap to TopMetal1
+     - TopVia1
+     - 160 cuts
+     - 29.3
+     - 0.18 mA/cut
+     - 1.4 mA/cut
+   * - D
+     - strap over M2, fed along 69.5 um
+     - Metal4, Metal5
+     - 69.5
+     - 29.3
+     - 0.42 mA/um
+     - 2 mA/um
+   * - D
+     - strap
+     - Via3, Via4
+     - 1296 cuts each
+     - 29.3
+     - 0.02 mA/cut
+     - 0.4 mA/cut
+   * - D
+     - strap over M2, fed along 69.5 um
+     - Metal3
+     - 69.5
+     - 29.3
+     - 0.42 mA/um
+     - 2 mA/um
+   * - D
+     - drain stubs, 42 columns
+     - Via2
+     - 420 cuts
+     - 29.3
+     - 0.07 mA/cut
+     - 0.4 mA/cut
+   * - D
+     - drain stubs of M2, generated
+     - Metal2
+     - 42 stubs
+     - 0.70 a stub
+     - about 0.39 mA
+     - 0.6 mA
+   * - S
+     - M2 source stubs and strap
+     - Via2, Via3
+     - 420, 1296 cuts
+     - 29.3
+     - 0.07, 0.02 mA/cut
+     - 0.4 mA/cut
+   * - S
+     - bridge from M2's source to M1's drain
+     - Metal4
+     - 30.9
+     - 29.3
+     - 0.95 mA/um
+     - 2 mA/um
+   * - S
+     - M1 drain strap and stubs
+     - Via3, Via2
+     - 585, 341 cuts
+     - 29.3
+     - 0.05, 0.09 mA/cut
+     - 0.4 mA/cut
+   * - VSS
+     - M1 source stubs, generated
+     - Metal2
+     - 31 stubs
+     - 0.95 a stub
+     - about 0.52 mA
+     - 0.6 mA
+   * - VSS
+     - source strap
+     - Via2, Via3
+     - 330, 594 cuts
+     - 29.3
+     - 0.09, 0.05 mA/cut
+     - 0.4 mA/cut
+   * - VSS
+     - source strap, fed along 30.9 um
+     - Metal3 to Metal5
+     - 30.9
+     - 29.3
+     - 0.95 mA/um
+     - 2 mA/um
+   * - VSS
+     - strap to TopMetal1
+     - Via4
+     - 198 cuts
+     - 29.3
+     - 0.15 mA/cut
+     - 0.4 mA/cut
+   * - VSS
+     - strap to TopMetal1
+     - TopVia1
+     - 70 cuts
+     - 29.3
+     - 0.42 mA/cut
+     - 1.4 mA/cut
+   * - VSS
+     - strap and pin, 30.9 um long
+     - TopMetal1
+     - 3.05
+     - 29.3
+     - 9.6 mA/um
+     - 15 mA/um
+   * - VCO
+     - gate bars, both, to the Metal3 straps
+     - Via2
+     - 334 cuts
+     - 0
+     -
+     -
+   * - VCO
+     - right column to the spine
+     - TopVia1
+     - 34 cuts
+     - 0
+     -
+     -
+   * - VCO
+     - left column, from the spine over TopMetal2
+     - TopVia1, TopVia2
+     - 18 cuts, 2 arrays
+     - 0
+     -
+     -
+   * - VCO
+     - XCC bottom plate to the spine
+     - TopVia1
+     - 27 cuts
+     - 0
+     -
+     -
+   * - G
+     - M1's gate bar to the bus, bus to XCC's top plate
+     - Via2, Via3, Via4, TopVia1
+     - 73, 48, 36, 12 cuts
+     - 0
+     -
+     -
+
+The cut counts are read from the GDS of `make layout` at commit db7ce6b. The tightest items are the
+generated finger stubs of M1 (about 0.52 against 0.6 mA) and the VSS strap's TopMetal1 if it were
+fed from one end only.
+
 Power and efficiency over all rails
 -----------------------------------
 
@@ -998,7 +1179,8 @@ This is a reference run, as in the reference paper's comparison, and it judges n
 circuit is simulated with the control circuit replaced by a source of its output at Vdd = 1.1 V
 (Vdd + Vc/2 = 1.8 V) behind 2 kohm, on the sweep bench (benches/fixedbias.sp, `make fixedbias`,
 commit 5f8a2b2, extracted core). The RF average of the cascode gate is then 1.804 V at Vdd = 1.1 V
-and 1.809 V at 0.5 V (tt). The auto-bias figures are those of the results above.
+and 1.809 V at 0.5 V (tt). This comparison was made on the first-generation core, with 35 ohm on
+the cascode gate, and was not rerun on the second-generation core.
 
 .. list-table::
    :header-rows: 1
@@ -1107,8 +1289,11 @@ The two plots are written by `make plots` (tools/pa_plots.py) from build/signoff
 Unmet and pending
 -----------------
 
-- The EVM stretch row is missed at every corner (-21.4 dB at ss_hot to -24.1 dB at ff_cold), with
-  three attempts recorded in the design notes.
+- The EVM stretch row is met at ff_cold (-25.2 dB) and missed at the other four corners (-24.0 dB
+  at tt, -20.7 dB at ss_hot), with three attempts on the first-generation core recorded in the
+  design notes. The EVM is still the known-data fit, not the receiver of IEEE 802.11a.
+- Not built yet: the drawn driver and capacitor network, the assembled core and the power-down
+  mode (signoff/pending).
 - Two design prints of the sweep bench, the cascode's Vds - Vdsat at its current peak and the least
   second-stage current in a carrier cycle, are not printed, because the devices' operating values
   in a transient hold their operating-point value.
@@ -1116,6 +1301,8 @@ Unmet and pending
   Rparasitic, because signoff refuses that element in a listed cell.
 - Not assessed: the hot-carrier lifetime of the switch, a ramped VDRV, overshoot of the envelope
   above 1.1 V and tolerance of Vc. The loop and startup benches were not run at the crossings of
-  passives against transistors or at the sf and fs corners, where the sweep bench meets every row.
+  passives against transistors or at the sf and fs corners. make corners (every bench and 30
+  mismatch samples at each corner) was not run on the second-generation core; the mismatch figures
+  are those of the 30 samples at tt in CI.
 
 signoff/pending lists the open items, and CI prints it.

@@ -151,6 +151,83 @@ Finger-by-finger extraction
    capacitor, and signoff/pa.toml simulates that netlist (its extracted key). The analog
    configurations of the two blocks still judge Magic's own netlist.
 
+Cascode gate resistance in the sign-off
+   The kit's hv card adds a fixed gate resistance (rgo = 35 ohm) to every instance, whatever its
+   finger count. Up to commit d8b87c6, M2 was one instance of 83 fingers in the schematic and in the
+   joined extraction alike, so every table that those sign-offs printed was made with about 35 ohm
+   in series with the cascode gate. The drawn gate, contacted on every finger, has about 1 ohm
+   (below), and the 5 pF bypass (12 ohm at 2.6 GHz) did not hold the simulated gate. The coupling
+   and S-node capacitors had been tuned on that artefact.
+
+   M2 is now 16 instances (three of 6 fingers and thirteen of 5), and tools/merge_fingers.py cuts
+   the extracted fingers into the schematic's instances. The gate bench of signoff/pa_stack.toml
+   fits the series resistance behind VCO from the admittance over 0.5 to 20 GHz, so the bypass's own
+   loss does not count: 3.06 ohm on the joined extraction of the drawn stack at tt (commit
+   db7ce6b), 2.99 ohm on the schematic, with a gate capacitance of 1.85 pF. Sweeps of the whole PA
+   at tt (schematic, commit 75ea831 basis) with M2 as 1, 12, 16 and 20 instances took 113, 143, 153
+   and 166 s of CPU time, and 12 and 20 instances differed by 0.01 dB, 0.25 points and 0.35 deg of
+   spread.
+
+   Against Magic's finger-by-finger netlist (`signoff sim` of the sweep bench on a scratch copy
+   whose pa_stack extraction was Magic's own, commit dcc8cdc), the joined extraction gives:
+
+   ======== ================= =================== =================
+   corner   output (dBm)      drain eff. (%)      spread (deg)
+   ======== ================= =================== =================
+   tt       10.72 / 10.81     39.2 / 40.1         2.98 / 2.53
+   ss_hot   9.21 / 9.26       31.0 / 31.3         3.01 / 2.72
+   ff_cold  11.46 / 11.56     45.4 / 46.8         4.22 / 3.82
+   ======== ================= =================== =================
+
+   That is within 0.10 dB, 1.4 points and 0.45 deg. On the earlier 950 um switch the spread at
+   ff_cold differed by 0.66 deg (3.17 against 2.51 deg). With M2 as 28 and as 83 instances the
+   joined netlist gave 2.98 and 2.82 deg there, so about 0.3 deg of the difference comes from M1,
+   which the finger-by-finger netlist writes as 60 (then 95) single-finger devices with more drive
+   than the kit's multi-finger device. M1 stays one instance, because the lv card has no gate
+   resistance. The finger-by-finger sweep took 480 to 505 s at one corner, against 120 s joined.
+
+Drawn gate of the cascode
+   Each finger's gate is 10 by 0.45 um of poly, 22 squares at about 7 ohm each, contacted at both
+   ends, where the contact, Via1 and the Via2 cuts onto the Metal3 strap add about 32 ohm. Fed from
+   both bars, a finger is about 156/12 + 32/2 = 29 ohm, and 83 fingers in parallel 0.35 ohm. Each
+   gate bar's Metal3 strap (0.75 by 77 um, about 9 ohm end to end at 0.088 ohm per square) is tapped
+   by every finger and fed from both ends, about 0.75 ohm, so the two straps in parallel are about
+   0.4 ohm. The left end is fed from the spine over TopMetal2 (about 0.2 ohm), so the drawn gate is
+   about 0.8 ohm seen from the bypass. This is a hand calculation from the layout script, not a run;
+   the simulated 3.06 ohm keeps the kit's 35 ohm per instance over 16 instances.
+
+Overlap capacitance of the joined extraction
+   Magic writes pre_layout=0 on every extracted transistor, which drops part of the overlap and
+   fringe capacitance of the kit's card, and the capacitance-only extraction does not put it back.
+   The joined devices now carry pre_layout=1. On the gate bench at tt the switch-gate node (M1's
+   gate, XCC and wiring) is 2767 fF on the drawn stack of commit db7ce6b; on the earlier stack
+   (950 um switch) it was 3367 fF with pre_layout=1, 2873 fF with pre_layout=0 and 3247 fF on the
+   schematic, and the cascode gate 1839, 1724 and 1841 fF.
+
+Retune on the drawn gate
+   With the gate modelled as drawn, the schematic sweep at tt gave 10.68 dBm, 33.5 %, 17.1 % over
+   all rails and 28.7 mW of driver rail (commit 75ea831). Attempts on the schematic, at tt and
+   ss_hot, with the filter not yet in place (single points at 1.1 V unless noted):
+
+   ============================================== ========= ========== =========== =============
+   change                                         dBm       drain %    all rails % outcome
+   ============================================== ========= ========== =========== =============
+   chain stages 5 and 6 at 0.6                    10.64/-   33.5/-     18.7/-      edges 63 ps
+   chain at 0.4                                   10.60/-   33.1/-     19.4/-      edges 80 ps
+   M1 600 um, chain 0.6                           10.45/9.15 35.0/30.3 19.4/17.4
+   M1 500 um, chain 0.5                           10.32/8.91 35.3/30.4 20.0/17.6   under 9 dBm at ss_hot
+   M1 400 um, chain 0.4                           10.11/8.52 35.5/29.9 20.4/17.4   misses both at ss_hot
+   M1 600 um, chain 0.5, no XCS2 (all points)     10.63/9.41 39.8/35.0 21.2/19.3   -24.5 dB at Vdd = 0, ff_cold
+   M1 600 um, chain 0.5, XCS2 0.6 pF (all points) 10.54/9.24 37.4/32.6 20.8/18.7   kept
+   the same with XCC 1.2 pF (all points)          10.48/9.20 37.1/32.3 21.2/19.0   AM through zero 4.4/6.4 %
+   the same with stage 6's pmos at 351 um         10.31/8.62 39.2/34.1 21.5/18.5   under 9 dBm, -24.9 dB leak
+   ============================================== ========= ========== =========== =============
+
+   Removing XCS2 gains 2 points but raises the output at Vdd = 0 to -24.5 dB at ff_cold. A smaller
+   XCC saves driver power but bends the amplitude more at low Vdd, so the AM error against a line
+   through zero, which sets the EVM's AM term, grows (4.4 against 3.9 % at tt), and the spread from
+   0.3 to 1.1 V widens. XCC stays at 1.72 pF. M2 was left at 830 um.
+
 Output filter
    Without a filter H2 at RFOUT is -8.0 to -11.2 dBc and H3 -16.3 to -26.6 dBc (harm bench, commit
    75ea831). A single trap of Q 10 from RFOUT to VSS misses -30 dBc at the capacitor corners,
@@ -378,6 +455,34 @@ Control-block parsing in ngspice
    list items such as 0p3 are parsed as numbers. The loop bench indexes its lists with numbers
    and builds names that start with a letter. A corner parameter such as {vdd} is not expanded
    inside .control either, so a level that a script needs is taken from a node.
+
+Drawn stack for tape-out
+   The first drawn stack took 29.6 mA out through 4.5 um of Metal5 at its VSS pin, three times the
+   kit's 2 mA/um, and its D pin had room for about 11 TopVia1 cuts. D and VSS now leave on
+   TopMetal1 over their whole straps (160 and 70 TopVia1 cuts), and the pins are as wide as the
+   straps. In the first try the TopMetal1 spine that joins the bypass to the cascode gate sat
+   1.15 um from XCC's top plate and left 0.5 um notches against the bypass top plates (TM1.b). XCC
+   moved 1 um to the left, and the spine and the bypass top plates became one TopMetal1 plate.
+   Via4 and TopVia1 are drawn in separate bands of each strap, because Magic keeps only one of two
+   stacked contacts that share Metal5.
+
+Settling of an envelope point
+   Each point of the sweep, typ, harmonic and fixed-bias benches and of the model bench ran for
+   44 ns. A 32 ns run gave the same figures within 0.001 dB, 0.003 points and 0.01 deg at tt and
+   ss_hot (sweep bench, schematic, M2 as 16 instances), the Vco error within 0.11 mV, and 27 % less
+   CPU time (112 against 153 s at tt). Every point now stops at 32 ns.
+
+Breakpoint written twice
+   With M2 as 16 instances the model bench's envelope-step run wrote four time points twice, and the
+   step delay refused the file ('time must rise strictly'). ngspice writes a breakpoint's time twice.
+   The data reader now keeps the later of two rows with the same time.
+
+Block rows on the joined netlist
+   The drawn blocks' own configurations judged Magic's finger-by-finger netlist, in which M2's gate
+   resistance is 0.89 ohm, not the joined netlist that the whole PA uses. Both now name the joined
+   netlist (extracted = "$joined"). signoff then refuses to extract while that file is missing, so
+   make extract calls signoff extract with joined set empty and joins the fingers afterwards. The
+   summer fault of signoff/pa_autobias.toml builds with make extract for the same reason.
 
 Design prints that did not move
    The sweep bench first printed the cascode's Vds - Vdsat at its current peak and the least

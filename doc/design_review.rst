@@ -169,3 +169,98 @@ for any of them.
        is still high at turn-on in this sub-optimum class-E. The hot-carrier lifetime of the
        switch is not assessed.
      - sweep bench (turnon_vds_v printed; pm_spread and vds_switch rows)
+
+The second-generation plan was reviewed after the first sign-off (R19 to R26, with R27 to R30 on
+the model and its EVM), and once more before work began (R31 to R35). R27 to R32 concern the model,
+the EVM and the power-down mode, which are not built yet, and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R19
+     - The kit's hv card adds 35 ohm of gate resistance to every instance, so M2 as one instance
+       of 83 fingers put 35.7 ohm behind the 5 pF bypass (12 ohm at the carrier), where the drawn
+       gate has about 1 ohm. Every figure signed off up to commit d8b87c6 was made that way.
+     - high
+     - M2 is 16 instances in the schematic, and the joined extraction is cut into the same
+       instances. The gate bench fits 3.06 ohm behind VCO on the drawn stack, and the sweep agrees
+       with Magic's finger-by-finger netlist within 0.10 dB, 1.4 points and 0.45 deg at tt, ss_hot
+       and ff_cold (design notes). The core was retuned on that basis.
+     - signoff/pa_stack.toml, cascode_gate_resistance row; every row of signoff/pa.toml
+   * - R20
+     - About 30 mA left the stack through 4.5 um of Metal5 at the VSS pin, over the kit's 2 mA/um,
+       and the D pin had room for about 11 TopVia1 cuts.
+     - high
+     - D and VSS leave on TopMetal1 along their whole straps with 160 and 70 TopVia1 cuts, and the
+       pins are as wide as the straps. The datasheet tabulates every strap against the kit's
+       density at the worst corner's current.
+     - layout/pa_stack.tcl; datasheet strap table from the sweep's envelope current
+   * - R21
+     - M2's gate bars were bare Metal2 fed from one end, about 12.6 ohm from the far finger, and
+       XCC landed on a bypass plate.
+     - medium
+     - Both bars are strapped on Metal3 with Via2 at every finger and joined at both ends; the left
+       end is fed over TopMetal2 from the spine. The bypass and XCC sit on one TopMetal1 spine that
+       reaches the gate through 34 TopVia1 cuts at the right column (18 at the left). Drawn gate
+       about 0.8 ohm by hand calculation.
+     - cascode_gate_resistance row; design notes (drawn gate)
+   * - R22
+     - Magic's pre_layout=0 dropped a quarter of M1's gate-drain capacitance in the joined
+       extraction.
+     - medium
+     - Joined devices carry pre_layout=1. The gate bench prints the node capacitance at G and the
+       cascode gate's capacitance beside the schematic's.
+     - gate bench (switch_node_cap_ff, cascode_gate_cap_ff)
+   * - R23
+     - The stage was not class E: the drain was still near 1.9 V at turn-on, and efficiency was
+       capped near 40 %.
+     - medium
+     - Retuned on the drawn gate: M1 600 um, XCS2 0.60 pF, the last two driver stages at half
+       width. Drain efficiency is now 31 to 45 % over the corners on the extracted core.
+     - sweep bench (drain efficiency rows, turnon_vds_v printed)
+   * - R24
+     - The driver rail drew three times the output (27.8 mW at tt).
+     - medium
+     - Smaller switch and chain; the driver rail draws 19.9 mW at tt, and the efficiency over all
+       rails is 21.6 % at tt on the extracted core.
+     - sweep bench (driver_mw, total_eff_pct printed)
+   * - R25
+     - H2 was -7.5 to -8.3 dBc with the drawn gate, and nothing filtered the output.
+     - high
+     - A 2f0 tank across L0 and a trap from RFOUT between H2 and H3; H2 and H3 at most -30 dBc are
+       project rows on a one-point bench, and a trap capacitor planted at twice its value fails
+       the H3 row.
+     - harm bench, h2 and h3 rows, trap_cap_doubled fault
+   * - R26
+     - Cutting the leak at Vdd = 0 alone makes the EVM worse, because the amplitude bends with an
+       offset at low Vdd.
+     - medium
+     - Leak and low-envelope changes were judged by the AM error against a line through zero,
+       which the sweep now prints, and by the model's EVM. XCC was kept at 1.72 pF for that reason.
+     - sweep bench (am_error_zero_pct printed); model bench
+   * - R33
+     - A single Q-10 trap loses about 7 dB of notch when cap_cmim moves +-10 %.
+     - high
+     - The trap sits between H2 and H3 and the tank below 2f0, so neither harmonic rests on a narrow
+       notch. With the coils at +-5 % the worst figures were -31.8 dBc of H2 and -34.5 dBc of H3 on
+       the schematic, and -32.0 and -31.6 dBc on the extracted core (design notes).
+     - h2 and h3 rows at five corners; coil tolerance runs outside CI
+   * - R34
+     - Eight or more M2 instances, the filter's fault and new benches would take CI past 30 min.
+     - high
+     - Every envelope point stops at 32 ns instead of 44 ns (same figures within 0.001 dB), the
+       harmonic rows and their fault use a one-point bench, and the README keeps the CPU time of
+       each bench and the CI time of a clean clone.
+     - README, CI time
+   * - R35
+     - Eight instances give about 4.8 ohm against a drawn gate near 1 ohm, outside a factor of two.
+     - medium
+     - An absolute limit of 5 ohm on the fitted gate resistance, and the finger-by-finger
+       comparison at tt, ss_hot and ff_cold; M1 stays one instance.
+     - cascode_gate_resistance row; design notes

@@ -51,8 +51,8 @@ VENV is above 0.3 V. Every bench feeds the rails this way.
 
 | block | file | ports | contents | drawn |
 |---|---|---|---|---|
-| pa_driver | circuits/pa_driver.sp | IN OUT VDRV VSS | six sg13_lv inverters, stage 5 skewed for a 56 % switch-gate duty, last stage sized for the switch and the coupling capacitor, 154 pF of VDRV decoupling | no |
-| pa_stack | circuits/pa_stack.sp | D G S VCO VSS | M1 sg13_lv 950/0.13 um, M2 sg13_hv 830/0.45 um, 5 pF cap_cmim bypass on VCO, 1.72 pF from G to VCO, 1.21 pF from S to VSS | layout/pa_stack.tcl |
+| pa_driver | circuits/pa_driver.sp | IN OUT VDRV VSS | six sg13_lv inverters, stage 5 skewed for a 56 % switch-gate duty, last two stages sized for the 600 um switch and the coupling capacitor, 154 pF of VDRV decoupling | no |
+| pa_stack | circuits/pa_stack.sp | D G S VCO VSS | M1 sg13_lv 600/0.13 um, M2 sg13_hv 830/0.45 um as 16 instances, 5 pF cap_cmim bypass on VCO, 1.72 pF from G to VCO, 0.60 pF from S to VSS | layout/pa_stack.tcl |
 | pa_autobias | circuits/pa_autobias.sp | VENV VC VCO FB VDDH VSS | constant-gm bias with start-up, PMOS-input two-stage Miller op-amp, summer of six 3 by 57 um rppd units | layout/pa_autobias.tcl |
 | pa_loadnet | circuits/pa_loadnet.sp | D X RFOUT VENV VSS TRAP | Csh, the tank capacitor CP, C0, the trap capacitor C2 and 40 pF of VENV decoupling, all cap_cmim | no |
 | pa_outnet | circuits/pa_outnet.sp | VENV D X RFOUT TRAP | coils Lp, L0 and L2 as series L and R with Q = 10 at 2.6 GHz | no |
@@ -83,10 +83,12 @@ every resonance up by 5.4 %. Lp and C0 set the drain load at the carrier with th
 
 The filter is designed for the capacitor corners and a coil tolerance of +-5 %, with the resistance
 of each coil scaled with it. The rows h2 and h3 (at most -30 dBc) are judged on the harm bench, the
-sweep bench's 1.1 V point run alone, which prints the same H2 and H3 as the sweep. The figures below
-are from `signoff sim signoff/pa.toml harm --schematic` on the circuits of commit 6094057, the coil
-tolerance from copies of pa_outnet with every coil scaled, and the unfiltered network from commit
-75ea831.
+sweep bench's 1.1 V point run alone, which prints the same H2 and H3 as the sweep. The filter was
+designed on the circuits of commit 6094057, before the switch and driver were retuned, and the table
+below is from `signoff sim signoff/pa.toml harm --schematic` on those circuits, the coil tolerance
+from copies of pa_outnet with every coil scaled, and the unfiltered network from commit 75ea831.
+The figures of the final core are in the Results section: H2 of -34.4 to -39.5 dBc and H3 of -36.1
+to -46.1 dBc on the extracted core at commit dcc8cdc.
 
 | figure (harm bench, schematic) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -123,13 +125,20 @@ build/layout/pa_autobias.gds. Neither the GDS nor any extraction is committed.
 
 | cell | area | size | wiring capacitance | own row, worst corner |
 |---|---|---|---|---|
-| pa_stack | 8953 um2 | 136.5 by 65.6 um | 781 fF | stack resistance at Vdd = 0.5 V, 10.15 ohm at ss_hot (at most 15) |
+| pa_stack | 9720 um2 | 140.1 by 69.4 um | 699 fF | stack resistance at Vdd = 0.5 V, 10.71 ohm at ss_hot (at most 15); cascode gate resistance, 3.32 ohm at ss_hot (at most 5) |
 | pa_autobias | 7432 um2 | 85.8 by 86.6 um | 732 fF | DC Vco error alone, 0.89 mV at ff_cold (at most 30) |
 
-In pa_stack, M2 lies above M1 with the drain strap on Metal3 to Metal5 along the top edge, the S
-strap joins M2's source to M1's drain through a Metal4 bridge, and M1's source strap carries VSS.
-The G bus runs on Metal3 under M1 straight to the coupling capacitor, so it never passes the drain
-(0.01 fF from G to D in the extraction). The bypass units sit beside M2's gate column. In
+In pa_stack, M2 lies above M1. The drain strap runs on Metal3 to Metal5 along the top edge and leaves
+on TopMetal1 over its whole length (160 TopVia1 cuts), and the D pin is that TopMetal1 strap. The S
+strap joins M2's source to M1's drain through a Metal4 bridge. M1's source strap carries VSS on
+Metal3 to Metal5 and leaves on TopMetal1 over its whole length (70 TopVia1 cuts), and the VSS pin
+is that strap. M2's two gate bars are strapped on Metal3 with Via2 at every finger and joined by a
+via column at each end. The right column reaches a TopMetal1 spine through 34 TopVia1 cuts, and the
+spine joins the four bypass units' top plates and the bottom plate of the coupling capacitor, so
+XCC lands on the gate bus. The left column is fed from the spine over TopMetal2, so the gate is fed
+from both ends (about 0.8 ohm drawn, doc/design_notes.rst). The G bus runs on Metal3 under M1 to the
+coupling capacitor's top plate, away from the drain. The datasheet tabulates every strap against
+the kit's current density. In
 pa_autobias the input pair is a common-centroid quad in its own n-well on the tail net, the mirror
 is interdigitated (A B B A), the larger device of the constant-gm pair is split on both sides of
 the smaller one in wells on its source net, and the six summer units lie side by side with a
@@ -142,12 +151,20 @@ dummy at each end. The Miller capacitor sits over the output stage's load device
 The pictures are made by `$PYTHON_EXE tools/layout_png.py build/layout/CELL.gds CELL doc/CELL_layout.png`.
 
 Each drawn block has a configuration of kind analog (signoff/pa_stack.toml, signoff/pa_autobias.toml)
-with the PA's five corners, DRC, LVS, its own row on the extracted block and, for pa_stack, the layout
+with the PA's five corners, DRC, LVS, its own rows on the extracted block and, for pa_stack, the layout
 fault. Both end in SIGNOFF PASS. signoff/pa.toml simulates the whole PA on the extracted core.
-Magic writes every gate finger as a transistor of its own, which is six times slower to simulate and
-differs from the kit's multi-finger device (doc/design_notes.rst), so `make extract` joins each
-transistor's fingers into one instance with tools/merge_fingers.py and keeps every extracted
-capacitor, and signoff/pa.toml names that netlist as the extraction of each drawn cell.
+Magic writes every gate finger as a transistor of its own, which is four to six times slower to
+simulate (doc/design_notes.rst), so `make extract` joins the fingers of each transistor into the
+schematic's instances with tools/merge_fingers.py, keeps every extracted capacitor and sets
+pre_layout=1, which keeps the overlap capacitance that Magic's pre_layout=0 drops. All three
+configurations name that netlist as the extraction of each drawn cell.
+
+The kit's hv card adds 35 ohm of gate resistance to every instance whatever its finger count, so
+M2 is 16 instances in the schematic and in the joined extraction. The gate bench (benches/gate.sp)
+fits the series resistance behind VCO from the admittance over 0.5 to 20 GHz, and pa_stack's own
+row holds it to 5 ohm. Every figure signed off up to commit d8b87c6 was made with M2 as one
+instance, that is with about 35 ohm in series with the cascode gate, which the drawn gate does not
+have.
 
 ## Model
 
@@ -183,144 +200,161 @@ datasheet (doc/datasheet.rst) holds every figure.
 
 ## Results
 
-All figures below were made on the circuits and layouts of commit f705345. Later commits split the
-cascode into 16 instances and add the output filter, whose figures are in its own section. The rows
-on the extracted core and the model rows come from `signoff run signoff/pa.toml` at commit 5f8a2b2,
-and the schematic rows from `signoff sim signoff/pa.toml BENCH --corner CORNER --schematic` at commit
-f705345. The tables are written by `tools/results_table.py` from those runs' folders. Every row of the specification that
-has a bench is met at every corner on the extracted core, and every transistor row on the schematic
-as well, except the stretch row on the EVM, which is missed at every corner. The model rows were
-not run on the schematic. The Vco error with mismatch has its own table below.
+The figures below were made on the circuits and layouts of commit dcc8cdc. The rows on the
+extracted core, the model rows and the design prints of the extracted core come from
+`signoff run signoff/pa.toml` in `bash .ci/run` on a clean clone of that commit. The schematic
+figures come from `signoff sim signoff/pa.toml sweep harm typ loop startup --schematic` at every
+corner on the same clone. The tables are written by `tools/results_table.py` from those runs'
+folders. Every row of the specification is met at every corner on the extracted core and on the
+schematic, and so are the project's rows. The EVM stretch row is met at ff_cold alone and missed at
+the other corners. The model rows were not run on the schematic, and the typ bench's fine sweep,
+whose row binds at tt alone, ran at every corner on the schematic. Every figure signed off before
+commit d8b87c6 was made with about 35 ohm in series with the cascode gate (section Drawn core).
 
 Extracted core (pa_stack and pa_autobias from their layouts, the rest from the schematic):
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| output power at 1.1 V (dBm) | >= 8 | 9.69 | 9.92 | 8.44 | 10.47 | 8.79 |
-| drain efficiency at 1.1 V (%) | >= 20 | 28.6 | 33.4 | 25.1 | 31.6 | 23.4 |
-| drain efficiency at 0.5 V (%), stretch | >= 15 | 22.9 | 26.8 | 17.7 | 26.8 | 16.4 |
-| switch peak Vds (V) | <= 1.5 | 1.268 | 1.188 | 1.148 | 1.406 | 1.292 |
-| cascode peak Vds (V) | <= 3.6 | 1.20 | 1.18 | 1.09 | 1.24 | 1.17 |
-| cascode peak Vgd (V) | <= 3.6 | 1.71 | 1.71 | 1.65 | 1.76 | 1.63 |
-| phase spread, 0.5 to 1.1 V (deg) | <= 8 | 4.00 | 2.26 | 2.19 | 5.77 | 4.13 |
-| AM error from best line (% of full scale) | <= 5 | 0.37 | 0.16 | 0.56 | 0.29 | 0.48 |
-| envelope ratio A(0.5 V)/A(1.1 V) | 0.35 to 0.60 | 0.390 | 0.380 | 0.361 | 0.410 | 0.378 |
-| phase spread, fine sweep (deg) | <= 8 | 4.00 |  |  |  |  |
-| Vco error, 0.3 to 1.1 V (mV) | <= 30 | 0.56 | 0.22 | 0.75 | 0.96 | 0.38 |
-| tracking bandwidth (MHz) | >= 30 | 64.4 | 54.8 | 50.3 | 82.5 | 73.6 |
-| phase margin (deg) | >= 55 | 70.4 | 73.1 | 72.6 | 67.3 | 66.3 |
+| output power at 1.1 V (dBm) | >= 8 | 10.72 | 10.82 | 9.21 | 11.45 | 9.80 |
+| drain efficiency at 1.1 V (%) | >= 20 | 39.2 | 42.6 | 31.0 | 45.4 | 33.5 |
+| drain efficiency at 0.5 V (%), stretch | >= 15 | 31.5 | 32.8 | 21.9 | 39.2 | 25.8 |
+| switch peak Vds (V) | <= 1.5 | 1.179 | 1.184 | 1.170 | 1.190 | 1.164 |
+| cascode peak Vds (V) | <= 3.6 | 1.96 | 1.84 | 1.51 | 2.24 | 1.72 |
+| cascode peak Vgd (V) | <= 3.6 | 1.72 | 1.72 | 1.68 | 1.74 | 1.66 |
+| phase spread, 0.5 to 1.1 V (deg) | <= 8 | 2.98 | 1.66 | 3.01 | 4.22 | 5.10 |
+| AM error from best line (% of full scale) | <= 5 | 0.20 | 0.24 | 0.27 | 0.16 | 0.28 |
+| envelope ratio A(0.5 V)/A(1.1 V) | 0.35 to 0.60 | 0.398 | 0.382 | 0.365 | 0.421 | 0.400 |
+| phase spread, fine sweep (deg) | <= 8 | 2.98 |  |  |  |  |
+| Vco error, 0.3 to 1.1 V (mV) | <= 30 | 0.63 | 0.33 | 0.80 | 1.13 | 0.55 |
+| tracking bandwidth (MHz) | >= 30 | 66.5 | 57.0 | 52.0 | 84.7 | 75.3 |
+| phase margin (deg) | >= 55 | 66.0 | 69.2 | 68.7 | 62.4 | 61.7 |
 | Vco error after start-up (mV) | <= 30 | 0.19 | 0.06 | 0.35 | 0.66 | 0.28 |
-| control-rail current (mA) | <= 3 | 1.34 | 1.08 | 1.42 | 1.35 | 1.77 |
+| control-rail current (mA) | <= 3 | 1.45 | 1.13 | 1.45 | 1.51 | 1.84 |
 | Vco error from a steady rail (mV), project row | <= 30 | 0.19 | 0.06 | 0.35 | 0.66 | 0.28 |
-| VENV current, drive idle (mA), project row | <= 1 | 0.020 | 0.018 | 0.018 | 0.022 | 0.019 |
-| model phase against transistors, 0.55 to 1.05 V (deg) | <= 1.5 | 0.05 | 0.02 | 0.04 | 0.05 | 0.06 |
-| model efficiency at 0.5 V over that at 1.1 V, project row | >= 0.6 | 0.801 | 0.805 | 0.705 | 0.849 | 0.702 |
-| EVM through the model (dB), stretch | <= -25 | -23.6 | -22.2 | -21.4 | -24.1 | -22.5 |
+| VENV current, drive idle (mA), project row | <= 1 | 0.020 | 0.018 | 0.018 | 0.023 | 0.020 |
+| model phase against transistors, 0.55 to 1.05 V (deg) | <= 1.5 | 0.06 | 0.04 | 0.06 | 0.07 | 0.08 |
+| model efficiency at 0.5 V over that at 1.1 V, project row | >= 0.6 | 0.806 | 0.775 | 0.710 | 0.865 | 0.774 |
+| EVM through the model (dB), stretch | <= -25 | -24.0 | -21.3 | -20.7 | -25.2 | -23.3 |
+| H2 at 1.1 V, one-point bench (dBc), project row | <= -30 | -35.1 | -34.9 | -34.4 | -39.5 | -37.5 |
+| H3 at 1.1 V, one-point bench (dBc), project row | <= -30 | -44.2 | -36.1 | -36.4 | -41.0 | -46.1 |
 
-Schematic:
+Schematic (transistor rows; the model bench was not run on the schematic):
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| output power at 1.1 V (dBm) | >= 8 | 9.65 | 9.81 | 8.37 | 10.45 | 8.80 |
-| drain efficiency at 1.1 V (%) | >= 20 | 28.5 | 32.7 | 24.8 | 31.7 | 23.7 |
-| drain efficiency at 0.5 V (%), stretch | >= 15 | 22.4 | 25.6 | 17.1 | 26.7 | 16.6 |
-| switch peak Vds (V) | <= 1.5 | 1.290 | 1.207 | 1.170 | 1.432 | 1.311 |
-| cascode peak Vds (V) | <= 3.6 | 1.26 | 1.24 | 1.13 | 1.32 | 1.21 |
-| cascode peak Vgd (V) | <= 3.6 | 1.71 | 1.71 | 1.65 | 1.76 | 1.64 |
-| phase spread, 0.5 to 1.1 V (deg) | <= 8 | 5.72 | 4.00 | 4.17 | 7.27 | 5.96 |
-| AM error from best line (% of full scale) | <= 5 | 0.37 | 0.14 | 0.55 | 0.29 | 0.48 |
-| envelope ratio A(0.5 V)/A(1.1 V) | 0.35 to 0.60 | 0.389 | 0.378 | 0.359 | 0.411 | 0.379 |
-| phase spread, fine sweep (deg) | <= 8 | 5.72 |  |  |  |  |
-| Vco error, 0.3 to 1.1 V (mV) | <= 30 | 0.17 | 0.23 | 0.88 | 0.64 | 0.24 |
-| tracking bandwidth (MHz) | >= 30 | 63.4 | 53.6 | 49.3 | 81.7 | 72.9 |
-| phase margin (deg) | >= 55 | 71.3 | 74.2 | 73.7 | 68.1 | 67.1 |
+| output power at 1.1 V (dBm) | >= 8 | 10.76 | 10.82 | 9.21 | 11.52 | 9.84 |
+| drain efficiency at 1.1 V (%) | >= 20 | 38.7 | 41.1 | 30.3 | 44.7 | 33.1 |
+| drain efficiency at 0.5 V (%), stretch | >= 15 | 31.3 | 31.9 | 21.8 | 39.1 | 26.4 |
+| switch peak Vds (V) | <= 1.5 | 1.191 | 1.195 | 1.179 | 1.203 | 1.172 |
+| cascode peak Vds (V) | <= 3.6 | 2.07 | 1.97 | 1.62 | 2.38 | 1.84 |
+| cascode peak Vgd (V) | <= 3.6 | 1.73 | 1.73 | 1.69 | 1.73 | 1.65 |
+| phase spread, 0.5 to 1.1 V (deg) | <= 8 | 3.80 | 2.38 | 3.90 | 5.31 | 6.63 |
+| AM error from best line (% of full scale) | <= 5 | 0.21 | 0.24 | 0.26 | 0.17 | 0.29 |
+| envelope ratio A(0.5 V)/A(1.1 V) | 0.35 to 0.60 | 0.397 | 0.381 | 0.366 | 0.420 | 0.402 |
+| phase spread, fine sweep (deg) | <= 8 | 3.80 | 2.38 | 3.90 | 5.31 | 6.63 |
+| Vco error, 0.3 to 1.1 V (mV) | <= 30 | 0.37 | 0.21 | 0.84 | 0.79 | 0.38 |
+| tracking bandwidth (MHz) | >= 30 | 63.2 | 53.1 | 49.1 | 81.5 | 72.8 |
+| phase margin (deg) | >= 55 | 71.2 | 74.1 | 73.6 | 67.9 | 67.0 |
 | Vco error after start-up (mV) | <= 30 | 0.19 | 0.06 | 0.35 | 0.66 | 0.28 |
-| control-rail current (mA) | <= 3 | 1.47 | 1.13 | 1.45 | 1.51 | 1.85 |
+| control-rail current (mA) | <= 3 | 1.47 | 1.13 | 1.45 | 1.54 | 1.85 |
 | Vco error from a steady rail (mV), project row | <= 30 | 0.19 | 0.06 | 0.35 | 0.66 | 0.28 |
-| VENV current, drive idle (mA), project row | <= 1 | 0.020 | 0.018 | 0.018 | 0.022 | 0.019 |
+| VENV current, drive idle (mA), project row | <= 1 | 0.020 | 0.018 | 0.018 | 0.023 | 0.020 |
+| H2 at 1.1 V, one-point bench (dBc), project row | <= -30 | -34.6 | -33.9 | -33.8 | -39.0 | -37.0 |
+| H3 at 1.1 V, one-point bench (dBc), project row | <= -30 | -36.6 | -29.8 | -31.5 | -36.8 | -40.7 |
 
 The control-rail current binds at tt alone; the other corners are printed. The tightest margins on
-the extracted core are the output power at ss_hot (0.44 dB), the efficiency at ff_hot (3.4 points),
-the envelope ratio at ss_hot (0.011) and the switch peak at ff_cold (94 mV).
+the extracted core are the envelope ratio at ss_hot (0.365 against 0.35), the drain efficiency at
+ss_hot (31.0 %, against the row's 20 % and the project's goal of 30 %), the output power at ss_hot
+(9.21 dBm), the output at Vdd = 0 at ff_cold (-25.3 dB) and the phase spread at ff_hot (5.10 deg).
+H3 on the schematic at ss_cold is -29.8 dBc, 0.2 dB over the project row's limit, while the
+extracted core, which the row judges, gives -36.1 dBc there (doc/design_notes.rst).
 
 ### Mismatch
 
-The track bench's Vco error over 30 fixed-seed mismatch samples on the extracted core at each of the
-five corners, from `make corners` on a clean clone of commit 0136c9d (the whole target took 2158 s on
-8 cores, 197 CPU minutes, of which the 150 track samples took most). The 30 samples at tt agree with
-those of `signoff run signoff/pa.toml`, which draws them at tt alone. The same seed is the worst at
-every corner.
+The track bench's Vco error over 30 fixed-seed mismatch samples on the extracted core at tt, from
+the same `signoff run` (CI, commit dcc8cdc). The figures at the other corners come from `make
+corners` (below).
 
 | corner | samples | worst Vco error (mV) | worst sample | limit |
 |---|---|---|---|---|
-| tt | 30 | 6.64 | 28 | <= 30 |
-| ss_cold | 30 | 5.95 | 28 | <= 30 |
-| ss_hot | 30 | 6.35 | 28 | <= 30 |
-| ff_cold | 30 | 6.34 | 28 | <= 30 |
-| ff_hot | 30 | 6.78 | 28 | <= 30 |
+| tt | 30 | 9.21 | 17 | <= 30 |
 
 ### Design prints
 
-These are printed by the sweep, typ and model benches and judged by no row. Extracted core:
+These are printed by the sweep, typ and model benches and judged by no row. Extracted core (the same
+`signoff run`):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| output at Vdd = 0 against A(1.1 V) (dB) | -26.1 | -28.1 | -26.6 | -25.3 | -25.9 |
-| phase at Vdd = 0 (deg) | -157 | 121 | 106 | -95 | -176 |
-| phase spread, 0.2 to 1.1 V (deg) | 14.9 |  |  |  |  |
-| H2 at 1.1 V (dBc) | -10.7 | -12.9 | -12.7 | -10.2 | -11.0 |
-| H3 at 1.1 V (dBc) | -26.7 | -32.4 | -28.7 | -24.4 | -20.8 |
-| efficiency over all rails at 1.1 V (%) | 14.4 | 18.4 | 13.3 | 14.9 | 12.5 |
-| driver-rail power at 1.1 V (mW) | 27.8 | 20.7 | 20.3 | 34.9 | 23.0 |
-| control-rail power at 1.1 V (mW) | 4.4 | 3.2 | 4.2 | 4.7 | 5.2 |
-| driver-rail ripple at the pins, 1.1 V (mV p-p) | 23 | 16 | 15 | 32 | 22 |
-| driver rail at the pins, least (V) | 1.131 | 1.027 | 1.028 | 1.234 | 1.013 |
-| driver rail at the pins, greatest (V) | 1.230 | 1.102 | 1.102 | 1.357 | 1.108 |
-| M1 Vds at the gate's 10 % point, 1.1 V (V) | 1.15 | 1.07 | 1.03 | 1.27 | 1.23 |
-| switch-gate rise, 10 to 90 % (ps) | 45 | 63 | 68 | 32 | 48 |
-| switch-gate fall, 90 to 10 % (ps) | 45 | 66 | 70 | 31 | 49 |
-| model amplitude against transistors, 0.55 to 1.05 V (% of A(1.1 V)) | 0.04 | 0.03 | 0.07 | 0.03 | 0.05 |
-| model phase spread, 0.5 to 1.1 V (deg) | 4.00 | 2.26 | 2.19 | 5.77 | 4.13 |
-| model phase spread, 0.2 to 1.1 V (deg) | 14.9 | 8.8 | 12.0 | 18.6 | 16.8 |
-| model AM error from best line (% of full scale) | 0.44 | 0.20 | 0.68 | 0.34 | 0.57 |
-| model drain efficiency at 0.5 V (%) | 22.2 | 26.1 | 17.2 | 25.9 | 15.9 |
-| model drain efficiency at 1.1 V (%) | 27.7 | 32.4 | 24.4 | 30.5 | 22.7 |
-| envelope-path delay, step up (ps) | 1563 | 2887 | 2491 | 915 | 862 |
-| envelope-path delay, step down (ps) | 220 | 781 | 546 | 67 | 153 |
-| envelope-path delay in the model, mean (ps) | 892 | 1834 | 1518 | 491 | 507 |
-| EVM, AM term (dB) | -25.5 | -23.4 | -22.4 | -28.3 | -24.0 |
-| EVM, PM term (dB) | -26.4 | -28.6 | -27.8 | -24.8 | -25.8 |
-| EVM, delay term (dB) | -29.5 | -27.3 | -28.0 | -30.2 | -30.2 |
+| output at Vdd = 0 against A(1.1 V) (dB) | -26.2 | -28.3 | -27.2 | -25.3 | -26.4 |
+| phase at Vdd = 0 (deg) | -143 | 123 | 110 | -77 | -154 |
+| phase spread, 0.2 to 1.1 V (deg) | 15.3 |  |  |  |  |
+| AM error from a line through zero, 0.5 to 1.1 V (% of full scale) | 4.19 | 5.61 | 6.65 | 2.43 | 3.96 |
+| H2 at 1.1 V (dBc) | -35.1 | -34.9 | -34.4 | -39.5 | -37.5 |
+| H3 at 1.1 V (dBc) | -44.2 | -36.1 | -36.4 | -41.0 | -46.1 |
+| efficiency over all rails at 1.1 V (%) | 21.6 | 25.6 | 18.0 | 23.1 | 19.0 |
+| envelope-supply current at 1.1 V (mA) | 28.5 | 26.8 | 25.3 | 29.3 | 27.0 |
+| driver-rail power at 1.1 V (mW) | 19.9 | 15.4 | 15.1 | 24.4 | 16.3 |
+| control-rail power at 1.1 V (mW) | 4.7 | 3.3 | 4.3 | 5.3 | 5.4 |
+| driver-rail ripple at the pins, 1.1 V (mV p-p) | 18 | 12 | 12 | 25 | 18 |
+| driver rail at the pins, least (V) | 1.148 | 1.039 | 1.039 | 1.257 | 1.030 |
+| driver rail at the pins, greatest (V) | 1.224 | 1.098 | 1.098 | 1.350 | 1.103 |
+| M1 Vds at the gate's 10 % point, 1.1 V (V) | 0.91 | 0.82 | 0.83 | 0.98 | 1.01 |
+| switch-gate rise, 10 to 90 % (ps) | 63 | 89 | 96 | 44 | 66 |
+| switch-gate fall, 90 to 10 % (ps) | 64 | 92 | 98 | 43 | 69 |
+| model amplitude against transistors, 0.55 to 1.05 V (% of A(1.1 V)) | 0.03 | 0.02 | 0.05 | 0.02 | 0.03 |
+| model phase spread, 0.5 to 1.1 V (deg) | 2.98 | 1.66 | 3.01 | 4.22 | 5.10 |
+| model phase spread, 0.2 to 1.1 V (deg) | 15.3 | 11.2 | 15.5 | 17.7 | 20.1 |
+| model AM error from best line (% of full scale) | 0.24 | 0.29 | 0.35 | 0.19 | 0.34 |
+| model drain efficiency at 0.5 V (%) | 30.3 | 31.8 | 21.3 | 37.5 | 24.9 |
+| model drain efficiency at 1.1 V (%) | 37.6 | 41.0 | 30.0 | 43.4 | 32.2 |
+| envelope-path delay, step up (ps) | 1605 | 3021 | 3075 | 766 | 1050 |
+| envelope-path delay, step down (ps) | 482 | 1110 | 1020 | 202 | 176 |
+| envelope-path delay in the model, mean (ps) | 1043 | 2066 | 2047 | 484 | 613 |
+| EVM, AM term (dB) | -26.2 | -22.7 | -22.2 | -29.8 | -26.8 |
+| EVM, PM term (dB) | -26.5 | -28.0 | -26.5 | -25.5 | -24.6 |
+| EVM, delay term (dB) | -29.2 | -26.7 | -26.7 | -30.2 | -30.0 |
 | EVM, clipping alone (dB) | -30.5 | -30.5 | -30.5 | -30.5 | -30.5 |
-| EVM behind a static predistortion from the table (dB) | -29.5 | -27.2 | -28.0 | -30.2 | -30.2 |
-| model bench CPU time (s) | 538 | 518 | 516 | 595 | 529 |
+| EVM behind a static predistortion from the table (dB) | -29.1 | -26.7 | -26.7 | -30.2 | -30.0 |
+| model bench CPU time (s) | 338 | 349 | 346 | 379 | 351 |
 
-Schematic:
+Schematic (the same schematic runs):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| output at Vdd = 0 against A(1.1 V) (dB) | -25.6 | -29.0 | -26.7 | -24.2 | -24.8 |
-| phase at Vdd = 0 (deg) | -163 | 116 | 100 | -97 | -178 |
-| phase spread, 0.2 to 1.1 V (deg) | 19.5 |  |  |  |  |
-| H2 at 1.1 V (dBc) | -11.0 | -13.6 | -13.2 | -10.5 | -11.1 |
-| H3 at 1.1 V (dBc) | -30.4 | -25.1 | -28.1 | -28.6 | -22.5 |
-| efficiency over all rails at 1.1 V (%) | 13.9 | 17.7 | 12.9 | 14.4 | 12.3 |
-| driver-rail power at 1.1 V (mW) | 29.0 | 21.5 | 21.1 | 36.6 | 24.1 |
-| control-rail power at 1.1 V (mW) | 4.8 | 3.4 | 4.3 | 5.4 | 5.5 |
-| driver-rail ripple at the pins, 1.1 V (mV p-p) | 24 | 17 | 16 | 34 | 24 |
-| driver rail at the pins, least (V) | 1.127 | 1.025 | 1.026 | 1.230 | 1.009 |
-| driver rail at the pins, greatest (V) | 1.232 | 1.103 | 1.103 | 1.359 | 1.109 |
-| M1 Vds at the gate's 10 % point, 1.1 V (V) | 1.15 | 1.07 | 1.03 | 1.27 | 1.23 |
-| switch-gate rise, 10 to 90 % (ps) | 48 | 67 | 72 | 34 | 51 |
-| switch-gate fall, 90 to 10 % (ps) | 47 | 70 | 74 | 33 | 52 |
+| output at Vdd = 0 against A(1.1 V) (dB) | -27.1 | -30.5 | -28.4 | -25.6 | -26.5 |
+| phase at Vdd = 0 (deg) | -141 | 128 | 112 | -73 | -151 |
+| phase spread, 0.2 to 1.1 V (deg) | 16.3 | 11.5 | 16.1 | 19.8 | 23.4 |
+| AM error from a line through zero, 0.5 to 1.1 V (% of full scale) | 4.23 | 5.66 | 6.57 | 2.52 | 3.83 |
+| H2 at 1.1 V (dBc) | -34.6 | -33.9 | -33.8 | -39.0 | -37.0 |
+| H3 at 1.1 V (dBc) | -36.6 | -29.8 | -31.5 | -36.8 | -40.7 |
+| efficiency over all rails at 1.1 V (%) | 21.7 | 25.3 | 17.9 | 23.2 | 19.1 |
+| envelope-supply current at 1.1 V (mA) | 29.2 | 27.7 | 25.8 | 30.2 | 27.5 |
+| driver-rail power at 1.1 V (mW) | 19.4 | 15.1 | 14.8 | 23.8 | 15.9 |
+| control-rail power at 1.1 V (mW) | 4.8 | 3.4 | 4.3 | 5.5 | 5.5 |
+| driver-rail ripple at the pins, 1.1 V (mV p-p) | 18 | 12 | 12 | 24 | 17 |
+| driver rail at the pins, least (V) | 1.150 | 1.040 | 1.040 | 1.259 | 1.032 |
+| driver rail at the pins, greatest (V) | 1.224 | 1.098 | 1.098 | 1.349 | 1.102 |
+| M1 Vds at the gate's 10 % point, 1.1 V (V) | 0.91 | 0.81 | 0.82 | 0.99 | 1.02 |
+| switch-gate rise, 10 to 90 % (ps) | 61 | 85 | 92 | 42 | 63 |
+| switch-gate fall, 90 to 10 % (ps) | 63 | 90 | 95 | 43 | 68 |
 
-The output at Vdd = 0 is drive feedthrough. On the extracted core it stays below -25 dB of A(1.1 V)
-at every corner and is lower than on the schematic at tt, ff_cold and ff_hot, but 0.9 dB higher at
-ss_cold and 0.1 dB higher at ss_hot (doc/design_notes.rst). The efficiency over all rails counts the driver and control rails as well as VENV,
-and the driver rail draws more than the PA delivers. The H2 and H3 figures of these tables predate the
-output filter (section Output filter).
+The output at Vdd = 0 is drive feedthrough, below -25 dB of A(1.1 V) at every corner. The
+efficiency over all rails counts the driver and control rails as well as VENV; it is 21.6 % at tt
+on the extracted core, where the first-generation core gave 14.4 %. The AM error against a line
+through zero is what the EVM's AM term follows, since the best-line row cannot see the offset of
+the amplitude's straight part.
 
-One sweep point takes about 22 s on one thread (tt, schematic: 221 s for the ten points).
+### Outside CI
+
+The sweep and harmonic benches were run on the extracted core at the four crossings of passives
+against transistors (ss_cold_bcs, ss_hot_bcs, ff_cold_wcs, ff_hot_wcs, each with its corner's
+supplies and temperature) with every coil of pa_outnet at -5 % and at +5 % (`signoff sim` on
+scratch copies of commit dcc8cdc whose corners were the crossings). Every row of the sweep bench is
+met at all eight, and H2 and H3 stay at or below -31.6 dBc (H2 at ff_cold_wcs with the coils at
++5 %). The least margins are the output power at ss_hot_bcs (9.21 dBm), the drain efficiency at
+ff_hot_wcs (30.9 %) and the envelope ratio at ss_hot_bcs (0.373). The loop and startup benches were
+not run at the crossings.
 
 ## Use
 
@@ -330,7 +364,7 @@ On a fresh machine, from the project's root:
 make layout    # the drawn core, build/layout/{cell}.gds
 make extract   # signoff extract on both cells, and the fingers joined for the whole-PA runs
 make typ       # fine sweep at tt, amplitude and phase from 0 to 1.1 V
-make corners   # every bench at every corner, and 30 mismatch samples at each of the five corners
+make corners   # every bench and the model at every corner, 30 mismatch samples at each, timed
 make model     # the model's table at tt (build/model/spec/model/tt/table.txt) and its agreement check
 make evm       # 16-QAM OFDM through the model of that table, with its AM, PM and delay terms
 make fixedbias # reference run with the control circuit replaced by a fixed source, at tt and ss_cold
@@ -376,25 +410,30 @@ the fault).
 
 ## Open items
 
-signoff/pending lists what stays open, and `.ci/run` prints it: the EVM stretch row, missed at every
-corner with its three attempts in doc/design_notes.rst, two design prints of the sweep bench that
-cannot be measured as it stands, and the 'tool:' row on the kit's wire resistor. doc/datasheet.rst
-is the reference manual with every figure, its source and its run. doc/design_review.rst holds the
-reviews of the plan, and doc/design_notes.rst the failures met while building the circuit, the
-layout, the model and the EVM, the attempts on rows that missed, and the runs at the corner
-crossings and the kit's sf and fs corners.
+signoff/pending lists what stays open, and `.ci/run` prints it: the EVM stretch row, met at ff_cold
+alone; two design prints of the sweep bench that cannot be measured as it stands; the 'tool:' row
+on the kit's wire resistor; H3 on the schematic at ss_cold; and the drawn driver, capacitor network,
+assembled core and power-down mode, which are not built yet. doc/datasheet.rst is the reference
+manual with every figure, its source and its run. doc/design_review.rst holds the reviews of the
+plan, and doc/design_notes.rst the failures met while building the circuit, the layout, the model
+and the EVM, the attempts on rows that missed, and the runs at the corner crossings.
 
 ## CI time
 
-`bash .ci/run` on a clean clone of commit 3fe2634, with an empty HOME, took 1617 s on 8 cores. The
-measurement tests took 89 s, and `signoff run signoff/pa.toml` spent 986 s on its rows and 490 s
-on its three faults, most of it the model bench at every corner (657 to 748 CPU seconds a corner
-among the rows, 479 to 605 s in the summer fault's run). The layout, the extraction and the two
-drawn blocks' configurations take the rest. A whole `signoff run signoff/pa.toml` took 165 CPU
-minutes (commit 5f8a2b2, with two model runs at a time, where the model bench took 516 to 595 CPU
-seconds a corner). `make corners` is not part of CI.
+`bash .ci/run` on a clean clone of commit dcc8cdc beside the shared folder, with an empty HOME and
+CI=true, took 947 s on 8 cores (a filter design run used about one more core for part of it). The
+211 measurement tests took 45 s. `signoff run signoff/pa.toml` spent 538 s on its rows and 325 s on
+its four faults, and the layout, the extraction and the two drawn blocks' configurations took the
+rest. The critical path is the model bench: it runs at every corner among the rows and again at
+every corner in the summer fault's second entry, and the faults run two corners at a time.
 
-The harm bench adds 16 to 18 CPU seconds a corner on the schematic and 19 to 21 s on the extracted
-core to the rows, and the filter fault reruns it at every corner (commit 6094057). The sweep bench
-with the filter took 147 to 176 CPU seconds a corner on the schematic. CI was not re-timed with the
-filter.
+CPU time of each bench and corner, on one core each, from `make corners` on the same clone
+(build/corners/times.txt; extracted core):
+
+CPU_TABLE
+
+The first-generation CI took 1617 s (commit 3fe2634). Three changes keep the second generation
+inside 30 minutes although M2 is now 16 instances, which costs about 1.35 times the CPU of every
+whole-PA transient: every envelope point of the sweep, typ, harmonic and model benches stops at
+32 ns instead of 44 ns, and the harmonic rows and their fault use a one-point bench.
+`make corners` is not part of CI.
