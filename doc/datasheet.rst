@@ -118,26 +118,28 @@ VENV is above 0.3 V, since the cascode gate is driven from it.
 RFIN must be held low while the rails come up and whenever the envelope is at zero. The driver has
 an even number of inverters, so a low RFIN keeps the switch off, and VENV then draws 0.02 mA. With
 the drive running at Vdd = 0 the output still carries the drive feedthrough, 25 to 28 dB below the
-full-scale amplitude and far from its phase, and from 0.2 to 1.1 V the phase moves by 8.8 to 18.6 degrees, most of it
+full-scale amplitude and far from its phase, and from 0.2 to 1.1 V the phase moves by 11.2 to 20.1 degrees, most of it
 below 0.5 V (model bench). The transmitter therefore gates the drive while the envelope is at
 zero. The benches hold VDRV steady from the start; a ramped VDRV was not simulated.
 
 Results
 -------
 
-Every row of the specification is met at every corner on the extracted core, and every transistor
-row on the schematic as well, except the stretch row on the EVM, which is missed at every corner
-(below). The model rows were not run on the schematic.
+Every row of the specification and every project row is met at every corner on the extracted core,
+and every transistor row on the schematic as well. The EVM stretch row is met at ff_cold alone. On
+the schematic the project row on H3 gives -29.8 dBc at ss_cold, 0.2 dB over its limit, against
+-36.1 dBc on the extracted core, which the row judges (Unmet and pending).
 
-The extracted figures come from `signoff run signoff/pa.toml` at commit 5f8a2b2, in which pa_stack
-and pa_autobias are simulated from their extracted layouts (capacitance only, fingers joined by
-tools/merge_fingers.py) and the driver, the capacitor network and the coils from their schematics.
-The model rows are made by the model bench of that run from whole-PA transients on the same
-extracted core and from the model's runs on its own table. The schematic figures come from
-`signoff sim signoff/pa.toml BENCH --corner CORNER --schematic` on the circuits of commit f705345,
-which later commits leave unchanged. The extracted tables are written by tools/results_table.py
---rst from the signoff run's folder, and the schematic tables are those of the README, which the
-same tool wrote from the schematic runs' folders.
+The extracted figures come from `signoff run signoff/pa.toml` in `bash .ci/run` on a clean clone of
+commit dcc8cdc, in which pa_stack and pa_autobias are simulated from their extracted layouts
+(capacitance only, fingers joined into the schematic's instances by tools/merge_fingers.py) and the
+driver, the capacitor network and the coils from their schematics. The model rows are made by the
+model bench of that run from whole-PA transients on the same extracted core. The schematic figures
+come from `signoff sim signoff/pa.toml sweep harm typ loop startup --schematic` at every corner on
+the same clone; the model bench was not run on the schematic. The tables are written by
+tools/results_table.py --rst from those runs' folders. Every figure signed off before commit
+d8b87c6 was made with the cascode as one instance, about 35 ohm in series with its gate, and none
+of those figures appears here.
 
 Extracted core and model:
 
@@ -153,95 +155,95 @@ Extracted core and model:
      - ff_hot
    * - output power at 1.1 V (dBm)
      - >= 8
-     - 9.69
-     - 9.92
-     - 8.44
-     - 10.47
-     - 8.79
+     - 10.72
+     - 10.82
+     - 9.21
+     - 11.45
+     - 9.80
    * - drain efficiency at 1.1 V (%)
      - >= 20
-     - 28.6
-     - 33.4
-     - 25.1
-     - 31.6
-     - 23.4
+     - 39.2
+     - 42.6
+     - 31.0
+     - 45.4
+     - 33.5
    * - drain efficiency at 0.5 V (%), stretch
      - >= 15
-     - 22.9
-     - 26.8
-     - 17.7
-     - 26.8
-     - 16.4
+     - 31.5
+     - 32.8
+     - 21.9
+     - 39.2
+     - 25.8
    * - switch peak Vds (V)
      - <= 1.5
-     - 1.268
-     - 1.188
-     - 1.148
-     - 1.406
-     - 1.292
+     - 1.179
+     - 1.184
+     - 1.170
+     - 1.190
+     - 1.164
    * - cascode peak Vds (V)
      - <= 3.6
-     - 1.20
-     - 1.18
-     - 1.09
-     - 1.24
-     - 1.17
+     - 1.96
+     - 1.84
+     - 1.51
+     - 2.24
+     - 1.72
    * - cascode peak Vgd (V)
      - <= 3.6
-     - 1.71
-     - 1.71
-     - 1.65
-     - 1.76
-     - 1.63
+     - 1.72
+     - 1.72
+     - 1.68
+     - 1.74
+     - 1.66
    * - phase spread, 0.5 to 1.1 V (deg)
      - <= 8
-     - 4.00
-     - 2.26
-     - 2.19
-     - 5.77
-     - 4.13
+     - 2.98
+     - 1.66
+     - 3.01
+     - 4.22
+     - 5.10
    * - AM error from best line (% of full scale)
      - <= 5
-     - 0.37
+     - 0.20
+     - 0.24
+     - 0.27
      - 0.16
-     - 0.56
-     - 0.29
-     - 0.48
+     - 0.28
    * - envelope ratio A(0.5 V)/A(1.1 V)
      - 0.35 to 0.60
-     - 0.390
-     - 0.380
-     - 0.361
-     - 0.410
-     - 0.378
+     - 0.398
+     - 0.382
+     - 0.365
+     - 0.421
+     - 0.400
    * - phase spread, fine sweep (deg)
      - <= 8
-     - 4.00
+     - 2.98
      - \
      - \
      - \
      - \
    * - Vco error, 0.3 to 1.1 V (mV)
      - <= 30
-     - 0.56
-     - 0.22
-     - 0.75
-     - 0.96
-     - 0.38
+     - 0.63
+     - 0.33
+     - 0.80
+     - 1.13
+     - 0.55
    * - tracking bandwidth (MHz)
      - >= 30
-     - 64.4
-     - 54.8
-     - 50.3
-     - 82.5
-     - 73.6
+     - 66.5
+     - 57.0
+     - 52.0
+     - 84.7
+     - 75.3
    * - phase margin (deg)
      - >= 55
-     - 70.4
-     - 73.1
-     - 72.6
-     - 67.3
-     - 66.3
+     - 66.0
+     - 69.2
+     - 68.7
+     - 62.4
+     - 61.7
    * - Vco error after start-up (mV)
      - <= 30
      - 0.19
@@ -251,11 +253,11 @@ Extracted core and model:
      - 0.28
    * - control-rail current (mA)
      - <= 3
-     - 1.34
-     - 1.08
-     - 1.42
-     - 1.35
-     - 1.77
+     - 1.45
+     - 1.13
+     - 1.45
+     - 1.51
+     - 1.84
    * - Vco error from a steady rail (mV), project row
      - <= 30
      - 0.19
@@ -268,41 +270,45 @@ Extracted core and model:
      - 0.020
      - 0.018
      - 0.018
-     - 0.022
-     - 0.019
+     - 0.023
+     - 0.020
    * - model phase against transistors, 0.55 to 1.05 V (deg)
      - <= 1.5
-     - 0.05
-     - 0.02
-     - 0.04
-     - 0.05
      - 0.06
+     - 0.04
+     - 0.06
+     - 0.07
+     - 0.08
    * - model efficiency at 0.5 V over that at 1.1 V, project row
      - >= 0.6
-     - 0.801
-     - 0.805
-     - 0.705
-     - 0.849
-     - 0.702
+     - 0.806
+     - 0.775
+     - 0.710
+     - 0.865
+     - 0.774
    * - EVM through the model (dB), stretch
      - <= -25
-     - -23.6
-     - -22.2
-     - -21.4
-     - -24.1
-     - -22.5
+     - -24.0
+     - -21.3
+     - -20.7
+     - -25.2
+     - -23.3
+   * - H2 at 1.1 V, one-point bench (dBc), project row
+     - <= -30
+     - -35.1
+     - -34.9
+     - -34.4
+     - -39.5
+     - -37.5
+   * - H3 at 1.1 V, one-point bench (dBc), project row
+     - <= -30
+     - -44.2
+     - -36.1
+     - -36.4
+     - -41.0
+     - -46.1
 
-
-The output power, efficiency, stress, envelope and control-loop rows come from the sweep, typ,
-loop and startup benches. The phase spread of the fine sweep is judged at tt alone, and the
-control-rail current binds at tt alone (its other corners are printed). The drain efficiency is
-the fundamental output power over the power into the VENV pin. The model's own efficiency counts
-the power delivered by the envelope source, 1 ohm of feed included, so it reads about 1 point lower.
-The model's phase row compares the model with transistor runs off its grid, the back-off
-efficiency row is the project's own (it catches the summer fault through the model), and the EVM
-row is a stretch row, which gates nothing.
-
-Schematic (transistor rows only):
+Schematic (transistor rows):
 
 .. list-table::
    :header-rows: 1
@@ -316,95 +322,95 @@ Schematic (transistor rows only):
      - ff_hot
    * - output power at 1.1 V (dBm)
      - >= 8
-     - 9.65
-     - 9.81
-     - 8.37
-     - 10.45
-     - 8.80
+     - 10.76
+     - 10.82
+     - 9.21
+     - 11.52
+     - 9.84
    * - drain efficiency at 1.1 V (%)
      - >= 20
-     - 28.5
-     - 32.7
-     - 24.8
-     - 31.7
-     - 23.7
+     - 38.7
+     - 41.1
+     - 30.3
+     - 44.7
+     - 33.1
    * - drain efficiency at 0.5 V (%), stretch
      - >= 15
-     - 22.4
-     - 25.6
-     - 17.1
-     - 26.7
-     - 16.6
+     - 31.3
+     - 31.9
+     - 21.8
+     - 39.1
+     - 26.4
    * - switch peak Vds (V)
      - <= 1.5
-     - 1.290
-     - 1.207
-     - 1.170
-     - 1.432
-     - 1.311
+     - 1.191
+     - 1.195
+     - 1.179
+     - 1.203
+     - 1.172
    * - cascode peak Vds (V)
      - <= 3.6
-     - 1.26
-     - 1.24
-     - 1.13
-     - 1.32
-     - 1.21
+     - 2.07
+     - 1.97
+     - 1.62
+     - 2.38
+     - 1.84
    * - cascode peak Vgd (V)
      - <= 3.6
-     - 1.71
-     - 1.71
+     - 1.73
+     - 1.73
+     - 1.69
+     - 1.73
      - 1.65
-     - 1.76
-     - 1.64
    * - phase spread, 0.5 to 1.1 V (deg)
      - <= 8
-     - 5.72
-     - 4.00
-     - 4.17
-     - 7.27
-     - 5.96
+     - 3.80
+     - 2.38
+     - 3.90
+     - 5.31
+     - 6.63
    * - AM error from best line (% of full scale)
      - <= 5
-     - 0.37
-     - 0.14
-     - 0.55
+     - 0.21
+     - 0.24
+     - 0.26
+     - 0.17
      - 0.29
-     - 0.48
    * - envelope ratio A(0.5 V)/A(1.1 V)
      - 0.35 to 0.60
-     - 0.389
-     - 0.378
-     - 0.359
-     - 0.411
-     - 0.379
+     - 0.397
+     - 0.381
+     - 0.366
+     - 0.420
+     - 0.402
    * - phase spread, fine sweep (deg)
      - <= 8
-     - 5.72
-     - \
-     - \
-     - \
-     - \
+     - 3.80
+     - 2.38
+     - 3.90
+     - 5.31
+     - 6.63
    * - Vco error, 0.3 to 1.1 V (mV)
      - <= 30
-     - 0.17
-     - 0.23
-     - 0.88
-     - 0.64
-     - 0.24
+     - 0.37
+     - 0.21
+     - 0.84
+     - 0.79
+     - 0.38
    * - tracking bandwidth (MHz)
      - >= 30
-     - 63.4
-     - 53.6
-     - 49.3
-     - 81.7
-     - 72.9
+     - 63.2
+     - 53.1
+     - 49.1
+     - 81.5
+     - 72.8
    * - phase margin (deg)
      - >= 55
-     - 71.3
-     - 74.2
-     - 73.7
-     - 68.1
-     - 67.1
+     - 71.2
+     - 74.1
+     - 73.6
+     - 67.9
+     - 67.0
    * - Vco error after start-up (mV)
      - <= 30
      - 0.19
@@ -417,7 +423,7 @@ Schematic (transistor rows only):
      - 1.47
      - 1.13
      - 1.45
-     - 1.51
+     - 1.54
      - 1.85
    * - Vco error from a steady rail (mV), project row
      - <= 30
@@ -431,8 +437,22 @@ Schematic (transistor rows only):
      - 0.020
      - 0.018
      - 0.018
-     - 0.022
-     - 0.019
+     - 0.023
+     - 0.020
+   * - H2 at 1.1 V, one-point bench (dBc), project row
+     - <= -30
+     - -34.6
+     - -33.9
+     - -33.8
+     - -39.0
+     - -37.0
+   * - H3 at 1.1 V, one-point bench (dBc), project row
+     - <= -30
+     - -36.6
+     - -29.8
+     - -31.5
+     - -36.8
+     - -40.7
 
 Output filter
 -------------
@@ -442,7 +462,11 @@ trap of L2 and C2 from RFOUT to VSS resonates at 6.76 GHz, between H2 and H3 (RE
 filter). The rows h2 and h3 of signoff/pa.toml hold both at -30 dBc or below at Vdd = 1.1 V on the
 harm bench, which runs the sweep bench's 1.1 V point alone. Figures from `signoff sim` of the harm
 bench at commit 6094057, the extracted core from make extract at that commit, and the coil
-tolerance from copies of pa_outnet with every coil scaled by 0.95 and 1.05.
+tolerance from copies of pa_outnet with every coil scaled by 0.95 and 1.05. Commit 6094057 predates
+the retune of the switch and the driver; on the final core (commit dcc8cdc) the extracted figures
+are in the Results section (H2 -34.4 to -39.5 dBc, H3 -36.1 to -46.1 dBc), the schematic gives H3
+of -29.8 dBc at ss_cold, and at the four corner crossings with the coils at -5 and +5 % the
+extracted core stays at -31.6 dBc or lower (README, Outside CI).
 
 .. list-table::
    :header-rows: 1
@@ -493,10 +517,10 @@ tolerance from copies of pa_outnet with every coil scaled by 0.95 and 1.05.
 Area
 ----
 
-The drawn core is 16,385 um2, and neither the GDS nor any extraction is delivered. The driver, the
+The drawn core is 17,152 um2, and neither the GDS nor any extraction is delivered. The driver, the
 capacitor network and the coils are not drawn. From their schematics, the MIM capacitors alone take
-102,400 um2 in the driver (its VDRV decoupling) and 28,900 um2 in the capacitor network, and the two
-coils are external to the core. These two figures are plate areas summed from the device sizes, not
+102,400 um2 in the driver (its VDRV decoupling) and 28,700 um2 in the capacitor network with the
+filter's capacitors, and the three coils are external to the core. These two figures are plate areas summed from the device sizes, not
 a layout.
 
 .. list-table::
@@ -507,9 +531,9 @@ a layout.
      - size
      - wiring capacitance
    * - pa_stack
-     - 8953 um2
-     - 136.5 by 65.6 um
-     - 781 fF
+     - 9720 um2
+     - 140.1 by 69.4 um
+     - 699 fF
    * - pa_autobias
      - 7432 um2
      - 85.8 by 86.6 um
@@ -700,9 +724,9 @@ fed from one end only.
 Power and efficiency over all rails
 -----------------------------------
 
-At Vdd = 1.1 V on the extracted core (sweep bench, same signoff run). The VENV power is the output
-power over the drain efficiency. The driver rail draws about as much as the PA delivers from VENV,
-so the efficiency over all three rails is about half the drain efficiency.
+At Vdd = 1.1 V on the extracted core (sweep bench, the CI run at commit dcc8cdc). The VENV power is
+the output power over the drain efficiency. The driver rail draws about two thirds of the VENV
+power, so the efficiency over all three rails is a little over half the drain efficiency.
 
 .. list-table::
    :header-rows: 1
@@ -714,46 +738,45 @@ so the efficiency over all three rails is about half the drain efficiency.
      - ff_cold
      - ff_hot
    * - output power (mW)
-     - 9.32
-     - 9.82
-     - 6.98
-     - 11.15
-     - 7.57
+     - 11.80
+     - 12.08
+     - 8.34
+     - 13.96
+     - 9.55
    * - VENV power (mW)
-     - 32.6
-     - 29.4
-     - 27.8
-     - 35.2
-     - 32.3
+     - 30.1
+     - 28.4
+     - 26.9
+     - 30.7
+     - 28.5
    * - VDRV power (mW)
-     - 27.8
-     - 20.7
-     - 20.3
-     - 34.9
-     - 23.0
+     - 19.9
+     - 15.4
+     - 15.1
+     - 24.4
+     - 16.3
    * - VDDH power (mW)
-     - 4.4
-     - 3.2
-     - 4.2
      - 4.7
-     - 5.2
+     - 3.3
+     - 4.3
+     - 5.3
+     - 5.4
    * - efficiency over all rails (%)
-     - 14.4
-     - 18.4
-     - 13.3
-     - 14.9
-     - 12.5
+     - 21.6
+     - 25.6
+     - 18.0
+     - 23.1
+     - 19.0
 
 Design prints
 -------------
 
-These are printed by the sweep, typ and model benches of the same signoff run and are judged by no
-row. H2 at RFOUT in these tables is -10.2 to -12.9 dBc, because the output network of that run did
-no filtering. The output filter now holds H2 and H3 at RFOUT below -30 dBc (section Output filter). The output at Vdd = 0 is the drive feedthrough. The
-envelope-path delay is the delay of the output amplitude behind the VENV pin, from the area above
-each normalised step of a VENV step from 0.5 to 1.0 V and back (0.5 ns edges). It is longer for the
-step up, which waits for the control loop to raise the cascode gate, than for the step down, and
-the model holds the mean of the two.
+These are printed by the sweep, typ and model benches of the same runs and are judged by no row.
+The output at Vdd = 0 is the drive feedthrough. The AM error against a line through zero is the
+figure that the EVM's AM term follows. The envelope-path delay is the delay of the output amplitude
+behind the VENV pin, from the area above each normalised step of a VENV step from 0.5 to 1.0 V and
+back (0.5 ns edges). It is longer for the step up, which waits for the control loop to raise the
+cascode gate, than for the step down, and the model holds the mean of the two.
 
 Extracted core:
 
@@ -767,161 +790,173 @@ Extracted core:
      - ff_cold
      - ff_hot
    * - output at Vdd = 0 against A(1.1 V) (dB)
-     - -26.1
-     - -28.1
-     - -26.6
-     - -25.3
-     - -25.9
-   * - phase at Vdd = 0 (deg)
-     - -157
-     - 121
-     - 106
-     - -95
-     - -176
-   * - phase spread, 0.2 to 1.1 V (deg)
-     - 14.9
-     - \
-     - \
-     - \
-     - \
-   * - H2 at 1.1 V (dBc)
-     - -10.7
-     - -12.9
-     - -12.7
-     - -10.2
-     - -11.0
-   * - H3 at 1.1 V (dBc)
-     - -26.7
-     - -32.4
-     - -28.7
-     - -24.4
-     - -20.8
-   * - efficiency over all rails at 1.1 V (%)
-     - 14.4
-     - 18.4
-     - 13.3
-     - 14.9
-     - 12.5
-   * - driver-rail power at 1.1 V (mW)
-     - 27.8
-     - 20.7
-     - 20.3
-     - 34.9
-     - 23.0
-   * - control-rail power at 1.1 V (mW)
-     - 4.4
-     - 3.2
-     - 4.2
-     - 4.7
-     - 5.2
-   * - driver-rail ripple at the pins, 1.1 V (mV p-p)
-     - 23
-     - 16
-     - 15
-     - 32
-     - 22
-   * - driver rail at the pins, least (V)
-     - 1.131
-     - 1.027
-     - 1.028
-     - 1.234
-     - 1.013
-   * - driver rail at the pins, greatest (V)
-     - 1.230
-     - 1.102
-     - 1.102
-     - 1.357
-     - 1.108
-   * - M1 Vds at the gate's 10 % point, 1.1 V (V)
-     - 1.15
-     - 1.07
-     - 1.03
-     - 1.27
-     - 1.23
-   * - switch-gate rise, 10 to 90 % (ps)
-     - 45
-     - 63
-     - 68
-     - 32
-     - 48
-   * - switch-gate fall, 90 to 10 % (ps)
-     - 45
-     - 66
-     - 70
-     - 31
-     - 49
-   * - model amplitude against transistors, 0.55 to 1.05 V (% of A(1.1 V))
-     - 0.04
-     - 0.03
-     - 0.07
-     - 0.03
-     - 0.05
-   * - model phase spread, 0.5 to 1.1 V (deg)
-     - 4.00
-     - 2.26
-     - 2.19
-     - 5.77
-     - 4.13
-   * - model phase spread, 0.2 to 1.1 V (deg)
-     - 14.9
-     - 8.8
-     - 12.0
-     - 18.6
-     - 16.8
-   * - model AM error from best line (% of full scale)
-     - 0.44
-     - 0.20
-     - 0.68
-     - 0.34
-     - 0.57
-   * - model drain efficiency at 0.5 V (%)
-     - 22.2
-     - 26.1
-     - 17.2
-     - 25.9
-     - 15.9
-   * - model drain efficiency at 1.1 V (%)
-     - 27.7
-     - 32.4
-     - 24.4
-     - 30.5
-     - 22.7
-   * - envelope-path delay, step up (ps)
-     - 1563
-     - 2887
-     - 2491
-     - 915
-     - 862
-   * - envelope-path delay, step down (ps)
-     - 220
-     - 781
-     - 546
-     - 67
-     - 153
-   * - envelope-path delay in the model, mean (ps)
-     - 892
-     - 1834
-     - 1518
-     - 491
-     - 507
-   * - EVM, AM term (dB)
-     - -25.5
-     - -23.4
-     - -22.4
+     - -26.2
      - -28.3
-     - -24.0
-   * - EVM, PM term (dB)
+     - -27.2
+     - -25.3
      - -26.4
-     - -28.6
-     - -27.8
-     - -24.8
-     - -25.8
-   * - EVM, delay term (dB)
-     - -29.5
-     - -27.3
+   * - phase at Vdd = 0 (deg)
+     - -143
+     - 123
+     - 110
+     - -77
+     - -154
+   * - phase spread, 0.2 to 1.1 V (deg)
+     - 15.3
+     - \
+     - \
+     - \
+     - \
+   * - AM error from a line through zero, 0.5 to 1.1 V (% of full scale)
+     - 4.19
+     - 5.61
+     - 6.65
+     - 2.43
+     - 3.96
+   * - H2 at 1.1 V (dBc)
+     - -35.1
+     - -34.9
+     - -34.4
+     - -39.5
+     - -37.5
+   * - H3 at 1.1 V (dBc)
+     - -44.2
+     - -36.1
+     - -36.4
+     - -41.0
+     - -46.1
+   * - efficiency over all rails at 1.1 V (%)
+     - 21.6
+     - 25.6
+     - 18.0
+     - 23.1
+     - 19.0
+   * - envelope-supply current at 1.1 V (mA)
+     - 28.5
+     - 26.8
+     - 25.3
+     - 29.3
+     - 27.0
+   * - driver-rail power at 1.1 V (mW)
+     - 19.9
+     - 15.4
+     - 15.1
+     - 24.4
+     - 16.3
+   * - control-rail power at 1.1 V (mW)
+     - 4.7
+     - 3.3
+     - 4.3
+     - 5.3
+     - 5.4
+   * - driver-rail ripple at the pins, 1.1 V (mV p-p)
+     - 18
+     - 12
+     - 12
+     - 25
+     - 18
+   * - driver rail at the pins, least (V)
+     - 1.148
+     - 1.039
+     - 1.039
+     - 1.257
+     - 1.030
+   * - driver rail at the pins, greatest (V)
+     - 1.224
+     - 1.098
+     - 1.098
+     - 1.350
+     - 1.103
+   * - M1 Vds at the gate's 10 % point, 1.1 V (V)
+     - 0.91
+     - 0.82
+     - 0.83
+     - 0.98
+     - 1.01
+   * - switch-gate rise, 10 to 90 % (ps)
+     - 63
+     - 89
+     - 96
+     - 44
+     - 66
+   * - switch-gate fall, 90 to 10 % (ps)
+     - 64
+     - 92
+     - 98
+     - 43
+     - 69
+   * - model amplitude against transistors, 0.55 to 1.05 V (% of A(1.1 V))
+     - 0.03
+     - 0.02
+     - 0.05
+     - 0.02
+     - 0.03
+   * - model phase spread, 0.5 to 1.1 V (deg)
+     - 2.98
+     - 1.66
+     - 3.01
+     - 4.22
+     - 5.10
+   * - model phase spread, 0.2 to 1.1 V (deg)
+     - 15.3
+     - 11.2
+     - 15.5
+     - 17.7
+     - 20.1
+   * - model AM error from best line (% of full scale)
+     - 0.24
+     - 0.29
+     - 0.35
+     - 0.19
+     - 0.34
+   * - model drain efficiency at 0.5 V (%)
+     - 30.3
+     - 31.8
+     - 21.3
+     - 37.5
+     - 24.9
+   * - model drain efficiency at 1.1 V (%)
+     - 37.6
+     - 41.0
+     - 30.0
+     - 43.4
+     - 32.2
+   * - envelope-path delay, step up (ps)
+     - 1605
+     - 3021
+     - 3075
+     - 766
+     - 1050
+   * - envelope-path delay, step down (ps)
+     - 482
+     - 1110
+     - 1020
+     - 202
+     - 176
+   * - envelope-path delay in the model, mean (ps)
+     - 1043
+     - 2066
+     - 2047
+     - 484
+     - 613
+   * - EVM, AM term (dB)
+     - -26.2
+     - -22.7
+     - -22.2
+     - -29.8
+     - -26.8
+   * - EVM, PM term (dB)
+     - -26.5
      - -28.0
+     - -26.5
+     - -25.5
+     - -24.6
+   * - EVM, delay term (dB)
+     - -29.2
+     - -26.7
+     - -26.7
      - -30.2
-     - -30.2
+     - -30.0
    * - EVM, clipping alone (dB)
      - -30.5
      - -30.5
@@ -929,20 +964,19 @@ Extracted core:
      - -30.5
      - -30.5
    * - EVM behind a static predistortion from the table (dB)
-     - -29.5
-     - -27.2
-     - -28.0
+     - -29.1
+     - -26.7
+     - -26.7
      - -30.2
-     - -30.2
+     - -30.0
    * - model bench CPU time (s)
-     - 538
-     - 518
-     - 516
-     - 595
-     - 529
+     - 338
+     - 349
+     - 346
+     - 379
+     - 351
 
-
-Schematic (commit f705345):
+Schematic:
 
 .. list-table::
    :header-rows: 1
@@ -954,89 +988,101 @@ Schematic (commit f705345):
      - ff_cold
      - ff_hot
    * - output at Vdd = 0 against A(1.1 V) (dB)
+     - -27.1
+     - -30.5
+     - -28.4
      - -25.6
-     - -29.0
-     - -26.7
-     - -24.2
-     - -24.8
+     - -26.5
    * - phase at Vdd = 0 (deg)
-     - -163
-     - 116
-     - 100
-     - -97
-     - -178
+     - -141
+     - 128
+     - 112
+     - -73
+     - -151
    * - phase spread, 0.2 to 1.1 V (deg)
-     - 19.5
-     - \
-     - \
-     - \
-     - \
+     - 16.3
+     - 11.5
+     - 16.1
+     - 19.8
+     - 23.4
+   * - AM error from a line through zero, 0.5 to 1.1 V (% of full scale)
+     - 4.23
+     - 5.66
+     - 6.57
+     - 2.52
+     - 3.83
    * - H2 at 1.1 V (dBc)
-     - -11.0
-     - -13.6
-     - -13.2
-     - -10.5
-     - -11.1
+     - -34.6
+     - -33.9
+     - -33.8
+     - -39.0
+     - -37.0
    * - H3 at 1.1 V (dBc)
-     - -30.4
-     - -25.1
-     - -28.1
-     - -28.6
-     - -22.5
+     - -36.6
+     - -29.8
+     - -31.5
+     - -36.8
+     - -40.7
    * - efficiency over all rails at 1.1 V (%)
-     - 13.9
-     - 17.7
-     - 12.9
-     - 14.4
-     - 12.3
+     - 21.7
+     - 25.3
+     - 17.9
+     - 23.2
+     - 19.1
+   * - envelope-supply current at 1.1 V (mA)
+     - 29.2
+     - 27.7
+     - 25.8
+     - 30.2
+     - 27.5
    * - driver-rail power at 1.1 V (mW)
-     - 29.0
-     - 21.5
-     - 21.1
-     - 36.6
-     - 24.1
+     - 19.4
+     - 15.1
+     - 14.8
+     - 23.8
+     - 15.9
    * - control-rail power at 1.1 V (mW)
      - 4.8
      - 3.4
      - 4.3
-     - 5.4
+     - 5.5
      - 5.5
    * - driver-rail ripple at the pins, 1.1 V (mV p-p)
+     - 18
+     - 12
+     - 12
      - 24
      - 17
-     - 16
-     - 34
-     - 24
    * - driver rail at the pins, least (V)
-     - 1.127
-     - 1.025
-     - 1.026
-     - 1.230
-     - 1.009
+     - 1.150
+     - 1.040
+     - 1.040
+     - 1.259
+     - 1.032
    * - driver rail at the pins, greatest (V)
-     - 1.232
-     - 1.103
-     - 1.103
-     - 1.359
-     - 1.109
+     - 1.224
+     - 1.098
+     - 1.098
+     - 1.349
+     - 1.102
    * - M1 Vds at the gate's 10 % point, 1.1 V (V)
-     - 1.15
-     - 1.07
-     - 1.03
-     - 1.27
-     - 1.23
+     - 0.91
+     - 0.81
+     - 0.82
+     - 0.99
+     - 1.02
    * - switch-gate rise, 10 to 90 % (ps)
-     - 48
-     - 67
-     - 72
-     - 34
-     - 51
+     - 61
+     - 85
+     - 92
+     - 42
+     - 63
    * - switch-gate fall, 90 to 10 % (ps)
-     - 47
-     - 70
-     - 74
-     - 33
-     - 52
+     - 63
+     - 90
+     - 95
+     - 43
+     - 68
 
 EVM
 ---
@@ -1102,16 +1148,17 @@ which alone gives -30.5 dB. The terms therefore do not add up to the whole figur
      - -30.2
      - -30.2
 
-The stretch row is missed at every corner. The AM term is the largest at every corner but
-ff_cold, because the amplitude bends below about 0.3 V and leaves 5 % of full scale at Vdd = 0.
-With a static predistortion of the envelope and the phase through the inverse of the table, which
-the transmitter would apply, the figure reaches -27.2 to -30.2 dB, and the delay term then remains.
-The clip level, gating of the drive at low envelope and the predistortion were each tried against
-the row (design notes). A -25 dB EVM on the PA alone, without predistortion, is out of reach of the
-present circuit.
+The stretch row is met at ff_cold (-25.2 dB) and missed at the other corners (-24.0 dB at tt,
+-20.7 dB at ss_hot). The AM term is the largest at tt, ss_cold and ss_hot and the PM term at ff_cold
+and ff_hot (Design prints). The AM term follows the offset of the amplitude's straight part, which
+the AM error against a line through zero shows (2.4 to 6.7 % of full scale), not the bend below
+0.3 V. With a static predistortion of the envelope and the phase through the inverse of the table,
+which the transmitter would apply, the figure reaches -26.7 to -30.2 dB, and the delay term then
+remains. The clip level, gating of the drive at low envelope and the predistortion were each tried
+against the row on the first-generation core (design notes).
 
-`make evm` runs the same measurement on the tt table of `make model` and prints these figures
-(fresh clone of commit 3efe6d0):
+`make evm` runs the same measurement on the tt table of `make model` and prints figures in this form
+(fresh clone of commit 3efe6d0, first-generation core; not rerun on the second generation):
 
 ::
 
@@ -1134,43 +1181,9 @@ present circuit.
 Mismatch
 --------
 
-The Vco error of the track bench over 30 fixed-seed mismatch samples on the extracted core, from
-`make corners` on a clean clone of commit 0136c9d. The 30 samples at tt agree with those of the
-signoff run, which draws them at tt alone.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - samples
-     - worst Vco error (mV)
-     - worst sample
-     - limit
-   * - tt
-     - 30
-     - 6.64
-     - 28
-     - <= 30
-   * - ss_cold
-     - 30
-     - 5.95
-     - 28
-     - <= 30
-   * - ss_hot
-     - 30
-     - 6.35
-     - 28
-     - <= 30
-   * - ff_cold
-     - 30
-     - 6.34
-     - 28
-     - <= 30
-   * - ff_hot
-     - 30
-     - 6.78
-     - 28
-     - <= 30
+The Vco error of the track bench over 30 fixed-seed mismatch samples on the extracted core at tt,
+from the CI run at commit dcc8cdc: the worst is 9.21 mV (sample 17), against 30 mV. The other
+corners are in the README's table from `make corners`.
 
 Fixed-bias comparison
 ---------------------

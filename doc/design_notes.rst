@@ -262,6 +262,25 @@ Output filter
    at ss_hot, and stays under 30 % at ss_hot and ff_hot as it was without the filter (sweep bench,
    commit 6094057 against 75ea831).
 
+H3 on the schematic after the retune
+   The filter was balanced on the 950 um switch. After the switch and driver were retuned, the
+   schematic gave H3 of -29.8 dBc at ss_cold, 0.2 dB over the project row, while the extracted core
+   gave -36.1 dBc there and met both rows at every corner (harm bench, commit dcc8cdc; `signoff sim
+   --schematic` and the CI run). Two trap coils were tried on the schematic at ss_cold, tt and
+   ss_hot: 0.85 nH gave H3 of -31.5, -38.6 and -33.2 dBc with H2 of -33.1, -34.0 and -33.0 dBc, and
+   0.8 nH gave H3 of -33.6, -41.3 and -35.3 dBc with H2 of -32.4, -33.4 and -32.3 dBc. Each moves
+   margin from H2 to H3, and H2 is the row that the coil tolerance pressed hardest (-31.6 dBc at
+   ff_cold_wcs with the coils at +5 %, extracted), so the trap stays at 0.9 nH and the schematic
+   figure stands in signoff/pending.
+
+Corner crossings with the coil tolerance
+   The sweep and harmonic benches were run on the extracted core of commit dcc8cdc at ss_cold_bcs,
+   ss_hot_bcs, ff_cold_wcs and ff_hot_wcs with every coil at -5 % and at +5 % (scratch copies whose
+   corners were the crossings). Every row of the sweep bench is met at all eight. H2 is -31.6 to
+   -41.3 dBc and H3 -33.9 to -48.5 dBc. The least margins are the output power at ss_hot_bcs
+   (9.21 dBm), the drain efficiency at ff_hot_wcs with the coils at +5 % (30.9 %) and the envelope
+   ratio at ss_hot_bcs (0.373). The loop and startup benches were not run at the crossings.
+
 Trap capacitor fault
    The planted fault doubles the trap capacitor. Its first description said that H2 would rise,
    but the run showed the opposite: the trap moves to 4.78 GHz, close to 2f0, H2 falls to -38 to
@@ -520,6 +539,10 @@ CI time
    each model bench then ran only two ngspice runs at once. With four at once and the EVM's model
    runs side by side, `bash .ci/run` on a clean clone of commit 3fe2634 took 1617 s, with 490 s of
    faults.
+   The second generation made every whole-PA transient about 1.35 times as long (M2 as 16
+   instances). With every envelope point stopped at 32 ns and the harmonic rows on a one-point
+   bench, `bash .ci/run` on a clean clone of commit dcc8cdc took 947 s on 8 cores, with 538 s of
+   rows and 325 s of faults in `signoff run signoff/pa.toml`.
 
 Row status on a partly extracted PA
    signoff reports the whole-PA rows as met on the schematic, and writes schematic in the netlist
