@@ -149,7 +149,8 @@ Finger-by-finger extraction
    16 deg between the two forms. tools/merge_fingers.py joins the fingers of each transistor into
    one multi-finger instance with summed junction areas and perimeters and keeps every extracted
    capacitor, and signoff/pa.toml simulates that netlist (its extracted key). The analog
-   configurations of the two blocks still judge Magic's own netlist.
+   configurations of the two blocks judged Magic's own netlist until the second generation, and
+   now judge the joined netlist as well (Block rows on the joined netlist).
 
 Cascode gate resistance in the sign-off
    The kit's hv card adds a fixed gate resistance (rgo = 35 ohm) to every instance, whatever its
