@@ -198,26 +198,26 @@ def extremes(time, signal, start, stop=None):
     return float(np.min(values)), float(np.max(values))
 
 
-def best_line_error_pct(x, y, full_scale):
-    """Largest deviation of y from its least-squares straight line over x, in % of full_scale."""
+def _line_points(x, y, full_scale, least, name):
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
-    if len(x) != len(y) or len(x) < 3:
-        raise MeasureError("best line needs three or more points of equal length")
+    if len(x) != len(y) or len(x) < least:
+        raise MeasureError(f"{name} needs {least} or more points of equal length")
     if full_scale <= 0:
         raise MeasureError("full scale must be positive")
+    return x, y
+
+
+def best_line_error_pct(x, y, full_scale):
+    """Largest deviation of y from its least-squares straight line over x, in % of full_scale."""
+    x, y = _line_points(x, y, full_scale, 3, "best line")
     slope, offset = np.polyfit(x, y, 1)
     return float(100.0 * np.max(np.abs(y - (slope * x + offset))) / full_scale)
 
 
 def zero_line_error_pct(x, y, full_scale):
     """Largest deviation of y from its least-squares line through the origin, in % of full_scale."""
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if len(x) != len(y) or len(x) < 2:
-        raise MeasureError("a line through zero needs two or more points of equal length")
-    if full_scale <= 0:
-        raise MeasureError("full scale must be positive")
+    x, y = _line_points(x, y, full_scale, 2, "a line through zero")
     if not np.any(x != 0):
         raise MeasureError("a line through zero needs a point away from zero")
     slope = float(np.dot(x, y) / np.dot(x, x))
