@@ -275,9 +275,15 @@ The track bench's Vco error over 30 fixed-seed mismatch samples on the extracted
 the same `signoff run` (CI, commit dcc8cdc). The figures at the other corners come from `make
 corners` (below).
 
+From `make corners` on the same clone (1949 s on 8 cores; every row of every bench met):
+
 | corner | samples | worst Vco error (mV) | worst sample | limit |
 |---|---|---|---|---|
 | tt | 30 | 9.21 | 17 | <= 30 |
+| ss_cold | 30 | 9.28 | 17 | <= 30 |
+| ss_hot | 30 | 9.97 | 17 | <= 30 |
+| ff_cold | 30 | 8.67 | 17 | <= 30 |
+| ff_hot | 30 | 9.23 | 17 | <= 30 |
 
 ### Design prints
 
@@ -430,7 +436,19 @@ every corner in the summer fault's second entry, and the faults run two corners 
 CPU time of each bench and corner, on one core each, from `make corners` on the same clone
 (build/corners/times.txt; extracted core):
 
-CPU_TABLE
+| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| sweep | 176 | 163 | 169 | 195 | 180 |
+| harm | 17 | 25 | 20 | 23 | 18 |
+| typ | 295 |  |  |  |  |
+| loop | 6 | 8 | 6 | 6 | 6 |
+| startup | 13 | 15 | 14 | 16 | 12 |
+| model | 375 | 345 | 343 | 368 | 362 |
+| track | 1371 | 1370 | 1355 | 1518 | 1326 |
+
+The track bench's figure is its 30 samples, run one after another; the model bench's holds its
+ngspice runs and the EVM's model runs, one at a time. The whole of `make corners` took 1949 s
+on 8 cores.
 
 The first-generation CI took 1617 s (commit 3fe2634). Three changes keep the second generation
 inside 30 minutes although M2 is now 16 instances, which costs about 1.35 times the CPU of every
