@@ -275,7 +275,7 @@ The track bench's Vco error over 30 fixed-seed mismatch samples on the extracted
 the same `signoff run` (CI, commit dcc8cdc). The figures at the other corners come from `make
 corners` (below).
 
-From `make corners` on the same clone (1949 s on 8 cores; every row of every bench met):
+From `make corners` on the same clone (1949 s on 8 cores; every row met at every corner but the EVM stretch row, as in CI):
 
 | corner | samples | worst Vco error (mV) | worst sample | limit |
 |---|---|---|---|---|
