@@ -2,8 +2,8 @@
 
 * switch and cascode
 XM1 S G VSS VSS sg13_lv_nmos w=600u l=0.13u ng=60 ; gains 1.5 points of drain efficiency over 950 um at tt for 0.2 db of output
-* the cascode as 16 instances, so the kit's 35 ohm per instance falls to about 2.6 ohm at the
-* gate, near the drawn gate that is contacted on every finger (83 fingers in all)
+* the cascode as 16 instances, so the kit's 35 ohm per instance falls to about 3 ohm at the
+* gate (gate bench, tt), near the drawn gate that is contacted on every finger (83 fingers in all)
 XM2_1 D VCO S VSS sg13_hv_nmos w=60u l=0.45u ng=6 ; its gate-channel charge is most of the s-node charge, so it stays narrow and relies on xcc for overdrive
 XM2_2 D VCO S VSS sg13_hv_nmos w=60u l=0.45u ng=6
 XM2_3 D VCO S VSS sg13_hv_nmos w=60u l=0.45u ng=6

@@ -570,7 +570,7 @@ lies beyond its Via2 band, about 55 % of the finger.
      - density
      - kit figure
    * - D
-     - strap and pin, 68.3 um long
+     - strap and pin, 68.5 um long
      - TopMetal1
      - 6.46
      - 29.3
@@ -616,7 +616,7 @@ lies beyond its Via2 band, about 55 % of the finger.
      - Metal2
      - 42 stubs
      - 0.70 a stub
-     - about 0.39 mA
+     - about 0.38 mA
      - 0.6 mA
    * - S
      - M2 source stubs and strap
@@ -628,9 +628,9 @@ lies beyond its Via2 band, about 55 % of the finger.
    * - S
      - bridge from M2's source to M1's drain
      - Metal4
-     - 30.9
+     - 31.2
      - 29.3
-     - 0.95 mA/um
+     - 0.94 mA/um
      - 2 mA/um
    * - S
      - M1 drain strap and stubs
@@ -642,9 +642,9 @@ lies beyond its Via2 band, about 55 % of the finger.
    * - VSS
      - M1 source stubs, generated
      - Metal2
-     - 31 stubs
-     - 0.95 a stub
-     - about 0.52 mA
+     - 30 stubs
+     - 0.98 a stub
+     - about 0.53 mA
      - 0.6 mA
    * - VSS
      - source strap
@@ -654,11 +654,11 @@ lies beyond its Via2 band, about 55 % of the finger.
      - 0.09, 0.05 mA/cut
      - 0.4 mA/cut
    * - VSS
-     - source strap, fed along 30.9 um
+     - source strap, fed along 30.6 um
      - Metal3 to Metal5
-     - 30.9
+     - 30.6
      - 29.3
-     - 0.95 mA/um
+     - 0.96 mA/um
      - 2 mA/um
    * - VSS
      - strap to TopMetal1
@@ -675,7 +675,7 @@ lies beyond its Via2 band, about 55 % of the finger.
      - 0.42 mA/cut
      - 1.4 mA/cut
    * - VSS
-     - strap and pin, 30.9 um long
+     - strap and pin, 30.5 um long
      - TopMetal1
      - 3.05
      - 29.3
@@ -718,7 +718,7 @@ lies beyond its Via2 band, about 55 % of the finger.
      -
 
 The cut counts are read from the GDS of `make layout` at commit db7ce6b. The tightest items are the
-generated finger stubs of M1 (about 0.52 against 0.6 mA) and the VSS strap's TopMetal1 if it were
+generated finger stubs of M1 (about 0.53 against 0.6 mA) and the VSS strap's TopMetal1 if it were
 fed from one end only.
 
 Power and efficiency over all rails

@@ -170,7 +170,7 @@ Cascode gate resistance in the sign-off
    spread.
 
    Against Magic's finger-by-finger netlist (`signoff sim` of the sweep bench on a scratch copy
-   whose pa_stack extraction was Magic's own, commit dcc8cdc), the joined extraction gives:
+   whose pa_stack extraction was Magic's own, commit cbe7e23, whose circuits and layouts dcc8cdc keeps), the joined extraction gives (joined / finger by finger):
 
    ======== ================= =================== =================
    corner   output (dBm)      drain eff. (%)      spread (deg)
@@ -488,7 +488,7 @@ Drawn stack for tape-out
 
 Settling of an envelope point
    Each point of the sweep, typ, harmonic and fixed-bias benches and of the model bench ran for
-   44 ns. A 32 ns run gave the same figures within 0.001 dB, 0.003 points and 0.01 deg at tt and
+   44 ns. A 32 ns run gave the same figures within 0.001 dB, 0.004 points and 0.01 deg at tt and
    ss_hot (sweep bench, schematic, M2 as 16 instances), the Vco error within 0.11 mV, and 27 % less
    CPU time (112 against 153 s at tt). Every point now stops at 32 ns.
 

@@ -249,7 +249,8 @@ the EVM and the power-down mode, which are not built yet, and stand in signoff/p
      - high
      - The trap sits between H2 and H3 and the tank below 2f0, so neither harmonic rests on a narrow
        notch. With the coils at +-5 % the worst figures were -31.8 dBc of H2 and -34.5 dBc of H3 on
-       the schematic, and -32.0 and -31.6 dBc on the extracted core (design notes).
+       the schematic, and -32.0 and -31.6 dBc on the extracted core (commit 6094057), and -31.6 dBc
+       at the corner crossings of the final core (commit dcc8cdc, design notes).
      - h2 and h3 rows at five corners; coil tolerance runs outside CI
    * - R34
      - Eight or more M2 instances, the filter's fault and new benches would take CI past 30 min.

@@ -206,7 +206,7 @@ extracted core, the model rows and the design prints of the extracted core come 
 figures come from `signoff sim signoff/pa.toml sweep harm typ loop startup --schematic` at every
 corner on the same clone. The tables are written by `tools/results_table.py` from those runs'
 folders. Every row of the specification is met at every corner on the extracted core and on the
-schematic, and so are the project's rows. The EVM stretch row is met at ff_cold alone and missed at
+schematic, and so are the project's rows, except H3 on the schematic at ss_cold. The EVM stretch row is met at ff_cold alone and missed at
 the other corners. The model rows were not run on the schematic, and the typ bench's fine sweep,
 whose row binds at tt alone, ran at every corner on the schematic. Every figure signed off before
 commit d8b87c6 was made with about 35 ohm in series with the cascode gate (section Drawn core).
