@@ -430,7 +430,8 @@ and the EVM, the attempts on rows that missed, and the runs at the corner crossi
 CI=true, took 947 s on 8 cores (a filter design run used about one more core for part of it). The
 211 measurement tests took 45 s. `signoff run signoff/pa.toml` spent 538 s on its rows and 325 s on
 its four faults, and the layout, the extraction and the two drawn blocks' configurations took the
-rest. The critical path is the model bench: it runs at every corner among the rows and again at
+rest. The same command on a clean clone of commit 758a002, the last change to any circuit, bench or
+tool, took 1179 s (720 s of rows and 362 s of faults). The critical path is the model bench: it runs at every corner among the rows and again at
 every corner in the summer fault's second entry, and the faults run two corners at a time.
 
 CPU time of each bench and corner, on one core each, from `make corners` on the same clone
