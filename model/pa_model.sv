@@ -10,7 +10,8 @@ module pa_model (
 
   localparam int MAX_POINTS = 64;
 
-  real delay_ps;
+  real envelope_delay_ps;
+  real phase_delay_ps;
   int  points;
   real vdd [MAX_POINTS];
   real amplitude [MAX_POINTS];
@@ -18,6 +19,7 @@ module pa_model (
   real supply [MAX_POINTS];
 
   real envelope = 0.0;
+  real delayed_phase = 0.0;
   real envelope_clamped;
   int  row;
 
@@ -39,14 +41,15 @@ module pa_model (
     int    file, line_number, fields, rows;
     string line, where, first, second, third, fourth, rest;
     real   v, a, p, c;
-    bit    have_delay, have_points;
+    bit    have_envelope_delay, have_phase_delay, have_points;
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "pa_model: cannot open the table %s", path);
 
     line_number = 0;
     rows = 0;
-    have_delay = 0;
+    have_envelope_delay = 0;
+    have_phase_delay = 0;
     have_points = 0;
     while ($fgets(line, file) > 0) begin
       line_number++;
@@ -54,12 +57,19 @@ module pa_model (
       where = $sformatf("%s:%0d", path, line_number);
       fields = $sscanf(line, "%s %s %s %s %s", first, second, third, fourth, rest);
       if (fields > 0 && first[0] != "#") begin
-        if (!have_delay) begin
-          if (fields != 2 || first != "delay_ps" || !is_real(second))
-            $fatal(1, "pa_model: %s: expected 'delay_ps D', got: %s", where, line);
-          delay_ps = second.atoreal();
-          if (delay_ps < 0.0) $fatal(1, "pa_model: %s: negative delay %g ps", where, delay_ps);
-          have_delay = 1;
+        if (!have_envelope_delay) begin
+          if (fields != 2 || first != "envelope_delay_ps" || !is_real(second))
+            $fatal(1, "pa_model: %s: expected 'envelope_delay_ps D', got: %s", where, line);
+          envelope_delay_ps = second.atoreal();
+          if (envelope_delay_ps < 0.0) $fatal(1, "pa_model: %s: negative delay %g ps", where, envelope_delay_ps);
+          have_envelope_delay = 1;
+
+        end else if (!have_phase_delay) begin
+          if (fields != 2 || first != "phase_delay_ps" || !is_real(second))
+            $fatal(1, "pa_model: %s: expected 'phase_delay_ps D', got: %s", where, line);
+          phase_delay_ps = second.atoreal();
+          if (phase_delay_ps < 0.0) $fatal(1, "pa_model: %s: negative delay %g ps", where, phase_delay_ps);
+          have_phase_delay = 1;
 
         end else if (!have_points) begin
           if (fields != 2 || first != "points" || !is_int(second))
@@ -91,7 +101,8 @@ module pa_model (
     end
     $fclose(file);
 
-    if (!have_delay) $fatal(1, "pa_model: %s: no delay_ps line", path);
+    if (!have_envelope_delay) $fatal(1, "pa_model: %s: no envelope_delay_ps line", path);
+    if (!have_phase_delay) $fatal(1, "pa_model: %s: no phase_delay_ps line", path);
     if (!have_points) $fatal(1, "pa_model: %s: no points line", path);
     if (rows < points) $fatal(1, "pa_model: %s: %0d of %0d rows", path, rows, points);
   endtask
@@ -121,7 +132,7 @@ module pa_model (
     envelope_clamped = clamp(envelope);
     row = interval(envelope_clamped);
     rf_amp = interpolate(envelope_clamped, row, amplitude[row], amplitude[row + 1]);
-    rf_phase = drive_phase + interpolate(envelope_clamped, row, phase[row], phase[row + 1]);
+    rf_phase = delayed_phase + interpolate(envelope_clamped, row, phase[row], phase[row + 1]);
     supply_current = interpolate(envelope_clamped, row, supply[row], supply[row + 1]);
   endtask
 
@@ -132,9 +143,11 @@ module pa_model (
     evaluate();
   end
 
-  // transport delay, so every change of venv arrives, in order
-  always @(venv) envelope <= #(delay_ps) venv;
+  // transport delays, so every change of venv and of the drive phase arrives, in order, each
+  // after the delay of its own path
+  always @(venv) envelope <= #(envelope_delay_ps) venv;
+  always @(drive_phase) delayed_phase <= #(phase_delay_ps) drive_phase;
 
-  always @(envelope or drive_phase) evaluate();
+  always @(envelope or delayed_phase) evaluate();
 
 endmodule

@@ -159,22 +159,22 @@ def test_term_tables_hold_one_impairment_each(tmp_path):
     expected = {
         "am": (measured["amplitude"], flat, 0.0),
         "pm": (line, measured["phase_deg"], 0.0),
-        "delay": (line, flat, measured["delay_s"]),
+        "delay": (line, flat, measured["envelope_delay_s"]),
         "clip": (line, flat, 0.0),
     }
-    assert measured["delay_s"] == pytest.approx(400e-12)
+    assert measured["envelope_delay_s"] == pytest.approx(400e-12)
     for term, (amplitude, phase_deg, delay_s) in expected.items():
         table = read_table(paths[term])
         assert table["vdd"] == pytest.approx(measured["vdd"], abs=1e-9), term
         assert table["amplitude"] == pytest.approx(amplitude, abs=1e-6), term
         assert table["phase_deg"] == pytest.approx(phase_deg, abs=1e-6), term
-        assert table["delay_s"] == pytest.approx(delay_s, abs=1e-18), term
+        assert table["envelope_delay_s"] == pytest.approx(delay_s, abs=1e-18), term
         assert np.array_equal(table["supply_a"], measured["supply_a"]), term
 
 
 def test_ideal_line_of_a_table_above_zero_starts_at_zero(tmp_path):
     table_path = str(tmp_path / "above_zero.txt")
-    write_table(table_path, [0.3, 0.7, 1.1], [0.2, 0.5, 0.8], [-70.0, -60.0, -55.0], [0.003, 0.006, 0.011], 0.0)
+    write_table(table_path, [0.3, 0.7, 1.1], [0.2, 0.5, 0.8], [-70.0, -60.0, -55.0], [0.003, 0.006, 0.011], 0.0, 0.0)
     paths = pa_evm.term_tables(table_path, str(tmp_path))
     ideal = read_table(paths["clip"])
     assert ideal["vdd"] == pytest.approx([0.0, 0.3, 0.7, 1.1], abs=1e-9)
@@ -203,7 +203,7 @@ LINE_CLIP_DB = 6.0
 
 def line_table(path, full_scale, phase_deg):
     vdd = np.round(np.arange(12) * 0.1, 2)
-    write_table(path, vdd, full_scale * vdd / 1.1, np.full(12, phase_deg), 0.01 * vdd / 1.1, 0.0)
+    write_table(path, vdd, full_scale * vdd / 1.1, np.full(12, phase_deg), 0.01 * vdd / 1.1, 0.0, 0.0)
 
 
 @pytest.fixture(scope="module")
@@ -277,7 +277,7 @@ def test_bad_symbol_count_is_refused(tmp_path):
 
 def test_predistortion_inverts_a_known_table(tmp_path):
     path = str(tmp_path / "bent.txt")
-    write_table(path, [0.0, 0.5, 1.1], [0.1, 0.3, 0.9], [-100.0, -90.0, -80.0], [0.0, 0.01, 0.02], 0.0)
+    write_table(path, [0.0, 0.5, 1.1], [0.1, 0.3, 0.9], [-100.0, -90.0, -80.0], [0.0, 0.01, 0.02], 0.0, 0.0)
     mapped, turned = pa_evm.predistorted(path, np.array([0.55, 0.0, 1.1]), np.array([10.0, 10.0, -5.0]))
     # 0.55 V wants 0.45 V of output, which the table gives at 0.65 V, where its phase is -87.5 deg
     assert mapped == pytest.approx([0.65, 0.0, 1.1])
@@ -287,7 +287,7 @@ def test_predistortion_inverts_a_known_table(tmp_path):
 def test_predistortion_of_a_bent_table_gives_the_clip_only_figure(tmp_path):
     vdd = np.round(np.arange(12) * 0.1, 2)
     path = str(tmp_path / "bent.txt")
-    write_table(path, vdd, 0.05 + 0.85 * (vdd / 1.1) ** 1.5, -80.0 + 40.0 * (1.1 - vdd) ** 2, 0.01 * vdd, 0.0)
+    write_table(path, vdd, 0.05 + 0.85 * (vdd / 1.1) ** 1.5, -80.0 + 40.0 * (1.1 - vdd) ** 2, 0.01 * vdd, 0.0, 0.0)
     figures = pa_evm.evm_figures(path, str(tmp_path / "run"), symbols=LINE_SYMBOLS, clip_db=LINE_CLIP_DB)
     expected, _ = clip_only_figure(LINE_CLIP_DB, LINE_SYMBOLS)
     assert figures["evm_db"] > expected + 5
@@ -296,7 +296,7 @@ def test_predistortion_of_a_bent_table_gives_the_clip_only_figure(tmp_path):
 
 def test_predistortion_refuses_an_amplitude_that_folds_back(tmp_path):
     path = str(tmp_path / "folded.txt")
-    write_table(path, [0.0, 0.5, 1.1], [0.1, 0.5, 0.4], [0.0, 0.0, 0.0], [0.0, 0.01, 0.02], 0.0)
+    write_table(path, [0.0, 0.5, 1.1], [0.1, 0.5, 0.4], [0.0, 0.0, 0.0], [0.0, 0.01, 0.02], 0.0, 0.0)
     with pytest.raises(pa_evm.EvmError, match="does not rise strictly"):
         pa_evm.predistorted(path, np.array([0.5]), np.array([0.0]))
 

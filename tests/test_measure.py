@@ -372,6 +372,43 @@ def test_step_delay_of_a_delayed_carrier(delay):
     assert measure.step_delay_s(centres, supply, track, *windows) == pytest.approx(-delay, abs=8e-12)
 
 
+# The output is the drive delayed whole, carrier and phase step alike, as through a network of that
+# group delay. A phase step that moves only the envelope of a carrier that stays put is no delayed
+# copy, and then the one-cycle windows leave an error of up to about a tenth of a period.
+@pytest.mark.parametrize("delay, step_deg", [(150e-12, 30.0), (400e-12, -30.0), (1.0e-9, 60.0)])
+def test_phase_track_and_step_delay_of_a_delayed_phase_step(delay, step_deg):
+    time = uneven_time(40e-9, count=120000)
+    step = np.radians(step_deg)
+    reference = np.cos(2 * math.pi * F0 * time + step * ramp(time, 15e-9))
+    output = 0.3 * np.cos(2 * math.pi * F0 * (time - delay) + step * ramp(time - delay, 15e-9))
+    centres, drive = measure.phase_track(time, reference, F0, 5e-9, 39e-9)
+    _, track = measure.phase_track(time, output, F0, 5e-9, 39e-9)
+    assert np.allclose(drive[centres < 14e-9], drive[0], atol=1e-3)
+    assert drive[-1] - drive[0] == pytest.approx(step_deg, abs=1e-3)
+    assert track[0] - drive[0] == pytest.approx(-360 * F0 * delay + 360 * round(F0 * delay), abs=1e-3)
+    windows = ((6e-9, 14e-9), (32e-9, 38e-9), 14e-9, 38e-9)
+    assert measure.step_delay_s(centres, track, drive, *windows) == pytest.approx(delay, abs=8e-12)
+    assert measure.step_delay_s(centres, drive, track, *windows) == pytest.approx(-delay, abs=8e-12)
+
+
+def test_phase_track_is_unwrapped_and_follows_a_later_signal_downwards():
+    time = uneven_time(20e-9, count=60000)
+    # a frequency 1 % above the carrier turns the phase by 3.6 deg a cycle, through +-180 deg
+    faster = np.cos(2 * math.pi * 1.01 * F0 * time)
+    centres, track = measure.phase_track(time, faster, F0, 1e-9, 19e-9)
+    assert np.all(np.diff(track) > 0)
+    assert track[-1] - track[0] == pytest.approx(3.6 * F0 * (centres[-1] - centres[0]), rel=1e-2)
+    later = np.cos(2 * math.pi * F0 * (time - 50e-12))
+    _, moved = measure.phase_track(time, later, F0, 1e-9, 19e-9)
+    assert np.allclose(moved, -360 * F0 * 50e-12, atol=1e-3)
+
+
+def test_phase_track_refuses_a_signal_without_a_fundamental():
+    time = uneven_time(10e-9, count=20000)
+    with pytest.raises(MeasureError):
+        measure.phase_track(time, np.zeros_like(time), F0, 1e-9, 9e-9)
+
+
 def test_step_delay_of_a_falling_first_order_response_is_its_time_constant():
     # the area of a first-order response lags its input by exactly the time constant
     time = np.linspace(0, 60e-9, 240001)

@@ -33,7 +33,7 @@ def workdir(tmp_path_factory):
 
 def delayed_table(folder, delay_s):
     path = os.path.join(folder, f"table_{delay_s * 1e12:g}ps.txt")
-    model.write_table(path, VDD, AMPLITUDE, PHASE, SUPPLY, delay_s, comments=["known points"])
+    model.write_table(path, VDD, AMPLITUDE, PHASE, SUPPLY, delay_s, 0.0, comments=["known points"])
     return path
 
 
@@ -45,7 +45,8 @@ def wrapped_deg(angle):
 
 def test_read_table_skips_comments_and_blank_lines():
     table = model.read_table(KNOWN_TABLE)
-    assert table["delay_s"] == 0.0
+    assert table["envelope_delay_s"] == 0.0
+    assert table["phase_delay_s"] == 0.0
     assert np.array_equal(table["vdd"], VDD)
     assert np.array_equal(table["amplitude"], AMPLITUDE)
     assert np.array_equal(table["phase_deg"], PHASE)
@@ -109,7 +110,7 @@ def test_delay_over_two_periods_shifts_by_whole_periods_and_the_fraction(tmp_pat
 
 def test_current_is_averaged_where_amplitude_and_phase_are_flat(tmp_path, workdir):
     path = str(tmp_path / "flat.txt")
-    model.write_table(path, VDD, [0.5] * 4, [-90.0] * 4, SUPPLY, 2e-9)
+    model.write_table(path, VDD, [0.5] * 4, [-90.0] * 4, SUPPLY, 2e-9, 0.0)
     output, supply = step_output(workdir, path)
     assert output == pytest.approx(np.full(8, -0.5j), abs=1e-9)
     assert supply[[3, 4, 5]] == pytest.approx([OLD_SUPPLY, 0.00775, NEW_SUPPLY], abs=1e-12)
@@ -126,10 +127,10 @@ def test_drive_phase_has_no_delay(tmp_path, workdir):
 
 REFUSED = [
     ("model_missing.txt", "cannot open the table"),
-    ("model_garbled_number.txt", r"model_garbled_number.txt:4: expected 'vdd_v amplitude_v phase_deg supply_a'"),
-    ("model_short_row.txt", r"model_short_row.txt:5: expected 'vdd_v amplitude_v phase_deg supply_a'"),
+    ("model_garbled_number.txt", r"model_garbled_number.txt:5: expected 'vdd_v amplitude_v phase_deg supply_a'"),
+    ("model_short_row.txt", r"model_short_row.txt:6: expected 'vdd_v amplitude_v phase_deg supply_a'"),
     ("model_too_few_rows.txt", "3 of 4 rows"),
-    ("model_too_many_rows.txt", "model_too_many_rows.txt:6: text after the last of 3 rows"),
+    ("model_too_many_rows.txt", "model_too_many_rows.txt:7: text after the last of 3 rows"),
     ("model_vdd_not_increasing.txt", "vdd 0.2 V does not rise above 0.2 V"),
     ("model_negative_amplitude.txt", "negative amplitude -0.3 V"),
     ("model_negative_delay.txt", "negative delay -5 ps"),
@@ -181,9 +182,10 @@ def test_output_reader_refuses_a_line_without_three_numbers(tmp_path, line):
 
 def test_written_table_reads_back(tmp_path):
     path = tmp_path / "table.txt"
-    model.write_table(path, VDD, AMPLITUDE, PHASE, SUPPLY, 412.5e-12, comments=["tt", "grid 0 to 1.1 V"])
+    model.write_table(path, VDD, AMPLITUDE, PHASE, SUPPLY, 412.5e-12, 316.25e-12, comments=["tt", "grid 0 to 1.1 V"])
     table = model.read_table(path)
-    assert table["delay_s"] == pytest.approx(412.5e-12, abs=1e-18)
+    assert table["envelope_delay_s"] == pytest.approx(412.5e-12, abs=1e-18)
+    assert table["phase_delay_s"] == pytest.approx(316.25e-12, abs=1e-18)
     assert np.array_equal(table["vdd"], VDD)
     assert np.array_equal(table["amplitude"], AMPLITUDE)
     assert np.array_equal(table["phase_deg"], PHASE)
@@ -204,7 +206,7 @@ def test_written_table_reads_back(tmp_path):
 ])
 def test_write_table_refuses_a_bad_table_and_leaves_no_file(tmp_path, vdd, amplitude, phase, supply, delay_s):
     with pytest.raises(ModelError):
-        model.write_table(tmp_path / "table.txt", vdd, amplitude, phase, supply, delay_s)
+        model.write_table(tmp_path / "table.txt", vdd, amplitude, phase, supply, delay_s, 0.0)
     assert os.listdir(tmp_path) == []
 
 

@@ -57,10 +57,31 @@ def step_data(up_delay, down_delay):
     }
 
 
-def fake_results(up_delay=1.5e-9, down_delay=0.2e-9):
+def phase_data(delay):
+    """Drive whose phase steps up and back by the bench's step, and an output that is the drive delayed
+    whole, carrier and steps alike."""
+    time = np.arange(18e-9, bench.PHASE_STOP_S + STEP / 2, STEP)
+    edge = 30e-12
+
+    def phase(shift_advance, shift_retard):
+        up = np.clip((time - bench.PHASE_ADVANCE_S - shift_advance) / edge, 0, 1)
+        down = np.clip((time - bench.PHASE_RETARD_S - shift_retard) / edge, 0, 1)
+        return np.radians(bench.PHASE_STEP_DEG) * (up - down)
+
+    omega = 2 * math.pi * F0
+    return {
+        "time": time,
+        "rfsrc": 0.6 + 0.6 * np.cos(omega * time + phase(0.0, 0.0)),
+        "rfout": 0.7 * np.cos(omega * (time - delay) + phase(delay, delay)),
+    }
+
+
+def fake_results(up_delay=1.5e-9, down_delay=0.2e-9, phase_delays=(0.35e-9, 0.45e-9)):
     results = {f"grid_{bench.tag(volts)}": (point_data(volts), "grid") for volts in bench.GRID}
     results.update({f"check_{bench.tag(volts)}": (point_data(volts), "check") for volts in bench.CHECKS})
     results["step"] = (step_data(up_delay, down_delay), "step")
+    for volts, delay in zip(bench.PHASE_LEVELS, phase_delays):
+        results[f"phase_{bench.tag(volts)}"] = (phase_data(delay), "phase")
     return results
 
 
@@ -114,12 +135,21 @@ def test_bench_figures_from_known_transients(tmp_path, monkeypatch):
     assert figures["delay_up_ps"] == pytest.approx(1500, abs=10)
     assert figures["delay_down_ps"] == pytest.approx(200, abs=10)
     assert figures["delay_ps"] == pytest.approx(850, abs=10)
+    assert figures["phase_delay_advance_0p50_ps"] == pytest.approx(350, abs=5)
+    assert figures["phase_delay_retard_0p50_ps"] == pytest.approx(350, abs=5)
+    assert figures["phase_delay_advance_1p00_ps"] == pytest.approx(450, abs=5)
+    assert figures["phase_delay_retard_1p00_ps"] == pytest.approx(450, abs=5)
+    assert figures["phase_delay_ps"] == pytest.approx(400, abs=5)
+    assert figures["misalignment_up_ps"] == pytest.approx(1100, abs=12)
+    assert figures["misalignment_down_ps"] == pytest.approx(-200, abs=12)
+    assert figures["misalignment_ps"] == pytest.approx(450, abs=12)
     assert figures["table_phase_0p30_deg"] == pytest.approx(phase_of(0.3), abs=0.01)
     assert figures["table_supply_1p10_ma"] == pytest.approx(1e3 * current_of(1.1), rel=1e-3)
     assert "evm_db" in figures and figures["evm_db"] < 0
 
     table = bench.read_table(str(tmp_path / "table.txt"))
-    assert table["delay_s"] == pytest.approx(850e-12, abs=10e-12)
+    assert table["envelope_delay_s"] == pytest.approx(850e-12, abs=10e-12)
+    assert table["phase_delay_s"] == pytest.approx(400e-12, abs=5e-12)
     assert table["supply_a"][-1] == pytest.approx(current_of(1.1), rel=1e-6)
 
 
@@ -161,6 +191,30 @@ def test_the_larger_amplitude_error_is_reported_in_either_order(tmp_path, monkey
         # the straight amplitude is interpolated exactly, so the error is the 5 % scaling alone
         expected = 100 * 0.05 * amplitude_of(volts) / amplitude_of(1.1)
         assert figures["amplitude_error_pct"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_a_phase_path_that_leads_its_drive_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "simulate", lambda *arguments: fake_results(phase_delays=(-0.3e-9, -0.3e-9)))
+    header, netlist = inputs(tmp_path)
+    with pytest.raises(bench.BenchError, match="phase-path delay is negative"):
+        bench.bench(str(tmp_path), header, netlist, 1)
+    assert not os.path.exists(tmp_path / "table.txt")
+
+
+def test_stepped_drive_moves_the_edges_after_each_step():
+    period = bench.DRIVE_PERIOD_S
+    text = bench.stepped_drive([(1e-9, 90.0), (2e-9, -90.0)], 3e-9)
+    assert text.startswith("pwl(") and text.endswith(")")
+    fields = text[4:-1].split()
+    moments = [float(field[:-1]) * 1e-12 for field in fields[0::2]]
+    rises = moments[0::4]
+    # cycles start on the period until 1 ns, a quarter period early until 2 ns, then on the period again
+    expected = [k * period - (period / 4 if 1e-9 <= k * period < 2e-9 else 0.0) for k in range(len(rises))]
+    assert rises == pytest.approx(expected, abs=1e-15)
+    assert moments[1] - moments[0] == pytest.approx(30e-12) and moments[2] - moments[1] == pytest.approx(162.3e-12)
+    assert fields[1::2][:4] == ["0", "{vdd}", "{vdd}", "0"]
+    with pytest.raises(bench.BenchError, match="folds two edges"):
+        bench.stepped_drive([(1e-9, 300.0)], 3e-9)
 
 
 def test_a_netlist_without_the_stack_is_refused(tmp_path):

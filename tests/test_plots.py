@@ -19,7 +19,7 @@ def tables(folder, skip=None):
             continue
         (folder / corner).mkdir(parents=True)
         write_table(str(folder / corner / "table.txt"), VDD, 0.04 + 0.85 * VDD + 0.01 * index,
-                    -80.0 + 5.0 * VDD, 0.0003 + 0.027 * VDD, 0.9e-9)
+                    -80.0 + 5.0 * VDD, 0.0003 + 0.027 * VDD, 0.9e-9, 0.3e-9)
 
 
 def run(*arguments):

@@ -19,7 +19,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from pa_measure import (MeasureError, best_line_error_pct, cycle_means, envelope_track,  # noqa: E402
-                        fundamental, read_wrdata, relative_phase_deg, step_delay_s, vector,
+                        fundamental, phase_track, read_wrdata, relative_phase_deg, step_delay_s, vector,
                         window_mean)
 from pa_evm import evm_figures  # noqa: E402
 from pa_model_run import ModelError, read_table, run_model, write_table  # noqa: E402
@@ -43,6 +43,22 @@ STEP_DOWN_S = 60e-9
 STEP_STOP_S = 84e-9
 SETTLE_S = 4e-9
 GUARD_S = 1e-9
+
+# drive-phase steps at a fixed envelope: the drive's edges move earlier by PHASE_STEP_DEG at
+# PHASE_ADVANCE_S and back at PHASE_RETARD_S, and the output phase is tracked against the drive's.
+# Advance and retard differ by about 60 ps at tt even for 10 deg steps, so their mean is taken,
+# as for the envelope steps.
+PHASE_LEVELS = [0.5, 1.0]
+PHASE_STEP_DEG = 30.0
+PHASE_ADVANCE_S = 26e-9
+PHASE_RETARD_S = 36e-9
+PHASE_STOP_S = 46e-9
+PHASE_BEFORE_S = 4e-9
+
+# the drive of every run: 30 ps edges, 162.3 ps high, a period of 384.6 ps
+DRIVE_PERIOD_S = 384.6e-12
+DRIVE_EDGE_S = 30e-12
+DRIVE_HIGH_S = 162.3e-12
 
 MODEL_PERIOD_S = 10e-9
 EVM_SYMBOLS = 200
@@ -70,7 +86,28 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def deck(title, header, netlist, envelope, stop_s, saved, file_name):
+PULSE = "pulse(0 {vdd} 0 30p 30p 162.3p 384.6p)"
+
+
+def stepped_drive(steps, stop_s):
+    """A pwl drive equal to PULSE, whose edges move earlier by deg from each (time, deg) of steps on."""
+    points = []
+    cycle = 0
+    while True:
+        start = cycle * DRIVE_PERIOD_S
+        start -= sum(deg for moment, deg in steps if start >= moment) / 360.0 * DRIVE_PERIOD_S
+        if start > stop_s:
+            break
+        edges = (start, start + DRIVE_EDGE_S, start + DRIVE_EDGE_S + DRIVE_HIGH_S,
+                 start + 2 * DRIVE_EDGE_S + DRIVE_HIGH_S)
+        if points and edges[0] <= points[-1][0]:
+            raise BenchError("a phase step of the drive folds two edges together")
+        points += [(edges[0], "0"), (edges[1], "{vdd}"), (edges[2], "{vdd}"), (edges[3], "0")]
+        cycle += 1
+    return "pwl(" + " ".join(f"{moment * 1e12:.3f}p {level}" for moment, level in points) + ")"
+
+
+def deck(title, header, netlist, envelope, stop_s, saved, file_name, drive=PULSE):
     names = " ".join(name for name, _ in saved)
     lets = "\n".join(f"let {name} = {expression}" for name, expression in saved)
     probes = " ".join(expression for _, expression in saved)
@@ -80,7 +117,7 @@ def deck(title, header, netlist, envelope, stop_s, saved, file_name):
 .include {os.path.join(ROOT, 'circuits', 'pa_top.sp')}
 
 * drive, envelope and control
-Vrf rfsrc 0 pulse(0 {{vdd}} 0 30p 30p 162.3p 384.6p)
+Vrf rfsrc 0 {drive}
 Rrf rfsrc rfin 50
 Venv envsrc 0 {envelope}
 Renv envsrc venvpin 1
@@ -124,6 +161,13 @@ def step_deck(header, netlist):
                 f"{STEP_DOWN_S * 1e9:g}n {STEP_HIGH} {fall * 1e9:g}n {STEP_LOW})")
     saved = [("rfout", "v(rfout)"), ("venvpin", "v(venvpin)")]
     return deck("model bench envelope steps", header, netlist, envelope, STEP_STOP_S, saved, "step.dat")
+
+
+def phase_deck(header, netlist, volts):
+    saved = [("rfsrc", "v(rfsrc)"), ("rfout", "v(rfout)")]
+    drive = stepped_drive([(PHASE_ADVANCE_S, PHASE_STEP_DEG), (PHASE_RETARD_S, -PHASE_STEP_DEG)], PHASE_STOP_S)
+    return deck(f"model bench drive-phase step at Vdd = {volts:.2f} V", header, netlist, f"{volts:.4f}",
+                PHASE_STOP_S, saved, "phase.dat", drive)
 
 
 def run_ngspice(folder, text, data_name, stop_s):
@@ -182,6 +226,22 @@ def envelope_delays(data, path):
     return up, down
 
 
+def phase_delays(data, path):
+    """Delay of the output phase behind the drive's phase for the advance and the retard of the drive."""
+    time = vector(data, "time", path)
+    start = PHASE_ADVANCE_S - PHASE_BEFORE_S
+    centres, output = phase_track(time, vector(data, "rfout", path), CARRIER_HZ, start, PHASE_STOP_S)
+    _, drive = phase_track(time, vector(data, "rfsrc", path), CARRIER_HZ, start, PHASE_STOP_S)
+    last = centres[-1]
+    before = (start, PHASE_ADVANCE_S - GUARD_S)
+    advanced = (PHASE_RETARD_S - SETTLE_S / 2, PHASE_RETARD_S - GUARD_S)
+    after = (last - SETTLE_S / 2, last)
+    advance = step_delay_s(centres, output, drive, before, advanced, PHASE_ADVANCE_S - SETTLE_S / 2,
+                           PHASE_RETARD_S - SETTLE_S / 2)
+    retard = step_delay_s(centres, output, drive, advanced, after, PHASE_RETARD_S - SETTLE_S / 2, last - SETTLE_S / 2)
+    return advance, retard
+
+
 def unwrap_from_top(phases_deg):
     """Phases along the grid made continuous, with the last point kept where it was measured."""
     unwrapped = np.degrees(np.unwrap(np.radians(phases_deg)))
@@ -213,16 +273,20 @@ def simulate(header, netlist, folder, jobs):
     runs = {f"grid_{tag(volts)}": ("point", volts) for volts in GRID}
     runs.update({f"check_{tag(volts)}": ("point", volts) for volts in CHECKS})
     runs["step"] = ("step", None)
+    runs.update({f"phase_{tag(volts)}": ("phase", volts) for volts in PHASE_LEVELS})
 
     def one(name):
         kind, volts = runs[name]
         place = os.path.join(folder, "runs", name)
         if kind == "point":
             return run_ngspice(place, point_deck(header, netlist, volts), "point.dat", POINT_STOP_S)
+        if kind == "phase":
+            return run_ngspice(place, phase_deck(header, netlist, volts), "phase.dat", PHASE_STOP_S)
         return run_ngspice(place, step_deck(header, netlist), "step.dat", STEP_STOP_S)
 
-    # the step run is the longest, so it starts first
-    order = ["step"] + [name for name in runs if name != "step"]
+    # the longest runs start first
+    longest = ["step"] + [f"phase_{tag(volts)}" for volts in PHASE_LEVELS]
+    order = longest + [name for name in runs if name not in longest]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {name: pool.submit(one, name) for name in order}
         results = {}
@@ -257,12 +321,20 @@ def bench(folder, header, netlist, jobs):
     delay = 0.5 * (up + down)
     if delay < 0:
         raise BenchError(f"the measured envelope-path delay is negative ({delay * 1e12:.0f} ps)")
+    steps = {volts: phase_delays(*results[f"phase_{tag(volts)}"]) for volts in PHASE_LEVELS}
+    drive_delay = float(np.mean([value for pair in steps.values() for value in pair]))
+    if drive_delay < 0:
+        raise BenchError(f"the measured phase-path delay is negative ({drive_delay * 1e12:.0f} ps)")
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     table = os.path.join(folder, "table.txt")
-    write_table(table, GRID, amplitude, phase, current, delay, comments=[
+    levels = " and ".join(f"{volts} V ({pair[0] * 1e12:.1f} and {pair[1] * 1e12:.1f} ps)"
+                          for volts, pair in steps.items())
+    write_table(table, GRID, amplitude, phase, current, delay, drive_delay, comments=[
         f"pa_model table at corner {corner}, generated by tools/model_bench.py; do not edit",
         f"from whole-PA transients of the netlist {netlist}",
-        f"delay: mean of the step up ({up * 1e12:.1f} ps) and down ({down * 1e12:.1f} ps), {STEP_LOW} to {STEP_HIGH} V",
+        f"envelope delay: mean of the step up ({up * 1e12:.1f} ps) and down ({down * 1e12:.1f} ps), "
+        f"{STEP_LOW} to {STEP_HIGH} V",
+        f"phase delay: mean of {PHASE_STEP_DEG:g} deg drive-phase advances and retards at {levels}",
     ])
     read_table(table)
 
@@ -296,6 +368,10 @@ def bench(folder, header, netlist, jobs):
         "delay_ps": 1e12 * delay,
         "delay_up_ps": 1e12 * up,
         "delay_down_ps": 1e12 * down,
+        "phase_delay_ps": 1e12 * drive_delay,
+        "misalignment_up_ps": 1e12 * (up - drive_delay),
+        "misalignment_down_ps": 1e12 * (down - drive_delay),
+        "misalignment_ps": 1e12 * (delay - drive_delay),
     }
 
     evm = evm_figures(table, os.path.join(folder, "evm"), symbols=EVM_SYMBOLS, jobs=jobs)
@@ -303,6 +379,9 @@ def bench(folder, header, netlist, jobs):
                  "clipped_fraction", "below_0p5_fraction", "clip_db"):
         figures[name] = evm[name]
 
+    for volts, (advance, retard) in steps.items():
+        figures[f"phase_delay_advance_{tag(volts)}_ps"] = 1e12 * advance
+        figures[f"phase_delay_retard_{tag(volts)}_ps"] = 1e12 * retard
     for volts, error in zip(CHECKS, phase_errors):
         figures[f"phase_error_{tag(volts)}_deg"] = float(error)
     for volts, value_amplitude, value_phase, value_current in zip(GRID, amplitude, phase, current):

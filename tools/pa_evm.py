@@ -152,17 +152,18 @@ def term_tables(table_path, workdir):
     line = amplitude[-1] * np.maximum(vdd, 0.0) / vdd[-1]
     flat = np.full_like(phase, phase[-1])
     variants = {
-        "am": (amplitude, flat, 0.0, "measured amplitude, flat phase, no delay"),
-        "pm": (line, phase, 0.0, "ideal amplitude, measured phase, no delay"),
-        "delay": (line, flat, table["delay_s"], "ideal amplitude, flat phase, measured delay"),
-        "clip": (line, flat, 0.0, "ideal amplitude, flat phase, no delay"),
+        "am": (amplitude, flat, 0.0, 0.0, "measured amplitude, flat phase, no delay"),
+        "pm": (line, phase, 0.0, 0.0, "ideal amplitude, measured phase, no delay"),
+        "delay": (line, flat, table["envelope_delay_s"], table["phase_delay_s"],
+                  "ideal amplitude, flat phase, measured delays"),
+        "clip": (line, flat, 0.0, 0.0, "ideal amplitude, flat phase, no delay"),
     }
 
     paths = {"full": table_path}
     source = os.path.basename(table_path)
-    for term, (term_amplitude, term_phase, delay_s, about) in variants.items():
+    for term, (term_amplitude, term_phase, envelope_delay_s, phase_delay_s, about) in variants.items():
         path = os.path.join(workdir, f"evm_{term}.txt")
-        write_table(path, vdd, term_amplitude, term_phase, supply, delay_s,
+        write_table(path, vdd, term_amplitude, term_phase, supply, envelope_delay_s, phase_delay_s,
                     comments=(f"{term} term of {source}: {about}",))
         paths[term] = path
     return paths

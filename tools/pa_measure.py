@@ -426,6 +426,20 @@ def envelope_track(time, signal, frequency, start, stop, per_cycle=8):
     return centres, np.array(amplitudes)
 
 
+def phase_track(time, signal, frequency, start, stop, per_cycle=8):
+    """Phase of the fundamental in degrees over one-cycle windows, unwrapped along the windows.
+
+    The phase is taken against the fixed carrier exp(j 2 pi f t), so a signal that is moved later
+    by d shows a phase that falls by 360 f d.
+    """
+    centres = cycle_centres(frequency, start, stop, per_cycle)
+    half = 0.5 / frequency
+    phasors = np.array([fundamental(time, signal, frequency, 1, stop=centre + half) for centre in centres])
+    if np.any(np.abs(phasors) == 0):
+        raise MeasureError("phase track of a window without a fundamental")
+    return centres, np.degrees(np.unwrap(np.angle(phasors)))
+
+
 def cycle_means(time, signal, frequency, start, stop, per_cycle=8):
     """Mean of a signal over one-cycle windows from start to stop, at the windows' centres."""
     centres = cycle_centres(frequency, start, stop, per_cycle)

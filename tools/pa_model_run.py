@@ -15,6 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = [os.path.join(ROOT, "model", "pa_model.sv"), os.path.join(ROOT, "model", "pa_model_tb.sv")]
 TOP = "pa_model_tb"
 MAX_POINTS = 64
+DELAY_LINES = ("envelope_delay_ps", "phase_delay_ps")
 
 # the forms that the model's %f and %d accept
 REAL = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
@@ -34,7 +35,14 @@ def _real(text, where):
     return value
 
 
-def _check_table(vdd, amplitude, phase_deg, supply_a, delay_s, source):
+def _check_delay(delay_s, name, source):
+    delay_s = float(delay_s)
+    if not np.isfinite(delay_s) or delay_s < 0:
+        raise ModelError(f"{source}: {name} delay {delay_s:g} s is not a delay")
+    return delay_s
+
+
+def _check_table(vdd, amplitude, phase_deg, supply_a, envelope_delay_s, phase_delay_s, source):
     columns = [np.asarray(column, dtype=float) for column in (vdd, amplitude, phase_deg, supply_a)]
     vdd, amplitude, phase_deg, supply_a = columns
     if vdd.ndim != 1 or any(column.shape != vdd.shape for column in columns):
@@ -49,10 +57,9 @@ def _check_table(vdd, amplitude, phase_deg, supply_a, delay_s, source):
     for row in range(len(vdd)):
         if amplitude[row] < 0:
             raise ModelError(f"{source}: row {row + 1}: negative amplitude {amplitude[row]:g} V")
-    delay_s = float(delay_s)
-    if not np.isfinite(delay_s) or delay_s < 0:
-        raise ModelError(f"{source}: delay {delay_s:g} s is not a delay")
-    return vdd, amplitude, phase_deg, supply_a, delay_s
+    envelope_delay_s = _check_delay(envelope_delay_s, "envelope", source)
+    phase_delay_s = _check_delay(phase_delay_s, "phase", source)
+    return vdd, amplitude, phase_deg, supply_a, envelope_delay_s, phase_delay_s
 
 
 def read_table(path):
@@ -64,7 +71,8 @@ def read_table(path):
     except UnicodeDecodeError:
         raise ModelError(f"{path}: not a text table") from None
 
-    delay_ps = None
+    # the header lines, in this order, before the rows
+    delays = {}
     points = None
     rows = []
     for number, line in enumerate(lines, start=1):
@@ -73,12 +81,13 @@ def read_table(path):
             continue
         where = f"{path}:{number}"
 
-        if delay_ps is None:
-            if len(fields) != 2 or fields[0] != "delay_ps":
-                raise ModelError(f"{where}: expected 'delay_ps D', got: {line.strip()}")
-            delay_ps = _real(fields[1], where)
-            if delay_ps < 0:
-                raise ModelError(f"{where}: negative delay {delay_ps:g} ps")
+        if len(delays) < len(DELAY_LINES):
+            name = DELAY_LINES[len(delays)]
+            if len(fields) != 2 or fields[0] != name:
+                raise ModelError(f"{where}: expected '{name} D', got: {line.strip()}")
+            delays[name] = _real(fields[1], where)
+            if delays[name] < 0:
+                raise ModelError(f"{where}: negative delay {delays[name]:g} ps")
 
         elif points is None:
             if len(fields) != 2 or fields[0] != "points" or not INTEGER.fullmatch(fields[1]):
@@ -95,28 +104,33 @@ def read_table(path):
         else:
             raise ModelError(f"{where}: text after the last of {points} rows: {line.strip()}")
 
-    if delay_ps is None:
-        raise ModelError(f"{path}: no delay_ps line")
+    for name in DELAY_LINES:
+        if name not in delays:
+            raise ModelError(f"{path}: no {name} line")
     if points is None:
         raise ModelError(f"{path}: no points line")
     if len(rows) < points:
         raise ModelError(f"{path}: {len(rows)} of {points} rows")
 
     data = np.array(rows)
-    vdd, amplitude, phase_deg, supply_a, delay_s = _check_table(*data.T, delay_ps * 1e-12, path)
-    return dict(delay_s=delay_s, vdd=vdd, amplitude=amplitude, phase_deg=phase_deg, supply_a=supply_a)
+    vdd, amplitude, phase_deg, supply_a, envelope_delay_s, phase_delay_s = _check_table(
+        *data.T, delays["envelope_delay_ps"] * 1e-12, delays["phase_delay_ps"] * 1e-12, path)
+    return dict(envelope_delay_s=envelope_delay_s, phase_delay_s=phase_delay_s, vdd=vdd, amplitude=amplitude,
+                phase_deg=phase_deg, supply_a=supply_a)
 
 
-def write_table(path, vdd, amplitude, phase_deg, supply_a, delay_s, comments=()):
-    vdd, amplitude, phase_deg, supply_a, delay_s = _check_table(vdd, amplitude, phase_deg, supply_a, delay_s, path)
+def write_table(path, vdd, amplitude, phase_deg, supply_a, envelope_delay_s, phase_delay_s, comments=()):
+    vdd, amplitude, phase_deg, supply_a, envelope_delay_s, phase_delay_s = _check_table(
+        vdd, amplitude, phase_deg, supply_a, envelope_delay_s, phase_delay_s, path)
     comments = [str(comment) for comment in comments]
     for comment in comments:
         if "\n" in comment or "\r" in comment:
             raise ModelError(f"{path}: a comment must be one line: {comment!r}")
 
-    # the model resolves 1 fs, so the delay is written to that step
+    # the model resolves 1 fs, so each delay is written to that step
     lines = [f"# {comment}".rstrip() for comment in comments]
-    lines.append(f"delay_ps {round(delay_s * 1e15) / 1e3!r}")
+    lines.append(f"envelope_delay_ps {round(envelope_delay_s * 1e15) / 1e3!r}")
+    lines.append(f"phase_delay_ps {round(phase_delay_s * 1e15) / 1e3!r}")
     lines.append(f"points {len(vdd)}")
     for row in zip(vdd, amplitude, phase_deg, supply_a):
         lines.append(" ".join(repr(float(value)) for value in row))
