@@ -75,11 +75,16 @@ model: extract
 	MODEL_JOBS=$(MODEL_JOBS) $(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model
 	@cat $(MODEL_RUN)/table.txt
 
-# 16-QAM OFDM through the model of the tt table, with its AM, PM and delay terms; the table of an
-# earlier make model is used as it stands
+# 802.11a OFDM through the model of the tt table, measured by the standard's receiver, with its AM,
+# PM, delay and clip terms, in 16-QAM and 64-QAM unless MODULATION names one, each into
+# build/evm/MODULATION; the table of an earlier make model is used as it stands
 evm:
 	@test -f $(MODEL_RUN)/table.txt || $(MAKE) model
-	$(PYTHON) tools/pa_evm.py $(MODEL_RUN)/table.txt --out build/evm --jobs $(MODEL_JOBS)
+	@set -e; for modulation in $(or $(MODULATION),16qam 64qam); do \
+	  echo "== $$modulation"; \
+	  $(PYTHON) tools/pa_evm.py $(MODEL_RUN)/table.txt --modulation $$modulation --out build/evm/$$modulation \
+	    --jobs $(MODEL_JOBS); \
+	done
 
 # reference run with the control circuit replaced by a fixed source; it judges no row
 fixedbias: extract

@@ -19,7 +19,7 @@ XN5 n5 n4 VSS VSS sg13_lv_nmos w=70.2u l=0.13u ng=17
 XP5 n5 n4 VDRV VDRV sg13_lv_pmos w=125.5u l=0.13u ng=28
 
 * stages 5 and 6 at half their width for the 600 um switch: 61 and 63 ps edges at tt
-* and 92 and 96 ps at ss_hot, and the driver rail draws 19.3 mw at tt against 28.7 mw
+* and 92 and 95 ps at ss_hot, and the driver rail draws 19.4 mw at tt against 28.7 mw
 XN6 OUT n5 VSS VSS sg13_lv_nmos w=175.7u l=0.13u ng=40
 XP6 OUT n5 VDRV VDRV sg13_lv_pmos w=527.0u l=0.13u ng=110
 

@@ -1278,8 +1278,7 @@ The model bench writes a table at each corner from whole-PA transients on the ex
 a grid from 0 to 1.1 V in 0.1 V steps, with the measured delay. A table starts with a line
 delay_ps D and a line points N, followed by N rows of vdd_v amplitude_v phase_deg supply_a, and
 lines that start with # are comments. Anything else stops the model with $fatal. The model runs
-in Icarus Verilog 13 (iverilog -g2012). Verilator 5.046 builds it but stops while reading the table,
-so the model is not supported in Verilator. Against transistor runs off the grid (0.55 to 1.05 V)
+in Icarus Verilog 13 (iverilog -g2012). It runs in Verilator 5.046 as well, with the same output. Against transistor runs off the grid (0.55 to 1.05 V)
 the model's phase is within 0.06 deg and its amplitude within 0.07 % of full scale at every corner.
 The model holds no dynamics beyond the delay: the step response's slow part, from the control loop,
 is not in it.

@@ -115,7 +115,8 @@ Output power, phase spread and envelope ratio at the slow corners
    and the network is Lp 2.83 nH, L0 0.80 nH, C0 3.30 pF and Csh 0.06 pF. A first version of this
    design missed the phase spread at ff_cold (8.12 deg), because the search had judged ff_cold at
    1.1 V alone. With ff_cold's spread in the search, the whole PA meets every row at every corner
-   (README, results). The cost is driver-rail power: 29.6 mW at tt and 37.3 mW at ff_cold.
+   (README, results). The cost is driver-rail power: 29.0 mW at tt and 36.6 mW at ff_cold on the
+   schematic of that core (commit f705345, the README's runs of that generation).
 
 Driver rail behind the package feed
    With VDRV fed through 1 nH and 0.5 ohm and the first cut's 38 pF of decoupling, the rail rang
@@ -371,13 +372,19 @@ Icarus Verilog 12 on the same machine
    iverilog on PATH is older.
 
 Verilator
-   Verilator 5.046 builds the model and its testbench (verilator --binary --timing) without a
-   warning, but the run stops while reading the table, because its $sscanf returns -1 whenever the
-   input ends before the format does, where Icarus returns the fields it read. A scratch copy with
-   a character tokenizer ran the 128,000-sample stream in 2.1 s against 15.5 s in Icarus, with
-   identical output, but read worse and was not adopted. A loop of the form
-   while (!found && $fgets(...)) lost every second stimulus line in Verilator, and the testbench
-   now tests $feof instead.
+   Verilator 5.046 builds the model and its testbench (verilator --binary --timing), but the first
+   reader stopped on the table, because Verilator's $sscanf returns -1 whenever the input ends
+   before the format does, where Icarus returns the fields it read. Its %f also passes any run of
+   +-.0123456789eE to strtod, so "1.2.3" read as 1.2 and "." as 0. The reader now clears its words
+   before each $sscanf and counts those filled, and in Verilator it checks the form of every number
+   by character. Icarus keeps its own %f with a check for a mantissa without digits, because a
+   check by character made a 128,000-sample stream take 18 s instead of 6.5 s there (Icarus indexes
+   strings slowly). On that stream Verilator ran in 0.55 s against 8.5 s in Icarus, with output
+   equal byte for byte (tests/test_model.py, which runs every model test in both). A loop of the
+   form while (!found && $fgets(...)) lost every second stimulus line in Verilator, and the
+   testbench tests $feof instead. Aligning the two readers also made Icarus refuse what the Python
+   reader refuses: "." and "-.e1" as numbers (Icarus had read them as 0), a count of points written
+   "4_" or beyond 2^32 (read as 4 before), while "points +4" is now taken as 4.
 
 Testbench wake-up on the supply current
    With supply_current left out of the testbench's sensitivity list every test still passed,

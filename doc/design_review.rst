@@ -118,8 +118,9 @@ for any of them.
        Vco error from rectified ripple, and a driver whose edges or power run away.
      - medium
      - The loop bench loads VCO with the coupling capacitor to an AC-grounded gate. The driver's
-       last stage was sized for 45 ps at tt with the added load, and its 29.6 mW at tt (37.3 mW at
-       ff_cold) is stated in the README. The RF-averaged Vco error is judged on the whole PA.
+       last stage was sized for 45 ps at tt with the added load, and the driver-rail power that it
+       cost, 29.0 mW at tt and 36.6 mW at ff_cold on the schematic of that core (commit f705345),
+       was stated in the README. The RF-averaged Vco error is judged on the whole PA.
      - loop bench (phase_margin, track_bw rows), sweep bench (vco_error row, gate edges and
        driver power printed), track bench
    * - R14
@@ -225,10 +226,11 @@ the EVM and the power-down mode, which are not built yet, and stand in signoff/p
        width. Drain efficiency is now 31 to 45 % over the corners on the extracted core.
      - sweep bench (drain efficiency rows, turnon_vds_v printed)
    * - R24
-     - The driver rail drew three times the output (27.8 mW at tt).
+     - The driver rail drew three times the output (27.8 mW at tt on the extracted core of commit
+       f705345, signoff run at commit 5f8a2b2).
      - medium
      - Smaller switch and chain; the driver rail draws 19.9 mW at tt, and the efficiency over all
-       rails is 21.6 % at tt on the extracted core.
+       rails is 21.6 % at tt on the extracted core (CI run at commit dcc8cdc).
      - sweep bench (driver_mw, total_eff_pct printed)
    * - R25
      - H2 was -7.5 to -8.3 dBc with the drawn gate, and nothing filtered the output.

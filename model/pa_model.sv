@@ -23,24 +23,74 @@ module pa_model (
   real envelope_clamped;
   int  row;
 
+  function automatic int after_sign(string text, int i);
+    if (i < text.len() && (text[i] == "-" || text[i] == "+")) return i + 1;
+    return i;
+  endfunction
+
+  function automatic int after_digits(string text, int i);
+    while (i < text.len() && text[i] >= "0" && text[i] <= "9") i++;
+    return i;
+  endfunction
+
+  // [-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?, as in tools/pa_model_run.py
+  function automatic bit is_number(string text);
+`ifdef VERILATOR
+    // the %f of Verilator passes any run of +-.0123456789eE to strtod, which reads "1.2.3" as 1.2
+    // and "." as 0, so the form is checked by character
+    int i, start, digits;
+    start = after_sign(text, 0);
+    i = after_digits(text, start);
+    digits = i - start;
+    if (i < text.len() && text[i] == ".") begin
+      start = i + 1;
+      i = after_digits(text, start);
+      digits += i - start;
+    end
+    if (digits == 0) return 0;
+    if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
+      start = after_sign(text, i + 1);
+      i = after_digits(text, start);
+      if (i == start) return 0;
+    end
+    return i == text.len();
+`else
+    // the %f of Icarus takes these forms and also a mantissa without digits ("." or "-.e1"), which
+    // is refused here. Icarus keeps its %f because it indexes strings slowly, and the check by
+    // character above made a 128,000-sample stream take 18 s instead of 6.5 s.
+    real value;
+    string rest;
+    int i;
+    rest = "";
+    if ($sscanf(text, "%f%s", value, rest) != 1 || rest != "") return 0;
+    i = after_sign(text, 0);
+    return text[i] != "." || (i + 1 < text.len() && text[i + 1] >= "0" && text[i + 1] <= "9");
+`endif
+  endfunction
+
   // value - value is zero only when the value is finite, and an exponent out of range reads as inf
   function automatic bit is_real(string text);
     real value;
-    string rest;
-    if ($sscanf(text, "%f%s", value, rest) != 1) return 0;
+    if (!is_number(text)) return 0;
+    value = text.atoreal();
     return value - value == 0.0;
   endfunction
 
   function automatic bit is_int(string text);
-    int value;
-    string rest;
-    return $sscanf(text, "%d%s", value, rest) == 1;
+    int start = after_sign(text, 0);
+    int i = after_digits(text, start);
+    return i > start && i == text.len();
+  endfunction
+
+  // the words that $sscanf filled are counted, because the count it returns differs between simulators
+  function automatic int count_words(string first, string second, string third, string fourth, string rest);
+    return int'(first != "") + int'(second != "") + int'(third != "") + int'(fourth != "") + int'(rest != "");
   endfunction
 
   task automatic read_table(input string path);
     int    file, line_number, fields, rows;
     string line, where, first, second, third, fourth, rest;
-    real   v, a, p, c;
+    real   v, a, p, c, count;
     bit    have_envelope_delay, have_phase_delay, have_points;
 
     file = $fopen(path, "r");
@@ -55,7 +105,13 @@ module pa_model (
       line_number++;
       if (line[line.len() - 1] == "\n") line = line.substr(0, line.len() - 2);
       where = $sformatf("%s:%0d", path, line_number);
-      fields = $sscanf(line, "%s %s %s %s %s", first, second, third, fourth, rest);
+      first = "";
+      second = "";
+      third = "";
+      fourth = "";
+      rest = "";
+      void'($sscanf(line, "%s %s %s %s %s", first, second, third, fourth, rest));
+      fields = count_words(first, second, third, fourth, rest);
       if (fields > 0 && first[0] != "#") begin
         if (!have_envelope_delay) begin
           if (fields != 2 || first != "envelope_delay_ps" || !is_real(second))
@@ -74,9 +130,11 @@ module pa_model (
         end else if (!have_points) begin
           if (fields != 2 || first != "points" || !is_int(second))
             $fatal(1, "pa_model: %s: expected 'points N', got: %s", where, line);
-          points = second.atoi();
-          if (points < 2 || points > MAX_POINTS)
-            $fatal(1, "pa_model: %s: %0d points, the table holds 2 to %0d", where, points, MAX_POINTS);
+          // atoreal, because atoi of Icarus reads a signed count as 0 and a long one modulo 2^32
+          count = second.atoreal();
+          if (count < 2 || count > MAX_POINTS)
+            $fatal(1, "pa_model: %s: %s points, the table holds 2 to %0d", where, second, MAX_POINTS);
+          points = int'(count);
           have_points = 1;
 
         end else if (rows < points) begin

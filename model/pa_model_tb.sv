@@ -19,12 +19,6 @@ module pa_model_tb;
   real     in_phase_sum = 0.0, quadrature_sum = 0.0, current_sum = 0.0;
   realtime last_change = 0.0, period_start = 0.0;
 
-  function automatic bit is_real(string text);
-    real value;
-    string rest;
-    return $sscanf(text, "%f%s", value, rest) == 1;
-  endfunction
-
   // exact integration of the piecewise-constant outputs
   task automatic integrate();
     in_phase_sum += in_phase * ($realtime - last_change);
@@ -53,15 +47,17 @@ module pa_model_tb;
 
   task automatic next_sample(output bit found, output real v, output real p);
     string line, first, second, rest;
-    int fields;
     found = 0;
     while (!found && !$feof(stimulus)) begin
       if ($fgets(line, stimulus) > 0) begin
         line_number++;
         if (line[line.len() - 1] == "\n") line = line.substr(0, line.len() - 2);
-        fields = $sscanf(line, "%s %s %s", first, second, rest);
-        if (fields > 0 && first[0] != "#") begin
-          if (fields != 2 || !is_real(first) || !is_real(second))
+        first = "";
+        second = "";
+        rest = "";
+        void'($sscanf(line, "%s %s %s", first, second, rest));
+        if (first != "" && first[0] != "#") begin
+          if (second == "" || rest != "" || !model.is_number(first) || !model.is_number(second))
             $fatal(1, "pa_model_tb: %s:%0d: expected 'venv_v phase_deg', got: %s",
                    stimulus_path, line_number, line);
           v = first.atoreal();
@@ -82,7 +78,7 @@ module pa_model_tb;
     if (!$value$plusargs("stimulus=%s", stimulus_path)) $fatal(1, "pa_model_tb: no +stimulus=FILE");
     if (!$value$plusargs("output=%s", output_path)) $fatal(1, "pa_model_tb: no +output=FILE");
     if (!$value$plusargs("period_ps=%s", period_text)) $fatal(1, "pa_model_tb: no +period_ps=T");
-    if (!is_real(period_text) || !(period_text.atoreal() > 0.0))
+    if (!model.is_number(period_text) || !(period_text.atoreal() > 0.0))
       $fatal(1, "pa_model_tb: +period_ps=%s is not a period", period_text);
     period_ps = period_text.atoreal();
 

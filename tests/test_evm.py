@@ -11,77 +11,239 @@ import pytest
 TOOLS = os.path.join(os.path.dirname(__file__), "..", "tools")
 sys.path.insert(0, TOOLS)
 import pa_evm  # noqa: E402
-from pa_model_run import ModelError, read_table, write_table  # noqa: E402
+from pa_model_run import ModelError, write_table  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-SYMBOLS = 40
+FRAMES = 2
+SYMBOLS = 6
+MODULATIONS = ("16qam", "64qam")
 
 
-@pytest.fixture(scope="module")
-def source():
-    return pa_evm.ofdm_source(SYMBOLS)
+@pytest.fixture(scope="module", params=MODULATIONS)
+def source(request):
+    return pa_evm.ofdm_source(FRAMES, SYMBOLS, request.param)
 
 
-def exact_evm(symbol_gain, carriers):
-    """EVM of Y = h_k S for a gain h_k of symbol k, worked out from the powers of S.
-
-    With U_k the power of symbol k on all used carriers and D_k on the data carriers, the fitted
-    gain is g = sum(h_k U_k) / sum(U_k), the error on the data carriers of symbol k is
-    (h_k / g - 1) S, and so EVM^2 = sum(D_k |h_k / g - 1|^2) / sum(D_k).
-    """
-    used = np.sum(np.abs(carriers) ** 2, axis=1)
-    data = np.sum(np.abs(carriers[:, pa_evm.DATA_INDEX]) ** 2, axis=1)
-    gain = np.sum(symbol_gain * used) / np.sum(used)
-    return math.sqrt(np.sum(data * np.abs(symbol_gain / gain - 1) ** 2) / np.sum(data)), gain
+def decibels(value):
+    return 20 * math.log10(max(value, 1e-300))
 
 
-def alternate(first, second):
-    return np.where(np.arange(SYMBOLS) % 2 == 0, first, second)
+def data_symbol_gain(source, gain):
+    """The samples with gain[frame, symbol] on each data symbol and the preamble left alone."""
+    length = pa_evm.frame_length(SYMBOLS)
+    factor = np.ones((FRAMES, length), dtype=complex)
+    factor[:, pa_evm.PREAMBLE_LENGTH:] = np.repeat(gain, pa_evm.SYMBOL_LENGTH, axis=1)
+    return source["samples"] * factor.ravel()
 
 
-# measurement alone
-
-@pytest.mark.parametrize("gain", [0.37 * cmath.exp(1j * math.radians(25)), 1.8 * cmath.exp(-1j * math.radians(60))])
-def test_scaled_copy_has_no_error_and_its_own_gain(source, gain):
-    received = pa_evm.demodulate(gain * source["samples"], SYMBOLS)
-    value, fitted = pa_evm.evm(received, source["carriers"])
-    assert 20 * math.log10(max(value, 1e-300)) < -100
-    assert fitted == pytest.approx(gain, rel=1e-12)
+def axis_levels(points, modulation):
+    return np.round(points.real / pa_evm.NORM[modulation]).astype(int)
 
 
-# Gain 1 + e on even symbols and 1 - e on odd ones. Were the used carriers' power the same in every
-# symbol, g would be 1 and every data carrier would be off by e S, so EVM = |e|. The 16-QAM power
-# differs a little from symbol to symbol, so the exact expression of exact_evm is held tightly and
-# |e| to 0.2 %.
-@pytest.mark.parametrize("even, odd", [(1.05, 0.95), (0.95, 1.05), (1.2, 0.8), (0.8, 1.2)])
-def test_alternating_gain_error_gives_its_size(source, even, odd):
-    symbol_gain = alternate(even, odd)
-    samples = np.repeat(symbol_gain, pa_evm.SYMBOL_LENGTH) * source["samples"]
-    value, fitted = pa_evm.evm(pa_evm.demodulate(samples, SYMBOLS), source["carriers"])
-    expected, expected_gain = exact_evm(symbol_gain, source["carriers"])
-    assert value == pytest.approx(expected, rel=1e-9)
-    assert fitted == pytest.approx(expected_gain, rel=1e-9)
-    assert value == pytest.approx(abs(even - 1), rel=2e-3)
+# receiver
+
+@pytest.mark.parametrize("gain", [0.37 * cmath.exp(1j * math.radians(25)), 1.8 * cmath.exp(-1j * math.radians(160))])
+def test_fixed_gain_and_rotation_give_no_error(source, gain):
+    result = pa_evm.measure(gain * source["samples"], source)
+    assert decibels(result["standard"]) < -100
+    assert decibels(result["fit"]) < -100
+    assert result["gain"] == pytest.approx(gain, rel=1e-12)
 
 
-# A rotation of +theta on even symbols and -theta on odd ones. With equal symbol powers g = cos(theta),
-# so e^(+-j theta) / cos(theta) - 1 = +-j tan(theta) and EVM = tan(theta). At 20 deg, tan(theta) is
-# 4 % above theta in radians, which the tolerance tells apart.
-@pytest.mark.parametrize("theta_deg", [5.0, -5.0, 20.0, -20.0])
-def test_alternating_rotation_gives_its_tangent(source, theta_deg):
-    theta = math.radians(theta_deg)
-    symbol_gain = alternate(cmath.exp(1j * theta), cmath.exp(-1j * theta))
-    samples = np.repeat(symbol_gain, pa_evm.SYMBOL_LENGTH) * source["samples"]
-    value, fitted = pa_evm.evm(pa_evm.demodulate(samples, SYMBOLS), source["carriers"])
-    expected, expected_gain = exact_evm(symbol_gain, source["carriers"])
-    assert value == pytest.approx(expected, rel=1e-9)
-    assert fitted == pytest.approx(expected_gain, rel=1e-9)
-    assert value == pytest.approx(abs(math.tan(theta)), rel=2e-3)
+# Taps at 160 MHz give carrier k the channel H_k = sum h_n exp(-2 pi j k n / 512). The guard interval
+# holds the echo, so the standard receiver divides H_k out exactly, while one fitted gain g leaves
+# (H_k / g - 1) S on each data carrier.
+@pytest.mark.parametrize("taps", [[1.0, 0.0, 0.3 * cmath.exp(0.7j), 0.0, 0.0, -0.15],
+                                  [0.6j, 0.25, 0.0, 0.0, 0.0, 0.0, 0.0, 0.1]])
+def test_multipath_is_taken_out_by_the_channel_estimate_and_not_by_the_fit(source, taps):
+    received = np.convolve(source["samples"], taps)[:source["samples"].size]
+    result = pa_evm.measure(received, source)
+    assert decibels(result["standard"]) < -100
+
+    delays = np.arange(len(taps))
+    channel = np.exp(-2j * np.pi * np.outer(pa_evm.USED, delays) / pa_evm.POINTS) @ np.array(taps)
+    carriers = source["carriers"]
+    gain = np.sum(channel * np.abs(carriers) ** 2) / np.sum(np.abs(carriers) ** 2)
+    data = carriers[..., pa_evm.DATA_INDEX]
+    error = (channel[pa_evm.DATA_INDEX] / gain - 1) * data
+    expected = math.sqrt(np.sum(np.abs(error) ** 2) / np.sum(np.abs(data) ** 2))
+    assert result["fit"] == pytest.approx(expected, rel=1e-9)
+    assert decibels(result["fit"]) > -25
 
 
-def test_envelope_levels_and_phase_of_known_samples():
-    magnitude = np.array([0.5, 1.0, 1.0, 1.5, 2.0])
-    angle_deg = np.array([120.0, -45.0, 10.0, -170.0, 60.0])
+# a phase that steps by 4 deg from one data symbol to the next, up or down, is turned back exactly
+@pytest.mark.parametrize("step_deg", [4.0, -4.0])
+def test_phase_steps_over_the_symbols_are_tracked_by_the_pilots(source, step_deg):
+    turns = np.radians(step_deg) * np.arange(1, SYMBOLS + 1)
+    received = data_symbol_gain(source, np.tile(np.exp(1j * turns), (FRAMES, 1)))
+    result = pa_evm.measure(received, source)
+    assert decibels(result["standard"]) < -100
+    assert decibels(result["fit"]) > -20
+
+
+# 10 deg in a frame of 40 us is a frequency offset of 0.7 kHz, 0.2 % of the carrier spacing, whose
+# leakage between carriers is near -47 dB, while the phase left after the long training symbols
+# reaches 10 deg
+def test_slow_phase_drift_is_tracked_by_the_pilots(source):
+    length = pa_evm.frame_length(SYMBOLS)
+    drift = np.radians(10.0) * np.arange(FRAMES * length) / length
+    result = pa_evm.measure(source["samples"] * np.exp(1j * drift), source)
+    assert decibels(result["standard"]) < -42
+    assert decibels(result["fit"]) > -22
+
+
+def with_error(source, error):
+    carriers = source["carriers"].copy()
+    carriers[..., pa_evm.DATA_INDEX] += error
+    return pa_evm.frame_samples(carriers)
+
+
+# an error inside half the point spacing on both axes is decided to the sent point
+@pytest.mark.parametrize("size", [0.6, -0.9])
+def test_error_inside_half_the_spacing_gives_its_size(source, size):
+    error = size * pa_evm.NORM[source["modulation"]] * cmath.exp(0.5j)
+    result = pa_evm.measure(with_error(source, error), source)
+    assert result["standard"] == pytest.approx(abs(error), rel=1e-9)
+
+
+# 1.3 times the half spacing moves every point to its neighbour, which leaves 0.7 of it, except on
+# the outer column where the error points outwards and the point stays
+@pytest.mark.parametrize("sign", [1, -1])
+def test_error_beyond_half_the_spacing_is_decided_to_the_neighbour(source, sign):
+    modulation = source["modulation"]
+    norm = pa_evm.NORM[modulation]
+    error = sign * 1.3 * norm
+    edge = max(pa_evm.AXIS_LEVELS[modulation].values())
+    levels = axis_levels(source["carriers"][..., pa_evm.DATA_INDEX], modulation)
+    outer = levels == sign * edge
+    expected = math.sqrt(np.mean(np.where(outer, 1.3 ** 2, 0.7 ** 2))) * norm
+    result = pa_evm.measure(with_error(source, error), source)
+    assert result["standard"] == pytest.approx(expected, rel=1e-9)
+    assert result["standard"] < 0.75 * abs(error)
+
+
+@pytest.mark.parametrize("modulation", MODULATIONS)
+def test_decision_is_the_nearest_point(modulation):
+    patterns = np.array(list(itertools.product([0, 1], repeat=pa_evm.bits_per_carrier(modulation))))
+    points = pa_evm.qam(patterns, modulation)
+    rng = np.random.default_rng(3)
+    received = rng.normal(scale=0.8, size=500) + 1j * rng.normal(scale=0.8, size=500)
+    nearest = points[np.argmin(np.abs(received[:, None] - points), axis=1)]
+    assert np.allclose(pa_evm.decide(received, modulation), nearest, atol=1e-12)
+
+
+# constellations
+
+@pytest.mark.parametrize("modulation, count, norm",
+                         [("16qam", 16, 1 / math.sqrt(10)), ("64qam", 64, 1 / math.sqrt(42))])
+def test_constellation_has_distinct_points_unit_power_and_gray_neighbours(modulation, count, norm):
+    patterns = np.array(list(itertools.product([0, 1], repeat=pa_evm.bits_per_carrier(modulation))))
+    points = pa_evm.qam(patterns, modulation)
+    assert len(points) == count
+    assert len(set(np.round(points, 9))) == count
+    assert np.mean(np.abs(points) ** 2) == pytest.approx(1.0, rel=1e-12)
+    neighbours = 0
+    for first, second in itertools.combinations(range(count), 2):
+        if abs(points[first] - points[second]) == pytest.approx(2 * norm):
+            neighbours += 1
+            assert np.sum(patterns[first] != patterns[second]) == 1
+    side = int(math.sqrt(count))
+    assert neighbours == 2 * side * (side - 1)
+
+
+def test_64qam_points_of_the_standard():
+    bits = [[0, 0, 0, 0, 0, 0], [1, 0, 0, 0, 1, 1], [0, 1, 0, 1, 1, 0], [1, 1, 1, 1, 0, 1], [0, 0, 1, 1, 0, 0]]
+    expected = np.array([-7 - 7j, 7 - 3j, -1 + 1j, 3 + 5j, -5 + 7j]) / math.sqrt(42)
+    assert np.allclose(pa_evm.qam(np.array(bits), "64qam"), expected, atol=1e-12)
+
+
+def test_16qam_points_of_the_standard():
+    bits = [[0, 0, 0, 0], [1, 0, 0, 1], [1, 1, 1, 0]]
+    expected = np.array([-3 - 3j, 3 - 1j, 1 + 3j]) / math.sqrt(10)
+    assert np.allclose(pa_evm.qam(np.array(bits), "16qam"), expected, atol=1e-12)
+
+
+# training symbols
+
+def test_short_training_repeats_every_16_samples_at_20_mhz():
+    short = pa_evm.preamble()[:pa_evm.SHORT_LENGTH]
+    assert pa_evm.SHORT_LENGTH == 1280
+    assert np.allclose(short[128:], short[:-128], atol=1e-12)
+    assert not np.allclose(short[64:], short[:-64], atol=1e-3)
+    spectrum = np.fft.fft(short[:pa_evm.POINTS])
+    filled = np.flatnonzero(np.abs(spectrum) > 1e-9)
+    assert sorted((filled + 26) % pa_evm.POINTS - 26) == [-24, -20, -16, -12, -8, -4, 4, 8, 12, 16, 20, 24]
+    assert np.mean(np.abs(short) ** 2) == pytest.approx(1.0, rel=1e-12)
+
+
+def test_long_training_holds_the_sequence_of_the_standard():
+    long = pa_evm.preamble()[pa_evm.SHORT_LENGTH:]
+    assert long.size == 1280 and pa_evm.LONG_PREFIX == 256
+    body = long[256:768]
+    assert np.allclose(long[768:], body, atol=1e-12)
+    assert np.allclose(long[:256], body[-256:], atol=1e-12)
+    values = np.fft.fft(body)[pa_evm.CARRIERS % pa_evm.POINTS] / pa_evm.SCALE
+    assert np.allclose(values.imag, 0, atol=1e-12)
+    assert np.allclose(values.real[:4], [1, 1, -1, -1]) and np.allclose(values.real[-4:], [1, 1, 1, 1])
+    assert np.allclose(values.real[26:31], [0, 1, -1, -1, 1])
+    assert np.allclose(np.abs(values.real[pa_evm.USED + 26]), 1)
+    assert np.mean(np.abs(long) ** 2) == pytest.approx(1.0, rel=1e-12)
+
+
+# the first samples at 20 MHz of the worked example of IEEE 802.11a, Annex G, before windowing,
+# where the IFFT is scaled by 1/64
+def test_training_samples_match_the_worked_example_of_the_standard():
+    preamble = pa_evm.preamble() * math.sqrt(52) / 64
+    short = [0.046 + 0.046j, -0.132 + 0.002j, -0.013 - 0.079j, 0.143 - 0.013j, 0.092 + 0.000j]
+    long = [0.156 + 0.000j, -0.005 - 0.120j, 0.040 - 0.111j, 0.097 + 0.083j]
+    start = pa_evm.SHORT_LENGTH + pa_evm.LONG_PREFIX
+    for samples, expected in ((preamble[0:40:8], short), (preamble[start:start + 32:8], long)):
+        assert np.allclose(samples.real, np.real(expected), rtol=0, atol=5.01e-4)
+        assert np.allclose(samples.imag, np.imag(expected), rtol=0, atol=5.01e-4)
+
+
+# source
+
+def test_frame_is_preamble_then_data_symbols_on_the_used_carriers(source):
+    framed = source["samples"].reshape(FRAMES, pa_evm.frame_length(SYMBOLS))
+    assert pa_evm.frame_length(16) == 12800 and pa_evm.FRAMES * pa_evm.frame_length(pa_evm.DATA_SYMBOLS) == 256000
+    assert np.array_equal(framed[0, :pa_evm.PREAMBLE_LENGTH], framed[1, :pa_evm.PREAMBLE_LENGTH])
+    symbols = framed[:, pa_evm.PREAMBLE_LENGTH:].reshape(FRAMES, SYMBOLS, pa_evm.SYMBOL_LENGTH)
+    assert np.array_equal(symbols[..., :128], symbols[..., -128:])
+    spectrum = np.fft.fft(symbols[..., 128:], axis=-1)
+    filled = np.flatnonzero(np.max(np.abs(spectrum), axis=(0, 1)) > 1e-9 * np.max(np.abs(spectrum)))
+    assert np.array_equal(filled, np.sort(pa_evm.USED % pa_evm.POINTS))
+    assert np.allclose(spectrum[..., pa_evm.USED % pa_evm.POINTS] / pa_evm.SCALE, source["carriers"], atol=1e-12)
+
+
+def test_pilots_follow_the_polarity_sequence_from_p1_in_every_frame(source):
+    # p0 to p16 of the pilot polarity sequence of IEEE 802.11a, section 17.3.5.9
+    start = [1, 1, 1, 1, -1, -1, -1, 1, -1, -1, -1, -1, 1, 1, -1, 1, -1]
+    assert np.array_equal(pa_evm.pilot_polarity(17), start)
+    pilots = source["carriers"][..., pa_evm.PILOT_INDEX]
+    for frame in range(FRAMES):
+        assert np.array_equal(pilots[frame], np.outer(start[1:SYMBOLS + 1], [1, 1, 1, -1]))
+
+
+def test_data_decodes_back_exactly(source):
+    modulation = source["modulation"]
+    patterns = np.array(list(itertools.product([0, 1], repeat=pa_evm.bits_per_carrier(modulation))))
+    points = pa_evm.qam(patterns, modulation)
+    training, data = pa_evm.demodulate(source["samples"], FRAMES, SYMBOLS)
+    received = pa_evm.equalize(training, data)
+    nearest = np.argmin(np.abs(received[..., None] - points), axis=-1)
+    assert np.array_equal(patterns[nearest], source["bits"])
+
+
+def test_source_is_fixed_by_its_seed():
+    first = pa_evm.ofdm_source(1, 2, seed=1)["samples"]
+    assert np.array_equal(first, pa_evm.ofdm_source(1, 2, seed=1)["samples"])
+    assert not np.allclose(first, pa_evm.ofdm_source(1, 2, seed=2)["samples"])
+
+
+def test_envelope_of_known_samples_with_and_without_offset():
+    magnitude = np.array([0.0, 0.5, 1.0, 1.5, 2.0])
+    angle_deg = np.array([0.0, 120.0, -45.0, -170.0, 60.0])
     samples = magnitude * np.exp(1j * np.radians(angle_deg))
     rms = math.sqrt(np.mean(magnitude ** 2))
     clip_db = 20 * math.log10(1.6 / rms)
@@ -89,71 +251,81 @@ def test_envelope_levels_and_phase_of_known_samples():
     assert venv == pytest.approx(1.1 * np.minimum(magnitude / 1.6, 1.0), abs=1e-12)
     assert phase_deg == pytest.approx(angle_deg, abs=1e-9)
     assert levels["rms_v"] == pytest.approx(1.1 * rms / 1.6, rel=1e-12)
-    assert levels["clip_v"] == 1.1
     assert levels["clipped_fraction"] == pytest.approx(0.2)
-    assert levels["below_0p5_fraction"] == pytest.approx(0.2)
+    assert levels["below_0p5_fraction"] == pytest.approx(0.4)
+    shifted, _, _ = pa_evm.envelope(samples, clip_db, 0.3)
+    assert shifted == pytest.approx([0.3, 0.55, 0.8, 1.05, 1.1], abs=1e-12)
 
 
-# source
+# affine search
 
-def test_source_fills_exactly_the_used_bins(source):
-    frames = source["samples"].reshape(SYMBOLS, pa_evm.SYMBOL_LENGTH)
-    spectrum = np.fft.fft(frames[:, pa_evm.PREFIX:], axis=1)
-    filled = np.flatnonzero(np.max(np.abs(spectrum), axis=0) > 1e-9 * np.max(np.abs(spectrum)))
-    expected = np.sort(pa_evm.USED % pa_evm.POINTS)
-    assert len(filled) == 52
-    assert np.array_equal(filled, expected)
-    assert len(pa_evm.DATA_INDEX) == 48
-    assert np.array_equal(np.sort(pa_evm.USED[pa_evm.PILOT_INDEX]), [-21, -7, 7, 21])
+def test_best_offset_is_the_lower_figure_in_either_order():
+    assert pa_evm.best_of([(0.1, -20.0), (0.3, -25.0)]) == (0.3, -25.0)
+    assert pa_evm.best_of([(0.3, -25.0), (0.1, -20.0)]) == (0.3, -25.0)
+    assert pa_evm.best_of([(0.0, 0.02), (0.2, 0.05)]) == (0.0, 0.02)
+    assert pa_evm.best_of([(0.2, 0.05), (0.0, 0.02)]) == (0.0, 0.02)
 
 
-def test_prefix_is_the_tail_of_its_symbol(source):
-    frames = source["samples"].reshape(SYMBOLS, pa_evm.SYMBOL_LENGTH)
-    assert pa_evm.PREFIX == 128 and pa_evm.SYMBOL_LENGTH == 640
-    assert np.array_equal(frames[:, :128], frames[:, -128:])
-    assert not np.allclose(frames[:, :128], frames[:, 128:256])
+# after six evaluations the bracket is 0.4 * 0.618^5 = 0.036 V wide
+@pytest.mark.parametrize("lowest", [0.07, 0.33])
+def test_golden_search_finds_a_minimum_on_either_side(lowest):
+    calls = []
+
+    def figure(offset_v):
+        calls.append(offset_v)
+        return (offset_v - lowest) ** 2
+
+    evaluated = pa_evm.golden_search(figure, 0.0, 0.4, 6)
+    assert [x for x, _ in evaluated] == calls and len(calls) == 6
+    best, _ = pa_evm.best_of(evaluated)
+    assert best == pytest.approx(lowest, abs=0.018)
 
 
-def test_constellation_has_unit_power_and_gray_neighbours(source):
-    patterns = np.array(list(itertools.product([0, 1], repeat=4)))
-    points = pa_evm.qam16(patterns)
-    assert np.mean(np.abs(points) ** 2) == pytest.approx(1.0, rel=1e-12)
-    assert len(set(np.round(points, 9))) == 16
-    for first, second in itertools.combinations(range(16), 2):
-        if abs(points[first] - points[second]) == pytest.approx(2 / math.sqrt(10)):
-            assert np.sum(patterns[first] != patterns[second]) == 1
-    data = source["carriers"][:, pa_evm.DATA_INDEX]
-    assert np.mean(np.abs(data) ** 2) == pytest.approx(1.0, abs=0.03)
+# refusals
+
+@pytest.mark.parametrize("cut", [1, -1])
+def test_short_or_long_stream_is_refused(source, cut):
+    samples = source["samples"][:-1] if cut > 0 else np.concatenate([source["samples"], [0]])
+    with pytest.raises(pa_evm.EvmError, match="samples where"):
+        pa_evm.demodulate(samples, FRAMES, SYMBOLS)
 
 
-def test_pilots_follow_the_polarity_sequence(source):
-    # the first 16 values of the 802.11a pilot polarity sequence (IEEE 802.11, OFDM PHY)
-    start = [1, 1, 1, 1, -1, -1, -1, 1, -1, -1, -1, -1, 1, 1, -1, 1]
-    assert np.array_equal(pa_evm.pilot_polarity(16), start)
-    pilots = source["carriers"][:, pa_evm.PILOT_INDEX]
-    assert np.array_equal(pilots[:16], np.outer(start, pa_evm.PILOT_BASE))
+def test_garbled_stream_is_refused(source):
+    samples = source["samples"].copy()
+    samples[pa_evm.PREAMBLE_LENGTH + 5] = np.nan
+    with pytest.raises(pa_evm.EvmError, match="nan"):
+        pa_evm.measure(samples, source)
+    with pytest.raises(pa_evm.EvmError, match="without signal"):
+        pa_evm.measure(np.zeros_like(source["samples"]), source)
 
 
-def test_data_decodes_back_exactly_from_the_unclipped_signal(source):
-    patterns = np.array(list(itertools.product([0, 1], repeat=4)))
-    points = pa_evm.qam16(patterns)
-    received = pa_evm.demodulate(source["samples"], SYMBOLS)[:, pa_evm.DATA_INDEX]
-    nearest = np.argmin(np.abs(received[..., None] - points), axis=-1)
-    assert np.array_equal(patterns[nearest], source["bits"])
-    assert np.max(np.abs(received - source["carriers"][:, pa_evm.DATA_INDEX])) < 1e-12
+@pytest.mark.parametrize("keywords", [dict(frames=0), dict(data_symbols=0), dict(frames=1.5), dict(data_symbols=True),
+                                      dict(modulation="256qam"), dict(jobs=0), dict(affine_runs=1),
+                                      dict(clip_db=float("nan"))])
+def test_bad_settings_are_refused(tmp_path, keywords):
+    with pytest.raises(pa_evm.EvmError):
+        pa_evm.evm_figures(os.path.join(CASES, "evm_made_up.txt"), str(tmp_path), **keywords)
 
 
-def test_source_is_fixed_by_its_seed():
-    first = pa_evm.ofdm_source(4, seed=1)["samples"]
-    assert np.array_equal(first, pa_evm.ofdm_source(4, seed=1)["samples"])
-    assert not np.allclose(first, pa_evm.ofdm_source(4, seed=2)["samples"])
+@pytest.mark.parametrize("table", ["evm_missing.txt", "evm_garbled.txt"])
+def test_missing_or_garbled_table_is_refused(tmp_path, table):
+    path = os.path.join(CASES, table)
+    with pytest.raises(ModelError):
+        pa_evm.evm_figures(path, str(tmp_path / "direct"), frames=1, data_symbols=1)
+    result = subprocess.run(
+        [sys.executable, os.path.join(TOOLS, "pa_evm.py"), path, "--out", str(tmp_path / "command"),
+         "--frames", "1", "--data-symbols", "1"],
+        capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "evm_db" not in result.stdout
+    assert table in result.stderr
 
 
 # term tables
 
 def test_term_tables_hold_one_impairment_each(tmp_path):
     paths = pa_evm.term_tables(os.path.join(CASES, "evm_made_up.txt"), str(tmp_path))
-    measured = read_table(paths["full"])
+    measured = pa_evm.read_table(paths["full"])
     line = measured["amplitude"][-1] * measured["vdd"] / measured["vdd"][-1]
     flat = np.full(len(line), measured["phase_deg"][-1])
     expected = {
@@ -164,116 +336,12 @@ def test_term_tables_hold_one_impairment_each(tmp_path):
     }
     assert measured["envelope_delay_s"] == pytest.approx(400e-12)
     for term, (amplitude, phase_deg, delay_s) in expected.items():
-        table = read_table(paths[term])
-        assert table["vdd"] == pytest.approx(measured["vdd"], abs=1e-9), term
+        table = pa_evm.read_table(paths[term])
         assert table["amplitude"] == pytest.approx(amplitude, abs=1e-6), term
         assert table["phase_deg"] == pytest.approx(phase_deg, abs=1e-6), term
         assert table["envelope_delay_s"] == pytest.approx(delay_s, abs=1e-18), term
         assert np.array_equal(table["supply_a"], measured["supply_a"]), term
 
-
-def test_ideal_line_of_a_table_above_zero_starts_at_zero(tmp_path):
-    table_path = str(tmp_path / "above_zero.txt")
-    write_table(table_path, [0.3, 0.7, 1.1], [0.2, 0.5, 0.8], [-70.0, -60.0, -55.0], [0.003, 0.006, 0.011], 0.0, 0.0)
-    paths = pa_evm.term_tables(table_path, str(tmp_path))
-    ideal = read_table(paths["clip"])
-    assert ideal["vdd"] == pytest.approx([0.0, 0.3, 0.7, 1.1], abs=1e-9)
-    assert ideal["amplitude"] == pytest.approx(0.8 * np.array([0.0, 0.3, 0.7, 1.1]) / 1.1, abs=1e-6)
-    measured = read_table(paths["am"])
-    assert measured["amplitude"] == pytest.approx([0.2, 0.2, 0.5, 0.8], abs=1e-6)
-    assert np.array_equal(measured["supply_a"], [0.003, 0.003, 0.006, 0.011])
-
-
-# through the model in Icarus
-
-def clip_only_figure(clip_db, symbols):
-    """EVM and fitted gain of the clipped baseband, demodulated directly."""
-    source = pa_evm.ofdm_source(symbols)
-    samples = source["samples"]
-    clip = math.sqrt(np.mean(np.abs(samples) ** 2)) * 10 ** (clip_db / 20)
-    clipped = samples * np.minimum(1.0, clip / np.maximum(np.abs(samples), 1e-300))
-    value, gain = pa_evm.evm(pa_evm.demodulate(clipped, symbols), source["carriers"])
-    return 20 * math.log10(value), gain / clip
-
-
-# a 6 dB clip, so that a run of 8 symbols holds enough clipped samples to give a figure
-LINE_SYMBOLS = 8
-LINE_CLIP_DB = 6.0
-
-
-def line_table(path, full_scale, phase_deg):
-    vdd = np.round(np.arange(12) * 0.1, 2)
-    write_table(path, vdd, full_scale * vdd / 1.1, np.full(12, phase_deg), 0.01 * vdd / 1.1, 0.0, 0.0)
-
-
-@pytest.fixture(scope="module")
-def line_figures(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("evm_line")
-    ideal = str(folder / "ideal.txt")
-    half = str(folder / "half.txt")
-    line_table(ideal, 0.9, 0.0)
-    line_table(half, 0.45, 30.0)
-    return (pa_evm.evm_figures(ideal, str(folder / "ideal"), symbols=LINE_SYMBOLS, clip_db=LINE_CLIP_DB),
-            pa_evm.evm_figures(half, str(folder / "half"), symbols=LINE_SYMBOLS, clip_db=LINE_CLIP_DB))
-
-
-TERM_NAMES = ("evm_db", "evm_am_db", "evm_pm_db", "evm_delay_db", "evm_clip_db")
-
-
-def test_ideal_table_gives_the_clip_only_figure(line_figures):
-    ideal, _ = line_figures
-    expected, gain = clip_only_figure(LINE_CLIP_DB, LINE_SYMBOLS)
-    assert -40 < expected < -20
-    for name in TERM_NAMES:
-        assert ideal[name] == pytest.approx(expected, abs=0.1), name
-    assert ideal["gain_v"] == pytest.approx(0.9 * abs(gain), rel=1e-3)
-    assert ideal["gain_phase_deg"] == pytest.approx(0.0, abs=0.05)
-    assert ideal["symbols"] == LINE_SYMBOLS and ideal["clip_db"] == LINE_CLIP_DB
-    assert ideal["rms_v"] == pytest.approx(1.1 * 10 ** (-LINE_CLIP_DB / 20), rel=1e-9)
-    assert 0.01 < ideal["clipped_fraction"] < 0.03
-    assert 0.5 < ideal["below_0p5_fraction"] < 0.6
-
-
-def test_half_amplitude_and_constant_phase_are_taken_out(line_figures):
-    ideal, half = line_figures
-    for name in TERM_NAMES:
-        assert half[name] == pytest.approx(ideal[name], abs=0.1), name
-    assert half["gain_v"] == pytest.approx(0.5 * ideal["gain_v"], rel=1e-3)
-    assert half["gain_phase_deg"] == pytest.approx(30.0, abs=0.05)
-
-
-def test_command_prints_every_figure(tmp_path):
-    result = subprocess.run(
-        [sys.executable, os.path.join(TOOLS, "pa_evm.py"), os.path.join(CASES, "evm_made_up.txt"),
-         "--out", str(tmp_path), "--symbols", "2", "--clip-db", "9"],
-        capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    printed = dict(line.split(" = ") for line in result.stdout.splitlines() if not line.startswith("#"))
-    assert list(printed) == [name for name, _ in pa_evm.PRINTED]
-    assert printed["symbols"] == "2" and float(printed["clip_db"]) == 9.0
-    assert float(printed["evm_db"]) < 0
-
-
-# refusals
-
-@pytest.mark.parametrize("table", [os.path.join(CASES, "evm_missing.txt"), os.path.join(CASES, "evm_garbled.txt")])
-def test_missing_or_garbled_table_is_refused(tmp_path, table):
-    with pytest.raises(ModelError):
-        pa_evm.evm_figures(table, str(tmp_path / "direct"), symbols=2)
-    result = subprocess.run(
-        [sys.executable, os.path.join(TOOLS, "pa_evm.py"), table, "--out", str(tmp_path / "command"), "--symbols", "2"],
-        capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "evm_db" not in result.stdout
-    assert os.path.basename(table) in result.stderr
-
-
-def test_bad_symbol_count_is_refused(tmp_path):
-    with pytest.raises(ModelError):
-        pa_evm.evm_figures(os.path.join(CASES, "evm_made_up.txt"), str(tmp_path), symbols=0)
-
-
-# static predistortion from the table
 
 def test_predistortion_inverts_a_known_table(tmp_path):
     path = str(tmp_path / "bent.txt")
@@ -284,29 +352,103 @@ def test_predistortion_inverts_a_known_table(tmp_path):
     assert turned == pytest.approx([17.5, 30.0, -5.0])
 
 
+# through the model in Icarus, on one frame of four data symbols
+
+RUN_FRAMES = 1
+RUN_SYMBOLS = 4
+RUN_CLIP_DB = 6.0
+
+
+def clip_only(modulation, frames=RUN_FRAMES, data_symbols=RUN_SYMBOLS, clip_db=RUN_CLIP_DB):
+    """Standard and fitted EVM in dB of the clipped baseband, received directly, and its gain per volt of clip."""
+    source = pa_evm.ofdm_source(frames, data_symbols, modulation)
+    samples = source["samples"]
+    clip = math.sqrt(np.mean(np.abs(samples) ** 2)) * 10 ** (clip_db / 20)
+    clipped = samples * np.minimum(1.0, clip / np.maximum(np.abs(samples), 1e-300))
+    result = pa_evm.measure(clipped, source)
+    return decibels(result["standard"]), decibels(result["fit"]), result["gain"] / clip
+
+
+def write_line(path, full_scale, phase_deg):
+    vdd = np.round(np.arange(12) * 0.1, 2)
+    write_table(path, vdd, full_scale * vdd / 1.1, np.full(12, phase_deg), 0.01 * vdd / 1.1, 0.0, 0.0)
+
+
+@pytest.fixture(scope="module")
+def line_figures(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("evm_line")
+    path = str(folder / "line.txt")
+    write_line(path, 0.45, 30.0)
+    return path, pa_evm.evm_figures(path, str(folder / "run"), frames=RUN_FRAMES, data_symbols=RUN_SYMBOLS,
+                                    clip_db=RUN_CLIP_DB)
+
+
+TERM_NAMES = ("evm_db", "evm_am_db", "evm_pm_db", "evm_delay_db", "evm_clip_db", "evm_predistorted_db", "evm_affine_db")
+
+
+def test_straight_table_gives_the_clip_only_figure(line_figures):
+    _, figures = line_figures
+    standard, fit, gain = clip_only("16qam")
+    assert -40 < standard < -20
+    for name in TERM_NAMES:
+        assert figures[name] == pytest.approx(standard, abs=0.05), name
+    assert figures["evm_fit_db"] == pytest.approx(fit, abs=0.05)
+    assert figures["affine_offset_v"] == 0.0
+    assert figures["gain_v"] == pytest.approx(0.45 * abs(gain), rel=1e-3)
+    assert figures["gain_phase_deg"] == pytest.approx(30.0, abs=0.05)
+    assert figures["frames"] == RUN_FRAMES and figures["data_symbols"] == RUN_SYMBOLS
+    assert figures["modulation"] == "16qam" and figures["clip_db"] == RUN_CLIP_DB
+    assert figures["rms_v"] == pytest.approx(1.1 * 10 ** (-RUN_CLIP_DB / 20), rel=1e-9)
+    assert 0.005 < figures["clipped_fraction"] < 0.03
+
+
+def test_runs_at_once_give_the_same_figures(line_figures, tmp_path):
+    path, alone = line_figures
+    together = pa_evm.evm_figures(path, str(tmp_path), frames=RUN_FRAMES, data_symbols=RUN_SYMBOLS,
+                                  clip_db=RUN_CLIP_DB, jobs=2)
+    assert together == alone
+
+
+# A line from 0.25 V is straight behind the map from V0 = 0.25 V, which the search must find to
+# within its final bracket, and the plain map loses every envelope below it. The 0.1 mV at 0.25 V
+# keeps the amplitude rising for the predistortion.
+def test_affine_search_finds_the_knee_of_a_line(tmp_path):
+    path = str(tmp_path / "knee.txt")
+    vdd = np.concatenate([[0.0, 0.25], np.round(np.arange(3, 12) * 0.1, 2)])
+    amplitude = np.concatenate([[0.0], 1e-4 + 0.9 * (vdd[1:] - 0.25) / 0.85])
+    write_table(path, vdd, amplitude, np.zeros(len(vdd)), 0.01 * vdd, 0.0, 0.0)
+    figures = pa_evm.evm_figures(path, str(tmp_path / "run"), frames=RUN_FRAMES, data_symbols=RUN_SYMBOLS,
+                                 clip_db=RUN_CLIP_DB)
+    standard, _, _ = clip_only("16qam")
+    assert figures["affine_offset_v"] == pytest.approx(0.25, abs=0.02)
+    assert figures["evm_db"] > standard + 10
+    assert figures["evm_affine_db"] < figures["evm_db"] - 8
+    assert figures["evm_clip_db"] == pytest.approx(standard, abs=0.05)
+
+
 def test_predistortion_of_a_bent_table_gives_the_clip_only_figure(tmp_path):
     vdd = np.round(np.arange(12) * 0.1, 2)
     path = str(tmp_path / "bent.txt")
     write_table(path, vdd, 0.05 + 0.85 * (vdd / 1.1) ** 1.5, -80.0 + 40.0 * (1.1 - vdd) ** 2, 0.01 * vdd, 0.0, 0.0)
-    figures = pa_evm.evm_figures(path, str(tmp_path / "run"), symbols=LINE_SYMBOLS, clip_db=LINE_CLIP_DB)
-    expected, _ = clip_only_figure(LINE_CLIP_DB, LINE_SYMBOLS)
-    assert figures["evm_db"] > expected + 5
-    assert figures["evm_predistorted_db"] == pytest.approx(expected, abs=0.1)
+    figures = pa_evm.evm_figures(path, str(tmp_path / "run"), frames=RUN_FRAMES, data_symbols=RUN_SYMBOLS,
+                                 clip_db=RUN_CLIP_DB, affine_runs=2)
+    standard, _, _ = clip_only("16qam")
+    assert figures["evm_db"] > standard + 5
+    assert figures["evm_predistorted_db"] == pytest.approx(standard, abs=0.05)
 
 
-def test_predistortion_refuses_an_amplitude_that_folds_back(tmp_path):
-    path = str(tmp_path / "folded.txt")
-    write_table(path, [0.0, 0.5, 1.1], [0.1, 0.5, 0.4], [0.0, 0.0, 0.0], [0.0, 0.01, 0.02], 0.0, 0.0)
-    with pytest.raises(pa_evm.EvmError, match="does not rise strictly"):
-        pa_evm.predistorted(path, np.array([0.5]), np.array([0.0]))
-
-
-def test_runs_at_once_give_the_same_figures(line_figures, tmp_path):
-    ideal, _ = line_figures
-    path = str(tmp_path / "ideal.txt")
-    line_table(path, 0.9, 0.0)
-    together = pa_evm.evm_figures(path, str(tmp_path / "run"), symbols=LINE_SYMBOLS, clip_db=LINE_CLIP_DB, jobs=3)
-    for name in TERM_NAMES + ("evm_predistorted_db",):
-        assert together[name] == ideal[name], name
-    with pytest.raises(pa_evm.EvmError, match="jobs"):
-        pa_evm.evm_figures(path, str(tmp_path / "bad"), symbols=LINE_SYMBOLS, jobs=0)
+def test_command_prints_every_figure_for_64qam(tmp_path):
+    path = str(tmp_path / "line.txt")
+    write_line(path, 0.9, 0.0)
+    result = subprocess.run(
+        [sys.executable, os.path.join(TOOLS, "pa_evm.py"), path, "--out", str(tmp_path / "run"),
+         "--modulation", "64qam", "--frames", "1", "--data-symbols", "2", "--jobs", "1"],
+        capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines() if not line.startswith("#"))
+    assert list(printed) == [name for name, _ in pa_evm.PRINTED]
+    assert printed["modulation"] == "64qam"
+    assert printed["frames"] == "1" and printed["data_symbols"] == "2"
+    standard, fit, _ = clip_only("64qam", data_symbols=2)
+    assert float(printed["evm_db"]) == pytest.approx(standard, abs=0.005)
+    assert float(printed["evm_fit_db"]) == pytest.approx(fit, abs=0.005)

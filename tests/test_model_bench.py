@@ -116,7 +116,8 @@ def test_held_repeats_each_point():
 
 def test_bench_figures_from_known_transients(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "simulate", lambda header, netlist, folder, jobs: fake_results())
-    monkeypatch.setattr(bench, "EVM_SYMBOLS", 2)
+    monkeypatch.setattr(bench, "EVM_FRAMES", 1)
+    monkeypatch.setattr(bench, "EVM_DATA_SYMBOLS", 2)
     header, netlist = inputs(tmp_path)
     figures = bench.bench(str(tmp_path), header, netlist, 1)
 
@@ -166,7 +167,8 @@ def test_the_larger_phase_error_is_reported_in_either_order(tmp_path, monkeypatc
             results[name] = (shifted_data, path)
         return results
 
-    monkeypatch.setattr(bench, "EVM_SYMBOLS", 2)
+    monkeypatch.setattr(bench, "EVM_FRAMES", 1)
+    monkeypatch.setattr(bench, "EVM_DATA_SYMBOLS", 2)
     header, netlist = inputs(tmp_path)
     for order in ((0.6, -0.9), (-0.9, 0.6)):
         monkeypatch.setattr(bench, "simulate", lambda *arguments, order=order: shifted(order))
@@ -183,7 +185,8 @@ def test_the_larger_amplitude_error_is_reported_in_either_order(tmp_path, monkey
             results[name] = (dict(data, rfout=factor * data["rfout"]), path)
         return results
 
-    monkeypatch.setattr(bench, "EVM_SYMBOLS", 2)
+    monkeypatch.setattr(bench, "EVM_FRAMES", 1)
+    monkeypatch.setattr(bench, "EVM_DATA_SYMBOLS", 2)
     header, netlist = inputs(tmp_path)
     for order, volts in (((1.02, 0.95), 1.05), ((0.95, 1.02), 0.55)):
         monkeypatch.setattr(bench, "simulate", lambda *arguments, order=order: scaled(order))

@@ -61,7 +61,12 @@ DRIVE_EDGE_S = 30e-12
 DRIVE_HIGH_S = 162.3e-12
 
 MODEL_PERIOD_S = 10e-9
-EVM_SYMBOLS = 200
+EVM_FRAMES = 20
+EVM_DATA_SYMBOLS = 16
+
+# the EVM's twelve model runs of 256,000 samples take about 21 CPU seconds each in Icarus and 4 in
+# Verilator, whose output equals that of Icarus (tests/test_model.py)
+SIMULATOR = "verilator"
 
 KIT_OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
@@ -257,7 +262,7 @@ def held(points, repeats=2):
 def model_response(table, points, workdir):
     """Amplitude, phase and supply current of the model at each point, held until the delay has passed."""
     venv, phase = held(points)
-    output, current = run_model(table, venv, phase, MODEL_PERIOD_S, workdir, with_supply=True)
+    output, current = run_model(table, venv, phase, MODEL_PERIOD_S, workdir, with_supply=True, simulator=SIMULATOR)
     return np.abs(output[1::2]), np.degrees(np.angle(output[1::2])), current[1::2]
 
 
@@ -374,9 +379,10 @@ def bench(folder, header, netlist, jobs):
         "misalignment_ps": 1e12 * (delay - drive_delay),
     }
 
-    evm = evm_figures(table, os.path.join(folder, "evm"), symbols=EVM_SYMBOLS, jobs=jobs)
-    for name in ("evm_db", "evm_am_db", "evm_pm_db", "evm_delay_db", "evm_clip_db", "evm_predistorted_db", "rms_v",
-                 "clipped_fraction", "below_0p5_fraction", "clip_db"):
+    evm = evm_figures(table, os.path.join(folder, "evm"), frames=EVM_FRAMES, data_symbols=EVM_DATA_SYMBOLS, jobs=jobs,
+                      simulator=SIMULATOR)
+    for name in ("evm_db", "evm_fit_db", "evm_am_db", "evm_pm_db", "evm_delay_db", "evm_clip_db", "evm_predistorted_db",
+                 "evm_affine_db", "affine_offset_v", "rms_v", "clipped_fraction", "below_0p5_fraction", "clip_db"):
         figures[name] = evm[name]
 
     for volts, (advance, retard) in steps.items():

@@ -1,8 +1,12 @@
-"""Table files of the PA's real-number model, and runs of model/pa_model.sv in Icarus Verilog.
+"""Table files of the PA's real-number model, and runs of model/pa_model.sv in Icarus Verilog or Verilator.
 
-The reader refuses what the model refuses, and every failure of a run raises ModelError.
+The reader refuses what the model refuses, and every failure of a run raises ModelError. Each run
+takes its simulator from its simulator argument, else from the environment variable
+PA_MODEL_SIMULATOR (icarus or verilator), else Icarus.
 """
 
+import fcntl
+import hashlib
 import os
 import re
 import shutil
@@ -17,7 +21,24 @@ TOP = "pa_model_tb"
 MAX_POINTS = 64
 DELAY_LINES = ("envelope_delay_ps", "phase_delay_ps")
 
-# the forms that the model's %f and %d accept
+SIMULATORS = ("icarus", "verilator")
+SIMULATOR_VARIABLE = "PA_MODEL_SIMULATOR"
+BUILD_ROOT = os.path.join(ROOT, "build", "model_sim")
+PROGRAMS = {"icarus": f"{TOP}.vvp", "verilator": TOP}
+BUILD_JOBS = 2
+
+# never -march=native, which gcc 12.2 miscompiles on some hosts
+VERILATOR_FLAGS = ("--binary", "--timing", "-j", str(BUILD_JOBS), "--top-module", TOP, "-o", TOP, "--Mdir", ".")
+ICARUS_FLAGS = ("-g2012", "-s", TOP, "-o", PROGRAMS["icarus"])
+
+# make flags, a jobserver or compiler flags inherited from a caller would reach the C++ build
+INHERITED_BUILD_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "CXXFLAGS", "CPPFLAGS", "CFLAGS", "LDFLAGS",
+                             "OPT", "OPT_FAST", "OPT_SLOW", "OPT_GLOBAL")
+
+# the failure lines of vvp (FATAL, ERROR) and of a Verilator program ([0] %Fatal, %Error)
+FAILURE = re.compile(r"\s*(\[[^\]]*\]\s*)?(FATAL|ERROR|%Fatal|%Error)")
+
+# the number forms that the model accepts
 REAL = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 INTEGER = re.compile(r"[-+]?\d+")
 
@@ -158,46 +179,128 @@ def replace_file(path, write):
         raise
 
 
-def _tool(name):
+def choose_simulator(simulator=None):
+    """The simulator named, else the one in PA_MODEL_SIMULATOR, else icarus."""
+    where = "simulator"
+    if simulator is None:
+        simulator = os.environ.get(SIMULATOR_VARIABLE, "icarus")
+        where = SIMULATOR_VARIABLE
+    if simulator not in SIMULATORS:
+        raise ModelError(f"{where} is {simulator!r}; the model runs in {' or '.join(SIMULATORS)}")
+    return simulator
+
+
+def _tool(name, purpose="the model runs in Icarus Verilog (iverilog and vvp)"):
     found = shutil.which(name)
     if found is None:
-        raise ModelError(f"{name} is not on PATH; the model runs in Icarus Verilog (iverilog and vvp)")
+        raise ModelError(f"{name} is not on PATH; {purpose}")
     return found
 
 
-def compile_model(workdir):
-    """Compile the model and its testbench into workdir, unless a build newer than both sources is there."""
+def _build_command(simulator):
+    """The compile command, with sources and output relative to the build folder, and the tool's version."""
+    if simulator == "icarus":
+        tool = _tool("iverilog")
+        version_command = [tool, "-V"]
+        command = [tool, *ICARUS_FLAGS]
+    else:
+        purpose = "the model is built by verilator --binary, which runs make and c++"
+        tool = _tool("verilator", purpose)
+        _tool("make", purpose)
+        _tool("c++", purpose)
+        version_command = [tool, "--version"]
+        command = [tool, *VERILATOR_FLAGS]
+    result = subprocess.run(version_command, capture_output=True, text=True)
+    version = result.stdout.strip()
+    if result.returncode != 0 or not version:
+        raise ModelError(f"{' '.join(version_command)} gave no version (exit {result.returncode}):\n"
+                         f"{(result.stdout + result.stderr).strip()}")
+    return command, version
+
+
+def compile_model(workdir, simulator=None):
+    """Build the model and its testbench once for each simulator and state of the sources; return the program.
+
+    Builds are kept in BUILD_ROOT, in a folder named by a hash of the tool's version, the command and
+    the sources, and workdir is only made if missing. A build is made in a scratch folder from copies
+    of the hashed sources, under a lock file, and renamed into place only when complete, so threads
+    and processes can share it.
+    """
+    simulator = choose_simulator(simulator)
     os.makedirs(workdir, exist_ok=True)
-    program = os.path.join(workdir, f"{TOP}.vvp")
+    command, version = _build_command(simulator)
+
+    # sources
+    sources = {}
     for source in SOURCES:
-        if not os.path.isfile(source):
-            raise ModelError(f"{source}: no such source")
-    if os.path.isfile(program) and os.path.getmtime(program) >= max(os.path.getmtime(source) for source in SOURCES):
+        try:
+            with open(source, "rb") as handle:
+                sources[os.path.basename(source)] = handle.read()
+        except OSError:
+            raise ModelError(f"{source}: no such source") from None
+
+    key = hashlib.sha256()
+    for part in [simulator, version, *command[1:]]:
+        key.update(part.encode() + b"\0")
+    for name, content in sources.items():
+        key.update(name.encode() + b"\0" + content + b"\0")
+    folder = os.path.join(BUILD_ROOT, f"{simulator}-{key.hexdigest()[:16]}")
+    program = os.path.join(folder, PROGRAMS[simulator])
+    if os.path.isfile(program):
         return program
 
-    iverilog = _tool("iverilog")
-    partial = program + ".tmp"
-    result = subprocess.run([iverilog, "-g2012", "-s", TOP, "-o", partial, *SOURCES],
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not os.path.isfile(partial):
-        raise ModelError(f"iverilog could not compile the model (exit {result.returncode}):\n"
-                         f"{(result.stdout + result.stderr).strip()}")
-    os.replace(partial, program)
+    # one build at a time for each folder
+    os.makedirs(BUILD_ROOT, exist_ok=True)
+    with open(folder + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if os.path.isfile(program):
+            return program
+
+        partial = folder + ".partial"
+        shutil.rmtree(partial, ignore_errors=True)
+        try:
+            os.makedirs(partial)
+            for name, content in sources.items():
+                with open(os.path.join(partial, name), "wb") as handle:
+                    handle.write(content)
+            environment = {name: value for name, value in os.environ.items()
+                           if name not in INHERITED_BUILD_VARIABLES}
+            result = subprocess.run([*command, *sources], cwd=partial, env=environment,
+                                    capture_output=True, text=True)
+            log = result.stdout + result.stderr
+            with open(os.path.join(partial, "build.log"), "w") as handle:
+                handle.write(log)
+            if result.returncode != 0 or not os.path.isfile(os.path.join(partial, PROGRAMS[simulator])):
+                tool = os.path.basename(command[0])
+                raise ModelError(f"{tool} could not compile the model (exit {result.returncode}):\n"
+                                 + "\n".join(log.strip().splitlines()[-40:]))
+            os.rename(partial, folder)
+        except BaseException:
+            shutil.rmtree(partial, ignore_errors=True)
+            raise
     return program
 
 
-def simulate(program, plusargs):
+def simulate(program, plusargs, simulator=None):
     """Run a compiled testbench and return its log.
 
-    vvp of Icarus 13 exits with 1 after $fatal, and the log is searched for FATAL and ERROR lines as
-    well, so that a runtime that exits with 0 after a failure is caught too.
+    vvp of Icarus 13 and a Verilator program both exit with 1 after $fatal, and the log is searched
+    for their failure lines as well, so that a run that exits with 0 after a failure is caught too.
     """
-    vvp = _tool("vvp")
-    result = subprocess.run([vvp, "-n", program, *plusargs], capture_output=True, text=True)
+    simulator = choose_simulator(simulator)
+    if simulator == "icarus":
+        command = [_tool("vvp"), "-n", str(program)]
+    else:
+        if not (os.path.isfile(program) and os.access(program, os.X_OK)):
+            raise ModelError(f"{program}: no such program")
+        command = [str(program)]
+    result = subprocess.run([*command, *plusargs], capture_output=True, text=True)
     log = result.stdout + result.stderr
-    failures = [line for line in log.splitlines() if line.lstrip().startswith(("FATAL", "ERROR"))]
+    failures = [line for line in log.splitlines() if FAILURE.match(line)]
     if result.returncode != 0 or failures:
-        raise ModelError(f"vvp failed (exit {result.returncode}):\n" + "\n".join(failures or log.splitlines()[-20:]))
+        name = os.path.basename(command[0])
+        raise ModelError(f"{name} failed (exit {result.returncode}):\n"
+                         + "\n".join(failures or log.splitlines()[-20:]))
     return log
 
 
@@ -222,24 +325,26 @@ def _read_output(path, samples):
     return values, currents
 
 
-def run_stream(table_path, stimulus_path, period_s, workdir, samples):
+def run_stream(table_path, stimulus_path, period_s, workdir, samples, simulator=None):
     """Run the stream testbench on a stimulus file of samples lines; return the output and the current."""
+    simulator = choose_simulator(simulator)
     period_s = float(period_s)
     if not (np.isfinite(period_s) and period_s > 0):
         raise ModelError(f"period {period_s:g} s is not a period")
-    program = compile_model(workdir)
+    program = compile_model(workdir, simulator)
     output = os.path.join(workdir, "output.txt")
     if os.path.exists(output):
         os.remove(output)
-    with open(os.path.join(workdir, "vvp.log"), "w") as handle:
-        handle.write(simulate(program, [f"+table={os.path.abspath(table_path)}",
-                                        f"+stimulus={os.path.abspath(stimulus_path)}",
-                                        f"+output={os.path.abspath(output)}",
-                                        f"+period_ps={period_s * 1e12!r}"]))
+    log = simulate(program, [f"+table={os.path.abspath(table_path)}",
+                             f"+stimulus={os.path.abspath(stimulus_path)}",
+                             f"+output={os.path.abspath(output)}",
+                             f"+period_ps={period_s * 1e12!r}"], simulator)
+    with open(os.path.join(workdir, "simulation.log"), "w") as handle:
+        handle.write(log)
     return _read_output(output, samples)
 
 
-def run_model(table_path, venv, phase_deg, period_s, workdir, with_supply=False):
+def run_model(table_path, venv, phase_deg, period_s, workdir, with_supply=False, simulator=None):
     """Complex output (V peak) averaged over each sample period, one for each sample of venv and phase_deg.
 
     With with_supply, the supply current (A) averaged over each period is returned as well.
@@ -250,11 +355,12 @@ def run_model(table_path, venv, phase_deg, period_s, workdir, with_supply=False)
         raise ModelError("venv and phase_deg must be vectors of one length, with one sample or more")
     if not (np.all(np.isfinite(venv)) and np.all(np.isfinite(phase_deg))):
         raise ModelError("venv or phase_deg holds nan or inf")
+    simulator = choose_simulator(simulator)
 
     os.makedirs(workdir, exist_ok=True)
     stimulus = os.path.join(workdir, "stimulus.txt")
     with open(stimulus, "w") as handle:
         for sample in zip(venv, phase_deg):
             handle.write(f"{float(sample[0])!r} {float(sample[1])!r}\n")
-    output, current = run_stream(table_path, stimulus, period_s, workdir, len(venv))
+    output, current = run_stream(table_path, stimulus, period_s, workdir, len(venv), simulator)
     return (output, current) if with_supply else output

@@ -72,12 +72,17 @@ PRINTS = [
     ("envelope-path delay, step up (ps)", "model", "delay_up_ps", "{:.0f}"),
     ("envelope-path delay, step down (ps)", "model", "delay_down_ps", "{:.0f}"),
     ("envelope-path delay in the model, mean (ps)", "model", "delay_ps", "{:.0f}"),
+    ("phase-path delay in the model, mean of four steps (ps)", "model", "phase_delay_ps", "{:.0f}"),
+    ("amplitude behind phase, envelope step up (ps)", "model", "misalignment_up_ps", "{:.0f}"),
+    ("amplitude behind phase, envelope step down (ps)", "model", "misalignment_down_ps", "{:.0f}"),
+    ("EVM, known-data fit of one gain (dB)", "model", "evm_fit_db", "{:.1f}"),
     ("EVM, AM term (dB)", "model", "evm_am_db", "{:.1f}"),
     ("EVM, PM term (dB)", "model", "evm_pm_db", "{:.1f}"),
     ("EVM, delay term (dB)", "model", "evm_delay_db", "{:.1f}"),
     ("EVM, clipping alone (dB)", "model", "evm_clip_db", "{:.1f}"),
     ("EVM behind a static predistortion from the table (dB)", "model", "evm_predistorted_db", "{:.1f}"),
-    ("model bench CPU time (s)", "model", "cpu_s", "{:.0f}"),
+    ("EVM behind the best affine map of the envelope (dB)", "model", "evm_affine_db", "{:.1f}"),
+    ("offset of that map at zero envelope (V)", "model", "affine_offset_v", "{:.3f}"),
 ]
 
 

@@ -184,9 +184,10 @@ The table is read at time 0 from the file named by +table=FILE. It is written by
 (tools/model_bench.py) from whole-PA transients on the extracted core at the bench's own corner, on
 a grid from 0 to 1.1 V in 0.1 V steps, and its delay is the mean delay of the output amplitude
 behind a VENV step up and down between 0.5 and 1.0 V. Any malformed table stops the model with
-$fatal. The model runs in Icarus Verilog 13 (`iverilog -g2012`). Verilator 5.046 builds it but
-stops while reading the table, because its $sscanf counts fields differently
-(doc/design_notes.rst), so the model is not supported in Verilator. model/pa_model_tb.sv is the
+$fatal. The model runs in Icarus Verilog 13 (`iverilog -g2012`) and in Verilator 5.046
+(`verilator --binary --timing`) with the same output. tools/pa_model_run.py takes the simulator
+from its argument or from the environment variable PA_MODEL_SIMULATOR (icarus, the default, or
+verilator), and keeps one build for each simulator and state of the sources in build/model_sim. model/pa_model_tb.sv is the
 stream testbench that the EVM and the model bench use, and tools/pa_model_run.py runs it.
 
 The model bench compares the model with transistor runs off the grid (0.55 to 1.05 V), prints the
