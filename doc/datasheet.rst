@@ -1245,12 +1245,13 @@ model/pa_model.sv models the whole PA for system simulation. It reads a table of
 amplitude A, its phase P against the drive and the envelope-supply current I at each Vdd from the
 file that +table=FILE names, and evaluates
 
-    e(t) = venv(t - delay), clamped to the table's range
+    e(t) = venv(t - De), clamped to the table's range
 
-    rf_amp = A(e), rf_phase = drive_phase + P(e), supply_current = I(e)
+    rf_amp = A(e), rf_phase = drive_phase(t - Dp) + P(e), supply_current = I(e)
 
-with linear interpolation between the table's points. Every change of venv reaches e after the
-delay, in order.
+with linear interpolation between the table's points. De is the delay of the envelope path and Dp
+that of the drive-phase path. Every change of venv and of drive_phase reaches the model after its
+own delay, in order.
 
 .. list-table::
    :header-rows: 1
@@ -1275,13 +1276,13 @@ delay, in order.
      - A, from the envelope supply
 
 The model bench writes a table at each corner from whole-PA transients on the extracted core, on
-a grid from 0 to 1.1 V in 0.1 V steps, with the measured delay. A table starts with a line
-delay_ps D and a line points N, followed by N rows of vdd_v amplitude_v phase_deg supply_a, and
-lines that start with # are comments. Anything else stops the model with $fatal. The model runs
-in Icarus Verilog 13 (iverilog -g2012). It runs in Verilator 5.046 as well, with the same output. Against transistor runs off the grid (0.55 to 1.05 V)
-the model's phase is within 0.06 deg and its amplitude within 0.07 % of full scale at every corner.
-The model holds no dynamics beyond the delay: the step response's slow part, from the control loop,
-is not in it.
+a grid from 0 to 1.1 V in 0.1 V steps, with both measured delays. A table starts with the lines
+envelope_delay_ps De, phase_delay_ps Dp and points N, followed by N rows of vdd_v amplitude_v
+phase_deg supply_a, and lines that start with # are comments. Anything else stops the model with
+$fatal. The model runs in Icarus Verilog 13 (iverilog -g2012) and in Verilator 5.046 (verilator
+--binary --timing) with the same output, which the model tests compare byte for byte on a
+128,000-sample stream. The model holds no dynamics beyond the two delays: the step response's slow
+part, from the control loop, is not in it.
 
 Plots
 -----

@@ -211,11 +211,11 @@ Retune on the drawn gate
    all rails and 28.7 mW of driver rail (commit 75ea831). Attempts on the schematic, at tt and
    ss_hot, with the filter not yet in place (single points at 1.1 V unless noted):
 
-   ============================================== ========= ========== =========== =============
-   change                                         dBm       drain %    all rails % outcome
-   ============================================== ========= ========== =========== =============
-   chain stages 5 and 6 at 0.6                    10.64/-   33.5/-     18.7/-      edges 63 ps
-   chain at 0.4                                   10.60/-   33.1/-     19.4/-      edges 80 ps
+   ============================================== ========== ========= =========== ============================
+   change                                         dBm        drain %   all rails % outcome
+   ============================================== ========== ========= =========== ============================
+   chain stages 5 and 6 at 0.6                    10.64/-    33.5/-    18.7/-      edges 63 ps
+   chain at 0.4                                   10.60/-    33.1/-    19.4/-      edges 80 ps
    M1 600 um, chain 0.6                           10.45/9.15 35.0/30.3 19.4/17.4
    M1 500 um, chain 0.5                           10.32/8.91 35.3/30.4 20.0/17.6   under 9 dBm at ss_hot
    M1 400 um, chain 0.4                           10.11/8.52 35.5/29.9 20.4/17.4   misses both at ss_hot
@@ -223,7 +223,7 @@ Retune on the drawn gate
    M1 600 um, chain 0.5, XCS2 0.6 pF (all points) 10.54/9.24 37.4/32.6 20.8/18.7   kept
    the same with XCC 1.2 pF (all points)          10.48/9.20 37.1/32.3 21.2/19.0   AM through zero 4.4/6.4 %
    the same with stage 6's pmos at 351 um         10.31/8.62 39.2/34.1 21.5/18.5   under 9 dBm, -24.9 dB leak
-   ============================================== ========= ========== =========== =============
+   ============================================== ========== ========= =========== ============================
 
    Removing XCS2 gains 2 points but raises the output at Vdd = 0 to -24.5 dB at ff_cold. A smaller
    XCC saves driver power but bends the amplitude more at low Vdd, so the AM error against a line
@@ -383,8 +383,8 @@ Verilator
    equal byte for byte (tests/test_model.py, which runs every model test in both). A loop of the
    form while (!found && $fgets(...)) lost every second stimulus line in Verilator, and the
    testbench tests $feof instead. Aligning the two readers also made Icarus refuse what the Python
-   reader refuses: "." and "-.e1" as numbers (Icarus had read them as 0), a count of points written
-   "4_" or beyond 2^32 (read as 4 before), while "points +4" is now taken as 4.
+   reader refuses: ``.`` and ``-.e1`` as numbers (Icarus had read them as 0), a count of points
+   written ``4_`` or beyond 2^32 (read as 4 before), while ``points +4`` is now taken as 4.
 
 Testbench wake-up on the supply current
    With supply_current left out of the testbench's sensitivity list every test still passed,
@@ -398,6 +398,41 @@ Step delay of the envelope
    with a 0.5 ns edge, which gives the known delay within 4 ps. The settled levels were first
    taken up to the next edge, so the one-cycle windows reached into it and a known 1500 ps delay
    read 1533 ps. The level windows now end 1 ns before each edge.
+
+Phase-path delay
+   The model first delayed only the envelope path. A drive-phase step on the transistors moves the
+   output phase about 440 ps later at tt, so the model overstated the misalignment between the paths
+   and got its sign wrong where the envelope step down is fast. The model bench now steps the drive
+   phase forward and back by 30 deg at Vdd = 0.5 and 1.0 V (one run for each level) and tracks the
+   output phase against the drive's over one-cycle windows, eight to a cycle. The table carries the
+   mean of the four delays, and the model delays the drive phase by it. Scratch runs at tt on the
+   extracted core of commit e21d9f6 (0.5 V, one step each) gave 418, 410, 374 and 267 ps for advances
+   of 10, 20, 45 and 90 deg and 482, 478 and 488 ps for retards of 10, 20 and 45 deg: advance and
+   retard differ by about 60 ps even for small steps, and a large advance shortens the delay. The
+   bench therefore takes the mean of an advance and a retard of the same size, as it does for the
+   envelope steps. An earlier figure of 316 ps at tt came from a step whose size and method are not
+   recorded here.
+
+Phase delay on synthetic data
+   The first synthetic test moved only the phase step of a carrier that otherwise stayed put, and a
+   known delay of 350 ps read 394 ps (0 ps read 18 ps), depending on the carrier's phase at the
+   step. A one-cycle window across a phase jump keeps part of the image at twice the carrier, and
+   the jump's place within the cycle then moves the measured phase. A network delays the whole
+   waveform, carrier and step alike, and such a delayed copy gives its delay within 8 ps. The tests
+   now use delayed copies, and the figure on the transistors is trusted to about a tenth of a
+   carrier period (40 ps), which is also the spread between advance and retard.
+
+Receiver of the EVM
+   The EVM was first one complex gain fitted to the known symbols. The receiver of IEEE 802.11a
+   (section 17.3.9.7) estimates each carrier's channel from the two long training symbols, which
+   pass through the PA too, turns back each symbol's common phase on the pilots and decides the
+   nearest point, so the model's distortion of the training symbols enters the channel estimate.
+   Through the tt table of the model bench at commit 75c7fbf (extracted core, scratch run) the
+   standard receiver gives -22.55 dB and the known-data fit -23.67 dB on 20 frames of 16 data
+   symbols, and the known-data fit gave -23.76 dB on the earlier stream of 200 symbols without a
+   preamble. The stream is now 256,000 samples, and its twelve model runs (six terms and six of the
+   affine search) take about 250 CPU seconds in Icarus and 52 in Verilator with the same figures to
+   the last printed digit, so the model bench runs them in Verilator.
 
 Current returned to the envelope supply
    At ss_cold the whole PA draws -92 uA from VENV at Vdd = 0 (model bench on the extracted core,
@@ -446,10 +481,16 @@ Clip level of the OFDM envelope
 
 EVM stretch row
    The EVM through the model misses the -25 dB stretch row at every corner (-21.4 to -24.1 dB,
-   `signoff run signoff/pa.toml` at commit 5f8a2b2). Its AM term is the largest at every corner
-   but ff_cold, because the output amplitude bends below about 0.3 V and leaves 5 % of full scale
-   at Vdd = 0. Three attempts were recorded, each through the tt and ss_hot tables
-   above at a 6 dB clip. The clip level itself (above) gains at most 0.6 dB over 6 dB. Gating the
+   `signoff run signoff/pa.toml` at commit 5f8a2b2, known-data fit). Its AM term is the largest at
+   every corner but ff_cold. This entry first put the AM term down to the bend of the amplitude
+   below about 0.3 V and the 5 % of full scale left at Vdd = 0, and the three attempts below aimed
+   at that floor. The cause is another: removing the bend and the floor moves the AM term by only
+   0.1 to 0.3 dB through the signed-off tables, while an amplitude proportional to Vdd from 0.3 to
+   1.1 V moves it from -25.5 to -29.6 dB at tt and from -22.4 to -28.8 dB at ss_hot (review of the
+   signed-off core). The term follows the offset of the amplitude's straight part, which reaches
+   zero at 0.07 to 0.14 V, and which the best-line AM row cannot see (Offset of the amplitude,
+   below). The first three attempts were each made through the tt and ss_hot tables above at a
+   6 dB clip. The clip level itself (above) gains at most 0.6 dB over 6 dB. Gating the
    drive wherever the envelope is below 30 mV changes the figure by less than 0.02 dB (scratch
    script on the model output). A static predistortion of the envelope and phase through the
    inverse of the table reaches -29.5 dB at tt and -28.0 dB at ss_hot (-27.3 and -27.4 dB with
@@ -461,6 +502,53 @@ EVM stretch row
    but it breaks the control law that the Vco error rows fix and costs about 40 % of the efficiency
    at 0.5 V, so no change of the control law is open to the EVM. The row stands in
    signoff/pending with its best figure.
+
+Offset of the amplitude
+   The EVM's AM term follows the offset of the amplitude's straight part: at Vdd = 0.5 V the cascode
+   gate sits only 0.7 V above the envelope, the cascode's resistance rises, and A(0.5)/A(1.1) is
+   0.365 to 0.40 against 0.4545. Three attempts on the circuit were each run through sweep, harm,
+   loop and startup at the five corners, typ at tt and the model bench at the five corners, in
+   scratch copies of commit 75c7fbf (`signoff sim`, schematic of the changed stack for A1 and A3,
+   its drawn and extracted layout for A2). The EVM of every table was then taken with the receiver
+   of IEEE 802.11a (tools/pa_evm.py at commit a6fc6cc, 16-QAM). Figures at tt / ss_hot:
+
+   ============================ ========= =================== ============= ============= =========
+   change                       ratio     AM through zero (%) EVM (dB)      AM term (dB)  drain %
+   ============================ ========= =================== ============= ============= =========
+   none, extracted              .398/.365 4.19/6.65           -22.55/-19.20 -24.30/-19.94 39.2/31.0
+   none, schematic              .397/.366 4.23/6.58           -22.20/-19.09 -24.13/-19.93 38.7/30.4
+   A1, bypass 2.5 pF, schematic .408/.384 3.39/5.23           -24.17/-21.61 -26.46/-22.63 38.9/30.6
+   A2, M2 1080 um, extracted    .411/.386 3.24/5.17           -23.81/-21.20 -26.38/-22.27 37.7/31.5
+   A3, M2 1330 um, schematic    .419/.401 2.63/4.14           -24.36/-22.51 -27.71/-23.99 36.9/31.2
+   ============================ ========= =================== ============= ============= =========
+
+   Over the five corners the EVM ranged from -21.6 to -24.2 dB (A1), -21.2 to -24.3 dB (A2) and
+   -22.5 to -24.4 dB (A3), worst at ss_hot in each, and the model rows held at every corner.
+
+   A1 halves the cascode gate's bypass, so that the coupled switch gate lifts VCO further while the
+   switch conducts (28 to 95 mV above its mean at tt against 21 to 65 mV). A2 and A3 widen the
+   cascode (21 and 26 instances), so that its resistance, which rises as Vdd falls, is a smaller
+   part of the stack's. Every row of the specification held at every corner in all three. The
+   project's H3 row read -29.99 dBc at ss_cold on A1's schematic, as today's schematic misses it
+   there (-29.8 dBc), and the extracted core judges it. The mismatch bench was not run on them. A2 was
+   drawn (pa_stack 11,160 um2, SIGNOFF PASS of its own configuration, cascode gate 2.61 ohm).
+
+   None was adopted. Each moves the EVM by 1.3 to 3.4 dB and none reaches -25 dB at ss_hot, and
+   each breaks a budget of the plan. The output at Vdd = 0 at ff_cold rises over the -25 dB
+   feedthrough budget in all three (-23.9, -24.77 and -24.7 dB), because the coupling that lifts VCO
+   and the wider cascode also pass more of the drive to the drain. A2 and A3 cost 1.5 and 2.3 points
+   of drain efficiency at tt, and A2 7 deg of the loop's phase margin (60.4 deg at ff_hot).
+   Screened at tt and ss_hot alone: XCC at 2.5 pF (.406/.378, 3.61/5.73 %, -25.8 dB at Vdd = 0 at
+   tt), a drain load about 25 % higher (C0 1.30 pF, Lp 1.96 nH, .405/.373, 8.92 dBm at ss_hot), M2
+   at 1580 um (.425/.410, 34.4/29.9 %), A2 with the bypass of A1 (.420/.401, -23.9 dB at Vdd = 0 at
+   tt) and A2 with a 0.9 pF S-node capacitor (-25.06 dB at Vdd = 0 at ff_cold, 36.1/30.1 %).
+   The shortfall of the gain at 0.5 V, 1 - 2.2 A(0.5)/A(1.1), falls as 1/W2 (0.194, 0.149 and
+   0.119 at ss_hot for 830, 1080 and 1330 um), so a proportional amplitude by width alone needs
+   several times today's cascode, with its charge and leak. Behind the best affine map of the
+   envelope onto Vdd (an offset of 0.08 V at tt and 0.13 V at ss_hot, the transmitter's choice) the
+   same tables give -27.0 and -26.9 dB, which confirms the offset as the cause. The cascode's width
+   belongs with the zero-voltage-switching retune that the plan leaves to a later generation, where
+   the stack's charge, the shunt capacitance and the leak are set together.
 
 Efficiency plot below 0.3 V
    The first plot of the drain efficiency against Vdd rose again below 0.2 V (31 % at 0.1 V at

@@ -246,6 +246,49 @@ the EVM and the power-down mode, which are not built yet, and stand in signoff/p
      - Leak and low-envelope changes were judged by the AM error against a line through zero,
        which the sweep now prints, and by the model's EVM. XCC was kept at 1.72 pF for that reason.
      - sweep bench (am_error_zero_pct printed); model bench
+   * - R27
+     - The EVM was not the measurement of IEEE 802.11a (section 17.3.9.7). One complex gain was
+       fitted to the known symbols, where the standard's receiver estimates each carrier's channel
+       from the long training symbols, which pass through the PA, tracks the phase on the pilots and
+       decides the nearest point. Through the signed-off tables that receiver read 1.3 to 1.8 dB
+       worse than the printed figure.
+     - high
+     - tools/pa_evm.py builds 20 frames of the short and long training symbols and 16 data symbols
+       and measures them with the standard's receiver, in 16-QAM or 64-QAM. model.evm_db, which
+       the stretch row judges, is that figure, and the known-data fit is printed beside it as
+       evm_fit_db. The AM, PM, delay and clip terms use the same receiver.
+     - model bench (evm_db, evm_fit_db and the terms); tests/test_evm.py (ideal PA, fixed gain
+       and rotation, per-carrier channel, pilot tracking, decisions, refused frames)
+   * - R28
+     - The model delayed the envelope path and gave the drive phase none, although the output
+       phase follows a drive-phase step some 300 to 500 ps later, so it overstated the misalignment
+       of the paths and got its sign wrong on the fast step down.
+     - medium
+     - The model bench steps the drive phase forward and back by 30 deg at Vdd = 0.5 and 1.0 V and
+       measures the phase-path delay. The table carries both delays and the model delays each path
+       by its own. The datasheet states the misalignment on each step.
+     - model bench (phase_delay_ps, misalignment_up_ps, misalignment_down_ps); tests of the model,
+       the phase track and the bench
+   * - R29
+     - The model was said not to run in Verilator, but only its reader failed: Verilator's $sscanf
+       returns -1 where Icarus returns the fields read.
+     - medium
+     - The reader clears its words and counts those filled, and checks number forms by character
+       in Verilator. The model bench runs the model in Verilator, and .ci/run requires Verilator 5.
+     - tests/test_model.py, every test in both simulators and one 128,000-sample stream compared
+       byte for byte
+   * - R30
+     - The stated cause of the AM term was wrong. The bend and the floor below 0.3 V move it by 0.1
+       to 0.3 dB, while the offset of the amplitude's straight part (zero at 0.07 to 0.14 V) sets
+       it, and the recorded attempts had aimed at the floor.
+     - medium
+     - The design notes, the datasheet and the pending row give the offset as the cause. Three
+       attempts on the offset (a smaller cascode gate bypass, and the cascode at 1080 and 1330 um)
+       were judged by every row and the standard EVM. None was adopted, because each broke the
+       feedthrough budget at ff_cold and none reached -25 dB at ss_hot. The EVM behind the best
+       affine map of the envelope is printed beside the plain figure.
+     - sweep bench (am_error_zero_pct printed); model bench (evm_db, evm_affine_db,
+       affine_offset_v); design notes, Offset of the amplitude
    * - R33
      - A single Q-10 trap loses about 7 dB of notch when cap_cmim moves +-10 %.
      - high

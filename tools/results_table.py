@@ -39,7 +39,7 @@ ROWS = [
     ("model phase against transistors, 0.55 to 1.05 V (deg)", "<= 1.5", "model", "phase_error_deg", "{:.2f}"),
     ("model efficiency at 0.5 V over that at 1.1 V, project row", ">= 0.6", "model", "efficiency_ratio",
      "{:.3f}"),
-    ("EVM through the model (dB), stretch", "<= -25", "model", "evm_db", "{:.1f}"),
+    ("EVM through the model, receiver of IEEE 802.11a (dB), stretch", "<= -25", "model", "evm_db", "{:.1f}"),
     ("H2 at 1.1 V, one-point bench (dBc), project row", "<= -30", "harm", "h2_dbc", "{:.1f}"),
     ("H3 at 1.1 V, one-point bench (dBc), project row", "<= -30", "harm", "h3_dbc", "{:.1f}"),
 ]

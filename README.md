@@ -170,34 +170,51 @@ have.
 
 model/pa_model.sv is a real-number SystemVerilog model of the whole PA for system simulation. It
 holds a table of the output amplitude, its phase against the drive and the envelope-supply current
-against Vdd, interpolates linearly between the table's points and delays the envelope path:
+against Vdd, interpolates linearly between the table's points, and delays the envelope path by De
+and the drive-phase path by Dp:
 
 | port | direction | unit | meaning |
 |---|---|---|---|
 | venv | in | V | envelope supply Vdd, held at the table's ends outside it |
 | drive_phase | in | deg | phase of the switch drive |
-| rf_amp | out | V peak | fundamental at RFOUT into 50 ohm, A(Vdd(t - delay)) |
-| rf_phase | out | deg | drive_phase + P(Vdd(t - delay)) |
-| supply_current | out | A | mean current from the envelope supply, I(Vdd(t - delay)) |
+| rf_amp | out | V peak | fundamental at RFOUT into 50 ohm, A(Vdd(t - De)) |
+| rf_phase | out | deg | drive_phase(t - Dp) + P(Vdd(t - De)) |
+| supply_current | out | A | mean current from the envelope supply, I(Vdd(t - De)) |
 
-The table is read at time 0 from the file named by +table=FILE. It is written by the model bench
-(tools/model_bench.py) from whole-PA transients on the extracted core at the bench's own corner, on
-a grid from 0 to 1.1 V in 0.1 V steps, and its delay is the mean delay of the output amplitude
-behind a VENV step up and down between 0.5 and 1.0 V. Any malformed table stops the model with
-$fatal. The model runs in Icarus Verilog 13 (`iverilog -g2012`) and in Verilator 5.046
-(`verilator --binary --timing`) with the same output. tools/pa_model_run.py takes the simulator
-from its argument or from the environment variable PA_MODEL_SIMULATOR (icarus, the default, or
-verilator), and keeps one build for each simulator and state of the sources in build/model_sim. model/pa_model_tb.sv is the
-stream testbench that the EVM and the model bench use, and tools/pa_model_run.py runs it.
+The table is read at time 0 from the file named by +table=FILE. It starts with the lines
+envelope_delay_ps De, phase_delay_ps Dp and points N, followed by N rows of vdd_v amplitude_v
+phase_deg supply_a, and lines that start with # are comments. Any malformed table stops the model
+with $fatal. The model bench (tools/model_bench.py) writes it from whole-PA transients on the
+extracted core at the bench's own corner, on a grid from 0 to 1.1 V in 0.1 V steps. De is the mean
+delay of the output amplitude behind a VENV step up and down between 0.5 and 1.0 V. Dp is the mean
+delay of the output phase behind the drive's phase for a 30 deg advance and retard of the drive at
+Vdd = 0.5 and 1.0 V. The transmitter must align the two paths: the amplitude lags the phase by
+De - Dp on average, and by the step figures of the datasheet on each edge.
+
+The model runs in Icarus Verilog 13 (`iverilog -g2012`) and in Verilator 5.046
+(`verilator --binary --timing`) with the same output, which the model tests compare on a
+128,000-sample stream. tools/pa_model_run.py takes the simulator from its argument or from the
+environment variable PA_MODEL_SIMULATOR (icarus, the default, or verilator), and keeps one build
+for each simulator and state of the sources in build/model_sim. model/pa_model_tb.sv is the stream
+testbench that the EVM and the model bench use. The model bench runs the model in Verilator.
 
 The model bench compares the model with transistor runs off the grid (0.55 to 1.05 V), prints the
-model's own phase spread, AM error and efficiency at 0.5 and 1.1 V, and passes an 802.11a-style
-16-QAM OFDM signal (52 carriers in 20 MHz, 200 symbols with a cyclic prefix, eight-fold
-oversampled, seed 1) through the model (tools/pa_evm.py). The envelope is clipped 6 dB above its
-RMS level, the clip level maps to Vdd = 1.1 V, and the phase drives the switch. The receiver fits
-one complex gain over all used carriers. The EVM is split into AM, PM and delay terms, each a model
-run with that impairment alone and each including the clipping, and the clipping alone. The
-datasheet (doc/datasheet.rst) holds every figure.
+model's own phase spread, AM error and efficiency at 0.5 and 1.1 V, and passes an IEEE 802.11a
+OFDM signal through the model (tools/pa_evm.py): 20 frames, each of the short and long training
+symbols and 16 data symbols of 16-QAM on 52 carriers in 20 MHz, eight-fold oversampled, seed 1. The
+envelope is clipped 6 dB above its RMS level, the clip level maps to Vdd = 1.1 V, and the phase
+drives the switch. The EVM is measured with the receiver of IEEE 802.11a, section 17.3.9.7: the
+channel of each carrier from the long training symbols of its frame, the common phase of each
+symbol from the pilots, and the error to the nearest constellation point. The frame timing is known
+and the model has no frequency offset, so the receiver has no search for either. The known-data fit
+of one complex gain is printed beside it (evm_fit_db). The EVM is split into AM, PM and delay
+terms, each a model run with that impairment alone and each including the clipping, and the
+clipping alone. Beside the plain figure the bench prints the EVM behind the best affine map of the
+envelope onto Vdd (Vdd = V0 + (1.1 V - V0) m/clip, clipped at 1.1 V, V0 from a golden-section search
+of six model runs over 0 to 0.4 V) and behind a static predistortion from the table. Both are the
+transmitter's choice, and the stretch row judges the plain proportional map. `make evm` runs the
+same split for 16-QAM and for 64-QAM (802.11a's 54 Mbit/s). The datasheet (doc/datasheet.rst)
+holds every figure.
 
 ## Results
 
@@ -373,7 +390,7 @@ make extract   # signoff extract on both cells, and the fingers joined for the w
 make typ       # fine sweep at tt, amplitude and phase from 0 to 1.1 V
 make corners   # every bench and the model at every corner, 30 mismatch samples at each, timed
 make model     # the model's table at tt (build/model/spec/model/tt/table.txt) and its agreement check
-make evm       # 16-QAM OFDM through the model of that table, with its AM, PM and delay terms
+make evm       # 16-QAM and 64-QAM OFDM through the model of that table, with its AM, PM and delay terms
 make fixedbias # reference run with the control circuit replaced by a fixed source, at tt and ss_cold
 make plots     # the datasheet plots, from the model tables of the last signoff run
 make test      # measurement tests, layout, extraction, then signoff run on every configuration
@@ -381,7 +398,9 @@ make test      # measurement tests, layout, extraction, then signoff run on ever
 
 make model runs the model bench through `signoff sim` at tt alone, six ngspice runs at a time
 (MODEL_JOBS), outside `signoff run`. make evm uses the table of an earlier make model as it stands,
-and runs make model first when there is none.
+and runs make model first when there is none. It runs 16-QAM and 64-QAM by default, and
+`make evm MODULATION=64qam` runs one. `PA_MODEL_SIMULATOR=verilator make evm` runs the model in
+Verilator.
 
 `bash .ci/run` installs the system and Python packages, prints signoff/pending and runs `make test`.
 
