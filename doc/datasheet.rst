@@ -126,17 +126,18 @@ Results
 -------
 
 Every row of the specification and every project row is met at every corner on the extracted core,
-and every transistor row on the schematic as well. The EVM stretch row is met at ff_cold alone. On
+and every transistor row on the schematic as well. The EVM stretch row is missed at every corner. On
 the schematic the project row on H3 gives -29.8 dBc at ss_cold, 0.2 dB over its limit, against
 -36.1 dBc on the extracted core, which the row judges (Unmet and pending).
 
 The extracted figures come from `signoff run signoff/pa.toml` in `bash .ci/run` on a clean clone of
-commit dcc8cdc, in which pa_stack and pa_autobias are simulated from their extracted layouts
+commit 37b5e51, in which pa_stack and pa_autobias are simulated from their extracted layouts
 (capacitance only, fingers joined into the schematic's instances by tools/merge_fingers.py) and the
 driver, the capacitor network and the coils from their schematics. The model rows are made by the
-model bench of that run from whole-PA transients on the same extracted core. The schematic figures
-come from `signoff sim signoff/pa.toml sweep harm typ loop startup --schematic` at every corner on
-the same clone; the model bench was not run on the schematic. The tables are written by
+model bench of that run from whole-PA transients on the same extracted core. The circuits and
+layouts are those of commit dcc8cdc, whose CI run gave the same transistor figures. The schematic
+figures come from `signoff sim signoff/pa.toml sweep harm typ loop startup --schematic` at every
+corner on a clean clone of commit dcc8cdc; the model bench was not run on the schematic. The tables are written by
 tools/results_table.py --rst from those runs' folders. Every figure signed off before commit
 d8b87c6 was made with the cascode as one instance, about 35 ohm in series with its gate, and none
 of those figures appears here.
@@ -286,13 +287,13 @@ Extracted core and model:
      - 0.710
      - 0.865
      - 0.774
-   * - EVM through the model (dB), stretch
+   * - EVM through the model, receiver of IEEE 802.11a (dB), stretch
      - <= -25
-     - -24.0
-     - -21.3
-     - -20.7
-     - -25.2
-     - -23.3
+     - -22.6
+     - -20.1
+     - -19.2
+     - -23.8
+     - -21.7
    * - H2 at 1.1 V, one-point bench (dBc), project row
      - <= -30
      - -35.1
@@ -939,42 +940,72 @@ Extracted core:
      - 2047
      - 484
      - 613
-   * - EVM, AM term (dB)
-     - -26.2
-     - -22.7
-     - -22.2
-     - -29.8
-     - -26.8
-   * - EVM, PM term (dB)
-     - -26.5
-     - -28.0
-     - -26.5
-     - -25.5
-     - -24.6
-   * - EVM, delay term (dB)
-     - -29.2
-     - -26.7
-     - -26.7
-     - -30.2
-     - -30.0
-   * - EVM, clipping alone (dB)
-     - -30.5
-     - -30.5
-     - -30.5
-     - -30.5
-     - -30.5
-   * - EVM behind a static predistortion from the table (dB)
-     - -29.1
-     - -26.7
-     - -26.7
-     - -30.2
-     - -30.0
-   * - model bench CPU time (s)
-     - 338
-     - 349
-     - 346
+   * - phase-path delay in the model, mean of four steps (ps)
+     - 443
+     - 510
+     - 493
+     - 387
+     - 444
+   * - amplitude behind phase, envelope step up (ps)
+     - 1162
+     - 2512
+     - 2582
      - 379
-     - 351
+     - 606
+   * - amplitude behind phase, envelope step down (ps)
+     - 38
+     - 601
+     - 526
+     - -185
+     - -268
+   * - EVM, known-data fit of one gain (dB)
+     - -23.7
+     - -21.1
+     - -20.4
+     - -24.9
+     - -23.1
+   * - EVM, AM term (dB)
+     - -24.3
+     - -20.6
+     - -19.9
+     - -28.5
+     - -25.0
+   * - EVM, PM term (dB)
+     - -25.1
+     - -26.7
+     - -25.1
+     - -24.1
+     - -23.1
+   * - EVM, delay term (dB)
+     - -29.3
+     - -28.0
+     - -28.0
+     - -29.5
+     - -29.5
+   * - EVM, clipping alone (dB)
+     - -29.6
+     - -29.6
+     - -29.6
+     - -29.6
+     - -29.6
+   * - EVM behind a static predistortion from the table (dB)
+     - -29.3
+     - -28.0
+     - -28.0
+     - -29.5
+     - -29.5
+   * - EVM behind the best affine map of the envelope (dB)
+     - -27.0
+     - -27.5
+     - -26.9
+     - -25.1
+     - -25.0
+   * - offset of that map at zero envelope (V)
+     - 0.081
+     - 0.117
+     - 0.130
+     - 0.036
+     - 0.081
 
 Schematic:
 
@@ -1088,19 +1119,31 @@ EVM
 ---
 
 The EVM is taken through the model with the table of each corner (model bench) by tools/pa_evm.py.
-The signal is an 802.11a-style OFDM signal: 64-point symbols at 20 MHz with 52 used carriers, 48
-of them 16-QAM data carriers and 4 BPSK pilots, a 16-sample cyclic prefix, 200 symbols of random
-data from seed 1, eight-fold oversampled (6.25 ns a sample). Its envelope is clipped 6 dB above its
-RMS level, and the clip level maps to Vdd = 1.1 V, so the RMS level is 0.551 V. 1.86 % of the
-samples are clipped and 56.0 % lie below 0.5 V. The phase of the signal drives the switch. The
-receiver drops the prefix, takes the 52 used carriers and fits one complex gain over all of them,
-which takes out the PA's linear gain and phase and nothing else. The EVM is the RMS error over the
-data carriers.
+The signal is that of IEEE 802.11a (section 17.3.3): 20 frames, each of ten short training symbols,
+the two long training symbols behind their double guard interval and 16 data symbols, with 64-point
+symbols at 20 MHz, 52 used carriers (48 data carriers and 4 BPSK pilots with the standard's pilot
+polarity), a 16-sample cyclic prefix, random data from seed 1, eight-fold oversampled (6.25 ns a
+sample, 256,000 samples). Its envelope is clipped 6 dB above its RMS level, and the clip level maps
+to Vdd = 1.1 V, so the RMS level is 0.551 V. 1.48 % of the samples are clipped and 52.3 % lie below
+0.5 V. The phase of the signal drives the switch.
+
+The receiver is that of section 17.3.9.7. The channel of each used carrier is the average of the two
+long training symbols of its frame, which pass through the PA like the data. In each data symbol the
+common phase of the pilots is turned back, the carriers are divided by the channel, and each data
+carrier is decided to its nearest constellation point. The EVM is the RMS error to the decided
+points over every data carrier, symbol and frame against the constellation's average power, pooled
+over the frames. The frame timing is known and the model has no frequency offset, so the receiver
+searches for neither. The known-data fit of one complex gain, the EVM that the earlier model bench
+printed, is given beside it.
 
 Each term is the model run with that impairment alone, from a table that keeps the measured
-amplitude (AM), the measured phase (PM) or the measured delay (delay) and makes the rest ideal (a
-straight amplitude line through zero, a flat phase, no delay). Every term includes the clipping,
-which alone gives -30.5 dB. The terms therefore do not add up to the whole figure.
+amplitude (AM), the measured phase (PM) or the measured delays of both paths (delay) and makes the
+rest ideal (a straight amplitude line through zero, a flat phase, no delay). Every term includes
+the clipping. The terms therefore do not add up to the whole figure. The figures below come from
+the model bench of the CI run at commit 37b5e51 (16-QAM) and from `tools/pa_evm.py --modulation
+64qam` in Verilator on the same run's tables (64-QAM, scratch runs on that clone), extracted core.
+
+16-QAM:
 
 .. list-table::
    :header-rows: 1
@@ -1111,71 +1154,271 @@ which alone gives -30.5 dB. The terms therefore do not add up to the whole figur
      - ss_hot
      - ff_cold
      - ff_hot
-   * - EVM, stretch row at most -25
-     - -23.6
-     - -22.2
-     - -21.4
-     - -24.1
-     - -22.5
+   * - EVM, receiver of IEEE 802.11a, stretch row at most -25
+     - -22.6
+     - -20.1
+     - -19.2
+     - -23.8
+     - -21.7
+   * - known-data fit of one gain
+     - -23.7
+     - -21.1
+     - -20.4
+     - -24.9
+     - -23.1
    * - AM term
-     - -25.5
-     - -23.4
-     - -22.4
-     - -28.3
-     - -24.0
+     - -24.3
+     - -20.6
+     - -19.9
+     - -28.5
+     - -25.0
    * - PM term
-     - -26.4
-     - -28.6
-     - -27.8
-     - -24.8
-     - -25.8
+     - -25.1
+     - -26.7
+     - -25.1
+     - -24.1
+     - -23.1
    * - delay term
-     - -29.5
-     - -27.3
+     - -29.3
      - -28.0
-     - -30.2
-     - -30.2
+     - -28.0
+     - -29.5
+     - -29.5
    * - clipping alone
-     - -30.5
-     - -30.5
-     - -30.5
-     - -30.5
-     - -30.5
+     - -29.6
+     - -29.6
+     - -29.6
+     - -29.6
+     - -29.6
    * - behind a static predistortion from the table
-     - -29.5
-     - -27.2
+     - -29.3
      - -28.0
-     - -30.2
-     - -30.2
+     - -28.0
+     - -29.5
+     - -29.5
+   * - behind the best affine map of the envelope
+     - -27.0
+     - -27.5
+     - -26.9
+     - -25.1
+     - -25.0
+   * - offset V0 of that map (V)
+     - 0.081
+     - 0.117
+     - 0.130
+     - 0.036
+     - 0.081
 
-The stretch row is met at ff_cold (-25.2 dB) and missed at the other corners (-24.0 dB at tt,
--20.7 dB at ss_hot). The AM term is the largest at tt, ss_cold and ss_hot and the PM term at ff_cold
-and ff_hot (Design prints). The AM term follows the offset of the amplitude's straight part, which
-the AM error against a line through zero shows (2.4 to 6.7 % of full scale), not the bend below
-0.3 V. With a static predistortion of the envelope and the phase through the inverse of the table,
-which the transmitter would apply, the figure reaches -26.7 to -30.2 dB, and the delay term then
-remains. The clip level, gating of the drive at low envelope and the predistortion were each tried
-against the row on the first-generation core (design notes).
+64-QAM:
 
-`make evm` runs the same measurement on the tt table of `make model` and prints figures in this form
-(fresh clone of commit 3efe6d0, first-generation core; not rerun on the second generation):
+.. list-table::
+   :header-rows: 1
+
+   * - figure (dB)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - EVM, receiver of IEEE 802.11a
+     - -22.6
+     - -20.4
+     - -19.6
+     - -23.9
+     - -21.9
+   * - known-data fit of one gain
+     - -23.8
+     - -21.1
+     - -20.5
+     - -25.1
+     - -23.2
+   * - AM term
+     - -24.3
+     - -20.8
+     - -20.2
+     - -28.6
+     - -25.0
+   * - PM term
+     - -25.2
+     - -26.9
+     - -25.3
+     - -24.2
+     - -23.3
+   * - delay term
+     - -29.6
+     - -28.3
+     - -28.3
+     - -29.9
+     - -29.9
+   * - clipping alone
+     - -29.9
+     - -29.9
+     - -29.9
+     - -29.9
+     - -29.9
+   * - behind a static predistortion from the table
+     - -29.6
+     - -28.3
+     - -28.3
+     - -29.9
+     - -29.9
+   * - behind the best affine map of the envelope
+     - -27.2
+     - -27.8
+     - -27.1
+     - -25.3
+     - -25.2
+   * - offset V0 of that map (V)
+     - 0.081
+     - 0.117
+     - 0.130
+     - 0.058
+     - 0.081
+
+The AM term is the largest at tt, ss_cold and ss_hot and the PM term at ff_cold and ff_hot. The AM
+term follows the offset of the amplitude's straight part, which the AM error against a line through
+zero shows (2.4 to 6.7 % of full scale), and not the bend below 0.3 V: behind the best affine map of
+the envelope onto Vdd, Vdd = V0 + (1.1 V - V0) m/clip for the envelope magnitude m, clipped at
+1.1 V, the figure reaches -25.0 to -27.5 dB. V0 is found by a golden-section search of six model
+runs over 0 to 0.4 V. That map and the static predistortion belong to the transmitter, and the
+stretch row judges the plain proportional map. The three attempts on the offset in the circuit
+are recorded in the design notes.
+
+Against the limits of IEEE 802.11a (section 17.3.9.6.3) the plain figure meets the 16-QAM rates at
+every corner and misses the 64-QAM rates at their worst corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - modulation
+     - data rate (Mbit/s)
+     - limit of IEEE 802.11a (dB)
+     - this IP, worst corner (dB)
+   * - 16-QAM, rate 1/2
+     - 24
+     - -16
+     - -19.2 (ss_hot)
+   * - 16-QAM, rate 3/4
+     - 36
+     - -19
+     - -19.2 (ss_hot)
+   * - 64-QAM, rate 2/3
+     - 48
+     - -22
+     - -19.6 (ss_hot)
+   * - 64-QAM, rate 3/4
+     - 54
+     - -25
+     - -19.6 (ss_hot)
+
+The reference paper ("A Design of 2.6 GHz Auto-Biasing Cascode Class-E PA with Vdd/AM and Vdd/PM
+Compensations in EER System", Table I) reports -19.2 dB for 16-QAM and -25.1 dB for 64-QAM after
+compensation, from a system co-simulation of its own PA with a 2.8 ns path delay. Its measurement
+and clip level are not stated, so the figures are not directly comparable.
+
+The two paths of the PA have their own delays, which the transmitter must align. The envelope-path
+delay is that of the output amplitude behind the VENV pin for a VENV step from 0.5 to 1.0 V and back
+(0.5 ns edges). The phase-path delay is that of the output phase behind the drive's phase for a
+30 deg advance and retard of the drive at Vdd = 0.5 and 1.0 V. A positive difference means the
+amplitude lags the phase. Model bench of the same run, extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (ps)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - envelope path, VENV step up
+     - 1605
+     - 3021
+     - 3075
+     - 766
+     - 1050
+   * - envelope path, VENV step down
+     - 482
+     - 1110
+     - 1020
+     - 202
+     - 176
+   * - phase path, mean of four drive-phase steps
+     - 443
+     - 510
+     - 493
+     - 387
+     - 444
+   * - amplitude behind phase, step up
+     - 1162
+     - 2512
+     - 2582
+     - 379
+     - 606
+   * - amplitude behind phase, step down
+     - 38
+     - 601
+     - 526
+     - -185
+     - -268
+   * - amplitude behind phase in the model (mean)
+     - 600
+     - 1556
+     - 1554
+     - 97
+     - 169
+
+The step up waits for the control loop to raise the cascode gate, so the amplitude lags the phase
+on every step up. On a step down the drain supply limits the amplitude at once, and at ff_cold and
+ff_hot the amplitude then leads the phase. The phase-path delay is measured over one-cycle windows
+and holds to about 40 ps (design notes).
+
+`make evm` runs the same measurement on the tt table of `make model`, in 16-QAM and 64-QAM (Icarus
+by default). On a fresh clone of commit 37b5e51 it built the table and printed, in 380 s on 8 cores,
+with the same figures as the tt column above:
 
 ::
 
     $ make evm
-    python3 tools/pa_evm.py build/model/spec/model/tt/table.txt --out build/evm --jobs 6
+    == 16qam
+    # evm_db is the receiver of IEEE 802.11a, section 17.3.9.7, and evm_fit_db one gain on the known data
     # each term is a model run with that impairment alone, and every term includes the clipping at 1.1 V
-    evm_db = -23.595
-    evm_am_db = -25.489
-    evm_pm_db = -26.384
-    evm_delay_db = -29.498
-    evm_clip_db = -30.544
-    evm_predistorted_db = -29.478
+    modulation = 16qam
+    evm_db = -22.553
+    evm_fit_db = -23.670
+    evm_am_db = -24.298
+    evm_pm_db = -25.061
+    evm_delay_db = -29.262
+    evm_clip_db = -29.563
+    evm_predistorted_db = -29.256
+    evm_affine_db = -26.966
+    affine_offset_v = 0.0807
     rms_v = 0.5513
     clip_v = 1.1000
-    clipped_fraction = 0.01864
-    below_0p5_fraction = 0.56030
-    symbols = 200
+    clipped_fraction = 0.01475
+    below_0p5_fraction = 0.52314
+    frames = 20
+    data_symbols = 16
+    clip_db = 6.00
+    == 64qam
+    # evm_db is the receiver of IEEE 802.11a, section 17.3.9.7, and evm_fit_db one gain on the known data
+    # each term is a model run with that impairment alone, and every term includes the clipping at 1.1 V
+    modulation = 64qam
+    evm_db = -22.603
+    evm_fit_db = -23.775
+    evm_am_db = -24.323
+    evm_pm_db = -25.247
+    evm_delay_db = -29.642
+    evm_clip_db = -29.946
+    evm_predistorted_db = -29.630
+    evm_affine_db = -27.192
+    affine_offset_v = 0.0807
+    rms_v = 0.5513
+    clip_v = 1.1000
+    clipped_fraction = 0.01452
+    below_0p5_fraction = 0.52344
+    frames = 20
+    data_symbols = 16
     clip_db = 6.00
 
 Mismatch
@@ -1302,9 +1545,12 @@ The two plots are written by `make plots` (tools/pa_plots.py) from build/signoff
 Unmet and pending
 -----------------
 
-- The EVM stretch row is met at ff_cold (-25.2 dB) and missed at the other four corners (-24.0 dB
-  at tt, -20.7 dB at ss_hot), with three attempts on the first-generation core recorded in the
-  design notes. The EVM is still the known-data fit, not the receiver of IEEE 802.11a.
+- The EVM stretch row is missed at every corner with the receiver of IEEE 802.11a (-19.2 dB at
+  ss_hot to -23.8 dB at ff_cold). Three attempts on the first-generation core and three on the
+  amplitude's offset in the second-generation core are recorded in the design notes.
+- The IP holds about 136,800 um2 of MIM, 78 % of the kit's recommended total for a whole chip
+  (rule MIM.gR, 174,800 um2), against a share of at most a quarter. The VDRV decoupling is to move
+  to MOS capacitors.
 - Not built yet: the drawn driver and capacitor network, the assembled core and the power-down
   mode (signoff/pending).
 - Two design prints of the sweep bench, the cascode's Vds - Vdsat at its current peak and the least
@@ -1315,7 +1561,7 @@ Unmet and pending
 - Not assessed: the hot-carrier lifetime of the switch, a ramped VDRV, overshoot of the envelope
   above 1.1 V and tolerance of Vc. The loop and startup benches were not run at the crossings of
   passives against transistors or at the sf and fs corners. make corners (every bench and 30
-  mismatch samples at each corner) was not run on the second-generation core; the mismatch figures
-  are those of the 30 samples at tt in CI.
+  mismatch samples at each corner) ran on a clean clone of commit dcc8cdc, before the model bench
+  gained its drive-phase runs and the standard receiver, and was not rerun since.
 
 signoff/pending lists the open items, and CI prints it.

@@ -452,6 +452,10 @@ Model figure for the summer fault
    at commit 5f8a2b2 the fault's run gave 0.512, 0.539, 0.492, 0.543 and 0.543 at tt, ss_cold, ss_hot,
    ff_cold and ff_hot, against 0.801, 0.805, 0.705, 0.849 and 0.702 unpatched. The fixed-bias reference
    run gives 0.46 at tt and ss_cold on the sweep bench.
+   On the second-generation core the fault's run gave 0.593, 0.665, 0.596, 0.586 and 0.519 (CI at
+   commit 37b5e51), against 0.806, 0.775, 0.710, 0.865 and 0.774 unpatched, so the row no longer
+   catches it at ss_cold. The fault is still caught at the other four corners and by the start-up
+   row at every corner.
 
 Envelope delay that a pure delay cannot hold
    The output amplitude follows a VENV step up with 1.56 ns of delay at tt but a step down with

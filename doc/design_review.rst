@@ -76,7 +76,8 @@ for any of them.
        by the project row on the table's back-off efficiency (model_backoff_efficiency), since the
        table carries the envelope-supply current.
      - faults: miller_on_wrong_node fails phase_margin, summer_weights_swapped fails startup,
-       summer_weights_swapped_model fails model_backoff_efficiency at every corner,
+       summer_weights_swapped_model fails model_backoff_efficiency (at every corner on the first
+       core, at four of five on the second, where ss_cold reads 0.665),
        bypass_plate_off_vss fails LVS (signoff/pa_stack.toml)
    * - R9
      - The output-power budget left out the feed coil's loss.

@@ -218,16 +218,18 @@ holds every figure.
 
 ## Results
 
-The figures below were made on the circuits and layouts of commit dcc8cdc. The rows on the
-extracted core, the model rows and the design prints of the extracted core come from
-`signoff run signoff/pa.toml` in `bash .ci/run` on a clean clone of that commit. The schematic
-figures come from `signoff sim signoff/pa.toml sweep harm typ loop startup --schematic` at every
-corner on the same clone. The tables are written by `tools/results_table.py` from those runs'
-folders. Every row of the specification is met at every corner on the extracted core and on the
-schematic, and so are the project's rows, except H3 on the schematic at ss_cold. The EVM stretch row is met at ff_cold alone and missed at
-the other corners. The model rows were not run on the schematic, and the typ bench's fine sweep,
-whose row binds at tt alone, ran at every corner on the schematic. Every figure signed off before
-commit d8b87c6 was made with about 35 ohm in series with the cascode gate (section Drawn core).
+The circuits and layouts have not changed since commit dcc8cdc. The rows on the extracted core, the
+model rows and the design prints of the extracted core come from `signoff run signoff/pa.toml` in
+`bash .ci/run` on a clean clone of commit 37b5e51, whose model bench measures the phase-path delay
+and takes the EVM with the receiver of IEEE 802.11a; every transistor figure of that run equals the
+CI run at commit dcc8cdc. The schematic figures come from `signoff sim signoff/pa.toml sweep harm
+typ loop startup --schematic` at every corner on a clean clone of commit dcc8cdc. The tables are
+written by `tools/results_table.py` from those runs' folders. Every row of the specification is met
+at every corner on the extracted core and on the schematic, and so are the project's rows, except
+H3 on the schematic at ss_cold. The EVM stretch row is missed at every corner. The model rows were
+not run on the schematic, and the typ bench's fine sweep, whose row binds at tt alone, ran at every
+corner on the schematic. Every figure signed off before commit d8b87c6 was made with about 35 ohm
+in series with the cascode gate (section Drawn core).
 
 Extracted core (pa_stack and pa_autobias from their layouts, the rest from the schematic):
 
@@ -252,7 +254,7 @@ Extracted core (pa_stack and pa_autobias from their layouts, the rest from the s
 | VENV current, drive idle (mA), project row | <= 1 | 0.020 | 0.018 | 0.018 | 0.023 | 0.020 |
 | model phase against transistors, 0.55 to 1.05 V (deg) | <= 1.5 | 0.06 | 0.04 | 0.06 | 0.07 | 0.08 |
 | model efficiency at 0.5 V over that at 1.1 V, project row | >= 0.6 | 0.806 | 0.775 | 0.710 | 0.865 | 0.774 |
-| EVM through the model (dB), stretch | <= -25 | -24.0 | -21.3 | -20.7 | -25.2 | -23.3 |
+| EVM through the model, receiver of IEEE 802.11a (dB), stretch | <= -25 | -22.6 | -20.1 | -19.2 | -23.8 | -21.7 |
 | H2 at 1.1 V, one-point bench (dBc), project row | <= -30 | -35.1 | -34.9 | -34.4 | -39.5 | -37.5 |
 | H3 at 1.1 V, one-point bench (dBc), project row | <= -30 | -44.2 | -36.1 | -36.4 | -41.0 | -46.1 |
 
@@ -290,10 +292,10 @@ extracted core, which the row judges, gives -36.1 dBc there (doc/design_notes.rs
 ### Mismatch
 
 The track bench's Vco error over 30 fixed-seed mismatch samples on the extracted core at tt, from
-the same `signoff run` (CI, commit dcc8cdc). The figures at the other corners come from `make
-corners` (below).
+the same `signoff run` (CI, commit 37b5e51, the same worst sample and figure as at commit dcc8cdc).
+The figures at the other corners come from `make corners` on a clean clone of commit dcc8cdc (below).
 
-From `make corners` on the same clone (1949 s on 8 cores; every row met at every corner but the EVM stretch row, as in CI):
+From `make corners` (1949 s on 8 cores; every row met at every corner but the EVM stretch row):
 
 | corner | samples | worst Vco error (mV) | worst sample | limit |
 |---|---|---|---|---|
@@ -335,12 +337,17 @@ These are printed by the sweep, typ and model benches and judged by no row. Extr
 | envelope-path delay, step up (ps) | 1605 | 3021 | 3075 | 766 | 1050 |
 | envelope-path delay, step down (ps) | 482 | 1110 | 1020 | 202 | 176 |
 | envelope-path delay in the model, mean (ps) | 1043 | 2066 | 2047 | 484 | 613 |
-| EVM, AM term (dB) | -26.2 | -22.7 | -22.2 | -29.8 | -26.8 |
-| EVM, PM term (dB) | -26.5 | -28.0 | -26.5 | -25.5 | -24.6 |
-| EVM, delay term (dB) | -29.2 | -26.7 | -26.7 | -30.2 | -30.0 |
-| EVM, clipping alone (dB) | -30.5 | -30.5 | -30.5 | -30.5 | -30.5 |
-| EVM behind a static predistortion from the table (dB) | -29.1 | -26.7 | -26.7 | -30.2 | -30.0 |
-| model bench CPU time (s) | 338 | 349 | 346 | 379 | 351 |
+| phase-path delay in the model, mean of four steps (ps) | 443 | 510 | 493 | 387 | 444 |
+| amplitude behind phase, envelope step up (ps) | 1162 | 2512 | 2582 | 379 | 606 |
+| amplitude behind phase, envelope step down (ps) | 38 | 601 | 526 | -185 | -268 |
+| EVM, known-data fit of one gain (dB) | -23.7 | -21.1 | -20.4 | -24.9 | -23.1 |
+| EVM, AM term (dB) | -24.3 | -20.6 | -19.9 | -28.5 | -25.0 |
+| EVM, PM term (dB) | -25.1 | -26.7 | -25.1 | -24.1 | -23.1 |
+| EVM, delay term (dB) | -29.3 | -28.0 | -28.0 | -29.5 | -29.5 |
+| EVM, clipping alone (dB) | -29.6 | -29.6 | -29.6 | -29.6 | -29.6 |
+| EVM behind a static predistortion from the table (dB) | -29.3 | -28.0 | -28.0 | -29.5 | -29.5 |
+| EVM behind the best affine map of the envelope (dB) | -27.0 | -27.5 | -26.9 | -25.1 | -25.0 |
+| offset of that map at zero envelope (V) | 0.081 | 0.117 | 0.130 | 0.036 | 0.081 |
 
 Schematic (the same schematic runs):
 
@@ -368,6 +375,18 @@ efficiency over all rails counts the driver and control rails as well as VENV; i
 on the extracted core, where the first-generation core gave 14.4 %. The AM error against a line
 through zero is what the EVM's AM term follows, since the best-line row cannot see the offset of
 the amplitude's straight part.
+
+The output phase follows a step of the drive phase 387 to 510 ps later, and the output amplitude
+follows a VENV step up 0.77 to 3.08 ns later and a step down 0.18 to 1.11 ns later, so the
+amplitude lags the phase by 0.38 to 2.58 ns on a step up. On a step down it lags by 38 to 601 ps
+at tt and the slow corners and leads by 185 and 268 ps at ff_cold and ff_hot. The EVM through the
+model, taken with the receiver of IEEE 802.11a, is -19.2 to -23.8 dB and 1.1 to 1.4 dB worse than
+the known-data fit, because the PA also distorts the long training symbols from which the receiver
+takes its channel. The AM term is the largest at tt, ss_cold and ss_hot and the PM term at ff_cold
+and ff_hot. Behind the best affine map of the envelope onto Vdd, with an offset of 0.04 to 0.13 V
+at zero envelope, the same tables give -25.0 to -27.5 dB, which shows the offset of the amplitude's
+straight part as the cause of the AM term. doc/design_notes.rst records three attempts on that
+offset in the circuit, none adopted.
 
 ### Outside CI
 
@@ -404,7 +423,8 @@ Verilator.
 
 `bash .ci/run` installs the system and Python packages, prints signoff/pending and runs `make test`.
 
-The tools needed are ngspice 45, Magic, Netgen, KLayout, Icarus Verilog 13 or newer, Python 3 with
+The tools needed are ngspice 45, Magic, Netgen, KLayout, Icarus Verilog 13 or newer, Verilator 5
+with a C++ compiler, Python 3 with
 NumPy, matplotlib and pytest, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off
 command. Its last line is the verdict.
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
@@ -416,28 +436,27 @@ Each fault is planted by signoff in a copy of the project from a patch in tests/
 | fault | patches | build | must fail |
 |---|---|---|---|
 | Miller capacitor returned to VSS | circuits/pa_autobias.sp, layout/pa_autobias.tcl | make extract | phase margin (signoff/pa.toml) |
-| summer weights swapped | circuits/pa_autobias.sp, layout/pa_autobias.tcl | make extract | start-up and, through the model, the back-off efficiency row at every corner (signoff/pa.toml), DC Vco error (signoff/pa_autobias.toml) |
+| summer weights swapped | circuits/pa_autobias.sp, layout/pa_autobias.tcl | make extract | start-up and, through the model, the back-off efficiency row at four of the five corners (signoff/pa.toml), DC Vco error (signoff/pa_autobias.toml) |
 | bypass bottom plate off VSS | layout/pa_stack.tcl | make layout | LVS (signoff/pa_stack.toml) |
 | trap capacitor drawn at twice its value | circuits/pa_loadnet.sp | none | h3 at every corner, harm bench (signoff/pa.toml) |
 
 The control-circuit faults patch the schematic and the layout script together, because the whole PA
 is simulated from the extracted layout. Their build remakes the extraction as well as the layout.
 pa_loadnet is not drawn, so the filter fault patches its schematic alone and needs no build. With the
-trap capacitor at 1.23 pF the trap resonates at 4.78 GHz, and H3 at RFOUT rises to -19.3 to -20.3 dBc
-at the five corners on the extracted core (-33.7 to -40.9 dBc without the fault). The fault's check
-took 40 and 44 s for the five corners, run as two halves of three and two corners, 177 CPU seconds
-in all (`signoff run --only faults` at commit 6094057 on a copy whose configuration held only the
-harm bench, the h3 row and this fault).
+trap capacitor at 1.23 pF the trap resonates at 4.78 GHz, and H3 at RFOUT rises to -19.9 to -23.3 dBc
+at the five corners on the extracted core (-36.1 to -46.1 dBc without the fault; CI at commit
+37b5e51). With the Miller capacitor returned to VSS the phase margin is -1.1 to 7.0 deg.
 
 The summer fault has two entries in signoff/pa.toml. Its second moves a figure of the model: with the
 weights swapped the cascode gate sits 0.45 V high at Vdd = 0.5 V, and the model's drain efficiency
-at 0.5 V falls to 0.49 to 0.54 of that at 1.1 V, under the project row's 0.6 (0.70 to 0.85 without
-the fault).
+at 0.5 V falls to 0.519 to 0.596 of that at 1.1 V at tt, ss_hot, ff_cold and ff_hot, under the
+project row's 0.6, and to 0.66 at ss_cold (0.71 to 0.87 without the fault; CI at commit 37b5e51).
 
 ## Open items
 
-signoff/pending lists what stays open, and `.ci/run` prints it: the EVM stretch row, met at ff_cold
-alone; two design prints of the sweep bench that cannot be measured as it stands; the 'tool:' row
+signoff/pending lists what stays open, and `.ci/run` prints it: the EVM stretch row, missed at every
+corner with the receiver of IEEE 802.11a; the IP's MIM area against a quarter of the chip's
+recommended total; two design prints of the sweep bench that cannot be measured as it stands; the 'tool:' row
 on the kit's wire resistor; H3 on the schematic at ss_cold; and the drawn driver, capacitor network,
 assembled core and power-down mode, which are not built yet. doc/datasheet.rst is the reference
 manual with every figure, its source and its run. doc/design_review.rst holds the reviews of the
@@ -446,16 +465,19 @@ and the EVM, the attempts on rows that missed, and the runs at the corner crossi
 
 ## CI time
 
-`bash .ci/run` on a clean clone of commit dcc8cdc beside the shared folder, with an empty HOME and
-CI=true, took 947 s on 8 cores (a filter design run used about one more core for part of it). The
-211 measurement tests took 45 s. `signoff run signoff/pa.toml` spent 538 s on its rows and 325 s on
-its four faults, and the layout, the extraction and the two drawn blocks' configurations took the
-rest. The same command on a clean clone of commit 758a002, the last change to any circuit, bench or
-tool, took 1179 s (720 s of rows and 362 s of faults). The critical path is the model bench: it runs at every corner among the rows and again at
-every corner in the summer fault's second entry, and the faults run two corners at a time.
+`bash .ci/run` on a clean clone of commit 37b5e51 beside the shared folder, with an empty HOME and
+CI=true, took 1241 s on 8 cores. The 379 measurement and model tests took 114 s, among them every
+model test in Icarus and in Verilator. `signoff run signoff/pa.toml` spent 653 s on its rows and
+434 s on its four faults, and the layout, the extraction and the two drawn blocks' configurations
+took the rest. The critical path is the model bench: it runs at every corner among the rows and
+again at every corner in the summer fault's second entry, and the faults run two corners at a time.
+Its two drive-phase runs and the EVM's twelve model runs of 256,000 samples, which run in Verilator,
+brought its own CPU time to 352 to 402 s a corner in that run. On the same circuits, commit dcc8cdc
+took 947 s and commit 758a002 1179 s.
 
-CPU time of each bench and corner, on one core each, from `make corners` on the same clone
-(build/corners/times.txt; extracted core):
+CPU time of each bench and corner, on one core each, from `make corners` on a clean clone of commit
+dcc8cdc (build/corners/times.txt; extracted core), before the model bench gained its drive-phase runs
+and the standard receiver:
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
