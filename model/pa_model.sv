@@ -87,6 +87,16 @@ module pa_model (
     return int'(first != "") + int'(second != "") + int'(third != "") + int'(fourth != "") + int'(rest != "");
   endfunction
 
+  function automatic real delay_line(string name, string where, string line, int fields, string first,
+                                     string second);
+    real delay;
+    if (fields != 2 || first != name || !is_real(second))
+      $fatal(1, "pa_model: %s: expected '%s D', got: %s", where, name, line);
+    delay = second.atoreal();
+    if (delay < 0.0) $fatal(1, "pa_model: %s: negative delay %g ps", where, delay);
+    return delay;
+  endfunction
+
   task automatic read_table(input string path);
     int    file, line_number, fields, rows;
     string line, where, first, second, third, fourth, rest;
@@ -114,17 +124,11 @@ module pa_model (
       fields = count_words(first, second, third, fourth, rest);
       if (fields > 0 && first[0] != "#") begin
         if (!have_envelope_delay) begin
-          if (fields != 2 || first != "envelope_delay_ps" || !is_real(second))
-            $fatal(1, "pa_model: %s: expected 'envelope_delay_ps D', got: %s", where, line);
-          envelope_delay_ps = second.atoreal();
-          if (envelope_delay_ps < 0.0) $fatal(1, "pa_model: %s: negative delay %g ps", where, envelope_delay_ps);
+          envelope_delay_ps = delay_line("envelope_delay_ps", where, line, fields, first, second);
           have_envelope_delay = 1;
 
         end else if (!have_phase_delay) begin
-          if (fields != 2 || first != "phase_delay_ps" || !is_real(second))
-            $fatal(1, "pa_model: %s: expected 'phase_delay_ps D', got: %s", where, line);
-          phase_delay_ps = second.atoreal();
-          if (phase_delay_ps < 0.0) $fatal(1, "pa_model: %s: negative delay %g ps", where, phase_delay_ps);
+          phase_delay_ps = delay_line("phase_delay_ps", where, line, fields, first, second);
           have_phase_delay = 1;
 
         end else if (!have_points) begin
