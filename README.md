@@ -380,7 +380,7 @@ The output phase follows a step of the drive phase 387 to 510 ps later, and the 
 follows a VENV step up 0.77 to 3.08 ns later and a step down 0.18 to 1.11 ns later, so the
 amplitude lags the phase by 0.38 to 2.58 ns on a step up. On a step down it lags by 38 to 601 ps
 at tt and the slow corners and leads by 185 and 268 ps at ff_cold and ff_hot. The EVM through the
-model, taken with the receiver of IEEE 802.11a, is -19.2 to -23.8 dB and 1.1 to 1.4 dB worse than
+model, taken with the receiver of IEEE 802.11a, is -19.2 to -23.8 dB and 0.9 to 1.4 dB worse than
 the known-data fit, because the PA also distorts the long training symbols from which the receiver
 takes its channel. The AM term is the largest at tt, ss_cold and ss_hot and the PM term at ff_cold
 and ff_hot. Behind the best affine map of the envelope onto Vdd, with an offset of 0.04 to 0.13 V
