@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MODEL_JOBS ?= 6
 MODEL_RUN := build/model/spec/model/tt
 
-.PHONY: FORCE typ corners test measure-test signoff layout extract model evm fixedbias plots
+.PHONY: FORCE typ corners test measure-test signoff layout extract model evm fixedbias plots drainload
 
 typ: extract
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt --out build/typ
@@ -89,6 +89,13 @@ evm:
 # reference run with the control circuit replaced by a fixed source; it judges no row
 fixedbias: extract
 	$(SIGNOFF) sim $(CONFIG) fixedbias --corner tt,ss_cold --out build/fixedbias
+
+# the impedance that the output network presents at the drain at the carrier, one corner at a time
+# because the passive network has no driver-rail supply to follow the corners' vdd
+drainload:
+	@set -e; for corner in $(CORNER_NAMES); do \
+	  $(SIGNOFF) sim $(CONFIG) drainload --corner $$corner --out build/drainload/$$corner | grep "drainload $$corner:"; \
+	done
 
 # the datasheet plots, from the model tables of a whole signoff run
 plots:

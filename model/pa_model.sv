@@ -3,15 +3,22 @@
 module pa_model (
   input  real venv,            // V
   input  real drive_phase,     // deg, phase of the switch drive
+  input  bit  en,              // high for active
   output real rf_amp,          // V peak
   output real rf_phase,        // deg
-  output real supply_current   // A, mean current drawn from VENV
+  output real supply_current,  // A, mean current drawn from VENV
+  output real standby_current  // A, from VDDH, VDRV and VC together while asleep; zero while awake,
+                               // where the table holds no figure for those rails
 );
 
   localparam int MAX_POINTS = 64;
 
   real envelope_delay_ps;
   real phase_delay_ps;
+  bit  have_power_down = 0;
+  real wakeup_ps;
+  real off_supply;
+  real off_rails;
   int  points;
   real vdd [MAX_POINTS];
   real amplitude [MAX_POINTS];
@@ -22,6 +29,10 @@ module pa_model (
   real delayed_phase = 0.0;
   real envelope_clamped;
   int  row;
+
+  // the output returns a wake-up time after EN's last rise, and stops at EN's fall
+  bit      awake;
+  realtime wake_at;
 
   function automatic int after_sign(string text, int i);
     if (i < text.len() && (text[i] == "-" || text[i] == "+")) return i + 1;
@@ -101,7 +112,7 @@ module pa_model (
     int    file, line_number, fields, rows;
     string line, where, first, second, third, fourth, rest;
     real   v, a, p, c, count;
-    bit    have_envelope_delay, have_phase_delay, have_points;
+    bit    have_envelope_delay, have_phase_delay, have_points, have_wakeup;
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "pa_model: cannot open the table %s", path);
@@ -111,6 +122,7 @@ module pa_model (
     have_envelope_delay = 0;
     have_phase_delay = 0;
     have_points = 0;
+    have_wakeup = 0;
     while ($fgets(line, file) > 0) begin
       line_number++;
       if (line[line.len() - 1] == "\n") line = line.substr(0, line.len() - 2);
@@ -130,6 +142,17 @@ module pa_model (
         end else if (!have_phase_delay) begin
           phase_delay_ps = delay_line("phase_delay_ps", where, line, fields, first, second);
           have_phase_delay = 1;
+
+        end else if (!have_points && !have_wakeup && first == "wakeup_ps") begin
+          wakeup_ps = delay_line("wakeup_ps", where, line, fields, first, second);
+          have_wakeup = 1;
+
+        end else if (!have_points && have_wakeup && !have_power_down && first == "off_current_ua") begin
+          if (fields != 5 || !is_real(second) || !is_real(third) || !is_real(fourth) || !is_real(rest))
+            $fatal(1, "pa_model: %s: expected 'off_current_ua VENV VDDH VDRV VC', got: %s", where, line);
+          off_supply = 1e-6 * second.atoreal();
+          off_rails = 1e-6 * (third.atoreal() + fourth.atoreal() + rest.atoreal());
+          have_power_down = 1;
 
         end else if (!have_points) begin
           if (fields != 2 || first != "points" || !is_int(second))
@@ -165,6 +188,7 @@ module pa_model (
 
     if (!have_envelope_delay) $fatal(1, "pa_model: %s: no envelope_delay_ps line", path);
     if (!have_phase_delay) $fatal(1, "pa_model: %s: no phase_delay_ps line", path);
+    if (have_wakeup && !have_power_down) $fatal(1, "pa_model: %s: a wakeup_ps line without its off_current_ua line", path);
     if (!have_points) $fatal(1, "pa_model: %s: no points line", path);
     if (rows < points) $fatal(1, "pa_model: %s: %0d of %0d rows", path, rows, points);
   endtask
@@ -191,6 +215,14 @@ module pa_model (
   endfunction
 
   task automatic evaluate();
+    if (!awake) begin
+      rf_amp = 0.0;
+      rf_phase = delayed_phase;
+      supply_current = off_supply;
+      standby_current = off_rails;
+      return;
+    end
+    standby_current = 0.0;
     envelope_clamped = clamp(envelope);
     row = interval(envelope_clamped);
     rf_amp = interpolate(envelope_clamped, row, amplitude[row], amplitude[row + 1]);
@@ -202,6 +234,8 @@ module pa_model (
     string path;
     if (!$value$plusargs("table=%s", path)) $fatal(1, "pa_model: no +table=FILE");
     read_table(path);
+    awake = en;
+    if (!awake && !have_power_down) $fatal(1, "pa_model: EN is low, and the table has no power-down lines");
     evaluate();
   end
 
@@ -210,6 +244,22 @@ module pa_model (
   always @(venv) envelope <= #(envelope_delay_ps) venv;
   always @(drive_phase) delayed_phase <= #(phase_delay_ps) drive_phase;
 
-  always @(envelope or delayed_phase) evaluate();
+  // a rise that a fall overtakes never wakes the output, since only the last rise's time counts.
+  // At time 0 a simulator may report EN's initial value as a rise, which changes nothing here.
+  always @(en) begin
+    if (!en && !have_power_down) $fatal(1, "pa_model: EN is low, and the table has no power-down lines");
+    if (en) begin
+      wake_at = $realtime + wakeup_ps;
+      fork
+        begin
+          #(wakeup_ps);
+          if (en && $realtime >= wake_at - 0.0005) awake = 1;
+        end
+      join_none
+    end else
+      awake = 0;
+  end
+
+  always @(envelope or delayed_phase or awake) evaluate();
 
 endmodule

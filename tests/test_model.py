@@ -241,10 +241,10 @@ def test_stimulus_number_forms(tmp_path, workdir, simulator, word, refused):
     stimulus = tmp_path / "stimulus.txt"
     stimulus.write_text(f"0.35 0\n{word} 0\n")
     if refused:
-        with pytest.raises(ModelError, match="stimulus.txt:2: expected 'venv_v phase_deg'"):
+        with pytest.raises(ModelError, match=r"stimulus.txt:2: expected 'venv_v phase_deg \[en\]'"):
             model.run_stream(KNOWN_TABLE, stimulus, PERIOD, workdir, 2, simulator=simulator)
     else:
-        output, _ = model.run_stream(KNOWN_TABLE, stimulus, PERIOD, workdir, 2, simulator=simulator)
+        output, _, _ = model.run_stream(KNOWN_TABLE, stimulus, PERIOD, workdir, 2, simulator=simulator)
         assert output[1] == pytest.approx(OLD, abs=1e-9)
 
 
@@ -290,16 +290,16 @@ def test_testbench_refuses_a_bad_period_or_an_empty_stimulus(tmp_path, workdir, 
 
 
 def test_testbench_refuses_a_garbled_stimulus_line(workdir, simulator):
-    with pytest.raises(ModelError, match="model_garbled_stimulus.txt:3: expected 'venv_v phase_deg'"):
+    with pytest.raises(ModelError, match=r"model_garbled_stimulus.txt:3: expected 'venv_v phase_deg \[en\]'"):
         model.run_stream(KNOWN_TABLE, os.path.join(CASES, "model_garbled_stimulus.txt"), PERIOD, workdir, 4,
                          simulator=simulator)
 
 
-@pytest.mark.parametrize("line", ["0.1 0.2", "0.1 0.2 0.003 0.4"])
-def test_output_reader_refuses_a_line_without_three_numbers(tmp_path, line):
+@pytest.mark.parametrize("line", ["0.1 0.2 0.003", "0.1 0.2 0.003 0.4 0.5"])
+def test_output_reader_refuses_a_line_without_four_numbers(tmp_path, line):
     path = tmp_path / "output.txt"
-    path.write_text(f"0.1 0.2 0.003\n{line}\n")
-    with pytest.raises(ModelError, match=r"output.txt:2: expected 'i q current'"):
+    path.write_text(f"0.1 0.2 0.003 0\n{line}\n")
+    with pytest.raises(ModelError, match=r"output.txt:2: expected 'i q current standby'"):
         model._read_output(str(path), 2)
 
 
@@ -504,3 +504,96 @@ def test_replace_file_keeps_the_old_file_when_the_writer_fails(tmp_path):
         model.replace_file(str(path), broken)
     assert path.read_text() == "old\n"
     assert os.listdir(tmp_path) == ["table.txt"]
+
+
+# power-down
+
+POWER_DOWN_TABLE = os.path.join(CASES, "model_power_down_table.txt")
+OFF_SUPPLY = 2.5e-6
+OFF_RAILS = (0.7 + 1.3 + 0.4) * 1e-6
+
+
+def stream_with_en(workdir, simulator, en, table=POWER_DOWN_TABLE):
+    venv = np.full(len(en), 0.8)
+    return model.run_model(table, venv, np.zeros(len(en)), 1e-9, workdir, simulator=simulator, en=en,
+                           with_standby=True)
+
+
+def test_read_table_gives_the_power_down_lines():
+    table = model.read_table(POWER_DOWN_TABLE)
+    assert table["wakeup_s"] == pytest.approx(2.5e-9)
+    assert table["off_current_a"] == {"venv": pytest.approx(2.5e-6), "vddh": pytest.approx(0.7e-6),
+                                      "vdrv": pytest.approx(1.3e-6), "vc": pytest.approx(0.4e-6)}
+    plain = model.read_table(KNOWN_TABLE)
+    assert plain["wakeup_s"] is None and plain["off_current_a"] is None
+
+
+def test_asleep_the_output_is_zero_and_the_off_currents_flow(workdir, simulator):
+    output, current, standby = stream_with_en(workdir, simulator, [1, 1, 0, 0])
+    assert np.allclose(output[:2], NEW, atol=1e-9)
+    assert np.allclose(output[2:], 0.0, atol=1e-12)
+    assert np.allclose(current, [NEW_SUPPLY, NEW_SUPPLY, OFF_SUPPLY, OFF_SUPPLY], rtol=1e-9)
+    assert np.allclose(standby, [0.0, 0.0, OFF_RAILS, OFF_RAILS], rtol=1e-9, atol=1e-15)
+
+
+def test_the_output_returns_one_wake_up_time_after_en_rises(workdir, simulator):
+    # EN rises at 1 ns, so the output returns at 3.5 ns: half of the fourth period is on
+    output, current, standby = stream_with_en(workdir, simulator, [0, 1, 1, 1, 1])
+    assert np.allclose(np.abs(output), [0.0, 0.0, 0.0, 0.5 * abs(NEW), abs(NEW)], atol=1e-9)
+    assert current[3] == pytest.approx(0.5 * (OFF_SUPPLY + NEW_SUPPLY), rel=1e-9)
+    assert standby[3] == pytest.approx(0.5 * OFF_RAILS, rel=1e-9)
+
+
+def test_a_rise_that_a_fall_overtakes_does_not_wake_the_output(workdir, simulator):
+    # rises at 1 and 3 ns with a fall at 2 ns between: only the rise at 3 ns counts, so on at 5.5 ns
+    output, _, _ = stream_with_en(workdir, simulator, [0, 1, 0, 1, 1, 1, 1])
+    assert np.allclose(np.abs(output), [0.0, 0.0, 0.0, 0.0, 0.0, 0.5 * abs(NEW), abs(NEW)], atol=1e-9)
+
+
+def test_en_low_needs_the_power_down_lines(workdir, simulator):
+    with pytest.raises(ModelError, match="EN is low, and the table has no power-down lines"):
+        stream_with_en(workdir, simulator, [1, 0], table=KNOWN_TABLE)
+
+
+@pytest.mark.parametrize("lines, message", [
+    ("wakeup_ps 2500\n", "wakeup_ps line without its off_current_ua line"),
+    ("wakeup_ps 2500\noff_current_ua 2.5 0.7 1.3\n", "expected 'off_current_ua VENV VDDH VDRV VC'"),
+    ("wakeup_ps 2500\noff_current_ua 2.5 0.7 1.3 x\n", "expected 'off_current_ua VENV VDDH VDRV VC'"),
+    ("wakeup_ps -5\noff_current_ua 2.5 0.7 1.3 0.4\n", "negative delay"),
+    ("off_current_ua 2.5 0.7 1.3 0.4\nwakeup_ps 2500\n", "expected 'points N'"),
+])
+def test_garbled_power_down_lines_are_refused_by_reader_and_model(tmp_path, workdir, simulator, lines, message):
+    path = tmp_path / "table.txt"
+    path.write_text("envelope_delay_ps 0\nphase_delay_ps 0\n" + lines + "points 2\n0.0 0.1 0 0.001\n1.1 0.9 0 0.01\n")
+    with pytest.raises(ModelError, match=re.escape(message)):
+        model.read_table(str(path))
+    with pytest.raises(ModelError, match=re.escape(message)):
+        stream_with_en(workdir, simulator, [1, 1], table=str(path))
+
+
+def test_written_power_down_lines_read_back(tmp_path):
+    path = str(tmp_path / "table.txt")
+    off = {"venv": 2.5e-6, "vddh": 0.7e-6, "vdrv": 1.3e-6, "vc": -0.4e-6}
+    model.write_table(path, VDD, AMPLITUDE, PHASE, SUPPLY, 0.0, 0.0, wakeup_s=123.4567891e-9, off_current_a=off)
+    table = model.read_table(path)
+    assert table["wakeup_s"] == pytest.approx(123.456789e-9, abs=1e-16)
+    assert table["off_current_a"] == {rail: pytest.approx(value) for rail, value in off.items()}
+
+
+@pytest.mark.parametrize("wakeup_s, off", [
+    (1e-9, None),
+    (None, {"venv": 0.0, "vddh": 0.0, "vdrv": 0.0, "vc": 0.0}),
+    (1e-9, {"venv": 0.0, "vddh": 0.0, "vdrv": 0.0}),
+    (-1e-9, {"venv": 0.0, "vddh": 0.0, "vdrv": 0.0, "vc": 0.0}),
+    (1e-9, {"venv": float("nan"), "vddh": 0.0, "vdrv": 0.0, "vc": 0.0}),
+])
+def test_write_table_refuses_half_or_bad_power_down_lines(tmp_path, wakeup_s, off):
+    path = tmp_path / "table.txt"
+    with pytest.raises(ModelError):
+        model.write_table(str(path), VDD, AMPLITUDE, PHASE, SUPPLY, 0.0, 0.0, wakeup_s=wakeup_s, off_current_a=off)
+    assert not path.exists()
+
+
+def test_run_model_refuses_an_en_that_is_not_a_level(workdir):
+    with pytest.raises(ModelError, match="en must hold 0 or 1"):
+        model.run_model(POWER_DOWN_TABLE, [0.5, 0.5], [0.0, 0.0], 1e-9, workdir, en=[1, 2])

@@ -109,13 +109,44 @@ def test_efficiency_of_a_known_point():
     assert bench.efficiency_pct(1.0, 1.0, 0.02) == pytest.approx(50.0)
 
 
+def test_efficiency_ratio_takes_the_first_point_over_the_last():
+    # 50 % at 0.5 V (1 V peak, 0.5 V, 40 mA) against 25 % at 1.1 V (1 V peak, 1.1 V, 36.4 mA)
+    ratio, low, full = bench.efficiency_ratio([1.0, 1.0], [0.04, 0.02 / 0.55], [0.5, 1.1])
+    assert (low, full) == (pytest.approx(50.0), pytest.approx(25.0))
+    assert ratio == pytest.approx(2.0)
+    swapped, _, _ = bench.efficiency_ratio([1.0, 1.0], [0.02 / 0.55, 0.04], [1.1, 0.5])
+    assert swapped == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("current", [[0.04, 0.0], [0.04, float("nan")]])
+def test_an_efficiency_ratio_without_a_full_point_is_refused(current):
+    with pytest.raises(bench.BenchError):
+        bench.efficiency_ratio([1.0, 1.0], current, [0.5, 1.1])
+
+
+def test_backoff_prints_the_whole_bench_ratio_from_two_points(tmp_path, monkeypatch):
+    def two_points(header, netlist, folder, jobs, runs):
+        assert sorted(runs) == ["grid_0p50", "grid_1p10"]
+        return {name: (point_data(volts), name) for name, (_, volts) in runs.items()}
+
+    monkeypatch.setattr(bench, "simulate", two_points)
+    header, netlist = inputs(tmp_path)
+    figures = bench.backoff(str(tmp_path), header, netlist, 1)
+    low = 100 * amplitude_of(0.5) ** 2 / 100 / (0.5 * current_of(0.5))
+    full = 100 * amplitude_of(1.1) ** 2 / 100 / (1.1 * current_of(1.1))
+    assert figures["efficiency_ratio"] == pytest.approx(low / full, rel=1e-3)
+    assert figures["drain_eff_low_pct"] == pytest.approx(low, rel=1e-3)
+    assert figures["drain_eff_pct"] == pytest.approx(full, rel=1e-3)
+    assert len(bench.read_table(str(tmp_path / "table.txt"))["vdd"]) == 2
+
+
 def test_held_repeats_each_point():
     venv, phase = bench.held([0.2, 0.7])
     assert list(venv) == [0.2, 0.2, 0.7, 0.7] and not np.any(phase)
 
 
 def test_bench_figures_from_known_transients(tmp_path, monkeypatch):
-    monkeypatch.setattr(bench, "simulate", lambda header, netlist, folder, jobs: fake_results())
+    monkeypatch.setattr(bench, "simulate", lambda header, netlist, folder, jobs, runs: fake_results())
     monkeypatch.setattr(bench, "EVM_FRAMES", 1)
     monkeypatch.setattr(bench, "EVM_DATA_SYMBOLS", 2)
     header, netlist = inputs(tmp_path)

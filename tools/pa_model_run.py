@@ -20,6 +20,8 @@ SOURCES = [os.path.join(ROOT, "model", "pa_model.sv"), os.path.join(ROOT, "model
 TOP = "pa_model_tb"
 MAX_POINTS = 64
 DELAY_LINES = ("envelope_delay_ps", "phase_delay_ps")
+# the power-down lines, both or neither, between the delays and the points line
+OFF_RAILS = ("venv", "vddh", "vdrv", "vc")
 
 SIMULATORS = ("icarus", "verilator")
 SIMULATOR_VARIABLE = "PA_MODEL_SIMULATOR"
@@ -94,6 +96,8 @@ def read_table(path):
 
     # the header lines, in this order, before the rows
     delays = {}
+    wakeup = None
+    off = None
     points = None
     rows = []
     for number, line in enumerate(lines, start=1):
@@ -109,6 +113,18 @@ def read_table(path):
             delays[name] = _real(fields[1], where)
             if delays[name] < 0:
                 raise ModelError(f"{where}: negative delay {delays[name]:g} ps")
+
+        elif points is None and wakeup is None and fields[0] == "wakeup_ps":
+            if len(fields) != 2:
+                raise ModelError(f"{where}: expected 'wakeup_ps D', got: {line.strip()}")
+            wakeup = _real(fields[1], where)
+            if wakeup < 0:
+                raise ModelError(f"{where}: negative delay {wakeup:g} ps")
+
+        elif points is None and wakeup is not None and off is None and fields[0] == "off_current_ua":
+            if len(fields) != 5 or not all(REAL.fullmatch(field) for field in fields[1:]):
+                raise ModelError(f"{where}: expected 'off_current_ua VENV VDDH VDRV VC', got: {line.strip()}")
+            off = [_real(field, where) for field in fields[1:]]
 
         elif points is None:
             if len(fields) != 2 or fields[0] != "points" or not INTEGER.fullmatch(fields[1]):
@@ -128,6 +144,8 @@ def read_table(path):
     for name in DELAY_LINES:
         if name not in delays:
             raise ModelError(f"{path}: no {name} line")
+    if wakeup is not None and off is None:
+        raise ModelError(f"{path}: a wakeup_ps line without its off_current_ua line")
     if points is None:
         raise ModelError(f"{path}: no points line")
     if len(rows) < points:
@@ -137,12 +155,31 @@ def read_table(path):
     vdd, amplitude, phase_deg, supply_a, envelope_delay_s, phase_delay_s = _check_table(
         *data.T, delays["envelope_delay_ps"] * 1e-12, delays["phase_delay_ps"] * 1e-12, path)
     return dict(envelope_delay_s=envelope_delay_s, phase_delay_s=phase_delay_s, vdd=vdd, amplitude=amplitude,
-                phase_deg=phase_deg, supply_a=supply_a)
+                phase_deg=phase_deg, supply_a=supply_a, wakeup_s=None if wakeup is None else wakeup * 1e-12,
+                off_current_a=None if off is None else {rail: value * 1e-6 for rail, value in zip(OFF_RAILS, off)})
 
 
-def write_table(path, vdd, amplitude, phase_deg, supply_a, envelope_delay_s, phase_delay_s, comments=()):
+def _check_power_down(wakeup_s, off_current_a, source):
+    if (wakeup_s is None) != (off_current_a is None):
+        raise ModelError(f"{source}: a wake-up time and the off currents go together")
+    if wakeup_s is None:
+        return None, None
+    wakeup_s = _check_delay(wakeup_s, "wake-up", source)
+    if sorted(off_current_a) != sorted(OFF_RAILS):
+        raise ModelError(f"{source}: off currents of {', '.join(sorted(off_current_a))}, not of "
+                         f"{', '.join(OFF_RAILS)}")
+    off = {rail: float(off_current_a[rail]) for rail in OFF_RAILS}
+    if not all(np.isfinite(value) for value in off.values()):
+        raise ModelError(f"{source}: an off current is nan or inf")
+    return wakeup_s, off
+
+
+def write_table(path, vdd, amplitude, phase_deg, supply_a, envelope_delay_s, phase_delay_s, comments=(),
+                wakeup_s=None, off_current_a=None):
+    """A table file; wakeup_s and off_current_a (A for each of OFF_RAILS) add the power-down lines."""
     vdd, amplitude, phase_deg, supply_a, envelope_delay_s, phase_delay_s = _check_table(
         vdd, amplitude, phase_deg, supply_a, envelope_delay_s, phase_delay_s, path)
+    wakeup_s, off = _check_power_down(wakeup_s, off_current_a, path)
     comments = [str(comment) for comment in comments]
     for comment in comments:
         if "\n" in comment or "\r" in comment:
@@ -152,6 +189,9 @@ def write_table(path, vdd, amplitude, phase_deg, supply_a, envelope_delay_s, pha
     lines = [f"# {comment}".rstrip() for comment in comments]
     lines.append(f"envelope_delay_ps {round(envelope_delay_s * 1e15) / 1e3!r}")
     lines.append(f"phase_delay_ps {round(phase_delay_s * 1e15) / 1e3!r}")
+    if wakeup_s is not None:
+        lines.append(f"wakeup_ps {round(wakeup_s * 1e15) / 1e3!r}")
+        lines.append("off_current_ua " + " ".join(repr(off[rail] * 1e6) for rail in OFF_RAILS))
     lines.append(f"points {len(vdd)}")
     for row in zip(vdd, amplitude, phase_deg, supply_a):
         lines.append(" ".join(repr(float(value)) for value in row))
@@ -305,7 +345,8 @@ def simulate(program, plusargs, simulator=None):
 
 
 def _read_output(path, samples):
-    """Complex output and supply current of each sample, from the testbench's lines of i q current."""
+    """Complex output, supply current and standby current of each sample, from the testbench's lines of
+    i q current standby."""
     if not os.path.isfile(path):
         raise ModelError(f"{path}: the testbench wrote no output")
     with open(path) as handle:
@@ -314,19 +355,22 @@ def _read_output(path, samples):
         raise ModelError(f"{path}: {len(lines)} output lines for {samples} samples")
     values = np.empty(samples, dtype=complex)
     currents = np.empty(samples)
+    standby = np.empty(samples)
     for number, line in enumerate(lines, start=1):
         fields = line.split()
         where = f"{path}:{number}"
-        if len(fields) != 3:
-            raise ModelError(f"{where}: expected 'i q current', got: {line}")
-        inphase, quadrature, current = (_real(field, where) for field in fields)
+        if len(fields) != 4:
+            raise ModelError(f"{where}: expected 'i q current standby', got: {line}")
+        inphase, quadrature, current, rails = (_real(field, where) for field in fields)
         values[number - 1] = complex(inphase, quadrature)
         currents[number - 1] = current
-    return values, currents
+        standby[number - 1] = rails
+    return values, currents, standby
 
 
 def run_stream(table_path, stimulus_path, period_s, workdir, samples, simulator=None):
-    """Run the stream testbench on a stimulus file of samples lines; return the output and the current."""
+    """Run the stream testbench on a stimulus file of samples lines; return the output, the supply current and
+    the standby current."""
     simulator = choose_simulator(simulator)
     period_s = float(period_s)
     if not (np.isfinite(period_s) and period_s > 0):
@@ -344,10 +388,13 @@ def run_stream(table_path, stimulus_path, period_s, workdir, samples, simulator=
     return _read_output(output, samples)
 
 
-def run_model(table_path, venv, phase_deg, period_s, workdir, with_supply=False, simulator=None):
+def run_model(table_path, venv, phase_deg, period_s, workdir, with_supply=False, simulator=None, en=None,
+              with_standby=False):
     """Complex output (V peak) averaged over each sample period, one for each sample of venv and phase_deg.
 
-    With with_supply, the supply current (A) averaged over each period is returned as well.
+    en, if given, holds EN (0 or 1) for each sample; EN stays high without it. With with_supply, the
+    supply current (A) averaged over each period is returned as well, and with with_standby also the
+    standby current from the other rails (A).
     """
     venv = np.asarray(venv, dtype=float)
     phase_deg = np.asarray(phase_deg, dtype=float)
@@ -355,12 +402,19 @@ def run_model(table_path, venv, phase_deg, period_s, workdir, with_supply=False,
         raise ModelError("venv and phase_deg must be vectors of one length, with one sample or more")
     if not (np.all(np.isfinite(venv)) and np.all(np.isfinite(phase_deg))):
         raise ModelError("venv or phase_deg holds nan or inf")
+    if en is not None:
+        en = np.asarray(en)
+        if en.shape != venv.shape or not np.all((en == 0) | (en == 1)):
+            raise ModelError("en must hold 0 or 1 for each sample of venv")
     simulator = choose_simulator(simulator)
 
     os.makedirs(workdir, exist_ok=True)
     stimulus = os.path.join(workdir, "stimulus.txt")
     with open(stimulus, "w") as handle:
-        for sample in zip(venv, phase_deg):
-            handle.write(f"{float(sample[0])!r} {float(sample[1])!r}\n")
-    output, current = run_stream(table_path, stimulus, period_s, workdir, len(venv), simulator)
+        for index, sample in enumerate(zip(venv, phase_deg)):
+            state = "" if en is None else f" {int(en[index])}"
+            handle.write(f"{float(sample[0])!r} {float(sample[1])!r}{state}\n")
+    output, current, standby = run_stream(table_path, stimulus, period_s, workdir, len(venv), simulator)
+    if with_standby:
+        return output, current, standby
     return (output, current) if with_supply else output
