@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MODEL_JOBS ?= 6
 MODEL_RUN := build/model/spec/model/tt
 
-.PHONY: FORCE typ corners test measure-test signoff layout extract model evm fixedbias plots
+.PHONY: FORCE typ corners test measure-test signoff layout extract model evm fixedbias vswr plots
 
 typ: extract
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt --out build/typ
@@ -89,6 +89,29 @@ evm:
 # reference run with the control circuit replaced by a fixed source; it judges no row
 fixedbias: extract
 	$(SIGNOFF) sim $(CONFIG) fixedbias --corner tt,ss_cold --out build/fixedbias
+
+# reference run that judges no row: the whole PA at full envelope into a 3:1 VSWR at eight phases
+# at ff_cold, printed as the worst figures and then one line a phase
+VSWR_RUN := build/vswr/spec/vswr/ff_cold
+
+vswr: extract
+	$(SIGNOFF) sim $(CONFIG) vswr --corner ff_cold --out build/vswr
+	@figures=$$($(PYTHON) tools/pa_post.py vswr $(VSWR_RUN)) && printf '%s\n' "$$figures" | awk -F ' = ' '\
+	  { count = split($$1, part, "_"); phase = ""; column = ""; \
+	    for (i = 1; i <= count; i++) \
+	      if (phase == "" && part[i] ~ /^[0-9]+$$/) phase = part[i]; \
+	      else column = column (column == "" ? "" : "_") part[i]; \
+	    if (phase == "") { print; next } \
+	    if (!(phase in rows)) { rows[phase] = 1; phases[++height] = phase } \
+	    if (!(column in heads)) { heads[column] = 1; columns[++width] = column } \
+	    value[phase, column] = $$2 } \
+	  END { line = "phase_deg"; \
+	    for (c = 1; c <= width; c++) line = line "  " columns[c]; \
+	    print line; \
+	    for (r = 1; r <= height; r++) { \
+	      line = sprintf("%9s", phases[r]); \
+	      for (c = 1; c <= width; c++) line = line sprintf("  %" length(columns[c]) "s", value[phases[r], columns[c]]); \
+	      print line } }'
 
 # the datasheet plots, from the model tables of a whole signoff run
 plots:

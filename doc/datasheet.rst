@@ -550,15 +550,19 @@ doc/CELL_layout.png` from the GDS of `make layout`.
 Straps and current density
 --------------------------
 
-The stack's average current is the envelope-supply current, 29.3 mA at Vdd = 1.1 V at ff_cold,
-the worst corner (sweep bench, extracted core, `signoff run signoff/pa.toml` at commit dcc8cdc;
-28.5 mA at tt). It flows from D through M2 and M1 to VSS. G and VCO carry no average current. The
-densities are against the SG13G2 Process Specification (section 2.15): Metal2 to Metal5 2 mA/um
-(0.6 mA for lines of 0.2 to 0.3 um), TopMetal1 15 mA/um, Via1 to Via4 0.4 mA and TopVia1 1.4 mA per
-cut. A strap fed along its length is given with its width across the current; the TopMetal1
-straps are given as if all the current left from one end, although each pin covers its whole
-strap. The finger stubs are estimates: each carries the current of the part of its finger that
-lies beyond its Via2 band, about 55 % of the finger.
+The stack's average current is the envelope-supply current. It flows from D through M2 and M1 to
+VSS, while G and VCO carry no average current. Into 50 ohm at Vdd = 1.1 V it is 28.2 mA at tt and
+24.8 mA at ss_hot (sweep bench, extracted core). The straps are sized for the most that VENV draws
+into a 3:1 VSWR, 44.1 mA at a reflection angle of 180 deg (16.7 ohm) at ff_cold (vswr bench,
+extracted core, see Ruggedness), and every current in the table is at that figure. The kit's
+figures are those of the SG13G2 Process Specification (section 2.15) for 11 years at 105 C.
+
+A strap fed along its length is given with its width across the current. The TopMetal1 straps are
+given as if all the current left from one end, although each pin covers its whole strap. The
+generated finger stubs of Metal2 are 0.2 um wide, so the kit's 0.6 mA for narrow lines applies, and
+their figures are estimates. A stub between two fingers collects the current of both, and its
+largest current is the share that enters beyond its Via2 band, 52 % of an M2 finger and 53 % of an
+M1 finger. M1 is drawn in 120 fingers of 5 um, and each of its columns carries 0.74 mA.
 
 .. list-table::
    :header-rows: 1
@@ -574,113 +578,148 @@ lies beyond its Via2 band, about 55 % of the finger.
      - strap and pin, 68.5 um long
      - TopMetal1
      - 6.46
-     - 29.3
-     - 4.5 mA/um
+     - 44.1
+     - 6.8 mA/um
      - 15 mA/um
    * - D
      - strap to TopMetal1
      - TopVia1
      - 160 cuts
-     - 29.3
-     - 0.18 mA/cut
+     - 44.1
+     - 0.28 mA/cut
      - 1.4 mA/cut
    * - D
      - strap over M2, fed along 69.5 um
      - Metal4, Metal5
      - 69.5
-     - 29.3
-     - 0.42 mA/um
+     - 44.1
+     - 0.63 mA/um
      - 2 mA/um
    * - D
      - strap
      - Via3, Via4
      - 1296 cuts each
-     - 29.3
-     - 0.02 mA/cut
+     - 44.1
+     - 0.03 mA/cut
      - 0.4 mA/cut
    * - D
      - strap over M2, fed along 69.5 um
      - Metal3
      - 69.5
-     - 29.3
-     - 0.42 mA/um
+     - 44.1
+     - 0.63 mA/um
      - 2 mA/um
    * - D
      - drain stubs, 42 columns
      - Via2
      - 420 cuts
-     - 29.3
-     - 0.07 mA/cut
+     - 44.1
+     - 0.11 mA/cut
      - 0.4 mA/cut
    * - D
      - drain stubs of M2, generated
      - Metal2
      - 42 stubs
-     - 0.70 a stub
-     - about 0.38 mA
+     - 1.06 a stub
+     - about 0.55 mA
+     - 0.6 mA
+   * - D, S
+     - M2's columns, generated
+     - Contact, Via1
+     - 27, 22 cuts a column
+     - 1.06 a column
+     - 0.04, 0.05 mA/cut
+     - 0.3, 0.4 mA/cut
+   * - S
+     - source stubs of M2, generated
+     - Metal2
+     - 42 stubs
+     - 1.06 a stub
+     - about 0.55 mA
      - 0.6 mA
    * - S
      - M2 source stubs and strap
      - Via2, Via3
      - 420, 1296 cuts
-     - 29.3
-     - 0.07, 0.02 mA/cut
+     - 44.1
+     - 0.11, 0.03 mA/cut
      - 0.4 mA/cut
    * - S
      - bridge from M2's source to M1's drain
      - Metal4
-     - 31.2
-     - 29.3
-     - 0.94 mA/um
+     - 61.8
+     - 44.1
+     - 0.71 mA/um
+     - 2 mA/um
+   * - S
+     - M1 drain strap, fed along 61.8 um
+     - Metal3
+     - 61.8
+     - 44.1
+     - 0.71 mA/um
      - 2 mA/um
    * - S
      - M1 drain strap and stubs
      - Via3, Via2
-     - 585, 341 cuts
-     - 29.3
-     - 0.05, 0.09 mA/cut
+     - 512, 305 cuts
+     - 44.1
+     - 0.09, 0.14 mA/cut
      - 0.4 mA/cut
-   * - VSS
-     - M1 source stubs, generated
+   * - S
+     - drain stubs of M1, generated
      - Metal2
-     - 30 stubs
-     - 0.98 a stub
-     - about 0.53 mA
+     - 61 stubs
+     - 0.74 a stub
+     - about 0.39 mA
+     - 0.6 mA
+   * - S, VSS
+     - M1's columns, generated
+     - Contact, Via1
+     - 14, 11 cuts a column
+     - 0.74 a column
+     - 0.05, 0.07 mA/cut
+     - 0.3, 0.4 mA/cut
+   * - VSS
+     - source stubs of M1, generated
+     - Metal2
+     - 60 stubs
+     - 0.74 a stub
+     - about 0.39 mA
      - 0.6 mA
    * - VSS
      - source strap
      - Via2, Via3
-     - 330, 594 cuts
-     - 29.3
-     - 0.09, 0.05 mA/cut
+     - 300, 520 cuts
+     - 44.1
+     - 0.15, 0.08 mA/cut
      - 0.4 mA/cut
    * - VSS
-     - source strap, fed along 30.6 um
+     - source strap, fed along 61.8 um
      - Metal3 to Metal5
-     - 30.6
-     - 29.3
-     - 0.96 mA/um
+     - 61.8
+     - 44.1
+     - 0.71 mA/um
      - 2 mA/um
    * - VSS
-     - strap to TopMetal1
+     - Metal4 to Metal5, over the G bus
      - Via4
-     - 198 cuts
-     - 29.3
-     - 0.15 mA/cut
+     - 456 cuts
+     - 44.1
+     - 0.10 mA/cut
      - 0.4 mA/cut
    * - VSS
      - strap to TopMetal1
      - TopVia1
-     - 70 cuts
-     - 29.3
-     - 0.42 mA/cut
+     - 216 cuts
+     - 44.1
+     - 0.20 mA/cut
      - 1.4 mA/cut
    * - VSS
-     - strap and pin, 30.5 um long
+     - strap and pin over M1, 61.1 um long
      - TopMetal1
-     - 3.05
-     - 29.3
-     - 9.6 mA/um
+     - 8.9
+     - 44.1
+     - 5.0 mA/um
      - 15 mA/um
    * - VCO
      - gate bars, both, to the Metal3 straps
@@ -699,7 +738,7 @@ lies beyond its Via2 band, about 55 % of the finger.
    * - VCO
      - left column, from the spine over TopMetal2
      - TopVia1, TopVia2
-     - 18 cuts, 2 arrays
+     - 18, 6 cuts
      - 0
      -
      -
@@ -713,14 +752,104 @@ lies beyond its Via2 band, about 55 % of the finger.
    * - G
      - M1's gate bar to the bus, bus to XCC's top plate
      - Via2, Via3, Via4, TopVia1
-     - 73, 48, 36, 12 cuts
+     - 148, 48, 36, 12 cuts
      - 0
      -
      -
 
-The cut counts are read from the GDS of `make layout` at commit db7ce6b. The tightest items are the
-generated finger stubs of M1 (about 0.53 against 0.6 mA) and the VSS strap's TopMetal1 if it were
-fed from one end only.
+The widths and cut counts are read from the GDS of `make layout` with M1 in 120 fingers of 5 um.
+The tightest items are the generated Metal2 stubs of M2, about 0.55 mA against 0.6 mA. The D and S
+bands of Metal3 already meet at the middle of M2 with the least space, so these stubs can only be
+relieved by a cascode with shorter fingers. Next come the stubs of M1 at about 0.39 mA and the D
+strap's TopMetal1 at 6.8 mA/um if all of the current left from one end.
+
+Ruggedness
+----------
+
+The IP survives a load VSWR of 3:1 at every phase with Vdd at its full 1.1 V. The vswr bench
+(benches/vswr.sp, `make vswr`) drives the whole PA as the sweep bench does at its 1.1 V point and
+loads RFOUT with a lossless 50 ohm line that ends in 150 ohm. The line's length sets the angle of
+the reflection coefficient at the carrier to 0, 45, ..., 315 deg, and the bench checks each load
+from the fundamentals of the voltage and current at RFOUT. The line presents other loads at the
+harmonics. Each phase is one 32 ns run, and the current and output power are measured over its last
+10 cycles. The stress peaks are taken over the whole run, as the stress rows take them.
+
+The table is from `make vswr` at ff_cold, the corner with the most VENV current into 50 ohm (sweep
+bench, CI at commit dcc8cdc), on the extracted core (pa_stack and pa_autobias from their layouts, M1 in 120 fingers of 5 um). It took 156
+CPU seconds, 140 of them in the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reflection angle (deg)
+     - load at the carrier (ohm)
+     - VENV current (mA)
+     - output power (dBm)
+     - switch peak Vds (V)
+     - cascode peak Vds (V)
+     - cascode peak Vgd (V)
+   * - 0
+     - 150
+     - 19.5
+     - 8.28
+     - 1.194
+     - 2.55
+     - 1.80
+   * - 45
+     - 69.1 + j65.1
+     - 19.9
+     - 9.08
+     - 1.194
+     - 2.59
+     - 1.80
+   * - 90
+     - 30.0 + j40.0
+     - 25.7
+     - 10.63
+     - 1.194
+     - 2.55
+     - 1.76
+   * - 135
+     - 19.2 + j18.1
+     - 38.7
+     - 12.26
+     - 1.194
+     - 2.21
+     - 1.72
+   * - 180
+     - 16.7
+     - 44.1
+     - 12.32
+     - 1.194
+     - 2.11
+     - 1.72
+   * - 225
+     - 19.2 - j18.1
+     - 37.8
+     - 10.83
+     - 1.193
+     - 2.12
+     - 1.72
+   * - 270
+     - 30.0 - j40.0
+     - 29.1
+     - 9.23
+     - 1.194
+     - 2.52
+     - 1.77
+   * - 315
+     - 69.1 - j65.1
+     - 23.3
+     - 8.36
+     - 1.193
+     - 2.74
+     - 1.97
+
+Every peak stays within the stress rows' limits (switch Vds 1.5 V, cascode Vds and Vgd 3.6 V). The
+worst are 2.74 V and 1.97 V on the cascode at 315 deg. The switch's peak is set in the first
+carrier cycle, before the reflection returns, and over the measured cycles it is 1.00 to 1.15 V.
+The largest current, 44.1 mA into 16.7 ohm, sets the straps of the stack (Straps and current
+density). Other corners and mismatches above 3:1 were not simulated.
 
 Power and efficiency over all rails
 -----------------------------------

@@ -1,6 +1,8 @@
-# sizes that the schematic sets; finger width stays 10 um
-set m1_fingers 60
+# sizes that the schematic sets
+set m1_fingers 120
+set m1_finger 5
 set m2_fingers 83
+set m2_finger 10
 set coupling_cap_side 33.8
 # side of the S shunt XCS2 in um, 0 leaves it out
 set source_cap_side 20.0
@@ -47,6 +49,9 @@ set pitch1 0.51
 set pitch2 0.83
 set half1 [expr {$m1_fingers * $pitch1 / 2.0}]
 set half2 [expr {$m2_fingers * $pitch2 / 2.0}]
+set reach1 [expr {$m1_finger / 2.0}]
+set band1 [expr {$reach1 - 0.12}]
+set stub1 [expr {$reach1 - 0.2}]
 set x2 35.375
 set y2 56.78
 set x1 [expr {$x2 + $half2 - $half1 + 0.215}]
@@ -68,8 +73,8 @@ set spine2 75.3
 set tm1_right [expr {$spine1 - 1.7}]
 set tm1_left [expr {$vco_left2 + 1.7}]
 
-place m2 sg13_hv_nmos $x2 $y2 w 10 l 0.45 nf $m2_fingers guard 1 conn_gates 1 viasrc 90 viadrn 90
-place m1 sg13_lv_nmos $x1 $y1 w 10 l 0.13 nf $m1_fingers guard 1 conn_gates 1
+place m2 sg13_hv_nmos $x2 $y2 w $m2_finger l 0.45 nf $m2_fingers guard 1 conn_gates 1 viasrc 90 viadrn 90
+place m1 sg13_lv_nmos $x1 $y1 w $m1_finger l 0.13 nf $m1_fingers guard 1 conn_gates 1
 
 place cc cap_cmim 52.25 18.3 w $coupling_cap_side l $coupling_cap_side wmax 75 lmax 75
 place cb1 cap_cmim 90.5 15 w $bypass_side l $bypass_side
@@ -77,47 +82,55 @@ place cb2 cap_cmim 90.5 46 w $bypass_side l $bypass_side
 place cb3 cap_cmim 121.5 15 w $bypass_side l $bypass_side
 place cb4 cap_cmim 121.5 46 w $bypass_side l $bypass_side
 
+# The Metal3 bands of the two nets on each device meet at its middle with the least space, so the
+# Via2 band of every finger stub reaches the middle and no stub carries much more than half of its
+# finger's current. Metal4 keeps the 0.6 um that wide straps need (M4.f).
+
 # cascode drain strap, D, out on TopMetal1 along the whole strap
-rect metal3 $left2 [expr {$y2 + 0.35}] $right2 [expr {$y2 + 4.6}]
-rect metal4 $left2 [expr {$y2 + 0.35}] $right2 $top
-rect metal5 $left2 [expr {$y2 + 0.35}] $right2 $top
-stub_vias $x2 $pitch2 $m2_fingers 0 [expr {$y2 + 0.45}] [expr {$y2 + 4.4}]
+rect metal3 $left2 [expr {$y2 + 0.12}] $right2 [expr {$y2 + 4.6}]
+rect metal4 $left2 [expr {$y2 + 0.3}] $right2 $top
+rect metal5 $left2 [expr {$y2 + 0.3}] $right2 $top
+stub_vias $x2 $pitch2 $m2_fingers 0 [expr {$y2 + 0.17}] [expr {$y2 + 4.4}]
 rect via3 [expr {$left2 + 0.1}] [expr {$y2 + 0.45}] [expr {$right2 - 0.1}] [expr {$y2 + 4.5}]
 rect via4 [expr {$left2 + 0.1}] [expr {$y2 + 0.45}] [expr {$right2 - 0.1}] [expr {$y2 + 4.5}]
 rect metal6 $tm1_left [expr {$y2 + 0.35}] $tm1_right $top
 rect via5 [expr {$tm1_left + 0.4}] [expr {$y2 + 4.75}] [expr {$tm1_right - 0.4}] [expr {$top - 0.4}]
 
 # cascode source and switch drain, S
-rect metal3 $left2 [expr {$y2 - 4.6}] $right2 [expr {$y2 - 0.35}]
-rect metal3 $left1 [expr {$y1 + 0.35}] $right1 [expr {$y1 + 4.88}]
-rect metal4 $left2 [expr {$y2 - 4.6}] $right2 [expr {$y2 - 0.35}]
-rect metal4 $left1 [expr {$y1 + 0.35}] $right1 [expr {$y2 - 0.35}]
-stub_vias $x2 $pitch2 $m2_fingers 1 [expr {$y2 - 4.4}] [expr {$y2 - 0.45}]
-stub_vias $x1 $pitch1 $m1_fingers 0 [expr {$y1 + 0.45}] [expr {$y1 + 4.8}]
-rect via3 [expr {$left2 + 0.1}] [expr {$y2 - 4.5}] [expr {$right2 - 0.1}] [expr {$y2 - 0.45}]
-rect via3 [expr {$left1 + 0.1}] [expr {$y1 + 0.45}] [expr {$right1 - 0.1}] [expr {$y1 + 4.78}]
+rect metal3 $left2 [expr {$y2 - 4.6}] $right2 [expr {$y2 - 0.12}]
+rect metal3 $left1 [expr {$y1 + 0.12}] $right1 [expr {$y1 + $band1}]
+rect metal4 $left2 [expr {$y2 - 4.6}] $right2 [expr {$y2 - 0.3}]
+rect metal4 $left1 [expr {$y1 + 0.3}] $right1 [expr {$y2 - 0.3}]
+stub_vias $x2 $pitch2 $m2_fingers 1 [expr {$y2 - 4.4}] [expr {$y2 - 0.17}]
+stub_vias $x1 $pitch1 $m1_fingers 0 [expr {$y1 + 0.17}] [expr {$y1 + $stub1}]
+rect via3 [expr {$left2 + 0.1}] [expr {$y2 - 4.5}] [expr {$right2 - 0.1}] [expr {$y2 - 0.4}]
+rect via3 [expr {$left1 + 0.1}] [expr {$y1 + 0.4}] [expr {$right1 - 0.1}] [expr {$y1 + $band1 - 0.05}]
 
-# switch source strap, VSS, out on TopMetal1 along the whole strap, and the substrate spine
-rect metal3 $left1 [expr {$y1 - 4.85}] 73.4 [expr {$y1 - 0.35}]
-rect metal4 $left1 [expr {$y1 - 4.85}] 73.4 [expr {$y1 - 0.35}]
-rect metal5 $left1 [expr {$y1 - 4.85}] 73.4 [expr {$y1 - 0.35}]
-stub_vias $x1 $pitch1 $m1_fingers 1 [expr {$y1 - 4.8}] [expr {$y1 - 0.45}]
-rect via3 [expr {$left1 + 0.1}] [expr {$y1 - 4.75}] 70.9 [expr {$y1 - 0.45}]
-rect via4 [expr {$left1 + 0.1}] [expr {$y1 - 4.75}] 70.9 [expr {$y1 - 3.2}]
-rect metal6 $left1 [expr {$y1 - 3.4}] $tm1_right [expr {$y1 - 0.35}]
-rect via5 [expr {$left1 + 0.4}] [expr {$y1 - 3.0}] [expr {$tm1_right - 0.4}] [expr {$y1 - 0.75}]
-rect metal4 71.3 -2.0 73.4 [expr {$y1 - 0.35}]
+# switch source strap, VSS, out on TopMetal1 along the whole strap, and the substrate spine.
+# Metal4 and Metal5 reach down over the G bus, so that Via4 lies apart from TopVia1, and TopMetal1
+# spreads up over M1, so that it can carry the whole current out of one end.
+set vss_low 39.1
+set vss_top [expr {$y1 + $reach1 + 3.0}]
+rect metal3 $left1 [expr {$y1 - $band1}] 73.4 [expr {$y1 - 0.12}]
+rect metal4 $left1 $vss_low 73.4 [expr {$y1 - 0.3}]
+rect metal5 $left1 $vss_low 73.4 [expr {$y1 - 0.3}]
+stub_vias $x1 $pitch1 $m1_fingers 1 [expr {$y1 - $stub1}] [expr {$y1 - 0.17}]
+rect via3 [expr {$left1 + 0.1}] [expr {$y1 - $band1 + 0.05}] 70.9 [expr {$y1 - 0.4}]
+rect via4 [expr {$left1 + 0.1}] [expr {$vss_low + 0.1}] 70.9 [expr {$vss_low + 1.3}]
+rect metal6 $left1 [expr {$y1 - 3.4}] $tm1_right $vss_top
+rect via5 [expr {$left1 + 0.4}] [expr {$y1 - 3.0}] [expr {$tm1_right - 0.4}] [expr {$y1 - 0.5}]
+rect metal4 71.3 -2.0 73.4 [expr {$y1 - 0.3}]
 rect metal5 0 -2.0 73.4 0
 rect via4 71.4 -1.9 73.3 -0.1
 
 # guard rings, joined between the devices and tied at the switch's right side
 for {set x [expr {$left1 + 2.0}]} {$x < $right1 - 2.0} {set x [expr {$x + 8.0}]} {
-    rect metal1 $x [expr {$y1 + 5.51}] [expr {$x + 1.0}] [expr {$y2 - 5.51}]
+    rect metal1 $x [expr {$y1 + $reach1 + 0.51}] [expr {$x + 1.0}] [expr {$y2 - 5.51}]
 }
-rect metal1 [expr {$x1 + $half1 + 0.43}] [expr {$y1 - 4.4}] 72.9 [expr {$y1 - 0.6}]
-rect metal2 71.1 [expr {$y1 - 4.4}] 72.8 [expr {$y1 - 0.6}]
-rect via1 71.2 [expr {$y1 - 4.3}] 72.7 [expr {$y1 - 0.7}]
-rect via2 71.2 [expr {$y1 - 4.3}] 72.7 [expr {$y1 - 0.7}]
+rect metal1 [expr {$x1 + $half1 + 0.43}] [expr {$y1 - $stub1}] 72.9 [expr {$y1 - 0.6}]
+rect metal2 71.1 [expr {$y1 - $stub1}] 72.8 [expr {$y1 - 0.6}]
+rect via1 71.2 [expr {$y1 - $stub1 + 0.1}] 72.7 [expr {$y1 - 0.7}]
+rect via2 71.2 [expr {$y1 - $stub1 + 0.1}] 72.7 [expr {$y1 - 0.7}]
 
 # bypass plates to VSS
 rect metal5 73.4 [expr {$y1 - 4.85}] 76.5 [expr {$y1 - 0.35}]
@@ -174,8 +187,8 @@ rect via5 72.2 14.2 74.6 21.8
 # switch gate bus, G, down to the coupling capacitor top plate
 set gate1 [expr {max($left1, 51.5)}]
 set gate2 [expr {min($right1, 69.0)}]
-rect via2 [expr {$x1 - $half1 + 0.3}] [expr {$y1 - 5.32}] [expr {$x1 + $half1 - 0.3}] [expr {$y1 - 5.12}]
-rect metal3 $left1 36.6 $right1 [expr {$y1 - 5.11}]
+rect via2 [expr {$x1 - $half1 + 0.3}] [expr {$y1 - $reach1 - 0.32}] [expr {$x1 + $half1 - 0.3}] [expr {$y1 - $reach1 - 0.12}]
+rect metal3 $left1 36.6 $right1 [expr {$y1 - $reach1 - 0.11}]
 rect metal4 $gate1 36.6 $gate2 38.6
 rect metal5 $gate1 36.6 $gate2 38.6
 rect metal6 $gate1 34.0 $gate2 38.95
@@ -187,9 +200,9 @@ rect via5 [expr {$gate1 + 11.5}] 36.7 [expr {$gate2 - 0.5}] 38.5
 if {$source_cap_side > 0} {
     set plate [expr {$source_cap_side + 1.2}]
     place cs2 cap_cmim [expr {$plate / 2.0}] [expr {$plate / 2.0}] w $source_cap_side l $source_cap_side
-    rect metal4 $left2 30.4 19.8 [expr {$y2 - 0.35}]
+    rect metal4 $left2 30.4 [expr {$left1 - 0.7}] [expr {$y2 - 0.3}]
     rect metal5 1.3 30.4 18.7 36.6
-    rect via4 1.5 33.5 18.5 36.4
+    rect via4 1.5 33.5 [expr {$left1 - 0.9}] 36.4
     rect via5 1.5 30.5 18.5 32.3
     rect metal6 1.0 [expr {$plate - 1.8}] 19.0 32.75
 }
@@ -199,7 +212,7 @@ pin D metal6 $tm1_left [expr {$y2 + 0.35}] $tm1_right $top
 pin S metal4 5 [expr {$y2 - 3.0}] 15 [expr {$y2 - 1.0}]
 pin G metal3 [expr {$left1 + 1.0}] 37.0 [expr {$left1 + 3.0}] 38.5
 pin VCO metal2 $vco_right1 [expr {$y2 + 1.0}] $vco_right2 [expr {$y2 + 3.0}]
-pin VSS metal6 $left1 [expr {$y1 - 3.4}] $tm1_right [expr {$y1 - 0.35}]
+pin VSS metal6 $left1 [expr {$y1 - 3.4}] $tm1_right $vss_top
 
 gds write pa_stack
 quit -noprompt

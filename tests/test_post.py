@@ -509,3 +509,139 @@ def test_gate_fails_on_a_missing_file_a_missing_carrier_or_a_poor_fit(tmp_path):
     write(tmp_path / "cascode.dat", {"frequency": frequency, "yre": np.real(admittance), "yim": np.imag(admittance)})
     code, _, error = run_post("gate", tmp_path)
     assert code == 1 and "misfit" in error
+
+
+VSWR_PHASES = list(range(0, 360, 45))
+
+
+def vswr_point(folder, phase, current=0.03, output=2.0, swing=0.3, spike=0.0, reflection=None, flip=False):
+    """One phase of the vswr bench: RFOUT of `output` V peak into the load of that phase."""
+    time = TIME
+    omega = 2 * math.pi * F0
+    gamma = reflection if reflection is not None else 0.5 * np.exp(1j * math.radians(phase))
+    voltage = output * np.exp(1j * math.radians(30))
+    load = voltage / (50 * (1 + gamma) / (1 - gamma))
+    wave = np.cos(omega * time)
+    s = 0.9 + 0.1 * wave + bump(3 / F0, spike)
+    d = s + 1.5 + swing * wave
+    columns = {
+        "time": time,
+        "rfsrc": 0.6 + 0.7 * wave,
+        "rfout": abs(voltage) * np.cos(omega * time + np.angle(voltage)),
+        "iload": (-1 if flip else 1) * abs(load) * np.cos(omega * time + np.angle(load)),
+        "venvpin": np.full_like(time, 1.1),
+        "ienv": np.full_like(time, current),
+        "vcpin": np.full_like(time, 1.4),
+        "vco": np.full_like(time, 1.8),
+        "ivddh": np.full_like(time, 1e-3),
+        "ivdrv": np.full_like(time, 6e-3),
+        "s": s,
+        "d": d,
+        "vdrvpin": np.full_like(time, VDRV_PIN),
+        "vddhpin": np.full_like(time, VDDH_PIN),
+    }
+    write(os.path.join(folder, f"vswr_{phase}.dat"), columns)
+
+
+def write_vswr(folder, **per_phase):
+    for phase in VSWR_PHASES:
+        vswr_point(folder, phase, **{name: values[phase] for name, values in per_phase.items()})
+
+
+def conductance(phase):
+    gamma = 0.5 * np.exp(1j * math.radians(phase))
+    return ((1 - gamma) / (1 + gamma) / 50).real
+
+
+def delivered_dbm(output, phase):
+    return 10 * math.log10(0.5 * output ** 2 * conductance(phase) / 1e-3)
+
+
+def output_for(power_w, phase):
+    return math.sqrt(2 * power_w / conductance(phase))
+
+
+@pytest.mark.parametrize("high, low", [(180, 315), (315, 180)])
+def test_vswr_picks_the_worst_phase_in_both_orders(tmp_path, high, low):
+    currents = {phase: 0.02 + 0.001 * index for index, phase in enumerate(VSWR_PHASES)}
+    currents[high], currents[low] = 0.0444, 0.0443
+    swings = {phase: 0.3 for phase in VSWR_PHASES}
+    swings[high], swings[low] = 0.5, 0.6
+    outputs = {phase: output_for(20e-3, phase) for phase in VSWR_PHASES}
+    outputs[high], outputs[low] = output_for(5e-3, high), output_for(5.5e-3, low)
+    spikes = {phase: 0.0 for phase in VSWR_PHASES}
+    spikes[low] = 0.35
+    write_vswr(tmp_path, current=currents, swing=swings, output=outputs, spike=spikes)
+    code, figures, error = run_post("vswr", tmp_path)
+    assert code == 0, error
+    assert figures["venv_current_ma"] == pytest.approx(44.4, abs=1e-6)
+    assert figures["venv_current_phase_deg"] == high
+    assert figures[f"venv_current_{low}_ma"] == pytest.approx(44.3, abs=1e-6)
+    assert figures["pout_least_dbm"] == pytest.approx(10 * math.log10(5.0), abs=1e-3)
+    assert figures[f"pout_{low}_dbm"] == pytest.approx(10 * math.log10(5.5), abs=1e-3)
+    # the spike lies before the measured cycles, so only the whole-run peaks take it
+    assert figures["vds_switch_peak_v"] == pytest.approx(1.35, abs=1e-3)
+    assert figures["vds_switch_steady_v"] == pytest.approx(1.0, abs=1e-3)
+    assert figures[f"vds_switch_{high}_v"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["vds_cascode_peak_v"] == pytest.approx(2.1, abs=1e-3)
+    assert figures["vds_cascode_steady_v"] == pytest.approx(2.1, abs=1e-3)
+    assert figures[f"vds_cascode_{high}_steady_v"] == pytest.approx(2.0, abs=1e-3)
+    # d peaks at 0.9 + 0.1 + 1.5 + swing against a held vco of 1.8 V
+    assert figures["vgd_cascode_peak_v"] == pytest.approx(1.3 + 0.35, abs=1e-3)
+    assert figures["vgd_cascode_steady_v"] == pytest.approx(1.3, abs=1e-3)
+    assert figures[f"vgd_cascode_{high}_steady_v"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_vswr_reads_each_load_at_the_carrier(tmp_path):
+    write_vswr(tmp_path)
+    code, figures, error = run_post("vswr", tmp_path)
+    assert code == 0, error
+    assert figures["load_0_re_ohm"] == pytest.approx(150.0, rel=1e-3)
+    assert figures["load_180_re_ohm"] == pytest.approx(50 / 3, rel=1e-3)
+    assert figures["load_90_re_ohm"] == pytest.approx(30.0, rel=1e-3)
+    assert figures["load_90_im_ohm"] == pytest.approx(40.0, rel=1e-3)
+    assert figures["load_270_im_ohm"] == pytest.approx(-40.0, rel=1e-3)
+    assert figures["pout_180_dbm"] - figures["pout_0_dbm"] == pytest.approx(10 * math.log10(9), abs=1e-3)
+    assert figures["pout_least_dbm"] == pytest.approx(delivered_dbm(2.0, 0), abs=1e-3)
+    assert figures["venv_current_ma"] == pytest.approx(30.0, abs=1e-6)
+
+
+def test_vswr_fails_on_a_missing_phase(tmp_path):
+    write_vswr(tmp_path)
+    os.remove(tmp_path / "vswr_225.dat")
+    code, figures, error = run_post("vswr", tmp_path)
+    assert code == 1 and figures == {}
+    assert "vswr_225.dat" in error
+
+
+def test_vswr_fails_on_a_garbled_phase(tmp_path):
+    write_vswr(tmp_path)
+    path = tmp_path / "vswr_45.dat"
+    lines = path.read_text().splitlines()
+    lines[200] = lines[200].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, error = run_post("vswr", tmp_path)
+    assert code == 1 and figures == {}
+    assert "vswr_45.dat" in error
+
+
+def test_vswr_fails_without_the_load_current(tmp_path):
+    write_vswr(tmp_path)
+    rename_column(tmp_path / "vswr_90.dat", "iload", "iloax")
+    code, figures, error = run_post("vswr", tmp_path)
+    assert code == 1 and figures == {}
+    assert "iload" in error
+
+
+@pytest.mark.parametrize("case", ["other phase", "matched", "current reversed"])
+def test_vswr_refuses_a_load_that_is_not_the_phase(tmp_path, case):
+    write_vswr(tmp_path)
+    if case == "other phase":
+        vswr_point(tmp_path, 90, reflection=0.5j * -1)
+    elif case == "matched":
+        vswr_point(tmp_path, 90, reflection=0.0)
+    else:
+        vswr_point(tmp_path, 90, flip=True)
+    code, figures, error = run_post("vswr", tmp_path)
+    assert code == 1 and figures == {}
+    assert "vswr_90.dat" in error and "reflects" in error

@@ -338,8 +338,75 @@ def gate(folder):
     return figures, design
 
 
+def vswr(folder):
+    """Supply current, device peaks and delivered power at full envelope into a 3:1 VSWR at eight phases.
+
+    Each phase's load is checked at the carrier from the fundamentals of the RFOUT voltage and the
+    load current, so a run whose line does not give the intended reflection is refused. The peaks
+    are taken over the whole run, as the stress rows take them, and over the measured cycles alone.
+    """
+    phases = range(0, 360, 45)
+    reflection = 0.5
+    magnitude_tolerance = 0.02
+    angle_tolerance_deg = 2.0
+    stresses = ("vds_switch", "vds_cascode", "vgd_cascode")
+    peaks = {name: {} for name in stresses}
+    steady = {name: {} for name in stresses}
+    currents = {}
+    powers = {}
+    design = {}
+    for phase in phases:
+        path = os.path.join(folder, f"vswr_{phase}.dat")
+        point = point_figures(path)
+        get = lambda name: vector(point["data"], name, path)  # noqa: E731
+        time, start, stop = point["time"], point["start"], point["stop"]
+
+        # load at the carrier, and the power that it takes
+        voltage = fundamental(time, get("rfout"), CARRIER_HZ, MEASURED_CYCLES)
+        current = fundamental(time, get("iload"), CARRIER_HZ, MEASURED_CYCLES)
+        if abs(current) == 0:
+            raise MeasureError(f"{path}: no load current at the carrier")
+        impedance = voltage / current
+        gamma = (impedance - LOAD_OHM) / (impedance + LOAD_OHM)
+        offset = np.degrees(np.angle(gamma * np.exp(-1j * np.radians(phase))))
+        if abs(abs(gamma) - reflection) > magnitude_tolerance or abs(offset) > angle_tolerance_deg:
+            raise MeasureError(f"{path}: the load reflects {abs(gamma):.3f} at "
+                               f"{np.degrees(np.angle(gamma)):.1f} deg, not {reflection} at {phase} deg")
+        powers[phase] = 0.5 * float(np.real(voltage * np.conj(current)))
+        if not powers[phase] > 0:
+            raise MeasureError(f"{path}: the load takes {powers[phase]:.4g} W at the carrier")
+
+        currents[phase] = window_mean(time, get("ienv"), start, stop)
+        waves = {"vds_switch": get("s"), "vds_cascode": get("d") - get("s"),
+                 "vgd_cascode": np.abs(get("d") - get("vco"))}
+        for name in stresses:
+            peaks[name][phase] = point[name]
+            steady[name][phase] = extremes(time, waves[name], start, stop)[1]
+
+        design[f"venv_current_{phase}_ma"] = 1e3 * currents[phase]
+        design[f"pout_{phase}_dbm"] = float(10.0 * np.log10(powers[phase] / 1e-3))
+        for name in stresses:
+            design[f"{name}_{phase}_v"] = peaks[name][phase]
+        for name in stresses:
+            design[f"{name}_{phase}_steady_v"] = steady[name][phase]
+        design[f"load_{phase}_re_ohm"] = float(np.real(impedance))
+        design[f"load_{phase}_im_ohm"] = float(np.imag(impedance))
+
+    worst_phase, worst_current = worst(currents, "max")
+    figures = {
+        "venv_current_ma": 1e3 * worst_current,
+        "venv_current_phase_deg": worst_phase,
+        "pout_least_dbm": float(10.0 * np.log10(worst(powers, "min")[1] / 1e-3)),
+    }
+    for name in stresses:
+        figures[f"{name}_peak_v"] = worst(peaks[name], "max")[1]
+    for name in stresses:
+        figures[f"{name}_steady_v"] = worst(steady[name], "max")[1]
+    return figures, design
+
+
 BENCHES = {"sweep": sweep, "harm": harm, "typ": typ, "track": track, "loop": loop, "startup": startup,
-           "fixedbias": fixedbias, "gate": gate}
+           "fixedbias": fixedbias, "gate": gate, "vswr": vswr}
 
 
 def table(design):
