@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MODEL_JOBS ?= 6
 MODEL_RUN := build/model/spec/model/tt
 
-.PHONY: FORCE typ corners test measure-test signoff layout extract model evm fixedbias plots drainload mim
+.PHONY: FORCE typ corners test measure-test signoff layout extract model evm fixedbias vswr plots drainload mim
 
 typ: extract
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt --out build/typ
@@ -100,6 +100,14 @@ drainload:
 # the IP's cap_cmim area against a quarter of the kit's recommended MIM total per chip (rule MIM.gR)
 mim:
 	$(PYTHON) tools/mim_area.py circuits/*.sp
+
+# reference run that judges no row: the whole PA at full envelope into a 3:1 VSWR at eight phases
+# at ff_cold, printed as the worst figures and then one line a phase
+VSWR_RUN := build/vswr/spec/vswr/ff_cold
+
+vswr: extract
+	$(SIGNOFF) sim $(CONFIG) vswr --corner ff_cold --out build/vswr
+	$(PYTHON) tools/pa_post.py vswr $(VSWR_RUN) --table
 
 # the datasheet plots, from the model tables of a whole signoff run
 plots:

@@ -1,12 +1,13 @@
 """Figures of the PA benches from the data files that each deck writes into its run folder.
 
-usage: pa_post.py sweep|harm|typ|track|loop|startup|fixedbias|gate [RUN_FOLDER] [--table]
+usage: pa_post.py sweep|harm|typ|track|loop|startup|fixedbias|gate|vswr [RUN_FOLDER] [--table]
 
 The run folder defaults to $SIGNOFF_DIR. Figures are printed as 'name = value'. Any missing
 file, vector or point is an error (exit 1), and nothing is printed for that bench.
 """
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -338,8 +339,75 @@ def gate(folder):
     return figures, design
 
 
+def vswr(folder):
+    """Supply current, device peaks and delivered power at full envelope into a 3:1 VSWR at eight phases.
+
+    Each phase's load is checked at the carrier from the fundamentals of the RFOUT voltage and the
+    load current, so a run whose line does not give the intended reflection is refused. The peaks
+    are taken over the whole run, as the stress rows take them, and over the measured cycles alone.
+    """
+    phases = range(0, 360, 45)
+    reflection = 0.5
+    magnitude_tolerance = 0.02
+    angle_tolerance_deg = 2.0
+    stresses = ("vds_switch", "vds_cascode", "vgd_cascode")
+    peaks = {name: {} for name in stresses}
+    steady = {name: {} for name in stresses}
+    currents = {}
+    powers = {}
+    design = {}
+    for phase in phases:
+        path = os.path.join(folder, f"vswr_{phase}.dat")
+        point = point_figures(path)
+        get = lambda name: vector(point["data"], name, path)  # noqa: E731
+        time, start, stop = point["time"], point["start"], point["stop"]
+
+        # load at the carrier, and the power that it takes
+        voltage = fundamental(time, get("rfout"), CARRIER_HZ, MEASURED_CYCLES)
+        current = fundamental(time, get("iload"), CARRIER_HZ, MEASURED_CYCLES)
+        if abs(current) == 0:
+            raise MeasureError(f"{path}: no load current at the carrier")
+        impedance = voltage / current
+        gamma = (impedance - LOAD_OHM) / (impedance + LOAD_OHM)
+        offset = np.degrees(np.angle(gamma * np.exp(-1j * np.radians(phase))))
+        if abs(abs(gamma) - reflection) > magnitude_tolerance or abs(offset) > angle_tolerance_deg:
+            raise MeasureError(f"{path}: the load reflects {abs(gamma):.3f} at "
+                               f"{np.degrees(np.angle(gamma)):.1f} deg, not {reflection} at {phase} deg")
+        powers[phase] = 0.5 * float(np.real(voltage * np.conj(current)))
+        if not powers[phase] > 0:
+            raise MeasureError(f"{path}: the load takes {powers[phase]:.4g} W at the carrier")
+
+        currents[phase] = window_mean(time, get("ienv"), start, stop)
+        waves = {"vds_switch": get("s"), "vds_cascode": get("d") - get("s"),
+                 "vgd_cascode": np.abs(get("d") - get("vco"))}
+        for name in stresses:
+            peaks[name][phase] = point[name]
+            steady[name][phase] = extremes(time, waves[name], start, stop)[1]
+
+        design[f"venv_current_{phase}_ma"] = 1e3 * currents[phase]
+        design[f"pout_{phase}_dbm"] = float(10.0 * np.log10(powers[phase] / 1e-3))
+        for name in stresses:
+            design[f"{name}_{phase}_v"] = peaks[name][phase]
+        for name in stresses:
+            design[f"{name}_{phase}_steady_v"] = steady[name][phase]
+        design[f"load_{phase}_re_ohm"] = float(np.real(impedance))
+        design[f"load_{phase}_im_ohm"] = float(np.imag(impedance))
+
+    worst_phase, worst_current = worst(currents, "max")
+    figures = {
+        "venv_current_ma": 1e3 * worst_current,
+        "venv_current_phase_deg": worst_phase,
+        "pout_least_dbm": float(10.0 * np.log10(worst(powers, "min")[1] / 1e-3)),
+    }
+    for name in stresses:
+        figures[f"{name}_peak_v"] = worst(peaks[name], "max")[1]
+    for name in stresses:
+        figures[f"{name}_steady_v"] = worst(steady[name], "max")[1]
+    return figures, design
+
+
 BENCHES = {"sweep": sweep, "harm": harm, "typ": typ, "track": track, "loop": loop, "startup": startup,
-           "fixedbias": fixedbias, "gate": gate}
+           "fixedbias": fixedbias, "gate": gate, "vswr": vswr}
 
 
 def table(design):
@@ -353,6 +421,28 @@ def table(design):
             rows.append(f"{point.replace('p', '.'):>5}  {value:11.4f}  {design[phase]:9.2f}")
             shown.update({name, phase})
     return [f"{name} = {value:.6g}" for name, value in design.items() if name not in shown] + rows
+
+
+def phase_table(design):
+    """The load-mismatch prints as one line a phase, under a heading of their names."""
+    pattern = re.compile(r"(.*?)_?(\d+)_?(.*)")
+    columns = []
+    rows = {}
+    for name, value in design.items():
+        match = pattern.fullmatch(name)
+        if not match:
+            raise MeasureError(f"design print {name} names no phase")
+        column = "_".join(part for part in (match.group(1), match.group(3)) if part)
+        if column not in columns:
+            columns.append(column)
+        rows.setdefault(int(match.group(2)), {})[column] = value
+    lines = ["phase_deg  " + "  ".join(columns)]
+    for phase, values in rows.items():
+        lines.append(f"{phase:9d}  " + "  ".join(f"{values[column]:{len(column)}.4g}" for column in columns))
+    return lines
+
+
+TABLES = {"typ": table, "sweep": table, "vswr": phase_table}
 
 
 def main(arguments):
@@ -370,8 +460,16 @@ def main(arguments):
     except MeasureError as error:
         print(f"pa_post {arguments[0]}: {error}", file=sys.stderr)
         return 1
+    if show_table and arguments[0] not in TABLES:
+        print(f"pa_post {arguments[0]}: no table for this bench", file=sys.stderr)
+        return 2
     if show_table:
-        lines = [f"{name} = {value:.6g}" for name, value in figures.items()] + table(design)
+        try:
+            rows = TABLES[arguments[0]](design)
+        except MeasureError as error:
+            print(f"pa_post {arguments[0]}: {error}", file=sys.stderr)
+            return 1
+        lines = [f"{name} = {value:.6g}" for name, value in figures.items()] + rows
     else:
         lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
         lines += [f"{name} = {value:.6g}" for name, value in design.items()]
