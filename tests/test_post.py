@@ -650,12 +650,12 @@ def test_vswr_refuses_a_load_that_is_not_the_phase(tmp_path, case):
 def test_phase_table_puts_each_phase_on_one_line():
     design = {"venv_current_0_ma": 19.5, "pout_0_dbm": 8.3, "venv_current_180_ma": 44.1, "pout_180_dbm": 12.3,
               "load_180_re_ohm": 16.7, "load_0_re_ohm": 150.0}
-    lines = post.phase_table(design)
+    lines = pa_post.phase_table(design)
     assert lines[0].split() == ["phase_deg", "venv_current_ma", "pout_dbm", "load_re_ohm"]
     assert [float(word) for word in lines[1].split()] == [0, 19.5, 8.3, 150.0]
     assert [float(word) for word in lines[2].split()] == [180, 44.1, 12.3, 16.7]
 
 
 def test_phase_table_refuses_a_print_without_a_phase():
-    with pytest.raises(post.MeasureError, match="names no phase"):
-        post.phase_table({"venv_current_ma": 19.5})
+    with pytest.raises(pa_post.MeasureError, match="names no phase"):
+        pa_post.phase_table({"venv_current_ma": 19.5})
