@@ -5,8 +5,8 @@ reference sweep: the PA with its control circuit replaced by a fixed cascode-gat
 .param venv=1.1
 .param vfix=1.8
 
-.subckt pa_top_fixedbias RFIN RFOUT VENV VDRV VSS VFIX
-Xdriver RFIN GD VDRV VSS pa_driver
+.subckt pa_top_fixedbias RFIN RFOUT VENV VDRV VSS VFIX EN
+Xdriver RFIN GD VDRV VSS EN pa_driver
 Xstack D G S VCO VSS pa_stack
 Rfix VFIX VCO 2k
 Xload D X RFOUT VENV VSS TRAP pa_loadnet
@@ -30,10 +30,14 @@ Vvdrv vdrvsrc 0 {vdd}
 Lvdrv vdrvsrc vdrvfeed 1n
 Rvdrv vdrvfeed vdrv 0.5
 
+* enable held high by a logic output
+Ven ensrc 0 {vdd}
+Ren ensrc en 100
+
 * load
 Rload rfout 0 50
 
-Xpa rfin rfout venvpin vdrv 0 vfixpin pa_top_fixedbias
+Xpa rfin rfout venvpin vdrv 0 vfixpin en pa_top_fixedbias
 
 .options method=gear reltol=1e-4
 .control

@@ -9,8 +9,15 @@ vvddh vddhsrc 0 dc {vddh}
 lvddh vddhsrc vddhfeed 1n
 rvddh vddhfeed vddh 0.5
 
+* driver rail through a package feed, and enable held high by a logic output
+vvdrv vdrvsrc 0 dc {vdd}
+lvdrv vdrvsrc vdrvfeed 1n
+rvdrv vdrvfeed vdrv 0.5
+ven ensrc 0 dc {vdd}
+ren ensrc en 100
+
 * control circuit, loop broken between vco and fb
-xbias venv vc vco fb vddh 0 pa_autobias
+xbias venv vc vco fb vddh 0 vdrv en pa_autobias
 vbreak vco fb dc 0 ac 0
 iinject 0 vco dc 0 ac 0
 

@@ -1,4 +1,4 @@
-start-up of the whole PA from both supply orders and from a steady rail, drive held low
+start-up of the whole PA with the control rail first, from power-down and from a steady rail, drive held low
 
 .include ../circuits/pa_top.sp
 
@@ -14,11 +14,12 @@ Lvddh_a vddhsrc_a vddhfeed_a 1n
 Rvddh_a vddhfeed_a vddh_a 0.5
 Lvdrv_a vdrvsrc vdrvfeed_a 1n
 Rvdrv_a vdrvfeed_a vdrv_a 0.5
-Xpa_a rfin_a rfout_a venvpin_a vcpin_a vddh_a vdrv_a 0 pa_top
+Ren_a ensrc_a en_a 100
+Xpa_a rfin_a rfout_a venvpin_a vcpin_a vddh_a vdrv_a 0 en_a pa_top
 
-* b: envelope first
-Vvddh_b vddhsrc_b 0 pwl(0 0 1.1u 0 2.1u {vddh})
-Venv_b envsrc_b 0 pwl(0 0 0.1u 0 1.1u 1.1)
+* b: both rails up with EN low, then EN rising
+Vvddh_b vddhsrc_b 0 pwl(0 0 0.1u 0 1.1u {vddh})
+Venv_b envsrc_b 0 pwl(0 0 1.1u 0 2.1u 1.1)
 Renv_b envsrc_b venvpin_b 1
 Vc_b vcsrc_b 0 1.4
 Rc_b vcsrc_b vcpin_b 50
@@ -28,7 +29,8 @@ Lvddh_b vddhsrc_b vddhfeed_b 1n
 Rvddh_b vddhfeed_b vddh_b 0.5
 Lvdrv_b vdrvsrc vdrvfeed_b 1n
 Rvdrv_b vdrvfeed_b vdrv_b 0.5
-Xpa_b rfin_b rfout_b venvpin_b vcpin_b vddh_b vdrv_b 0 pa_top
+Ren_b ensrc_b en_b 100
+Xpa_b rfin_b rfout_b venvpin_b vcpin_b vddh_b vdrv_b 0 en_b pa_top
 
 * c: both rails steady, bias released from its zero-current state
 Vvddh_c vddhsrc_c 0 {vddh}
@@ -42,10 +44,14 @@ Lvddh_c vddhsrc_c vddhfeed_c 1n
 Rvddh_c vddhfeed_c vddh_c 0.5
 Lvdrv_c vdrvsrc vdrvfeed_c 1n
 Rvdrv_c vdrvfeed_c vdrv_c 0.5
-Xpa_c rfin_c rfout_c venvpin_c vcpin_c vddh_c vdrv_c 0 pa_top
+Ren_c ensrc_c en_c 100
+Xpa_c rfin_c rfout_c venvpin_c vcpin_c vddh_c vdrv_c 0 en_c pa_top
 
-* driver rail, each copy through its own package feed
+* driver rail, each copy through its own package feed, and enable from logic outputs
 Vvdrv vdrvsrc 0 {vdd}
+Ven_a ensrc_a 0 {vdd}
+Ven_b ensrc_b 0 pwl(0 0 2.2u 0 2.2001u {vdd})
+Ven_c ensrc_c 0 {vdd}
 
 * a 1 us rail ramp can start a dead bias by displacement current alone, so run c
 * holds the bias gates at their rails through the operating point instead
@@ -61,7 +67,7 @@ save v(venvpin_c) v(vcpin_c) v(xpa_c.vco) i(venv_c) i(vvddh_c)
 tran 1n 5u 0 2n
 
 let tready_a = 0*time + 2.1e-6
-let tready_b = 0*time + 2.1e-6
+let tready_b = 0*time + 2.2e-6
 let tready_c = 0*time
 foreach run a b c
   let venvpin = v(venvpin_{$run})

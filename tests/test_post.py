@@ -509,3 +509,228 @@ def test_gate_fails_on_a_missing_file_a_missing_carrier_or_a_poor_fit(tmp_path):
     write(tmp_path / "cascode.dat", {"frequency": frequency, "yre": np.real(admittance), "yim": np.imag(admittance)})
     code, _, error = run_post("gate", tmp_path)
     assert code == 1 and "misfit" in error
+
+
+POWERDOWN_TIME = np.arange(0, 150e-9 + 1e-15, 10e-12)
+# mean current of each rail at 0, 0.5 and 1.1 V; the worst is at a different level for each rail
+POWERDOWN_CURRENTS = {"ivddh": (3e-6, 1e-6, 2e-6), "ivdrv": (1e-6, 2e-6, 4e-6),
+                      "ivc": (-5e-6, 1e-6, 2e-6), "ienv": (1e-7, 6e-6, -2e-6)}
+
+
+def write_powerdown(folder, currents=POWERDOWN_CURRENTS, levels=(0.0, 0.5, 1.1)):
+    time = POWERDOWN_TIME
+    step = np.select([time <= 50e-9, time <= 100e-9], [0, 1], 2)
+    columns = {"time": time, "venvpin": np.array(levels)[step]}
+    for column, values in currents.items():
+        # a carrier ripple that averages out over whole cycles, and a step transient before each window
+        ripple = 3e-4 * np.cos(2 * math.pi * F0 * time)
+        kick = 1e-3 * (np.exp(-(time - 51e-9) / 1e-9) * (time > 51e-9) * (time < 60e-9))
+        columns[column] = np.array(values)[step] + ripple + kick
+    write(folder / "powerdown.dat", columns)
+
+
+def test_powerdown_takes_the_largest_magnitude_of_each_rail(tmp_path):
+    write_powerdown(tmp_path)
+    code, figures, error = run_post("powerdown", tmp_path)
+    assert code == 0, error
+    assert figures["vddh_ua"] == pytest.approx(3.0, abs=0.02)
+    assert figures["vdrv_ua"] == pytest.approx(4.0, abs=0.02)
+    assert figures["vc_ua"] == pytest.approx(5.0, abs=0.02)
+    assert figures["venv_ua"] == pytest.approx(6.0, abs=0.02)
+    assert figures["vc_0p00_ua"] == pytest.approx(-5.0, abs=0.02)
+    assert figures["venv_1p10_ua"] == pytest.approx(-2.0, abs=0.02)
+    assert figures["vdrv_0p50_ua"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_powerdown_worst_in_the_other_order(tmp_path):
+    reversed_currents = {column: values[::-1] for column, values in POWERDOWN_CURRENTS.items()}
+    write_powerdown(tmp_path, reversed_currents)
+    code, figures, error = run_post("powerdown", tmp_path)
+    assert code == 0, error
+    assert figures["vddh_ua"] == pytest.approx(3.0, abs=0.02)
+    assert figures["vddh_1p10_ua"] == pytest.approx(3.0, abs=0.02)
+    assert figures["venv_ua"] == pytest.approx(6.0, abs=0.02)
+    assert figures["venv_0p00_ua"] == pytest.approx(-2.0, abs=0.02)
+
+
+def test_powerdown_fails_on_a_missing_file_or_vector(tmp_path):
+    code, figures, error = run_post("powerdown", tmp_path)
+    assert code == 1 and figures == {}
+    assert "powerdown.dat" in error
+    write_powerdown(tmp_path)
+    rename_column(tmp_path / "powerdown.dat", "ivc", "ivx")
+    code, figures, error = run_post("powerdown", tmp_path)
+    assert code == 1 and figures == {}
+    assert "ivc" in error
+
+
+def test_powerdown_fails_on_a_garbled_file(tmp_path):
+    write_powerdown(tmp_path)
+    path = tmp_path / "powerdown.dat"
+    lines = path.read_text().splitlines()
+    lines[700] = lines[700].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, error = run_post("powerdown", tmp_path)
+    assert code == 1 and figures == {}
+    assert "powerdown.dat" in error
+
+
+def test_powerdown_fails_where_the_envelope_is_not_at_its_level(tmp_path):
+    write_powerdown(tmp_path, levels=(0.0, 1.1, 0.5))
+    code, figures, error = run_post("powerdown", tmp_path)
+    assert code == 1 and figures == {}
+    assert "VENV" in error
+
+
+def test_powerdown_fails_on_a_run_that_stopped_early(tmp_path):
+    write_powerdown(tmp_path)
+    path = tmp_path / "powerdown.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:12001]) + "\n")
+    code, figures, _ = run_post("powerdown", tmp_path)
+    assert code == 1 and figures == {}
+
+
+WAKEUP_TIME = np.arange(0, 2.1e-6 + 1e-15, 1e-9)
+WAKEUP_EDGE_S = 100.05e-9
+
+
+def write_wakeup(folder, copy, volts, tau, start=WAKEUP_EDGE_S, parked=True, stop=None):
+    """Vco approaching Vdd + 0.7 V as 1 - exp from the EN edge, so it enters 30 mV at tau ln(V/0.03)."""
+    time = WAKEUP_TIME if stop is None else WAKEUP_TIME[WAKEUP_TIME <= stop]
+    target = volts + 0.7
+    gap = target if parked else 0.01
+    vco = np.where(time < start, target - gap, target - gap * np.exp(-np.clip(time - start, 0, None) / tau))
+    enable = VDD * np.clip((time - 100e-9) / 0.1e-9, 0, 1)
+    write(folder / f"wakeup_{copy}.dat", {"time": time, "en": enable, "venvpin": np.full_like(time, volts),
+                                          "vcpin": np.full_like(time, 1.4), "vco": vco})
+
+
+def wakeup_ns(volts, tau):
+    return 1e9 * tau * math.log((volts + 0.7) / 0.03)
+
+
+@pytest.mark.parametrize("low_tau, high_tau", [(60e-9, 20e-9), (20e-9, 60e-9)])
+def test_wakeup_takes_the_later_copy(tmp_path, low_tau, high_tau):
+    write_wakeup(tmp_path, "low", 0.3, low_tau)
+    write_wakeup(tmp_path, "high", 1.1, high_tau)
+    code, figures, error = run_post("wakeup", tmp_path)
+    assert code == 0, error
+    low = wakeup_ns(0.3, low_tau)
+    high = wakeup_ns(1.1, high_tau)
+    assert figures["wakeup_low_ns"] == pytest.approx(low, abs=1.0)
+    assert figures["wakeup_high_ns"] == pytest.approx(high, abs=1.0)
+    assert figures["wakeup_ns"] == pytest.approx(max(low, high), abs=1.0)
+
+
+def test_wakeup_counts_from_the_edge_not_from_the_start(tmp_path):
+    write_wakeup(tmp_path, "low", 0.3, 50e-9, start=WAKEUP_EDGE_S + 300e-9)
+    write_wakeup(tmp_path, "high", 1.1, 10e-9)
+    code, figures, error = run_post("wakeup", tmp_path)
+    assert code == 0, error
+    assert figures["wakeup_low_ns"] == pytest.approx(300 + wakeup_ns(0.3, 50e-9), abs=1.0)
+
+
+def test_wakeup_fails_on_a_missing_copy(tmp_path):
+    write_wakeup(tmp_path, "low", 0.3, 50e-9)
+    code, figures, error = run_post("wakeup", tmp_path)
+    assert code == 1 and figures == {}
+    assert "wakeup_high.dat" in error
+
+
+def test_wakeup_fails_when_vco_never_settles(tmp_path):
+    write_wakeup(tmp_path, "low", 0.3, 50e-9)
+    write_wakeup(tmp_path, "high", 1.1, 600e-9)
+    code, figures, error = run_post("wakeup", tmp_path)
+    assert code == 1 and figures == {}
+    assert "wakeup_high.dat" in error
+
+
+def test_wakeup_fails_when_vco_was_not_parked(tmp_path):
+    write_wakeup(tmp_path, "low", 0.3, 50e-9, parked=False)
+    write_wakeup(tmp_path, "high", 1.1, 50e-9)
+    code, figures, error = run_post("wakeup", tmp_path)
+    assert code == 1 and figures == {}
+    assert "already within tolerance" in error
+
+
+def test_wakeup_fails_when_the_run_stops_before_vco_is_seen_to_stay(tmp_path):
+    write_wakeup(tmp_path, "low", 0.3, 50e-9, stop=450e-9)
+    write_wakeup(tmp_path, "high", 1.1, 50e-9)
+    code, figures, error = run_post("wakeup", tmp_path)
+    assert code == 1 and figures == {}
+    assert "too late" in error
+
+
+def test_wakeup_fails_on_a_wrong_envelope(tmp_path):
+    write_wakeup(tmp_path, "low", 1.1, 50e-9)
+    write_wakeup(tmp_path, "high", 1.1, 50e-9)
+    code, figures, error = run_post("wakeup", tmp_path)
+    assert code == 1 and figures == {}
+    assert "VENV" in error
+
+
+EDGE_TIME = np.arange(0, 420.5e-9 + 1e-15, 10e-12)
+
+
+def write_enedge(folder, bumps, stop=None):
+    """Flat levels with Gaussian bumps of given height at given moments on s, d - s and d - vco."""
+    time = EDGE_TIME if stop is None else EDGE_TIME[EDGE_TIME <= stop]
+    enable = VDD * (1 - np.clip((time - 20e-9) / 0.1e-9, 0, 1) + np.clip((time - 220e-9) / 0.1e-9, 0, 1))
+    shape = lambda moment, height: height * np.exp(-((time - moment) / 50e-12) ** 2)  # noqa: E731
+    s = np.full_like(time, 0.5) + sum((shape(m, h) for m, h in bumps.get("s", [])), np.zeros_like(time))
+    cascode = np.full_like(time, 1.0) + sum((shape(m, h) for m, h in bumps.get("ds", [])), np.zeros_like(time))
+    gate_drain = np.full_like(time, 0.8) + sum((shape(m, h) for m, h in bumps.get("dg", [])), np.zeros_like(time))
+    d = s + cascode
+    write(folder / "enedge.dat", {"time": time, "en": enable, "s": s, "d": d, "vco": d - gate_drain})
+
+
+def test_enedge_peaks_within_each_window(tmp_path):
+    # the tallest switch bump comes before the fall and must not count
+    bumps = {"s": [(10e-9, 1.0), (100e-9, 0.7), (300e-9, 0.4)],
+             "ds": [(50e-9, 0.6), (300e-9, 1.9)],
+             "dg": [(221e-9, 3.0), (230e-9, 0.9), (60e-9, 1.2)]}
+    write_enedge(tmp_path, bumps)
+    code, figures, error = run_post("enedge", tmp_path)
+    assert code == 0, error
+    assert figures["vds_switch_peak_v"] == pytest.approx(1.2, abs=1e-3)
+    assert figures["vds_cascode_peak_v"] == pytest.approx(2.9, abs=1e-3)
+    assert figures["vgd_cascode_peak_v"] == pytest.approx(3.8, abs=1e-3)
+    assert figures["vds_switch_fall_v"] == pytest.approx(1.2, abs=1e-3)
+    assert figures["vds_switch_rise_v"] == pytest.approx(0.9, abs=1e-3)
+    assert figures["vgd_cascode_fall_v"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["en_fall_ns"] == pytest.approx(20.05, abs=0.01)
+    assert figures["en_rise_ns"] == pytest.approx(220.05, abs=0.01)
+
+
+def test_enedge_reads_a_negative_gate_drain_voltage_as_stress(tmp_path):
+    write_enedge(tmp_path, {"dg": [(100e-9, -4.2)]})
+    code, figures, error = run_post("enedge", tmp_path)
+    assert code == 0, error
+    assert figures["vgd_cascode_peak_v"] == pytest.approx(3.4, abs=1e-3)
+
+
+def test_enedge_fails_when_the_run_ends_inside_a_window(tmp_path):
+    write_enedge(tmp_path, {}, stop=400e-9)
+    code, figures, error = run_post("enedge", tmp_path)
+    assert code == 1 and figures == {}
+    assert "rise" in error
+
+
+def test_enedge_fails_on_a_missing_vector_or_file(tmp_path):
+    code, figures, error = run_post("enedge", tmp_path)
+    assert code == 1 and "enedge.dat" in error
+    write_enedge(tmp_path, {})
+    rename_column(tmp_path / "enedge.dat", "vco", "vcx")
+    code, figures, error = run_post("enedge", tmp_path)
+    assert code == 1 and figures == {}
+    assert "vco" in error
+
+
+def test_enedge_fails_without_an_edge(tmp_path):
+    time = EDGE_TIME
+    flat = np.full_like(time, VDD)
+    write(tmp_path / "enedge.dat", {"time": time, "en": flat, "s": flat, "d": flat, "vco": flat})
+    code, figures, error = run_post("enedge", tmp_path)
+    assert code == 1 and figures == {}
+    assert "EN" in error

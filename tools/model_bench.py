@@ -137,8 +137,12 @@ Vvdrv vdrvsrc 0 {{vdd}}
 Lvdrv vdrvsrc vdrvfeed 1n
 Rvdrv vdrvfeed vdrv 0.5
 
+* enable held high by a logic output
+Ven ensrc 0 {{vdd}}
+Ren ensrc en 100
+
 Rload rfout 0 50
-Xpa rfin rfout venvpin vcpin vddh vdrv 0 pa_top
+Xpa rfin rfout venvpin vcpin vddh vdrv 0 en pa_top
 
 .options method=gear reltol=1e-4
 .control

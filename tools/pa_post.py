@@ -1,6 +1,6 @@
 """Figures of the PA benches from the data files that each deck writes into its run folder.
 
-usage: pa_post.py sweep|harm|typ|track|loop|startup|fixedbias|gate [RUN_FOLDER] [--table]
+usage: pa_post.py sweep|harm|typ|track|loop|startup|powerdown|wakeup|enedge|fixedbias|gate [RUN_FOLDER] [--table]
 
 The run folder defaults to $SIGNOFF_DIR. Figures are printed as 'name = value'. Any missing
 file, vector or point is an error (exit 1), and nothing is printed for that bench.
@@ -32,6 +32,14 @@ STARTUP_SETTLE_S = 2e-6
 GATE_FIT_HZ = (0.5e9, 20e9)
 GATE_MISFIT = 0.01
 IDLE_WINDOW_S = 0.5e-6
+POWERDOWN_LEVELS = [(0.0, 50e-9), (0.5, 100e-9), (1.1, 150e-9)]
+POWERDOWN_CYCLES = 40
+POWERDOWN_RAILS = {"vddh": "ivddh", "vdrv": "ivdrv", "vc": "ivc", "venv": "ienv"}
+LEVEL_TOLERANCE_V = 0.01
+WAKEUP_COPIES = {"low": 0.3, "high": 1.1}
+WAKEUP_TOLERANCE_V = 0.03
+WAKEUP_HOLD_S = 200e-9
+EDGE_WINDOW_S = 200e-9
 TURNON_FRACTION = 0.1
 
 
@@ -307,6 +315,94 @@ def startup(folder):
     return figures, design
 
 
+def powerdown(folder):
+    """Mean current from each rail at each envelope level, over whole carrier cycles before the next step."""
+    path = os.path.join(folder, "powerdown.dat")
+    data = read_wrdata(path)
+    time = vector(data, "time", path)
+    currents = {rail: {} for rail in POWERDOWN_RAILS}
+    for volts, end in POWERDOWN_LEVELS:
+        start = end - POWERDOWN_CYCLES / CARRIER_HZ
+        venv = window_mean(time, vector(data, "venvpin", path), start, end)
+        if abs(venv - volts) > LEVEL_TOLERANCE_V:
+            raise MeasureError(f"{path}: VENV is {venv:.4g} V before {1e9 * end:g} ns, not {volts:.2f} V")
+        for rail, column in POWERDOWN_RAILS.items():
+            currents[rail][volts] = window_mean(time, vector(data, column, path), start, end)
+    figures = {}
+    design = {}
+    for rail, levels in currents.items():
+        figures[f"{rail}_ua"] = 1e6 * worst({volts: abs(current) for volts, current in levels.items()}, "max")[1]
+        for volts, current in levels.items():
+            design[f"{rail}_{tag(volts)}_ua"] = 1e6 * current
+    return figures, design
+
+
+def settling_time(time, error, tolerance, start):
+    """Moment after `start` from which |error| stays within tolerance, held to the end of the data."""
+    outside = np.nonzero((np.abs(error) > tolerance) & (time >= start))[0]
+    if len(outside) == 0:
+        raise MeasureError("the error is already within tolerance at the edge, so Vco was not parked")
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasureError("the error is outside tolerance at the end of the data")
+    before = abs(error[last])
+    after = abs(error[last + 1])
+    moment = time[last] + (before - tolerance) / (before - after) * (time[last + 1] - time[last])
+    if time[-1] - moment < WAKEUP_HOLD_S:
+        raise MeasureError(f"the error settles {1e9 * (time[-1] - moment):.3g} ns before the data ends, "
+                           f"too late to show that it stays")
+    return moment
+
+
+def wakeup(folder):
+    """Time from EN's mid-level to Vco staying within tolerance of Vdd + Vc/2, drive held low."""
+    times = {}
+    for copy, volts in WAKEUP_COPIES.items():
+        path = os.path.join(folder, f"wakeup_{copy}.dat")
+        data = read_wrdata(path)
+        time = vector(data, "time", path)
+        enable = vector(data, "en", path)
+        venv = vector(data, "venvpin", path)
+        if abs(venv[-1] - volts) > LEVEL_TOLERANCE_V:
+            raise MeasureError(f"{path}: VENV ends at {venv[-1]:.4g} V, not {volts:.2f} V")
+        if not enable[-1] - enable[0] > 0.5:
+            raise MeasureError(f"{path}: EN does not rise (from {enable[0]:.3g} V to {enable[-1]:.3g} V)")
+        edge = first_rise(time, enable)
+        error = vector(data, "vco", path) - (venv + vector(data, "vcpin", path) / 2.0)
+        try:
+            times[copy] = settling_time(time, error, WAKEUP_TOLERANCE_V, edge) - edge
+        except MeasureError as problem:
+            raise MeasureError(f"{path}: Vco against Vdd + Vc/2: {problem}") from None
+    design = {f"wakeup_{copy}_ns": 1e9 * moment for copy, moment in times.items()}
+    return {"wakeup_ns": 1e9 * worst(times, "max")[1]}, design
+
+
+def enedge(folder):
+    """Peak stress of the switch and cascode over the window after each EN edge."""
+    path = os.path.join(folder, "enedge.dat")
+    data = read_wrdata(path)
+    time = vector(data, "time", path)
+    enable = vector(data, "en", path)
+    s = vector(data, "s", path)
+    d = vector(data, "d", path)
+    vco = vector(data, "vco", path)
+    try:
+        edges = {"fall": first_rise(time, -enable), "rise": first_rise(time, enable)}
+    except MeasureError as problem:
+        raise MeasureError(f"{path}: EN: {problem}") from None
+    stresses = {"vds_switch": s, "vds_cascode": d - s, "vgd_cascode": np.abs(d - vco)}
+    peaks = {name: {} for name in stresses}
+    for edge, moment in edges.items():
+        if moment + EDGE_WINDOW_S > time[-1]:
+            raise MeasureError(f"{path}: the data ends {1e9 * (time[-1] - moment):.4g} ns after EN's {edge}")
+        for name, signal in stresses.items():
+            peaks[name][edge] = extremes(time, signal, moment, moment + EDGE_WINDOW_S)[1]
+    figures = {f"{name}_peak_v": worst(values, "max")[1] for name, values in peaks.items()}
+    design = {f"{name}_{edge}_v": value for name, values in peaks.items() for edge, value in values.items()}
+    design.update({f"en_{edge}_ns": 1e9 * moment for edge, moment in edges.items()})
+    return figures, design
+
+
 def carrier_point(frequency, admittance, path):
     """The admittance at the carrier, which must be one of the sweep's points."""
     index = int(np.argmin(np.abs(frequency - CARRIER_HZ)))
@@ -339,7 +435,7 @@ def gate(folder):
 
 
 BENCHES = {"sweep": sweep, "harm": harm, "typ": typ, "track": track, "loop": loop, "startup": startup,
-           "fixedbias": fixedbias, "gate": gate}
+           "powerdown": powerdown, "wakeup": wakeup, "enedge": enedge, "fixedbias": fixedbias, "gate": gate}
 
 
 def table(design):
