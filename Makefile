@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MODEL_JOBS ?= 6
 MODEL_RUN := build/model/spec/model/tt
 
-.PHONY: FORCE typ corners test measure-test signoff layout extract model evm fixedbias vswr plots drainload mim
+.PHONY: FORCE typ corners test measure-test signoff layout extract model evm fixedbias vswr plots drainload decap mim
 
 typ: extract
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt --out build/typ
@@ -96,6 +96,10 @@ drainload:
 	@set -e; for corner in $(CORNER_NAMES); do \
 	  $(SIGNOFF) sim $(CONFIG) drainload --corner $$corner --out build/drainload/$$corner | grep "drainload $$corner:"; \
 	done
+
+# the driver rail's on-chip capacitance, series resistance and leakage, at every corner
+decap:
+	$(SIGNOFF) sim $(CONFIG) decap --corner $(CORNERS) --out build/decap
 
 # the IP's cap_cmim area against a quarter of the kit's recommended MIM total per chip (rule MIM.gR)
 mim:

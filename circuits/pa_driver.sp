@@ -34,22 +34,25 @@ XP6 OUT n5 VDRV VDRV sg13_lv_pmos w=527.0u l=0.13u ng=110
 XCW5 n5 VSS cparasitic c=10f
 XCW6 OUT VSS cparasitic c=45f
 
-* rail decoupling, 16 units of 9.6 pf (154 pf) behind the package feed of 1 nh and 0.5 ohm;
-* 38 pf let the rail ring against the feed and left the envelope ratio at ss_hot on its limit
-XCD1 VDRV VSS cap_cmim w=80u l=80u
-XCD2 VDRV VSS cap_cmim w=80u l=80u
-XCD3 VDRV VSS cap_cmim w=80u l=80u
-XCD4 VDRV VSS cap_cmim w=80u l=80u
-XCD5 VDRV VSS cap_cmim w=80u l=80u
-XCD6 VDRV VSS cap_cmim w=80u l=80u
-XCD7 VDRV VSS cap_cmim w=80u l=80u
-XCD8 VDRV VSS cap_cmim w=80u l=80u
-XCD9 VDRV VSS cap_cmim w=80u l=80u
-XCD10 VDRV VSS cap_cmim w=80u l=80u
-XCD11 VDRV VSS cap_cmim w=80u l=80u
-XCD12 VDRV VSS cap_cmim w=80u l=80u
-XCD13 VDRV VSS cap_cmim w=80u l=80u
-XCD14 VDRV VSS cap_cmim w=80u l=80u
-XCD15 VDRV VSS cap_cmim w=80u l=80u
-XCD16 VDRV VSS cap_cmim w=80u l=80u
+* rail decoupling off mim, 16 hv nmos units of 216 fingers of 10 by 0.5 um (17,280 um2 of gate, 78 pf
+* at ss_hot). the card's 35 ohm of gate resistance per unit puts 2.2 ohm in series with the bank, about
+* 0.6 times the feed's sqrt(1 nh / 78 pf), and the drawn bank must feed each unit's gate through the
+* same 35 ohm. 32 units cut the ripple at ss_hot from 71 to 45 mv for 1.3 times the cpu of every
+* whole-pa run, and neither moved the envelope ratio by more than 0.001 (sweep bench).
+XCD1 VSS VDRV VSS VSS sg13_hv_nmos w=2160u l=0.5u ng=216
+XCD2 VSS VDRV VSS VSS sg13_hv_nmos w=2160u l=0.5u ng=216
+XCD3 VSS VDRV VSS VSS sg13_hv_nmos w=2160u l=0.5u ng=216
+XCD4 VSS VDRV VSS VSS sg13_hv_nmos w=2160u l=0.5u ng=216
+XCD5 VSS VDRV VSS VSS sg13_hv_nmos w=2160u l=0.5u ng=216
+XCD6 VSS VDRV VSS VSS sg13_hv_nmos w=2160u l=0.5u ng=216
+XCD7 VSS VDRV VSS VSS sg13_hv_nmos w=2160u l=0.5u ng=216
+XCD8 VSS VDRV VSS VSS sg13_hv_nmos w=2160u l=0.5u ng=216
+XCD9 VSS VDRV VSS VSS sg13_hv_nmos w=2160u l=0.5u ng=216
+XCD10 VSS VDRV VSS VSS sg13_hv_nmos w=2160u l=0.5u ng=216
+XCD11 VSS VDRV VSS VSS sg13_hv_nmos w=2160u l=0.5u ng=216
+XCD12 VSS VDRV VSS VSS sg13_hv_nmos w=2160u l=0.5u ng=216
+XCD13 VSS VDRV VSS VSS sg13_hv_nmos w=2160u l=0.5u ng=216
+XCD14 VSS VDRV VSS VSS sg13_hv_nmos w=2160u l=0.5u ng=216
+XCD15 VSS VDRV VSS VSS sg13_hv_nmos w=2160u l=0.5u ng=216
+XCD16 VSS VDRV VSS VSS sg13_hv_nmos w=2160u l=0.5u ng=216
 .ends pa_driver

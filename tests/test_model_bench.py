@@ -145,10 +145,15 @@ def test_held_repeats_each_point():
     assert list(venv) == [0.2, 0.2, 0.7, 0.7] and not np.any(phase)
 
 
+POWER_DOWN = (250e-9, {"venv": 2e-6, "vddh": 1e-8, "vdrv": 3e-6, "vc": 4e-7})
+
+
 def test_bench_figures_from_known_transients(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "simulate", lambda header, netlist, folder, jobs, runs: fake_results())
+    monkeypatch.setattr(bench, "power_down_figures", lambda results: POWER_DOWN)
     monkeypatch.setattr(bench, "EVM_FRAMES", 1)
     monkeypatch.setattr(bench, "EVM_DATA_SYMBOLS", 2)
+    monkeypatch.setattr(bench, "power_down_figures", lambda results: POWER_DOWN)
     header, netlist = inputs(tmp_path)
     figures = bench.bench(str(tmp_path), header, netlist, 1)
 
@@ -183,6 +188,33 @@ def test_bench_figures_from_known_transients(tmp_path, monkeypatch):
     assert table["envelope_delay_s"] == pytest.approx(850e-12, abs=10e-12)
     assert table["phase_delay_s"] == pytest.approx(400e-12, abs=5e-12)
     assert table["supply_a"][-1] == pytest.approx(current_of(1.1), rel=1e-6)
+    assert table["wakeup_s"] == pytest.approx(250e-9)
+    assert table["off_current_a"] == {rail: pytest.approx(value) for rail, value in POWER_DOWN[1].items()}
+    assert figures["wakeup_ns"] == pytest.approx(250.0)
+    assert figures["off_vdrv_ua"] == pytest.approx(3.0) and figures["off_vc_ua"] == pytest.approx(0.4)
+
+
+def test_power_down_figures_come_from_the_bench_decks_post(tmp_path):
+    from test_post import wakeup_ns, write_powerdown, write_wakeup
+    (tmp_path / "powerdown").mkdir()
+    (tmp_path / "wakeup").mkdir()
+    write_powerdown(tmp_path / "powerdown")
+    write_wakeup(tmp_path / "wakeup", "low", 0.3, 40e-9)
+    write_wakeup(tmp_path / "wakeup", "high", 1.1, 20e-9)
+    results = {"powerdown": ({}, str(tmp_path / "powerdown" / "powerdown.dat")),
+               "wakeup": ({}, str(tmp_path / "wakeup" / "wakeup_high.dat"))}
+    wakeup_s, off = bench.power_down_figures(results)
+    assert wakeup_s == pytest.approx(1e-9 * wakeup_ns(0.3, 40e-9), abs=1e-9)
+    assert off == {"vddh": pytest.approx(3e-6, abs=2e-8), "vdrv": pytest.approx(4e-6, abs=2e-8),
+                   "vc": pytest.approx(5e-6, abs=2e-8), "venv": pytest.approx(6e-6, abs=2e-8)}
+
+
+def test_a_bench_deck_gets_the_corner_and_the_netlist(tmp_path):
+    text = bench.bench_deck("powerdown", "/corner/header.spice", "/cells/netlist.spice")
+    assert bench.PA_TOP_INCLUDE not in text
+    assert ".include /corner/header.spice\n.include /cells/netlist.spice\n.include " in text
+    with pytest.raises(bench.BenchError, match="no_such_bench.sp"):
+        bench.bench_deck("no_such_bench", "h", "n")
 
 
 def test_the_larger_phase_error_is_reported_in_either_order(tmp_path, monkeypatch):
@@ -200,6 +232,7 @@ def test_the_larger_phase_error_is_reported_in_either_order(tmp_path, monkeypatc
 
     monkeypatch.setattr(bench, "EVM_FRAMES", 1)
     monkeypatch.setattr(bench, "EVM_DATA_SYMBOLS", 2)
+    monkeypatch.setattr(bench, "power_down_figures", lambda results: POWER_DOWN)
     header, netlist = inputs(tmp_path)
     for order in ((0.6, -0.9), (-0.9, 0.6)):
         monkeypatch.setattr(bench, "simulate", lambda *arguments, order=order: shifted(order))
@@ -218,6 +251,7 @@ def test_the_larger_amplitude_error_is_reported_in_either_order(tmp_path, monkey
 
     monkeypatch.setattr(bench, "EVM_FRAMES", 1)
     monkeypatch.setattr(bench, "EVM_DATA_SYMBOLS", 2)
+    monkeypatch.setattr(bench, "power_down_figures", lambda results: POWER_DOWN)
     header, netlist = inputs(tmp_path)
     for order, volts in (((1.02, 0.95), 1.05), ((0.95, 1.02), 0.55)):
         monkeypatch.setattr(bench, "simulate", lambda *arguments, order=order: scaled(order))

@@ -26,6 +26,7 @@ from pa_measure import (MeasureError, best_line_error_pct, cycle_means, envelope
                         fundamental, phase_track, read_wrdata, relative_phase_deg, step_delay_s, vector,
                         window_mean)
 from pa_evm import evm_figures  # noqa: E402
+from pa_post import powerdown as powerdown_figures, wakeup as wakeup_figures  # noqa: E402
 from pa_model_run import ModelError, read_table, run_model, write_table  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -75,6 +76,10 @@ EVM_DATA_SYMBOLS = 16
 # the EVM's twelve model runs of 256,000 samples take about 21 CPU seconds each in Icarus and 4 in
 # Verilator, whose output equals that of Icarus (tests/test_model.py)
 SIMULATOR = "verilator"
+
+# power-down figures for the table, from the project's own decks of those benches run on this netlist
+POWER_DOWN_DECKS = {"powerdown": ("powerdown.dat", 150e-9), "wakeup": ("wakeup_high.dat", 2.1e-6)}
+PA_TOP_INCLUDE = ".include ../circuits/pa_top.sp"
 
 KIT_OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
@@ -187,6 +192,27 @@ def phase_deck(header, netlist, volts):
                 PHASE_STOP_S, saved, "phase.dat", drive)
 
 
+def bench_deck(name, header, netlist):
+    """A deck of benches/ with the corner's header, the netlist and pa_top in place of its own include."""
+    path = os.path.join(ROOT, "benches", f"{name}.sp")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+    if text.count(PA_TOP_INCLUDE) != 1:
+        raise BenchError(f"{path}: expected one line '{PA_TOP_INCLUDE}'")
+    includes = f".include {header}\n.include {netlist}\n.include {os.path.join(ROOT, 'circuits', 'pa_top.sp')}"
+    return text.replace(PA_TOP_INCLUDE, includes)
+
+
+def power_down_figures(results):
+    """Wake-up time (s) and the off current of each rail (A), the largest over the bench's envelope levels."""
+    off, _ = powerdown_figures(os.path.dirname(results["powerdown"][1]))
+    wake, _ = wakeup_figures(os.path.dirname(results["wakeup"][1]))
+    return wake["wakeup_ns"] * 1e-9, {rail: off[f"{rail}_ua"] * 1e-6 for rail in ("venv", "vddh", "vdrv", "vc")}
+
+
 def run_ngspice(folder, text, data_name, stop_s):
     """One ngspice run in its own folder; returns the data it wrote, or raises BenchError."""
     os.makedirs(folder, exist_ok=True)
@@ -294,6 +320,7 @@ def all_runs():
     runs.update({f"check_{tag(volts)}": ("point", volts) for volts in CHECKS})
     runs["step"] = ("step", None)
     runs.update({f"phase_{tag(volts)}": ("phase", volts) for volts in PHASE_LEVELS})
+    runs.update({name: ("deck", name) for name in POWER_DOWN_DECKS})
     return runs
 
 
@@ -306,6 +333,9 @@ def simulate(header, netlist, folder, jobs, runs):
             return run_ngspice(place, point_deck(header, netlist, volts), "point.dat", POINT_STOP_S)
         if kind == "phase":
             return run_ngspice(place, phase_deck(header, netlist, volts), "phase.dat", PHASE_STOP_S)
+        if kind == "deck":
+            data_name, stop_s = POWER_DOWN_DECKS[volts]
+            return run_ngspice(place, bench_deck(volts, header, netlist), data_name, stop_s)
         return run_ngspice(place, step_deck(header, netlist), "step.dat", STEP_STOP_S)
 
     # the longest runs start first
@@ -385,6 +415,7 @@ def bench(folder, header, netlist, jobs):
     drive_delay = float(np.mean([value for pair in steps.values() for value in pair]))
     if drive_delay < 0:
         raise BenchError(f"the measured phase-path delay is negative ({drive_delay * 1e12:.0f} ps)")
+    wakeup_s, off_current_a = power_down_figures(results)
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     table = os.path.join(folder, "table.txt")
     levels = " and ".join(f"{volts} V ({pair[0] * 1e12:.1f} and {pair[1] * 1e12:.1f} ps)"
@@ -395,7 +426,9 @@ def bench(folder, header, netlist, jobs):
         f"envelope delay: mean of the step up ({up * 1e12:.1f} ps) and down ({down * 1e12:.1f} ps), "
         f"{STEP_LOW} to {STEP_HIGH} V",
         f"phase delay: mean of {PHASE_STEP_DEG:g} deg drive-phase advances and retards at {levels}",
-    ])
+        "wake-up and off currents: benches/wakeup.sp (the later of 0.3 and 1.1 V) and benches/powerdown.sp "
+        "(the largest magnitude over 0, 0.5 and 1.1 V)",
+    ], wakeup_s=wakeup_s, off_current_a=off_current_a)
     read_table(table)
 
     # model against transistor runs off the grid
@@ -432,6 +465,8 @@ def bench(folder, header, netlist, jobs):
         "misalignment_up_ps": 1e12 * (up - drive_delay),
         "misalignment_down_ps": 1e12 * (down - drive_delay),
         "misalignment_ps": 1e12 * (delay - drive_delay),
+        "wakeup_ns": 1e9 * wakeup_s,
+        **{f"off_{rail}_ua": 1e6 * current for rail, current in off_current_a.items()},
     }
 
     evm = evm_figures(table, os.path.join(folder, "evm"), frames=EVM_FRAMES, data_symbols=EVM_DATA_SYMBOLS, jobs=jobs,
