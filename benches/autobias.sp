@@ -9,7 +9,14 @@ Vvddh vddhsrc 0 {vddh}
 Lvddh vddhsrc vddhfeed 1n
 Rvddh vddhfeed vddh 0.5
 
-xbias venv vc vco vco vddh 0 pa_autobias
+* driver rail through a package feed, and enable held high by a logic output
+Vvdrv vdrvsrc 0 {vdd}
+Lvdrv vdrvsrc vdrvfeed 1n
+Rvdrv vdrvfeed vdrv 0.5
+Ven ensrc 0 {vdd}
+Ren ensrc en 100
+
+xbias venv vc vco vco vddh 0 vdrv en pa_autobias
 
 * cascode gate load: 5 pf bypass and the gate itself
 xc1 vco 0 cap_cmim w=28.8u l=28.8u
