@@ -34,11 +34,12 @@ XP6 OUT n5 VDRV VDRV sg13_lv_pmos w=527.0u l=0.13u ng=110
 XCW5 n5 VSS cparasitic c=10f
 XCW6 OUT VSS cparasitic c=45f
 
-* rail decoupling off mim, 16 hv nmos units of 216 fingers of 10 by 0.5 um (17,280 um2 of gate, 78 pf
-* at ss_hot). the card's 35 ohm of gate resistance per unit puts 2.2 ohm in series with the bank, about
-* 0.6 times the feed's sqrt(1 nh / 78 pf), and the drawn bank must feed each unit's gate through the
-* same 35 ohm. 32 units cut the ripple at ss_hot from 71 to 45 mv for 1.3 times the cpu of every
-* whole-pa run, and neither moved the envelope ratio by more than 0.001 (sweep bench).
+* rail decoupling off mim, 16 hv nmos units of 216 fingers of 10 by 0.5 um, 17,280 um2 of gate and
+* 73 pf at the carrier (decap bench, ss_hot). the card's 35 ohm of gate resistance per unit puts
+* 2.1 ohm in series with the bank where the drawn array has about 0.06 ohm by estimate, so the ripple
+* that the benches print is an upper bound (71 mv at ss_hot against 26 mv with 78 pf of cap_cmim).
+* 128 units would bring it to 28 mv for 3.4 times the cpu of every whole-pa run, and the envelope
+* ratio moved by 0.002 across these banks (sweep bench, ss_hot)
 XCD1 VSS VDRV VSS VSS sg13_hv_nmos w=2160u l=0.5u ng=216
 XCD2 VSS VDRV VSS VSS sg13_hv_nmos w=2160u l=0.5u ng=216
 XCD3 VSS VDRV VSS VSS sg13_hv_nmos w=2160u l=0.5u ng=216
