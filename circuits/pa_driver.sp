@@ -37,7 +37,7 @@ XCW6 OUT VSS cparasitic c=45f
 * rail decoupling off mim, 16 hv nmos units of 216 fingers of 10 by 0.5 um, 17,280 um2 of gate and
 * 73 pf at the carrier (decap bench, ss_hot). the card's 35 ohm of gate resistance per unit puts
 * 2.1 ohm in series with the bank where the drawn array has about 0.06 ohm by estimate, so the ripple
-* that the benches print is an upper bound (71 mv at ss_hot against 26 mv with 78 pf of cap_cmim).
+* that the benches print is overstated (71 mv at ss_hot against 26 mv with 78 pf of cap_cmim).
 * 128 units would bring it to 28 mv for 3.4 times the cpu of every whole-pa run, and the envelope
 * ratio moved by 0.002 across these banks (sweep bench, ss_hot)
 XCD1 VSS VDRV VSS VSS sg13_hv_nmos w=2160u l=0.5u ng=216
