@@ -31,6 +31,38 @@ Driver-rail power above its budget
    600 um switch it draws 11.2 mW at tt (sweep bench). No row of the specification bounds this
    power, because drain efficiency is taken on VENV alone.
 
+Driver-rail decoupling on MIM
+   The 154 pF bank of 16 cap_cmim squares of 80 um (169 pF at wcs) took 102,400 um2, so the IP
+   held 78 % of the MIM that rule MIM.gR recommends for a whole chip. The bank is now 16
+   sg13_hv_nmos units of 216 fingers of 10 by 0.5 um (17,280 um2 of gate, 73 pF at the carrier on
+   the decap bench at ss_hot), and the IP's MIM total is 34,369 um2 (make mim).
+
+   Each hv instance carries the card's 35 ohm of gate resistance, which no practical count of
+   instances brings near the drawn array's (about 0.06 ohm for the whole bank by estimate). With
+   32 units of 108 fingers the VDRV ripple at ss_hot was 44.5 mV against 25.8 mV for 78 pF of
+   cap_cmim in the same place, so the ripple rises with the simulated series resistance. 128 units
+   gave 27.9 mV but made every whole-PA run 3.4 times slower (sweep bench at ss_hot, tt and ff_cold:
+   406 to 488 CPU s against 119 to 130 s). The 16 units cost 1.26 times the CPU of the MIM bank
+   (harm bench at tt, 23.0 against 18.3 s) and print 71 mV of ripple at ss_hot, 117 mV at tt and
+   179 mV at ff_cold (sweep bench, schematic), with every row met; the envelope ratio at ss_hot
+   moved by 0.002 between these banks. The printed ripple is therefore overstated, and the
+   mismatch stands in signoff/pending until the drawn bank's resistance is known.
+
+   A series rppd near the feed's characteristic impedance did not help. 2.6 ohm in front of the
+   16 MIM squares raised the ripple at ss_hot to 74.5 mV and lowered the rail to 0.999 V, because
+   the driver's carrier current flows through it, and the envelope ratio hardly moved. With 42 pF
+   of MIM the ratio at ss_hot was still 0.362, so the earlier note that 38 pF left it on its limit
+   no longer holds on the present core; a small bank is limited by the ripple and by the rail's
+   overshoot at ff_cold (1.428 V at start-up with 42 pF).
+
+Duty lost to the gated input stage
+   The first stage became a NAND of RFIN and EN so that a low EN holds the switch off. With the EN
+   device in series under the input NMOS (8.4 um) the switch-gate duty at tt fell from 56.7 to
+   54.5 %, the output from 10.76 to 10.66 dBm, and H3 rose from -36.6 to -34.8 dBc (harm bench);
+   42 um gave 56.2 % at tt but 55.9 % and H3 of -29.8 dBc at ss_hot. An always-on 120 um PMOS in
+   series with the input PMOS balances the edges again, and the duty is within 0.1 % of the
+   ungated stage at tt, ss_hot and ff_cold.
+
 Control circuit
 ---------------
 
@@ -43,6 +75,19 @@ Systematic Vco error of 3 to 5.5 mV
    The 40 by 1 um mirror sat 0.14 V below the gate-source voltage of the second-stage device, so
    the first stage was unbalanced. A 20 by 2 um mirror brings its gate voltage close to that of
    the second stage and the error under 1 mV, for about 3 deg of phase margin.
+
+Level-shift pull-down drew from VDDH
+   A weak pull-down on the latch's enable node sets power-down while VDDH is up and VDRV is absent.
+   At 1 by 20 um it drew 16 uA while active and pulled enable down enough to raise the Vco error to
+   2.68 mV at ss_hot. At 0.5 by 40 um it draws about 4 uA and the error is 2.31 mV. A scratch deck
+   with VDDH ramping and no VDRV put the latch in power-down at tt, ss_cold, ff_cold and ff_hot,
+   with 0.1 to 5.5 nA from VDDH.
+
+Vco error from the leg switches
+   The switches that open the summer's VC leg (100 um) and the divider (60 um) add 54 and 32 ohm at
+   ss_hot to 5 kohm units, about 2 mV of Vco each, so the Vco error rows now read about 2 mV
+   (sweep bench at tt, 1.99 mV, against 0.37 mV before) and 2.1 to 3.1 mV on the control circuit
+   alone. The rows allow 30 mV.
 
 RF core
 -------
@@ -321,9 +366,42 @@ Wells on a body that is not a supply (pa_autobias)
    (1.8 um of well spacing and the 0.77 um well overhang on each side) pass DRC.
 
 Row on a deck with no driver rail (pa_autobias)
-   The block's own bench never uses {vdd}, and signoff refused it as a deck that does not follow
-   the corner. The row carries the reason that the control circuit has no driver-rail pin and
-   follows the corner through {vddh}.
+   The block's own bench once never used {vdd}, and signoff refused it as a deck that does not
+   follow the corner. Since the power-down mode the control circuit has VDRV and EN pins, and the
+   deck feeds VDRV from {vdd} and holds EN high.
+
+Drain-load deck with no supply
+   The AC deck of pa_loadnet and pa_outnet (benches/drainload.sp) has no supply at all, and signoff
+   refuses to run a deck over several corners that never uses {vdd}, while a bench entry takes no
+   reason. `make drainload` therefore runs it one corner at a time.
+
+M1's source stubs at the mismatched load (pa_stack)
+   Into a 3:1 VSWR at ff_cold VENV draws up to 44.4 mA (vswr bench, 180 deg). With 10 um fingers
+   and Via2 on one half of each, M1's generated Metal2 stubs carried about 0.81 mA against the
+   kit's 0.6 mA for lines of 0.2 to 0.3 um, and the VSS TopMetal1 strap 14.6 mA/um against 15. M1
+   is now 120 fingers of 5 um, the Metal3 bands of its two nets meet 0.24 um apart at the middle of
+   the device so that every stub is fed along its whole length (about 0.39 mA a stub at 44.1 mA),
+   and the VSS strap and pin are 8.9 um wide over M1 (5.0 mA/um). The tightest item is now M2's
+   generated drain stubs, about 0.55 mA against 0.6 mA.
+
+Metal4 spacing of the new straps (pa_stack)
+   The first redraw put the S and VSS Metal4 straps 0.24 um apart, like Metal3, but wide Metal4
+   lines need 0.6 um (M4.f). Metal3 keeps 0.24 um, Metal4 steps back to 0.6 um, and the Via3 bands
+   stay inside Metal4.
+
+Fault patch applied with fuzz
+   After the stack's redraw the planted fault bypass_plate_off_vss.patch no longer matched its
+   context, but signoff still applied it with patch's fuzz and an offset of 11 lines, while
+   git apply --check refused it. Its context was brought up to date, and every patch is checked with
+   git apply --check after a script changes.
+
+Small devices of the power-down circuit (pa_autobias)
+   At 90 % via coverage the generator's Metal2 stubs of the 1 um latch PMOS devices and the kick
+   pull-down sat 0.19 um from their gate bars (M2.b); they use 50 % drain coverage and no source
+   vias, their sources tied to the rings in Metal1. The 0.5 um finger of the latch pull-down left
+   0.165 um, so it has no generated vias and one Via1 at each end under a 0.7 by 0.3 um Metal2 pad.
+   The lv inverter's 0.51 by 0.2 um gate bars and source stub were under the 0.144 um2 of M2.d;
+   the bars are widened to 0.8 um with a pad and the source stubs left out.
 
 Leak on the extracted core
    On the extracted core (`signoff run signoff/pa.toml`, against `signoff sim --schematic` of the
@@ -650,3 +728,22 @@ Row status on a partly extracted PA
    names exactly those three as simulated from the SPICE netlist, and the runs' cells.spice holds
    the extracted pa_stack and pa_autobias, so the README marks these figures as extracted.
 
+
+Cost of the EN-edge bench
+   Two 200 ns windows with the drive running cost 142 to 168 CPU s a corner (enedge bench, tt and
+   ff_cold, schematic). reltol = 1e-3 halves that but lowers the cascode's Vds peak by 70 mV, so the
+   bench keeps the 1e-4 of the other benches. Its windows start at each EN edge and hold 200 ns,
+   and no fault is aimed at it.
+
+Peaks of the load-mismatch bench
+   At every phase the switch's whole-run Vds peak, 1.19 V, falls in the first carrier cycle, before
+   the reflection has come back from the line; over the measured last ten cycles it is 1.00 to
+   1.15 V. The line presents other loads at the harmonics than a lumped load with the same
+   reflection at the carrier, so figures from a lumped load differ (a lumped hand run gave cascode
+   peaks of 2.52 to 2.77 V where the line gives 2.11 to 2.74 V). The bench prints both the
+   whole-run and the steady peaks.
+
+EN seen as a change at time 0 in the model
+   The model first stopped whenever EN changed while its table had no power-down lines. Verilator
+   reports a variable's initial value as a change at time 0, so every run stopped. The model now
+   stops only when EN is low on such a table, and a rise at time 0 changes nothing.
