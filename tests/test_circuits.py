@@ -2,6 +2,7 @@ import glob
 import math
 import os
 import re
+import sys
 
 import pytest
 
@@ -60,3 +61,12 @@ def test_coil_losses_give_a_q_of_10_at_the_carrier():
         loss = resistors[coil[2]]
         quality = 2 * math.pi * CARRIER_HZ * inductance / value(loss[3])
         assert quality == pytest.approx(10.0, rel=0.02), coil
+
+
+def test_the_ips_mim_stays_within_a_quarter_of_the_chips_recommended_total():
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+    import mim_area
+
+    paths = sorted(glob.glob(os.path.join(CIRCUITS, "*.sp")))
+    total = sum(mim_area.mim_area_um2(path)[0] for path in paths)
+    assert total <= mim_area.SHARE * mim_area.CHIP_MIM_UM2, f"{total:.0f} um2 of cap_cmim"
