@@ -22,7 +22,7 @@ typ: extract
 JOBS ?= 8
 comma := ,
 CORNER_NAMES := $(subst $(comma), ,$(CORNERS))
-CORNER_RUNS := $(foreach bench,sweep harm loop startup model track,$(foreach corner,$(CORNER_NAMES),build/corners/$(bench)/$(corner).time)) \
+CORNER_RUNS := $(foreach bench,sweep harm loop startup powerdown wakeup enedge backoff model track,$(foreach corner,$(CORNER_NAMES),build/corners/$(bench)/$(corner).time)) \
 	build/corners/typ/tt.time
 
 corners: extract

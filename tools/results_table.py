@@ -42,6 +42,15 @@ ROWS = [
     ("EVM through the model, receiver of IEEE 802.11a (dB), stretch", "<= -25", "model", "evm_db", "{:.1f}"),
     ("H2 at 1.1 V, one-point bench (dBc), project row", "<= -30", "harm", "h2_dbc", "{:.1f}"),
     ("H3 at 1.1 V, one-point bench (dBc), project row", "<= -30", "harm", "h3_dbc", "{:.1f}"),
+    ("efficiency ratio of a two-point table, project row", ">= 0.6", "backoff", "efficiency_ratio", "{:.3f}"),
+    ("VDDH current, EN low (uA), project row", "<= 10", "powerdown", "vddh_ua", "{:.3f}"),
+    ("VDRV current, EN low (uA), project row", "<= 10", "powerdown", "vdrv_ua", "{:.3f}"),
+    ("VC current, EN low (uA), project row", "<= 10", "powerdown", "vc_ua", "{:.4f}"),
+    ("VENV current, EN low (uA), project row", "<= 10", "powerdown", "venv_ua", "{:.3f}"),
+    ("wake-up to Vco within 30 mV (ns), project row", "<= 1000", "wakeup", "wakeup_ns", "{:.0f}"),
+    ("switch peak Vds across EN edges (V), project row", "<= 1.5", "enedge", "vds_switch_peak_v", "{:.3f}"),
+    ("cascode peak Vds across EN edges (V), project row", "<= 3.6", "enedge", "vds_cascode_peak_v", "{:.2f}"),
+    ("cascode peak Vgd across EN edges (V), project row", "<= 3.6", "enedge", "vgd_cascode_peak_v", "{:.2f}"),
 ]
 
 PRINTS = [
@@ -83,6 +92,10 @@ PRINTS = [
     ("EVM behind a static predistortion from the table (dB)", "model", "evm_predistorted_db", "{:.1f}"),
     ("EVM behind the best affine map of the envelope (dB)", "model", "evm_affine_db", "{:.1f}"),
     ("offset of that map at zero envelope (V)", "model", "affine_offset_v", "{:.3f}"),
+    ("wake-up at Vdd = 0.3 V (ns)", "wakeup", "wakeup_low_ns", "{:.0f}"),
+    ("wake-up at Vdd = 1.1 V (ns)", "wakeup", "wakeup_high_ns", "{:.0f}"),
+    ("cascode peak Vds, 200 ns after EN falls (V)", "enedge", "vds_cascode_fall_v", "{:.2f}"),
+    ("cascode peak Vds, 200 ns after EN rises (V)", "enedge", "vds_cascode_rise_v", "{:.2f}"),
 ]
 
 
