@@ -18,11 +18,11 @@ typ: extract
 
 # every bench at every corner of its rows, the model bench at each corner, and 30 mismatch samples
 # at each of the five corners, as one timed signoff sim on one core for each bench and corner, JOBS
-# of them at once; build/corners/times.txt lists the CPU and wall seconds of each
+# of them at once, the longest first; build/corners/times.txt lists the CPU and wall seconds of each
 JOBS ?= 8
 comma := ,
 CORNER_NAMES := $(subst $(comma), ,$(CORNERS))
-CORNER_RUNS := $(foreach bench,sweep harm loop startup powerdown wakeup enedge backoff model track,$(foreach corner,$(CORNER_NAMES),build/corners/$(bench)/$(corner).time)) \
+CORNER_RUNS := $(foreach bench,track model sweep enedge harm loop startup powerdown wakeup backoff,$(foreach corner,$(CORNER_NAMES),build/corners/$(bench)/$(corner).time)) \
 	build/corners/typ/tt.time
 
 corners: extract
