@@ -11,16 +11,17 @@ device under an sg13_hv cascode, and the envelope arrives as the supply VENV (Vd
 auto-bias control circuit holds the cascode gate at Vco = Vdd + Vc/2 with Vc = 1.4 V, so the output
 amplitude follows Vdd and its phase stays nearly constant from 0.5 to 1.1 V. The technique is that
 of "A Design of 2.6 GHz Auto-Biasing Cascode Class-E PA with Vdd/AM and Vdd/PM Compensations in EER
-System" (sections II and III). The IP delivers 9.2 to 11.5 dBm into 50 ohm at Vdd = 1.1 V over the
-five corners, with 31 to 45 % drain efficiency and 18 to 26 % over all three rails, and holds H2
-and H3 at -34 dBc or lower with its output filter (extracted core, commit dcc8cdc).
+System" (sections II and III). The IP delivers 9.2 to 11.3 dBm into 50 ohm at Vdd = 1.1 V over the
+five corners, with 31 to 46 % drain efficiency and 18 to 26 % over all three rails, holds H2 and H3
+at -33.8 dBc or lower with its output filter, and draws at most 2 uA from any rail with EN low
+(extracted core, make corners at commit 0d6f3f2).
 
 The figures that were signed off up to commit d8b87c6 were made with the cascode modelled as one
 instance, which the kit's hv card gives 35 ohm of gate resistance. The drawn gate has about 1 ohm.
 Every table here comes from the second-generation core, in which the cascode is 16 instances
 (about 3 ohm) and the core was retuned on that basis.
 
-The IP consists of five blocks: the six-inverter driver (pa_driver), the switch and cascode stack
+The IP consists of five blocks: the driver of a NAND and five inverters (pa_driver), the switch and cascode stack
 (pa_stack), the control circuit (pa_autobias), the capacitor network with the filter's capacitors
 (pa_loadnet) and the three coils (pa_outnet). The stack and the control circuit form the drawn core. The coils have a Q of 10 at
 2.6 GHz and stay outside it. A real-number model of the whole PA (model/pa_model.sv) is delivered
@@ -53,6 +54,9 @@ Pins
    * - VDRV
      - supply
      - driver rail, 1.08 to 1.32 V
+   * - EN
+     - input
+     - 0 or VDRV, high for active, low for power-down, from a logic output
    * - VSS
      - ground
      - common ground of every block
@@ -60,10 +64,13 @@ Pins
 Supplies and feed
 -----------------
 
-The IP is designed for the feeds below, and every bench feeds the rails this way. The driver's
-154 pF of on-chip decoupling is sized for the VDRV feed. A feed with more inductance than this needs
-its own check on the sweep bench, because with the first 38 pF of decoupling the driver rail rang
-against the feed and the envelope ratio fell to its limit at ss_hot.
+The IP is designed for the feeds below, and every bench feeds the rails this way. The driver rail's
+on-chip decoupling, 16 sg13_hv_nmos units of 17,280 um2 of gate in all, gives 73 pF at the carrier
+at ss_hot (81 pF at ff_cold) and leaks 38 nA at ss_hot, 82 nA at ff_cold and 1.9 uA with the
+driver at ff_hot (`make decap`). It is sized for the VDRV feed, and a feed with more inductance
+needs its own check on the sweep bench. The ripple that the benches print on VDRV is overstated,
+because the kit's card puts 35 ohm of gate resistance in every decoupling unit, 2.1 ohm in series
+with the bank, where the drawn array has about 0.06 ohm by estimate.
 
 .. list-table::
    :header-rows: 1
@@ -110,37 +117,134 @@ Operating conditions
 Sequencing
 ----------
 
-VDDH and VENV may come up in either order. The startup bench ramps each first in turn, and 2 us after
-the second rail is up Vco is within 0.7 mV of Vdd + Vc/2 at every corner. A bias released from its
-zero-current state with both rails already steady settles as well. VDDH must be present whenever
-VENV is above 0.3 V, since the cascode gate is driven from it.
+VDDH must come up before VENV, and VENV may rise only once VDDH is within its range, since the
+cascode gate is driven from it. VDRV and EN may come up in either order, before or after VDDH.
+With VDDH up and VDRV absent the level shift rests in power-down, and a weak pull-down on its
+enable node sets that state. The startup bench follows this order in both ramped runs: run a ramps
+VDDH, then VENV, with EN high; run b ramps VDDH and then VENV with EN low and raises EN at 2.2 us,
+a start-up from power-down. Run c releases the bias from its zero-current state with both rails
+steady. 2 us after the last event Vco is within 2.6 mV of Vdd + Vc/2 at every corner
+(startup bench, extracted core). The removal of the rails was not simulated.
 
-RFIN must be held low while the rails come up and whenever the envelope is at zero. The driver has
-an even number of inverters, so a low RFIN keeps the switch off, and VENV then draws 0.02 mA. With
-the drive running at Vdd = 0 the output still carries the drive feedthrough, 25 to 28 dB below the
-full-scale amplitude and far from its phase, and from 0.2 to 1.1 V the phase moves by 11.2 to 20.1 degrees, most of it
-below 0.5 V (model bench). The transmitter therefore gates the drive while the envelope is at
-zero. The benches hold VDRV steady from the start; a ramped VDRV was not simulated.
+With EN high, RFIN must be held low while the rails come up and whenever the envelope is at zero.
+The driver has an even number of inversions, so a low RFIN keeps the switch off, and VENV then
+draws 0.018 to 0.022 mA. With EN low the switch stays off whatever RFIN does. With the drive running at
+Vdd = 0 the output still carries the drive feedthrough, 24.7 to 28.3 dB below the full-scale amplitude
+and far from its phase, and from 0.2 to 1.1 V the phase moves by 11.5 to 19.9 degrees, most of it below
+0.5 V (model bench). The transmitter therefore gates the drive, or lowers EN, while the envelope is
+at zero. The benches hold VDRV steady from the start; a ramped VDRV was not simulated.
+
+Power-down
+----------
+
+With EN low the control circuit's bias and op-amp draw no current (pgate and pbias pulled to VDDH,
+ngate to VSS), switches open the summer's VC leg (100 um hv NMOS) and the feedback divider (60 um),
+the start-up pull-up is cut and its node held low, an hv NMOS holds VCO at VSS so that the cascode
+is off, and the driver's first stage, a NAND of RFIN and EN, holds the switch off whatever RFIN
+does. EN is shifted to VDDH by two cross-coupled hv PMOS over hv NMOS driven through an sg13_lv
+inverter on VDRV. Because VCO is parked at VSS, at wake-up it rises from below and S stays below
+VCO - Vth while the drive runs, so M1 is not overstressed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - VDDH current, EN low (uA)
+     - 10
+     - 0.015
+     - 0.001
+     - 0.015
+     - 0.009
+     - 0.011
+   * - VDRV current, EN low (uA)
+     - 10
+     - 0.054
+     - 0.019
+     - 0.060
+     - 0.093
+     - 1.978
+   * - VC current, EN low (uA)
+     - 10
+     - 0.0005
+     - 0.0002
+     - 0.0003
+     - 0.0005
+     - 0.0005
+   * - VENV current, EN low (uA)
+     - 10
+     - 0.092
+     - 0.002
+     - 0.092
+     - 0.037
+     - 0.059
+   * - wake-up at Vdd = 0.3 V (ns)
+     - 1000
+     - 77
+     - 100
+     - 95
+     - 63
+     - 71
+   * - wake-up at Vdd = 1.1 V (ns)
+     - 1000
+     - 81
+     - 105
+     - 97
+     - 67
+     - 74
+   * - switch peak Vds across EN edges (V)
+     - 1.5
+     - 1.014
+     - 0.951
+     - 1.019
+     - 1.049
+     - 1.088
+   * - cascode peak Vds across EN edges (V)
+     - 3.6
+     - 1.95
+     - 1.82
+     - 1.54
+     - 2.26
+     - 1.83
+   * - cascode peak Vgd across EN edges (V)
+     - 3.6
+     - 1.70
+     - 1.66
+     - 1.62
+     - 1.72
+     - 1.66
+
+The table is from `make corners` on a clean clone of commit 0d6f3f2 (extracted core:
+pa_stack and pa_autobias from their layouts, the rest from the schematic); the currents are the
+largest magnitude over VENV of 0, 0.5 and 1.1 V. VDRV's 1.98 uA at ff_hot is the driver chain's
+leakage; the decoupling units leak 38 to 82 nA at ss_hot and ff_cold (decap bench).
+
+The currents are means over 40 carrier cycles with RFIN toggling, after VENV has settled at each of
+0, 0.5 and 1.1 V, from a transient (powerdown bench). The wake-up is timed from EN's mid-level to Vco
+staying within 30 mV of Vdd + Vc/2 with the drive held low (wakeup bench). The EN-edge bench runs
+the drive at Vdd = 1.1 V through an EN fall and, 200 ns later, an EN rise, and takes the device
+peaks over the 200 ns after each edge. The 5 pF bypass and the 1.72 pF coupling capacitor are
+charged by the second stage at wake-up; the constant-gm bias's start-up sets the rest.
 
 Results
 -------
 
-Every row of the specification and every project row is met at every corner on the extracted core,
-and every transistor row on the schematic as well. The EVM stretch row is missed at every corner. On
-the schematic the project row on H3 gives -29.8 dBc at ss_cold, 0.2 dB over its limit, against
--36.1 dBc on the extracted core, which the row judges (Unmet and pending).
+Every row of the specification and every project row is met at every corner on the extracted core.
+The EVM stretch row is missed at every corner. The output at Vdd = 0 is -24.7 dB of A(1.1 V) at
+ff_cold, 0.3 dB over the plan's budget of -25 dB, which no row judges (Unmet and pending).
 
-The extracted figures come from `signoff run signoff/pa.toml` in `bash .ci/run` on a clean clone of
-commit 37b5e51, in which pa_stack and pa_autobias are simulated from their extracted layouts
-(capacitance only, fingers joined into the schematic's instances by tools/merge_fingers.py) and the
-driver, the capacitor network and the coils from their schematics. The model rows are made by the
-model bench of that run from whole-PA transients on the same extracted core. The circuits and
-layouts are those of commit dcc8cdc, whose CI run gave the same transistor figures. The schematic
-figures come from `signoff sim signoff/pa.toml sweep harm typ loop startup --schematic` at every
-corner on a clean clone of commit dcc8cdc; the model bench was not run on the schematic. The tables are written by
-tools/results_table.py --rst from those runs' folders. Every figure signed off before commit
-d8b87c6 was made with the cascode as one instance, about 35 ohm in series with its gate, and none
-of those figures appears here.
+The extracted figures come from `make corners` on a clean clone of commit 0d6f3f2, which runs every
+bench of signoff/pa.toml at every corner, with 30 mismatch samples at each, as one `signoff sim`
+each; pa_stack and pa_autobias are simulated from their extracted layouts (capacitance only,
+fingers joined into the schematic's instances by tools/merge_fingers.py) and the driver, the
+capacitor network and the coils from their schematics. The model rows are made by the model bench
+of those runs from whole-PA transients on the same extracted core. The tables are written by
+tools/results_table.py --rst from those runs' folders.
 
 Extracted core and model:
 
@@ -156,304 +260,283 @@ Extracted core and model:
      - ff_hot
    * - output power at 1.1 V (dBm)
      - >= 8
-     - 10.72
-     - 10.82
+     - 10.69
+     - 10.83
      - 9.21
-     - 11.45
-     - 9.80
+     - 11.33
+     - 9.77
    * - drain efficiency at 1.1 V (%)
      - >= 20
      - 39.2
-     - 42.6
-     - 31.0
-     - 45.4
-     - 33.5
+     - 42.3
+     - 30.6
+     - 46.3
+     - 33.4
    * - drain efficiency at 0.5 V (%), stretch
      - >= 15
      - 31.5
-     - 32.8
-     - 21.9
-     - 39.2
+     - 32.5
+     - 21.5
+     - 40.3
      - 25.8
    * - switch peak Vds (V)
      - <= 1.5
      - 1.179
-     - 1.184
-     - 1.170
-     - 1.190
+     - 1.185
+     - 1.171
+     - 1.188
      - 1.164
    * - cascode peak Vds (V)
      - <= 3.6
-     - 1.96
-     - 1.84
-     - 1.51
-     - 2.24
-     - 1.72
+     - 1.93
+     - 1.77
+     - 1.46
+     - 2.10
+     - 1.68
    * - cascode peak Vgd (V)
      - <= 3.6
-     - 1.72
-     - 1.72
-     - 1.68
-     - 1.74
-     - 1.66
+     - 1.71
+     - 1.70
+     - 1.65
+     - 1.73
+     - 1.65
    * - phase spread, 0.5 to 1.1 V (deg)
      - <= 8
-     - 2.98
-     - 1.66
-     - 3.01
-     - 4.22
-     - 5.10
+     - 2.75
+     - 1.59
+     - 2.95
+     - 4.71
+     - 4.79
    * - AM error from best line (% of full scale)
      - <= 5
-     - 0.20
-     - 0.24
-     - 0.27
-     - 0.16
+     - 0.19
+     - 0.25
+     - 0.29
+     - 0.14
      - 0.28
    * - envelope ratio A(0.5 V)/A(1.1 V)
      - 0.35 to 0.60
      - 0.398
-     - 0.382
-     - 0.365
-     - 0.421
-     - 0.400
+     - 0.380
+     - 0.363
+     - 0.424
+     - 0.401
    * - phase spread, fine sweep (deg)
      - <= 8
-     - 2.98
+     - 2.75
      - \
      - \
      - \
      - \
    * - Vco error, 0.3 to 1.1 V (mV)
      - <= 30
-     - 0.63
-     - 0.33
-     - 0.80
-     - 1.13
-     - 0.55
+     - 2.11
+     - 1.91
+     - 2.15
+     - 2.29
+     - 3.00
    * - tracking bandwidth (MHz)
      - >= 30
-     - 66.5
-     - 57.0
-     - 52.0
-     - 84.7
-     - 75.3
+     - 66.4
+     - 56.9
+     - 51.9
+     - 84.6
+     - 75.2
    * - phase margin (deg)
      - >= 55
-     - 66.0
-     - 69.2
-     - 68.7
-     - 62.4
-     - 61.7
+     - 66.2
+     - 69.4
+     - 68.9
+     - 62.6
+     - 61.8
    * - Vco error after start-up (mV)
      - <= 30
-     - 0.19
-     - 0.06
-     - 0.35
-     - 0.66
-     - 0.28
+     - 1.89
+     - 1.66
+     - 1.91
+     - 2.07
+     - 2.59
    * - control-rail current (mA)
      - <= 3
-     - 1.45
+     - 1.47
      - 1.13
      - 1.45
-     - 1.51
-     - 1.84
+     - 1.53
+     - 1.85
    * - Vco error from a steady rail (mV), project row
      - <= 30
-     - 0.19
-     - 0.06
-     - 0.35
-     - 0.66
-     - 0.28
+     - 1.89
+     - 1.66
+     - 1.91
+     - 2.07
+     - 2.59
    * - VENV current, drive idle (mA), project row
      - <= 1
      - 0.020
      - 0.018
      - 0.018
-     - 0.023
-     - 0.020
+     - 0.022
+     - 0.021
    * - model phase against transistors, 0.55 to 1.05 V (deg)
      - <= 1.5
-     - 0.06
+     - 0.07
      - 0.04
      - 0.06
      - 0.07
      - 0.08
    * - model efficiency at 0.5 V over that at 1.1 V, project row
      - >= 0.6
-     - 0.806
+     - 0.808
+     - 0.773
+     - 0.707
+     - 0.873
      - 0.775
-     - 0.710
-     - 0.865
-     - 0.774
    * - EVM through the model, receiver of IEEE 802.11a (dB), stretch
      - <= -25
      - -22.6
-     - -20.1
-     - -19.2
-     - -23.8
-     - -21.7
+     - -20.0
+     - -19.0
+     - -23.4
+     - -21.9
    * - H2 at 1.1 V, one-point bench (dBc), project row
      - <= -30
-     - -35.1
-     - -34.9
+     - -35.2
      - -34.4
-     - -39.5
-     - -37.5
+     - -33.8
+     - -40.4
+     - -37.6
    * - H3 at 1.1 V, one-point bench (dBc), project row
      - <= -30
-     - -44.2
-     - -36.1
-     - -36.4
-     - -41.0
-     - -46.1
+     - -44.0
+     - -39.8
+     - -40.2
+     - -47.2
+     - -45.9
+   * - efficiency ratio of a two-point table, project row
+     - >= 0.6
+     - 0.808
+     - 0.773
+     - 0.707
+     - 0.873
+     - 0.775
+   * - VDDH current, EN low (uA), project row
+     - <= 10
+     - 0.015
+     - 0.001
+     - 0.015
+     - 0.009
+     - 0.011
+   * - VDRV current, EN low (uA), project row
+     - <= 10
+     - 0.054
+     - 0.019
+     - 0.060
+     - 0.093
+     - 1.978
+   * - VC current, EN low (uA), project row
+     - <= 10
+     - 0.0005
+     - 0.0002
+     - 0.0003
+     - 0.0005
+     - 0.0005
+   * - VENV current, EN low (uA), project row
+     - <= 10
+     - 0.092
+     - 0.002
+     - 0.092
+     - 0.037
+     - 0.059
+   * - wake-up to Vco within 30 mV (ns), project row
+     - <= 1000
+     - 81
+     - 105
+     - 97
+     - 67
+     - 74
+   * - switch peak Vds across EN edges (V), project row
+     - <= 1.5
+     - 1.014
+     - 0.951
+     - 1.019
+     - 1.049
+     - 1.088
+   * - cascode peak Vds across EN edges (V), project row
+     - <= 3.6
+     - 1.95
+     - 1.82
+     - 1.54
+     - 2.26
+     - 1.83
+   * - cascode peak Vgd across EN edges (V), project row
+     - <= 3.6
+     - 1.70
+     - 1.66
+     - 1.62
+     - 1.72
+     - 1.66
 
-Schematic (transistor rows):
+Schematic, from `signoff sim signoff/pa.toml BENCH --schematic` on the circuits of commit 0d6f3f2
+(the harm bench at every corner and the sweep bench at three; the other benches were not run on
+the schematic at this commit):
 
 .. list-table::
    :header-rows: 1
 
-   * - row
-     - limit
+   * - figure
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
      - ff_hot
-   * - output power at 1.1 V (dBm)
-     - >= 8
-     - 10.76
-     - 10.82
-     - 9.21
-     - 11.52
-     - 9.84
-   * - drain efficiency at 1.1 V (%)
-     - >= 20
-     - 38.7
-     - 41.1
-     - 30.3
-     - 44.7
-     - 33.1
-   * - drain efficiency at 0.5 V (%), stretch
-     - >= 15
-     - 31.3
-     - 31.9
-     - 21.8
-     - 39.1
-     - 26.4
-   * - switch peak Vds (V)
-     - <= 1.5
-     - 1.191
-     - 1.195
-     - 1.179
-     - 1.203
-     - 1.172
-   * - cascode peak Vds (V)
-     - <= 3.6
-     - 2.07
-     - 1.97
-     - 1.62
-     - 2.38
-     - 1.84
-   * - cascode peak Vgd (V)
-     - <= 3.6
-     - 1.73
-     - 1.73
-     - 1.69
-     - 1.73
-     - 1.65
-   * - phase spread, 0.5 to 1.1 V (deg)
-     - <= 8
-     - 3.80
-     - 2.38
-     - 3.90
-     - 5.31
-     - 6.63
-   * - AM error from best line (% of full scale)
-     - <= 5
-     - 0.21
-     - 0.24
-     - 0.26
-     - 0.17
-     - 0.29
-   * - envelope ratio A(0.5 V)/A(1.1 V)
-     - 0.35 to 0.60
-     - 0.397
-     - 0.381
-     - 0.366
-     - 0.420
-     - 0.402
-   * - phase spread, fine sweep (deg)
-     - <= 8
-     - 3.80
-     - 2.38
-     - 3.90
-     - 5.31
-     - 6.63
-   * - Vco error, 0.3 to 1.1 V (mV)
-     - <= 30
-     - 0.37
-     - 0.21
-     - 0.84
-     - 0.79
-     - 0.38
-   * - tracking bandwidth (MHz)
-     - >= 30
-     - 63.2
-     - 53.1
-     - 49.1
-     - 81.5
-     - 72.8
-   * - phase margin (deg)
-     - >= 55
-     - 71.2
-     - 74.1
-     - 73.6
-     - 67.9
-     - 67.0
-   * - Vco error after start-up (mV)
-     - <= 30
-     - 0.19
-     - 0.06
-     - 0.35
-     - 0.66
-     - 0.28
-   * - control-rail current (mA)
-     - <= 3
-     - 1.47
-     - 1.13
-     - 1.45
-     - 1.54
-     - 1.85
-   * - Vco error from a steady rail (mV), project row
-     - <= 30
-     - 0.19
-     - 0.06
-     - 0.35
-     - 0.66
-     - 0.28
-   * - VENV current, drive idle (mA), project row
-     - <= 1
-     - 0.020
-     - 0.018
-     - 0.018
-     - 0.023
-     - 0.020
-   * - H2 at 1.1 V, one-point bench (dBc), project row
-     - <= -30
+   * - H2 at 1.1 V, harm bench (dBc)
      - -34.6
-     - -33.9
-     - -33.8
-     - -39.0
-     - -37.0
-   * - H3 at 1.1 V, one-point bench (dBc), project row
-     - <= -30
-     - -36.6
-     - -29.8
-     - -31.5
+     - -33.5
+     - -33.2
+     - -39.7
+     - -37.1
+   * - H3 at 1.1 V, harm bench (dBc)
+     - -36.2
+     - -30.7
+     - -32.9
      - -36.8
-     - -40.7
+     - -40.3
+   * - output power at 1.1 V, harm bench (dBm)
+     - 10.74
+     - 10.84
+     - 9.22
+     - 11.38
+     - 9.81
+   * - drain efficiency at 1.1 V, harm bench (%)
+     - 38.7
+     - 41.0
+     - 30.2
+     - 45.1
+     - 33.2
+   * - envelope ratio, sweep bench
+     - 0.398
+     - \
+     - 0.365
+     - 0.423
+     - \
+   * - phase spread, 0.5 to 1.1 V, sweep bench (deg)
+     - 3.57
+     - \
+     - 3.73
+     - 5.76
+     - \
+   * - Vco error, sweep bench (mV)
+     - 2.00
+     - \
+     - 2.11
+     - 2.12
+     - \
+   * - output at Vdd = 0, sweep bench (dB)
+     - -26.9
+     - \
+     - -28.4
+     - -25.1
+     - \
 
 Output filter
 -------------
@@ -519,10 +602,16 @@ Area
 ----
 
 The drawn core is 17,152 um2, and neither the GDS nor any extraction is delivered. The driver, the
-capacitor network and the coils are not drawn. From their schematics, the MIM capacitors alone take
-102,400 um2 in the driver (its VDRV decoupling) and 28,700 um2 in the capacitor network with the
-filter's capacitors, and the three coils are external to the core. These two figures are plate areas summed from the device sizes, not
-a layout.
+capacitor network and the coils are not drawn. From its schematic the driver's decoupling takes
+17,280 um2 of hv NMOS gate, and the capacitor network 28,668 um2 of MIM plates; the three coils
+are external to the core. These figures are summed from the device sizes, not a layout.
+
+The IP holds 34,369 um2 of MIM (cap_cmim plates), 19.7 % of the 174,800 um2 that the kit's
+recommended rule MIM.gR allows a whole chip, and within the quarter of it (43,700 um2) that the IP
+allows itself. `make mim` (tools/mim_area.py) counts it as the sum of w times l of every cap_cmim
+instance in circuits/: 28,668 um2 in pa_loadnet (26,634 um2 of it the VENV decoupling), 4,860 um2
+in pa_stack and 841 um2 in pa_autobias, the last two matched to the layouts by LVS. The sign-off's
+DRC does not run recommended rules, so a circuit test holds the total to the quarter.
 
 .. list-table::
    :header-rows: 1
@@ -534,11 +623,11 @@ a layout.
    * - pa_stack
      - 9720 um2
      - 140.1 by 69.4 um
-     - 699 fF
+     - 792 fF
    * - pa_autobias
      - 7432 um2
      - 85.8 by 86.6 um
-     - 732 fF
+     - 865 fF
 
 .. image:: pa_stack_layout.png
 
@@ -854,8 +943,8 @@ density). Other corners and mismatches above 3:1 were not simulated.
 Power and efficiency over all rails
 -----------------------------------
 
-At Vdd = 1.1 V on the extracted core (sweep bench, the CI run at commit dcc8cdc). The VENV power is
-the output power over the drain efficiency. The driver rail draws about two thirds of the VENV
+At Vdd = 1.1 V on the extracted core (sweep bench, `make corners` at commit 0d6f3f2). The VENV power
+is the output power over the drain efficiency. The driver rail draws about two thirds of the VENV
 power, so the efficiency over all three rails is a little over half the drain efficiency.
 
 .. list-table::
@@ -868,35 +957,35 @@ power, so the efficiency over all three rails is a little over half the drain ef
      - ff_cold
      - ff_hot
    * - output power (mW)
-     - 11.80
-     - 12.08
-     - 8.34
-     - 13.96
-     - 9.55
+     - 11.7
+     - 12.1
+     - 8.3
+     - 13.6
+     - 9.5
    * - VENV power (mW)
-     - 30.1
+     - 29.9
+     - 28.6
+     - 27.3
+     - 29.3
      - 28.4
-     - 26.9
-     - 30.7
-     - 28.5
    * - VDRV power (mW)
-     - 19.9
+     - 20.4
      - 15.4
      - 15.1
-     - 24.4
-     - 16.3
+     - 25.0
+     - 16.7
    * - VDDH power (mW)
-     - 4.7
+     - 4.8
      - 3.3
      - 4.3
-     - 5.3
-     - 5.4
+     - 5.5
+     - 5.5
    * - efficiency over all rails (%)
-     - 21.6
-     - 25.6
-     - 18.0
-     - 23.1
-     - 19.0
+     - 21.3
+     - 25.5
+     - 17.8
+     - 22.7
+     - 18.8
 
 Design prints
 -------------
@@ -908,7 +997,7 @@ behind the VENV pin, from the area above each normalised step of a VENV step fro
 back (0.5 ns edges). It is longer for the step up, which waits for the control loop to raise the
 cascode gate, than for the step down, and the model holds the mean of the two.
 
-Extracted core:
+Extracted core (the same `make corners`):
 
 .. list-table::
    :header-rows: 1
@@ -920,196 +1009,196 @@ Extracted core:
      - ff_cold
      - ff_hot
    * - output at Vdd = 0 against A(1.1 V) (dB)
-     - -26.2
+     - -25.9
      - -28.3
-     - -27.2
-     - -25.3
-     - -26.4
+     - -27.1
+     - -24.7
+     - -26.1
    * - phase at Vdd = 0 (deg)
-     - -143
-     - 123
-     - 110
-     - -77
-     - -154
+     - -149
+     - 120
+     - 107
+     - -78
+     - -160
    * - phase spread, 0.2 to 1.1 V (deg)
-     - 15.3
+     - 15.4
      - \
      - \
      - \
      - \
    * - AM error from a line through zero, 0.5 to 1.1 V (% of full scale)
-     - 4.19
-     - 5.61
-     - 6.65
-     - 2.43
-     - 3.96
+     - 4.15
+     - 5.73
+     - 6.81
+     - 2.22
+     - 3.92
    * - H2 at 1.1 V (dBc)
-     - -35.1
-     - -34.9
+     - -35.2
      - -34.4
-     - -39.5
-     - -37.5
+     - -33.8
+     - -40.4
+     - -37.6
    * - H3 at 1.1 V (dBc)
-     - -44.2
-     - -36.1
-     - -36.4
-     - -41.0
-     - -46.1
+     - -44.0
+     - -39.8
+     - -40.2
+     - -47.2
+     - -45.9
    * - efficiency over all rails at 1.1 V (%)
-     - 21.6
-     - 25.6
-     - 18.0
-     - 23.1
-     - 19.0
+     - 21.3
+     - 25.5
+     - 17.8
+     - 22.7
+     - 18.8
    * - envelope-supply current at 1.1 V (mA)
-     - 28.5
-     - 26.8
-     - 25.3
-     - 29.3
+     - 28.3
      - 27.0
+     - 25.6
+     - 27.9
+     - 26.8
    * - driver-rail power at 1.1 V (mW)
-     - 19.9
+     - 20.4
      - 15.4
      - 15.1
-     - 24.4
-     - 16.3
+     - 25.0
+     - 16.7
    * - control-rail power at 1.1 V (mW)
-     - 4.7
+     - 4.8
      - 3.3
      - 4.3
-     - 5.3
-     - 5.4
+     - 5.5
+     - 5.5
    * - driver-rail ripple at the pins, 1.1 V (mV p-p)
-     - 18
-     - 12
-     - 12
-     - 25
-     - 18
+     - 120
+     - 74
+     - 71
+     - 183
+     - 106
    * - driver rail at the pins, least (V)
-     - 1.148
-     - 1.039
-     - 1.039
-     - 1.257
-     - 1.030
+     - 1.076
+     - 0.996
+     - 0.997
+     - 1.143
+     - 0.970
    * - driver rail at the pins, greatest (V)
-     - 1.224
-     - 1.098
-     - 1.098
-     - 1.350
-     - 1.103
+     - 1.237
+     - 1.108
+     - 1.108
+     - 1.367
+     - 1.113
    * - M1 Vds at the gate's 10 % point, 1.1 V (V)
-     - 0.91
-     - 0.82
+     - 0.92
      - 0.83
-     - 0.98
-     - 1.01
+     - 0.82
+     - 0.97
+     - 1.02
    * - switch-gate rise, 10 to 90 % (ps)
-     - 63
-     - 89
-     - 96
-     - 44
-     - 66
+     - 79
+     - 107
+     - 112
+     - 58
+     - 81
    * - switch-gate fall, 90 to 10 % (ps)
-     - 64
-     - 92
-     - 98
+     - 62
+     - 87
+     - 94
      - 43
-     - 69
+     - 67
    * - model amplitude against transistors, 0.55 to 1.05 V (% of A(1.1 V))
      - 0.03
      - 0.02
-     - 0.05
+     - 0.06
      - 0.02
      - 0.03
    * - model phase spread, 0.5 to 1.1 V (deg)
-     - 2.98
-     - 1.66
-     - 3.01
-     - 4.22
-     - 5.10
+     - 2.75
+     - 1.59
+     - 2.95
+     - 4.71
+     - 4.79
    * - model phase spread, 0.2 to 1.1 V (deg)
-     - 15.3
-     - 11.2
-     - 15.5
-     - 17.7
-     - 20.1
+     - 15.4
+     - 11.5
+     - 15.7
+     - 19.1
+     - 19.9
    * - model AM error from best line (% of full scale)
-     - 0.24
-     - 0.29
-     - 0.35
-     - 0.19
-     - 0.34
+     - 0.23
+     - 0.30
+     - 0.37
+     - 0.17
+     - 0.33
    * - model drain efficiency at 0.5 V (%)
-     - 30.3
-     - 31.8
-     - 21.3
-     - 37.5
+     - 30.4
+     - 31.5
+     - 20.9
+     - 38.6
      - 24.9
    * - model drain efficiency at 1.1 V (%)
      - 37.6
-     - 41.0
-     - 30.0
-     - 43.4
-     - 32.2
+     - 40.7
+     - 29.5
+     - 44.3
+     - 32.1
    * - envelope-path delay, step up (ps)
-     - 1605
-     - 3021
-     - 3075
-     - 766
-     - 1050
+     - 1585
+     - 3068
+     - 3119
+     - 739
+     - 1044
    * - envelope-path delay, step down (ps)
-     - 482
-     - 1110
-     - 1020
-     - 202
-     - 176
+     - 475
+     - 1128
+     - 1031
+     - 194
+     - 171
    * - envelope-path delay in the model, mean (ps)
-     - 1043
-     - 2066
-     - 2047
-     - 484
-     - 613
+     - 1030
+     - 2098
+     - 2075
+     - 466
+     - 607
    * - phase-path delay in the model, mean of four steps (ps)
-     - 443
-     - 510
-     - 493
-     - 387
-     - 444
+     - 441
+     - 446
+     - 439
+     - 385
+     - 434
    * - amplitude behind phase, envelope step up (ps)
-     - 1162
-     - 2512
-     - 2582
-     - 379
-     - 606
+     - 1144
+     - 2622
+     - 2680
+     - 354
+     - 610
    * - amplitude behind phase, envelope step down (ps)
-     - 38
-     - 601
-     - 526
-     - -185
-     - -268
+     - 34
+     - 682
+     - 593
+     - -191
+     - -263
    * - EVM, known-data fit of one gain (dB)
-     - -23.7
-     - -21.1
-     - -20.4
-     - -24.9
-     - -23.1
+     - -23.8
+     - -21.0
+     - -20.3
+     - -24.6
+     - -23.2
    * - EVM, AM term (dB)
-     - -24.3
-     - -20.6
-     - -19.9
-     - -28.5
-     - -25.0
+     - -24.4
+     - -20.5
+     - -19.7
+     - -29.0
+     - -25.1
    * - EVM, PM term (dB)
      - -25.1
-     - -26.7
-     - -25.1
-     - -24.1
-     - -23.1
+     - -26.6
+     - -25.0
+     - -23.5
+     - -23.2
    * - EVM, delay term (dB)
      - -29.3
-     - -28.0
-     - -28.0
-     - -29.5
+     - -27.9
+     - -27.9
+     - -29.6
      - -29.5
    * - EVM, clipping alone (dB)
      - -29.6
@@ -1119,130 +1208,48 @@ Extracted core:
      - -29.6
    * - EVM behind a static predistortion from the table (dB)
      - -29.3
-     - -28.0
-     - -28.0
+     - -27.8
+     - -27.9
      - -29.5
      - -29.5
    * - EVM behind the best affine map of the envelope (dB)
      - -27.0
-     - -27.5
-     - -26.9
+     - -27.4
+     - -26.8
+     - -24.5
      - -25.1
-     - -25.0
    * - offset of that map at zero envelope (V)
      - 0.081
      - 0.117
      - 0.130
      - 0.036
      - 0.081
-
-Schematic:
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - output at Vdd = 0 against A(1.1 V) (dB)
-     - -27.1
-     - -30.5
-     - -28.4
-     - -25.6
-     - -26.5
-   * - phase at Vdd = 0 (deg)
-     - -141
-     - 128
-     - 112
-     - -73
-     - -151
-   * - phase spread, 0.2 to 1.1 V (deg)
-     - 16.3
-     - 11.5
-     - 16.1
-     - 19.8
-     - 23.4
-   * - AM error from a line through zero, 0.5 to 1.1 V (% of full scale)
-     - 4.23
-     - 5.66
-     - 6.57
-     - 2.52
-     - 3.83
-   * - H2 at 1.1 V (dBc)
-     - -34.6
-     - -33.9
-     - -33.8
-     - -39.0
-     - -37.0
-   * - H3 at 1.1 V (dBc)
-     - -36.6
-     - -29.8
-     - -31.5
-     - -36.8
-     - -40.7
-   * - efficiency over all rails at 1.1 V (%)
-     - 21.7
-     - 25.3
-     - 17.9
-     - 23.2
-     - 19.1
-   * - envelope-supply current at 1.1 V (mA)
-     - 29.2
-     - 27.7
-     - 25.8
-     - 30.2
-     - 27.5
-   * - driver-rail power at 1.1 V (mW)
-     - 19.4
-     - 15.1
-     - 14.8
-     - 23.8
-     - 15.9
-   * - control-rail power at 1.1 V (mW)
-     - 4.8
-     - 3.4
-     - 4.3
-     - 5.5
-     - 5.5
-   * - driver-rail ripple at the pins, 1.1 V (mV p-p)
-     - 18
-     - 12
-     - 12
-     - 24
-     - 17
-   * - driver rail at the pins, least (V)
-     - 1.150
-     - 1.040
-     - 1.040
-     - 1.259
-     - 1.032
-   * - driver rail at the pins, greatest (V)
-     - 1.224
-     - 1.098
-     - 1.098
-     - 1.349
-     - 1.102
-   * - M1 Vds at the gate's 10 % point, 1.1 V (V)
-     - 0.91
-     - 0.81
-     - 0.82
-     - 0.99
-     - 1.02
-   * - switch-gate rise, 10 to 90 % (ps)
-     - 61
-     - 85
-     - 92
-     - 42
-     - 63
-   * - switch-gate fall, 90 to 10 % (ps)
-     - 63
-     - 90
+   * - wake-up at Vdd = 0.3 V (ns)
+     - 77
+     - 100
      - 95
-     - 43
-     - 68
+     - 63
+     - 71
+   * - wake-up at Vdd = 1.1 V (ns)
+     - 81
+     - 105
+     - 97
+     - 67
+     - 74
+   * - cascode peak Vds, 200 ns after EN falls (V)
+     - 1.74
+     - 1.68
+     - 1.44
+     - 1.89
+     - 1.56
+   * - cascode peak Vds, 200 ns after EN rises (V)
+     - 1.95
+     - 1.82
+     - 1.54
+     - 2.26
+     - 1.83
+
+The design prints were not run on the schematic at this commit.
 
 EVM
 ---
@@ -1269,8 +1276,8 @@ Each term is the model run with that impairment alone, from a table that keeps t
 amplitude (AM), the measured phase (PM) or the measured delays of both paths (delay) and makes the
 rest ideal (a straight amplitude line through zero, a flat phase, no delay). Every term includes
 the clipping. The terms therefore do not add up to the whole figure. The figures below come from
-the model bench of the CI run at commit 37b5e51 (16-QAM) and from `tools/pa_evm.py --modulation
-64qam` in Verilator on the same run's tables (64-QAM, scratch runs on that clone), extracted core.
+the model bench of `make corners` at commit 0d6f3f2 (16-QAM) and from `tools/pa_evm.py --modulation
+64qam` in Icarus on the same run's tables (64-QAM), extracted core.
 
 16-QAM:
 
@@ -1285,33 +1292,33 @@ the model bench of the CI run at commit 37b5e51 (16-QAM) and from `tools/pa_evm.
      - ff_hot
    * - EVM, receiver of IEEE 802.11a, stretch row at most -25
      - -22.6
-     - -20.1
-     - -19.2
-     - -23.8
-     - -21.7
+     - -20.0
+     - -19.0
+     - -23.4
+     - -21.9
    * - known-data fit of one gain
-     - -23.7
-     - -21.1
-     - -20.4
-     - -24.9
-     - -23.1
+     - -23.8
+     - -21.0
+     - -20.3
+     - -24.6
+     - -23.2
    * - AM term
-     - -24.3
-     - -20.6
-     - -19.9
-     - -28.5
-     - -25.0
+     - -24.4
+     - -20.5
+     - -19.7
+     - -29.0
+     - -25.1
    * - PM term
      - -25.1
-     - -26.7
-     - -25.1
-     - -24.1
-     - -23.1
+     - -26.6
+     - -25.0
+     - -23.5
+     - -23.2
    * - delay term
      - -29.3
-     - -28.0
-     - -28.0
-     - -29.5
+     - -27.9
+     - -27.9
+     - -29.6
      - -29.5
    * - clipping alone
      - -29.6
@@ -1321,16 +1328,16 @@ the model bench of the CI run at commit 37b5e51 (16-QAM) and from `tools/pa_evm.
      - -29.6
    * - behind a static predistortion from the table
      - -29.3
-     - -28.0
-     - -28.0
+     - -27.8
+     - -27.9
      - -29.5
      - -29.5
    * - behind the best affine map of the envelope
      - -27.0
-     - -27.5
-     - -26.9
+     - -27.4
+     - -26.8
+     - -24.5
      - -25.1
-     - -25.0
    * - offset V0 of that map (V)
      - 0.081
      - 0.117
@@ -1350,33 +1357,33 @@ the model bench of the CI run at commit 37b5e51 (16-QAM) and from `tools/pa_evm.
      - ff_cold
      - ff_hot
    * - EVM, receiver of IEEE 802.11a
-     - -22.6
-     - -20.4
-     - -19.6
-     - -23.9
-     - -21.9
-   * - known-data fit of one gain
-     - -23.8
-     - -21.1
-     - -20.5
-     - -25.1
-     - -23.2
-   * - AM term
-     - -24.3
-     - -20.8
+     - -22.7
      - -20.2
-     - -28.6
-     - -25.0
-   * - PM term
-     - -25.2
-     - -26.9
-     - -25.3
-     - -24.2
+     - -19.4
+     - -23.5
+     - -22.0
+   * - known-data fit of one gain
+     - -23.9
+     - -21.0
+     - -20.3
+     - -24.7
      - -23.3
+   * - AM term
+     - -24.4
+     - -20.7
+     - -20.0
+     - -29.2
+     - -25.1
+   * - PM term
+     - -25.3
+     - -26.9
+     - -25.2
+     - -23.7
+     - -23.4
    * - delay term
-     - -29.6
-     - -28.3
-     - -28.3
+     - -29.7
+     - -28.2
+     - -28.2
      - -29.9
      - -29.9
    * - clipping alone
@@ -1387,34 +1394,35 @@ the model bench of the CI run at commit 37b5e51 (16-QAM) and from `tools/pa_evm.
      - -29.9
    * - behind a static predistortion from the table
      - -29.6
-     - -28.3
-     - -28.3
+     - -28.1
+     - -28.2
      - -29.9
      - -29.9
    * - behind the best affine map of the envelope
      - -27.2
-     - -27.8
+     - -27.7
      - -27.1
+     - -24.6
      - -25.3
-     - -25.2
    * - offset V0 of that map (V)
      - 0.081
      - 0.117
-     - 0.130
-     - 0.058
+     - 0.131
+     - 0.036
      - 0.081
 
 The AM term is the largest at tt, ss_cold and ss_hot and the PM term at ff_cold and ff_hot. The AM
 term follows the offset of the amplitude's straight part, which the AM error against a line through
-zero shows (2.4 to 6.7 % of full scale), and not the bend below 0.3 V: behind the best affine map of
+zero shows (2.2 to 6.8 % of full scale), and not the bend below 0.3 V: behind the best affine map of
 the envelope onto Vdd, Vdd = V0 + (1.1 V - V0) m/clip for the envelope magnitude m, clipped at
-1.1 V, the figure reaches -25.0 to -27.5 dB. V0 is found by a golden-section search of six model
+1.1 V, the figure reaches -24.5 to -27.4 dB. V0 is found by a golden-section search of six model
 runs over 0 to 0.4 V. That map and the static predistortion belong to the transmitter, and the
 stretch row judges the plain proportional map. The three attempts on the offset in the circuit
 are recorded in the design notes.
 
 Against the limits of IEEE 802.11a (section 17.3.9.6.3) the plain figure meets the 16-QAM rates at
-every corner and misses the 64-QAM rates at their worst corner:
+every corner, the 36 Mbit/s rate by 0.01 dB at ss_hot, and misses the 64-QAM rates at their worst
+corner:
 
 .. list-table::
    :header-rows: 1
@@ -1426,19 +1434,19 @@ every corner and misses the 64-QAM rates at their worst corner:
    * - 16-QAM, rate 1/2
      - 24
      - -16
-     - -19.2 (ss_hot)
+     - -19.01 (ss_hot)
    * - 16-QAM, rate 3/4
      - 36
      - -19
-     - -19.2 (ss_hot)
+     - -19.01 (ss_hot)
    * - 64-QAM, rate 2/3
      - 48
      - -22
-     - -19.6 (ss_hot)
+     - -19.4 (ss_hot)
    * - 64-QAM, rate 3/4
      - 54
      - -25
-     - -19.6 (ss_hot)
+     - -19.4 (ss_hot)
 
 The reference paper ("A Design of 2.6 GHz Auto-Biasing Cascode Class-E PA with Vdd/AM and Vdd/PM
 Compensations in EER System", Table I) reports -19.2 dB for 16-QAM and -25.1 dB for 64-QAM after
@@ -1461,41 +1469,41 @@ amplitude lags the phase. Model bench of the same run, extracted core:
      - ff_cold
      - ff_hot
    * - envelope path, VENV step up
-     - 1605
-     - 3021
-     - 3075
-     - 766
-     - 1050
+     - 1585
+     - 3068
+     - 3119
+     - 739
+     - 1044
    * - envelope path, VENV step down
-     - 482
-     - 1110
-     - 1020
-     - 202
-     - 176
+     - 475
+     - 1128
+     - 1031
+     - 194
+     - 171
    * - phase path, mean of four drive-phase steps
-     - 443
-     - 510
-     - 493
-     - 387
-     - 444
+     - 441
+     - 446
+     - 439
+     - 385
+     - 434
    * - amplitude behind phase, step up
-     - 1162
-     - 2512
-     - 2582
-     - 379
-     - 606
+     - 1144
+     - 2622
+     - 2680
+     - 354
+     - 610
    * - amplitude behind phase, step down
-     - 38
-     - 601
-     - 526
-     - -185
-     - -268
+     - 34
+     - 682
+     - 593
+     - -191
+     - -263
    * - amplitude behind phase in the model (mean)
-     - 600
-     - 1556
-     - 1554
-     - 97
-     - 169
+     - 589
+     - 1652
+     - 1636
+     - 82
+     - 173
 
 The step up waits for the control loop to raise the cascode gate, so the amplitude lags the phase
 on every step up. On a step down the drain supply limits the amplitude at once, and at ff_cold and
@@ -1503,8 +1511,8 @@ ff_hot the amplitude then leads the phase. The phase-path delay is measured over
 and holds to about 40 ps (design notes).
 
 `make evm` runs the same measurement on the tt table of `make model`, in 16-QAM and 64-QAM (Icarus
-by default). On a fresh clone of commit 37b5e51 it built the table and printed, in 380 s on 8 cores,
-with the same figures as the tt column above:
+by default). On a fresh clone of commit 37b5e51, on the core before the power-down mode and the
+MOS decoupling, it built the table and printed, in 380 s on 8 cores:
 
 ::
 
@@ -1553,9 +1561,9 @@ with the same figures as the tt column above:
 Mismatch
 --------
 
-The Vco error of the track bench over 30 fixed-seed mismatch samples on the extracted core at tt,
-from the CI run at commit dcc8cdc: the worst is 9.21 mV (sample 17), against 30 mV. The other
-corners are in the README's table from `make corners`.
+The Vco error of the track bench over 30 fixed-seed mismatch samples on the extracted core, from
+`make corners` at commit 0d6f3f2: the worst is 7.75 mV at tt (sample 26), against 30 mV, and 7.27
+to 8.76 mV at the other corners (README, Mismatch).
 
 Fixed-bias comparison
 ---------------------
@@ -1621,7 +1629,9 @@ file that +table=FILE names, and evaluates
 
     rf_amp = A(e), rf_phase = drive_phase(t - Dp) + P(e), supply_current = I(e)
 
-with linear interpolation between the table's points. De is the delay of the envelope path and Dp
+with linear interpolation between the table's points, while the model is awake. It falls asleep
+at EN's fall and wakes Tw after EN's last rise; asleep, rf_amp is 0, supply_current is the VENV
+current with EN low and standby_current the sum of the VDDH, VDRV and VC currents with EN low. De is the delay of the envelope path and Dp
 that of the drive-phase path. Every change of venv and of drive_phase reaches the model after its
 own delay, in order.
 
@@ -1637,6 +1647,9 @@ own delay, in order.
    * - drive_phase
      - in
      - deg
+   * - en
+     - in
+     - EN, high for active
    * - rf_amp
      - out
      - V peak at RFOUT into 50 ohm
@@ -1646,11 +1659,18 @@ own delay, in order.
    * - supply_current
      - out
      - A, from the envelope supply
+   * - standby_current
+     - out
+     - A, from VDDH, VDRV and VC together while asleep, 0 while awake
 
 The model bench writes a table at each corner from whole-PA transients on the extracted core, on
-a grid from 0 to 1.1 V in 0.1 V steps, with both measured delays. A table starts with the lines
-envelope_delay_ps De, phase_delay_ps Dp and points N, followed by N rows of vdd_v amplitude_v
-phase_deg supply_a, and lines that start with # are comments. Anything else stops the model with
+a grid from 0 to 1.1 V in 0.1 V steps, with both measured delays, the wake-up time Tw of the
+wakeup deck (the later of Vdd = 0.3 and 1.1 V) and the off currents of the powerdown deck (the
+largest magnitude of each rail over VENV of 0, 0.5 and 1.1 V). A table starts with the lines
+envelope_delay_ps De and phase_delay_ps Dp, then wakeup_ps Tw and off_current_ua with the VENV,
+VDDH, VDRV and VC currents (both or neither), then points N, followed by N rows of vdd_v
+amplitude_v phase_deg supply_a, and lines that start with # are comments. A table without the
+power-down lines stops the model when EN is low. Anything else stops the model with
 $fatal. The model runs in Icarus Verilog 13 (iverilog -g2012) and in Verilator 5.046 (verilator
 --binary --timing) with the same output, which the model tests compare byte for byte on a
 128,000-sample stream. The model holds no dynamics beyond the two delays: the step response's slow
@@ -1674,14 +1694,14 @@ The two plots are written by `make plots` (tools/pa_plots.py) from build/signoff
 Unmet and pending
 -----------------
 
-- The EVM stretch row is missed at every corner with the receiver of IEEE 802.11a (-19.2 dB at
-  ss_hot to -23.8 dB at ff_cold). Three attempts on the first-generation core and three on the
+- The EVM stretch row is missed at every corner with the receiver of IEEE 802.11a (-19.0 dB at
+  ss_hot to -23.4 dB at ff_cold). Three attempts on the first-generation core and three on the
   amplitude's offset in the second-generation core are recorded in the design notes.
-- The IP holds about 136,800 um2 of MIM, 78 % of the kit's recommended total for a whole chip
-  (rule MIM.gR, 174,800 um2), against a share of at most a quarter. The VDRV decoupling is to move
-  to MOS capacitors.
-- Not built yet: the drawn driver and capacitor network, the assembled core and the power-down
-  mode (signoff/pending).
+- The driver rail's decoupling units are simulated with the card's 35 ohm of gate resistance each,
+  2.1 ohm in series with the bank, where the drawn array has about 0.06 ohm by estimate, so the
+  VDRV ripple that the benches print is overstated (71 mV at ss_hot against 26 mV with the same
+  capacitance of cap_cmim, sweep bench on the schematic).
+- Not built yet: the drawn driver and capacitor network and the assembled core (signoff/pending).
 - Two design prints of the sweep bench, the cascode's Vds - Vdsat at its current peak and the least
   second-stage current in a carrier cycle, are not printed, because the devices' operating values
   in a transient hold their operating-point value.
@@ -1689,8 +1709,7 @@ Unmet and pending
   Rparasitic, because signoff refuses that element in a listed cell.
 - Not assessed: the hot-carrier lifetime of the switch, a ramped VDRV, overshoot of the envelope
   above 1.1 V and tolerance of Vc. The loop and startup benches were not run at the crossings of
-  passives against transistors or at the sf and fs corners. make corners (every bench and 30
-  mismatch samples at each corner) ran on a clean clone of commit dcc8cdc, before the model bench
-  gained its drive-phase runs and the standard receiver, and was not rerun since.
+  passives against transistors or at the sf and fs corners, and the power-down benches were not run
+  there either. The load-mismatch bench ran at ff_cold alone.
 
 signoff/pending lists the open items, and CI prints it.

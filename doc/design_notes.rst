@@ -10,7 +10,7 @@ Driver
 Switch on while the drive idles
    A chain of five inverters turns a low RFIN into a high switch gate. With the cascode gate near
    1.8 V the stack then conducts, and the feed coil passes about 88 mA from VENV with no output.
-   The chain has six inverters, and RFIN idles low. The startup bench reads the VENV current with
+   The chain has six inverting stages (now a NAND of RFIN and EN and five inverters), and RFIN idles low. The startup bench reads the VENV current with
    the drive held low (startup_a_venv_ma and its neighbours).
 
 Duty cycle of 54 to 58 % at tt
@@ -54,6 +54,18 @@ Driver-rail decoupling on MIM
    of MIM the ratio at ss_hot was still 0.362, so the earlier note that 38 pF left it on its limit
    no longer holds on the present core; a small bank is limited by the ripple and by the rail's
    overshoot at ff_cold (1.428 V at start-up with 42 pF).
+
+Feedthrough at ff_cold over its budget
+   The plan keeps the output at Vdd = 0 at least 25 dB under A(1.1 V) at every corner. With the MOS
+   bank it reads -24.7 dB at ff_cold on the extracted core (make corners, commit 0d6f3f2), against
+   -25.3 dB with the MIM bank on the core before the power-down mode. On the schematic at ff_cold
+   it is -25.43 dB with the 154 pF MIM bank, -25.27 dB with 32 MOS units and -25.08 dB with the 16
+   units (sweep bench, the same core otherwise), so about 0.35 dB comes from the bank's simulated
+   series resistance, which also slows the switch gate's rise (55 against 42 ps) and lowers the
+   output at 1.1 V by 0.1 dB, and about 0.2 dB from the split M1 and the gated input stage. The
+   drawn bank's resistance is far lower than the simulated one, so the budget is expected back once
+   the driver is drawn and extracted; until then it stands in signoff/pending. No row of the
+   specification judges this figure.
 
 Duty lost to the gated input stage
    The first stage became a NAND of RFIN and EN so that a low EN holds the switch off. With the EN
@@ -334,6 +346,17 @@ Trap capacitor fault
    -60 dBc and H3 rises to -20.7 to -21.6 dBc at every corner (harm bench, schematic), and to -19.3
    to -20.3 dBc on the extracted core. The fault is aimed at the h3 row, and its description was
    written from those runs.
+
+Hard-switched turn-on
+   The retune on the drawn gate did not reach zero-voltage switching. The switch gate passes its 10
+   % point with M1's Vds, the S node, still at 0.92 V at tt, 0.83 V at ss_cold, 0.82 V at ss_hot,
+   0.97 V at ff_cold and 1.02 V at ff_hot (sweep bench at Vdd = 1.1 V, turnon_vds_v, extracted core,
+   make corners on a clean clone of commit 0d6f3f2), and the drain reaches 0.3 V only after the
+   switch is on. Moving the duty toward 50 % or the feed coil from 1.6 to 3.0 nH changed drain
+   efficiency by at most 2 points in harm-bench copies run for the design review (R41), so neither
+   alone helps. Zero-voltage switching needs the cascode's charge, the shunt capacitance and the
+   load phase retuned together, and is left to a later generation; every row holds its margin as it
+   is (drain efficiency at least 30.6 % at ss_hot against 20 %).
 
 Drawn core
 ----------

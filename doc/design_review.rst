@@ -173,8 +173,8 @@ for any of them.
      - sweep bench (turnon_vds_v printed; pm_spread and vds_switch rows)
 
 The second-generation plan was reviewed after the first sign-off (R19 to R26, with R27 to R30 on
-the model and its EVM), and once more before work began (R31 to R35). R27 to R32 concern the model,
-the EVM and the power-down mode, which are not built yet, and stand in signoff/pending.
+the model and its EVM), and once more before work began (R31 to R35). The power-down mode of R31,
+R32 and R34 is built, with its own benches and rows.
 
 .. list-table::
    :header-rows: 1
@@ -311,3 +311,68 @@ the EVM and the power-down mode, which are not built yet, and stand in signoff/p
      - An absolute limit of 5 ohm on the fitted gate resistance, and the finger-by-finger
        comparison at tt, ss_hot and ff_cold; M1 stays one instance.
      - cascode_gate_resistance row; design notes
+
+The second-generation core was reviewed once it met every row at five corners on the extracted
+stack and control circuit (R36 to R41). The reviewer read the netlists, benches and documents, ran
+copies at single corners and a load-mismatch sweep at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R36
+     - pa_stack's on-resistance row (at most 15 ohm) rested on a 75 ohm drain load, while the
+       filtered network presents 26.8 + j21.5 ohm at tt (44 ohm in parallel); the envelope ratio
+       at ss_hot crosses its limit near 12.8 ohm of stack.
+     - medium
+     - The row is at most 12 ohm, and its text gives the drain load that the drainload deck (the
+       network without the devices) prints: 26.3 + j21.6 ohm at tt, 40.3 ohm in parallel at ss_hot
+       and 48.5 ohm at ff_cold.
+     - pa_stack's stack_resistance row; make drainload
+   * - R37
+     - The IP took 136,800 um2 of MIM, 78 % of the kit's recommended total per chip (MIM.gR),
+       102,400 um2 of it in the VDRV bank.
+     - high
+     - The VDRV bank is 16 sg13_hv_nmos units (17,280 um2 of gate, 73 pF at the carrier at
+       ss_hot), and the IP's MIM is 34,369 um2, 19.7 % of MIM.gR. A damped bank was tried and
+       raised the ripple. The card's 35 ohm per unit overstates the bank's series resistance, which
+       stands in signoff/pending with the ripple it costs.
+     - circuit test on the MIM total; make mim; sweep bench (vdrv_ripple_mv, envelope ratio);
+       powerdown_vdrv row
+   * - R38
+     - The summer's model fault reran the whole model bench at five corners, and the drawn rest
+       and the power-down benches would take CI past 30 min.
+     - medium
+     - The fault is aimed at the backoff bench, the model's efficiency ratio from a two-point
+       table (0.5 and 1.1 V), the same figure as the model bench's. The power-down fault is aimed
+       at a current row. The README's CPU table was measured again on a clean clone.
+     - backoff_efficiency row; README, CI time
+   * - R39
+     - At VSWR 3:1 (ff_cold, Vdd = 1.1 V) VENV drew up to 44.4 mA, over the density of M1's
+       source stubs (0.81 mA against 0.6 mA) and near that of the VSS TopMetal1 strap.
+     - low
+     - make vswr runs the mismatch at eight phases; M1 is 120 fingers of 5 um fed from both ends
+       (0.39 mA a stub) and the VSS strap is 8.9 um wide; the datasheet's strap table is at
+       44.1 mA and it has a ruggedness section.
+     - make vswr; pa_stack SIGNOFF PASS; datasheet strap table
+   * - R40
+     - The datasheet let VDDH and VENV come up in either order, and also asked for VDDH whenever
+       VENV is above 0.3 V.
+     - low
+     - One rule: VDDH before VENV, with VDRV and EN in either order. Both ramped runs of the
+       startup bench follow it, the second starting from power-down.
+     - startup bench; datasheet sequencing
+   * - R41
+     - The stage still turns on with the drain high: the printed turn-on Vds is 0.82 to 1.01 V
+       over the corners, and the duty or the feed coil alone moves drain efficiency by at most 2
+       points.
+     - medium
+     - No circuit change now; the design notes give the turn-on Vds per corner, and zero-voltage
+       switching is left to a later generation, with the stack, shunt capacitance and load phase
+       retuned together.
+     - sweep bench (turnon_vds_v printed); design notes, Hard-switched turn-on

@@ -9,10 +9,10 @@ Auto-Biasing Cascode Class-E PA with Vdd/AM and Vdd/PM Compensations in EER Syst
 III).
 
 ```
-           VDRV                 VENV (0..1.1 V)
-            |                    |            \
- RFIN -->[pa_driver]--G-->+      +--Lp--+      +---[pa_autobias]<-- VC (1.4 V)
-  50 ohm   6 inverters    |     coil    |            constant-gm bias, two-stage
+           VDRV   EN            VENV (0..1.1 V)
+            |     |              |            \
+ RFIN -->[pa_driver]--G-->+      +--Lp--+      +---[pa_autobias]<-- VC (1.4 V), EN, VDRV
+  50 ohm  NAND, 5 inverters|    coil    |            constant-gm bias, two-stage
                           |             |            Miller op-amp, summer gain 1.5
                           |             D--+--L0--+X--C0--+-- RFOUT (50 ohm)
                           |             |  +--CP--+       |
@@ -25,7 +25,7 @@ III).
  pa_outnet: Lp, L0, L2 (Q = 10)     pa_loadnet: Csh, CP, C0, C2, VENV decoupling (cap_cmim)
 ```
 
-RFIN idles low. The driver has an even number of inverters, so an idle drive leaves the switch off.
+RFIN idles low. The driver has an even number of inversions, so an idle drive leaves the switch off.
 The switch gate is coupled onto the cascode gate through 1.72 pF, so the cascode gains overdrive
 while the switch conducts. The loop still sets the RF average of VCO, and the control law is
 unchanged.
@@ -39,21 +39,34 @@ unchanged.
 | VDDH | 3.0 to 3.6 V, the control rail | 1 nH and 0.5 ohm in series (bond wire and pad) |
 | VC | 1.4 V | 50 ohm |
 | RFIN | 0 to VDRV, 2.6 GHz, idles low | 50 ohm |
+| EN | 0 or VDRV, high for active | a logic output (100 ohm in the benches) |
 | RFOUT | into 50 ohm | |
 | VSS | ground | |
 
-The driver's 154 pF of on-chip decoupling is sized for the VDRV feed above. With the first 38 pF the
-rail rang against that feed and the envelope ratio at ss_hot fell to its limit (doc/design_notes.rst),
-so a feed with more inductance needs its own check on the sweep bench. VDDH must be present whenever
-VENV is above 0.3 V. Every bench feeds the rails this way.
+The driver rail is decoupled on chip by 16 sg13_hv_nmos units (73 pF at the carrier, decap bench at
+ss_hot), sized for the VDRV feed above, so a feed with more inductance needs its own check on the
+sweep bench. Every bench feeds the rails this way.
+
+The rails come up in one order: VDDH before VENV, with VDRV and EN in either order. With VDDH up
+and VDRV absent the level shift rests in power-down. VENV may rise only once VDDH is within its
+range, because the cascode gate is driven from it. The startup bench follows this order in both of
+its ramped runs.
+
+With EN low the PA is in power-down: the control circuit's bias and op-amp are off, switches open
+the summer's VC leg and the feedback divider, the start-up pull-up is cut, an hv NMOS holds VCO at
+VSS so that the cascode is off and rises from below at wake-up, and the driver's NAND input holds
+the switch off whatever RFIN does. Each rail then draws at most 1.98 uA (VDRV at ff_hot, the driver's leakage; every other rail and corner at most 0.1 uA) (powerdown bench), and
+Vco settles within 30 mV of Vdd + Vc/2 67 to 105 ns after EN rises (wakeup bench, drive held
+low). EN is shifted to the 3.3 V rail by two cross-coupled hv PMOS over hv NMOS, driven through an
+sg13_lv inverter on VDRV; these few transistors belong to pa_autobias and pa_driver.
 
 ## Blocks
 
 | block | file | ports | contents | drawn |
 |---|---|---|---|---|
-| pa_driver | circuits/pa_driver.sp | IN OUT VDRV VSS | six sg13_lv inverters, stage 5 skewed for a 56 % switch-gate duty, last two stages sized for the 600 um switch and the coupling capacitor, 154 pF of VDRV decoupling | no |
-| pa_stack | circuits/pa_stack.sp | D G S VCO VSS | M1 sg13_lv 600/0.13 um, M2 sg13_hv 830/0.45 um as 16 instances, 5 pF cap_cmim bypass on VCO, 1.72 pF from G to VCO, 0.60 pF from S to VSS | layout/pa_stack.tcl |
-| pa_autobias | circuits/pa_autobias.sp | VENV VC VCO FB VDDH VSS | constant-gm bias with start-up, PMOS-input two-stage Miller op-amp, summer of six 3 by 57 um rppd units | layout/pa_autobias.tcl |
+| pa_driver | circuits/pa_driver.sp | IN OUT VDRV VSS EN | a NAND of IN and EN and five sg13_lv inverters, stage 5 skewed for a 56 % switch-gate duty, last two stages sized for the 600 um switch and the coupling capacitor, 16 sg13_hv_nmos decoupling units on VDRV | no |
+| pa_stack | circuits/pa_stack.sp | D G S VCO VSS | M1 sg13_lv 600/0.13 um in 120 fingers, M2 sg13_hv 830/0.45 um as 16 instances, 5 pF cap_cmim bypass on VCO, 1.72 pF from G to VCO, 0.60 pF from S to VSS | layout/pa_stack.tcl |
+| pa_autobias | circuits/pa_autobias.sp | VENV VC VCO FB VDDH VSS VDRV EN | constant-gm bias with start-up, PMOS-input two-stage Miller op-amp, summer of six 3 by 57 um rppd units, EN level shift, bias and leg switches, VCO park device | layout/pa_autobias.tcl |
 | pa_loadnet | circuits/pa_loadnet.sp | D X RFOUT VENV VSS TRAP | Csh, the tank capacitor CP, C0, the trap capacitor C2 and 40 pF of VENV decoupling, all cap_cmim | no |
 | pa_outnet | circuits/pa_outnet.sp | VENV D X RFOUT TRAP | coils Lp, L0 and L2 as series L and R with Q = 10 at 2.6 GHz | no |
 
@@ -125,14 +138,32 @@ build/layout/pa_autobias.gds. Neither the GDS nor any extraction is committed.
 
 | cell | area | size | wiring capacitance | own row, worst corner |
 |---|---|---|---|---|
-| pa_stack | 9720 um2 | 140.1 by 69.4 um | 699 fF | stack resistance at Vdd = 0.5 V, 10.71 ohm at ss_hot (at most 15); cascode gate resistance, 3.32 ohm at ss_hot (at most 5) |
-| pa_autobias | 7432 um2 | 85.8 by 86.6 um | 732 fF | DC Vco error alone, 0.89 mV at ff_cold (at most 30) |
+| pa_stack | 9720 um2 | 140.1 by 69.4 um | 792 fF | stack resistance at Vdd = 0.5 V, 10.78 ohm at ss_hot (at most 12); cascode gate resistance, 3.37 ohm at ss_hot (at most 5) |
+| pa_autobias | 7432 um2 | 85.8 by 86.6 um | 865 fF | DC Vco error alone, 3.12 mV at ff_hot (at most 30) |
+
+The wiring capacitance is the sum of the capacitors of the joined extraction. The own rows' figures
+come from `signoff run` of each block's configuration in the CI run named under Results.
+
+The stack's on-resistance row holds it to 12 ohm at Vdd = 0.5 V because the output network with
+its filter presents 26.3 + j21.6 ohm at the drain at tt (44.0 ohm in parallel), 40.3 ohm in
+parallel at ss_hot and 48.5 ohm at ff_cold (`make drainload`, an AC deck of pa_loadnet and
+pa_outnet without the devices, at every corner), and the envelope ratio at ss_hot falls about
+0.0076 per ohm of stack resistance and would reach its limit near 12.8 ohm.
+
+The IP holds 34,369 um2 of cap_cmim, 19.7 % of the 174,800 um2 of MIM that the kit's rule MIM.gR
+recommends for a whole chip, within the quarter of it (43,700 um2) that the IP allows itself. `make
+mim` counts it as the sum of w times l of every cap_cmim instance in circuits/ (tools/mim_area.py),
+which LVS ties to the drawn plates of pa_stack and pa_autobias; a circuit test fails CI above the
+quarter. The VENV decoupling takes 26,634 um2 of it, and the driver rail is decoupled by MOS
+capacitors, which hold no MIM.
 
 In pa_stack, M2 lies above M1. The drain strap runs on Metal3 to Metal5 along the top edge and leaves
 on TopMetal1 over its whole length (160 TopVia1 cuts), and the D pin is that TopMetal1 strap. The S
 strap joins M2's source to M1's drain through a Metal4 bridge. M1's source strap carries VSS on
-Metal3 to Metal5 and leaves on TopMetal1 over its whole length (70 TopVia1 cuts), and the VSS pin
-is that strap. M2's two gate bars are strapped on Metal3 with Via2 at every finger and joined by a
+Metal3 to Metal5 and leaves on TopMetal1 over M1 through 216 TopVia1 cuts, 8.9 um wide, and the
+VSS pin is that strap. M1's 120 fingers of 5 um are fed from both of their nets' Metal3 bands, which
+meet at the middle of the device, so that each generated stub carries the current of its own half
+finger at the load-mismatch bench's worst current. M2's two gate bars are strapped on Metal3 with Via2 at every finger and joined by a
 via column at each end. The right column reaches a TopMetal1 spine through 34 TopVia1 cuts, and the
 spine joins the four bypass units' top plates and the bottom plate of the coupling capacitor, so
 XCC lands on the gate bus. The left column is fed from the spine over TopMetal2, so the gate is fed
@@ -142,7 +173,10 @@ the kit's current density. In
 pa_autobias the input pair is a common-centroid quad in its own n-well on the tail net, the mirror
 is interdigitated (A B B A), the larger device of the constant-gm pair is split on both sides of
 the smaller one in wells on its source net, and the six summer units lie side by side with a
-dummy at each end. The Miller capacitor sits over the output stage's load devices.
+dummy at each end. The Miller capacitor sits over the output stage's load devices. The power-down
+devices fill the free space of the earlier outline: the leg switches beside the summer's ends, the
+latch and inverter under the mirror row, the bias switches on the start-up device's well and the
+VCO park device beside the output stage, so the cell kept its area.
 
 ![pa_stack](doc/pa_stack_layout.png)
 
@@ -177,18 +211,25 @@ and the drive-phase path by Dp:
 |---|---|---|---|
 | venv | in | V | envelope supply Vdd, held at the table's ends outside it |
 | drive_phase | in | deg | phase of the switch drive |
-| rf_amp | out | V peak | fundamental at RFOUT into 50 ohm, A(Vdd(t - De)) |
+| en | in | bit | EN, high for active |
+| rf_amp | out | V peak | fundamental at RFOUT into 50 ohm, A(Vdd(t - De)) while awake, else 0 |
 | rf_phase | out | deg | drive_phase(t - Dp) + P(Vdd(t - De)) |
-| supply_current | out | A | mean current from the envelope supply, I(Vdd(t - De)) |
+| supply_current | out | A | mean current from the envelope supply, I(Vdd(t - De)) while awake, else the VENV off current |
+| standby_current | out | A | current from VDDH, VDRV and VC together while asleep, else 0 (the table holds no active figure for those rails) |
 
-The table is read at time 0 from the file named by +table=FILE. It starts with the lines
-envelope_delay_ps De, phase_delay_ps Dp and points N, followed by N rows of vdd_v amplitude_v
-phase_deg supply_a, and lines that start with # are comments. Any malformed table stops the model
+The model sleeps from EN's fall and wakes Tw after EN's last rise, so a rise that a fall overtakes
+never wakes it. The table is read at time 0 from the file named by +table=FILE. It starts with the
+lines envelope_delay_ps De and phase_delay_ps Dp, then optionally wakeup_ps Tw and off_current_ua
+with the VENV, VDDH, VDRV and VC currents with EN low (both or neither), then points N, followed by
+N rows of vdd_v amplitude_v phase_deg supply_a, and lines that start with # are comments. A table
+without the power-down lines stops the model when EN is low. Any malformed table stops the model
 with $fatal. The model bench (tools/model_bench.py) writes it from whole-PA transients on the
 extracted core at the bench's own corner, on a grid from 0 to 1.1 V in 0.1 V steps. De is the mean
 delay of the output amplitude behind a VENV step up and down between 0.5 and 1.0 V. Dp is the mean
 delay of the output phase behind the drive's phase for a 30 deg advance and retard of the drive at
-Vdd = 0.5 and 1.0 V. The transmitter must align the two paths: the amplitude lags the phase by
+Vdd = 0.5 and 1.0 V. Tw and the off currents come from the project's wakeup and powerdown decks run
+by the model bench on the same netlist: the later wake-up of Vdd = 0.3 and 1.1 V, and the largest
+magnitude of each rail's current over VENV of 0, 0.5 and 1.1 V. The transmitter must align the two paths: the amplitude lags the phase by
 De - Dp on average, and by the step figures of the datasheet on each edge.
 
 The model runs in Icarus Verilog 13 (`iverilog -g2012`) and in Verilator 5.046
@@ -218,175 +259,164 @@ holds every figure.
 
 ## Results
 
-The circuits and layouts have not changed since commit dcc8cdc. The rows on the extracted core, the
-model rows and the design prints of the extracted core come from `signoff run signoff/pa.toml` in
-`bash .ci/run` on a clean clone of commit 37b5e51, whose model bench measures the phase-path delay
-and takes the EVM with the receiver of IEEE 802.11a; every transistor figure of that run equals the
-CI run at commit dcc8cdc. The schematic figures come from `signoff sim signoff/pa.toml sweep harm
-typ loop startup --schematic` at every corner on a clean clone of commit dcc8cdc. The tables are
-written by `tools/results_table.py` from those runs' folders. Every row of the specification is met
-at every corner on the extracted core and on the schematic, and so are the project's rows, except
-H3 on the schematic at ss_cold. The EVM stretch row is missed at every corner. The model rows were
-not run on the schematic, and the typ bench's fine sweep, whose row binds at tt alone, ran at every
-corner on the schematic. Every figure signed off before commit d8b87c6 was made with about 35 ohm
-in series with the cascode gate (section Drawn core).
+The rows on the extracted core, the model rows and the design prints come from `make corners` on a
+clean clone of commit 0d6f3f2 (every bench at every corner as one `signoff sim` each, 30 mismatch
+samples at each corner), in which pa_stack and pa_autobias are simulated from their extracted
+layouts and the driver, the capacitor network and the coils from their schematics. The CI run
+named under CI time judges the same rows and gave the same figures (mismatch at tt alone). The
+tables are written by `tools/results_table.py` from the run folders. Every row of the
+specification and every project row is met at every corner on the extracted core. The EVM stretch
+row is missed at every corner.
 
-Extracted core (pa_stack and pa_autobias from their layouts, the rest from the schematic):
+Extracted core:
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| output power at 1.1 V (dBm) | >= 8 | 10.72 | 10.82 | 9.21 | 11.45 | 9.80 |
-| drain efficiency at 1.1 V (%) | >= 20 | 39.2 | 42.6 | 31.0 | 45.4 | 33.5 |
-| drain efficiency at 0.5 V (%), stretch | >= 15 | 31.5 | 32.8 | 21.9 | 39.2 | 25.8 |
-| switch peak Vds (V) | <= 1.5 | 1.179 | 1.184 | 1.170 | 1.190 | 1.164 |
-| cascode peak Vds (V) | <= 3.6 | 1.96 | 1.84 | 1.51 | 2.24 | 1.72 |
-| cascode peak Vgd (V) | <= 3.6 | 1.72 | 1.72 | 1.68 | 1.74 | 1.66 |
-| phase spread, 0.5 to 1.1 V (deg) | <= 8 | 2.98 | 1.66 | 3.01 | 4.22 | 5.10 |
-| AM error from best line (% of full scale) | <= 5 | 0.20 | 0.24 | 0.27 | 0.16 | 0.28 |
-| envelope ratio A(0.5 V)/A(1.1 V) | 0.35 to 0.60 | 0.398 | 0.382 | 0.365 | 0.421 | 0.400 |
-| phase spread, fine sweep (deg) | <= 8 | 2.98 |  |  |  |  |
-| Vco error, 0.3 to 1.1 V (mV) | <= 30 | 0.63 | 0.33 | 0.80 | 1.13 | 0.55 |
-| tracking bandwidth (MHz) | >= 30 | 66.5 | 57.0 | 52.0 | 84.7 | 75.3 |
-| phase margin (deg) | >= 55 | 66.0 | 69.2 | 68.7 | 62.4 | 61.7 |
-| Vco error after start-up (mV) | <= 30 | 0.19 | 0.06 | 0.35 | 0.66 | 0.28 |
-| control-rail current (mA) | <= 3 | 1.45 | 1.13 | 1.45 | 1.51 | 1.84 |
-| Vco error from a steady rail (mV), project row | <= 30 | 0.19 | 0.06 | 0.35 | 0.66 | 0.28 |
-| VENV current, drive idle (mA), project row | <= 1 | 0.020 | 0.018 | 0.018 | 0.023 | 0.020 |
-| model phase against transistors, 0.55 to 1.05 V (deg) | <= 1.5 | 0.06 | 0.04 | 0.06 | 0.07 | 0.08 |
-| model efficiency at 0.5 V over that at 1.1 V, project row | >= 0.6 | 0.806 | 0.775 | 0.710 | 0.865 | 0.774 |
-| EVM through the model, receiver of IEEE 802.11a (dB), stretch | <= -25 | -22.6 | -20.1 | -19.2 | -23.8 | -21.7 |
-| H2 at 1.1 V, one-point bench (dBc), project row | <= -30 | -35.1 | -34.9 | -34.4 | -39.5 | -37.5 |
-| H3 at 1.1 V, one-point bench (dBc), project row | <= -30 | -44.2 | -36.1 | -36.4 | -41.0 | -46.1 |
+| output power at 1.1 V (dBm) | >= 8 | 10.69 | 10.83 | 9.21 | 11.33 | 9.77 |
+| drain efficiency at 1.1 V (%) | >= 20 | 39.2 | 42.3 | 30.6 | 46.3 | 33.4 |
+| drain efficiency at 0.5 V (%), stretch | >= 15 | 31.5 | 32.5 | 21.5 | 40.3 | 25.8 |
+| switch peak Vds (V) | <= 1.5 | 1.179 | 1.185 | 1.171 | 1.188 | 1.164 |
+| cascode peak Vds (V) | <= 3.6 | 1.93 | 1.77 | 1.46 | 2.10 | 1.68 |
+| cascode peak Vgd (V) | <= 3.6 | 1.71 | 1.70 | 1.65 | 1.73 | 1.65 |
+| phase spread, 0.5 to 1.1 V (deg) | <= 8 | 2.75 | 1.59 | 2.95 | 4.71 | 4.79 |
+| AM error from best line (% of full scale) | <= 5 | 0.19 | 0.25 | 0.29 | 0.14 | 0.28 |
+| envelope ratio A(0.5 V)/A(1.1 V) | 0.35 to 0.60 | 0.398 | 0.380 | 0.363 | 0.424 | 0.401 |
+| phase spread, fine sweep (deg) | <= 8 | 2.75 |  |  |  |  |
+| Vco error, 0.3 to 1.1 V (mV) | <= 30 | 2.11 | 1.91 | 2.15 | 2.29 | 3.00 |
+| tracking bandwidth (MHz) | >= 30 | 66.4 | 56.9 | 51.9 | 84.6 | 75.2 |
+| phase margin (deg) | >= 55 | 66.2 | 69.4 | 68.9 | 62.6 | 61.8 |
+| Vco error after start-up (mV) | <= 30 | 1.89 | 1.66 | 1.91 | 2.07 | 2.59 |
+| control-rail current (mA) | <= 3 | 1.47 | 1.13 | 1.45 | 1.53 | 1.85 |
+| Vco error from a steady rail (mV), project row | <= 30 | 1.89 | 1.66 | 1.91 | 2.07 | 2.59 |
+| VENV current, drive idle (mA), project row | <= 1 | 0.020 | 0.018 | 0.018 | 0.022 | 0.021 |
+| model phase against transistors, 0.55 to 1.05 V (deg) | <= 1.5 | 0.07 | 0.04 | 0.06 | 0.07 | 0.08 |
+| model efficiency at 0.5 V over that at 1.1 V, project row | >= 0.6 | 0.808 | 0.773 | 0.707 | 0.873 | 0.775 |
+| EVM through the model, receiver of IEEE 802.11a (dB), stretch | <= -25 | -22.6 | -20.0 | -19.0 | -23.4 | -21.9 |
+| H2 at 1.1 V, one-point bench (dBc), project row | <= -30 | -35.2 | -34.4 | -33.8 | -40.4 | -37.6 |
+| H3 at 1.1 V, one-point bench (dBc), project row | <= -30 | -44.0 | -39.8 | -40.2 | -47.2 | -45.9 |
+| efficiency ratio of a two-point table, project row | >= 0.6 | 0.808 | 0.773 | 0.707 | 0.873 | 0.775 |
+| VDDH current, EN low (uA), project row | <= 10 | 0.015 | 0.001 | 0.015 | 0.009 | 0.011 |
+| VDRV current, EN low (uA), project row | <= 10 | 0.054 | 0.019 | 0.060 | 0.093 | 1.978 |
+| VC current, EN low (uA), project row | <= 10 | 0.0005 | 0.0002 | 0.0003 | 0.0005 | 0.0005 |
+| VENV current, EN low (uA), project row | <= 10 | 0.092 | 0.002 | 0.092 | 0.037 | 0.059 |
+| wake-up to Vco within 30 mV (ns), project row | <= 1000 | 81 | 105 | 97 | 67 | 74 |
+| switch peak Vds across EN edges (V), project row | <= 1.5 | 1.014 | 0.951 | 1.019 | 1.049 | 1.088 |
+| cascode peak Vds across EN edges (V), project row | <= 3.6 | 1.95 | 1.82 | 1.54 | 2.26 | 1.83 |
+| cascode peak Vgd across EN edges (V), project row | <= 3.6 | 1.70 | 1.66 | 1.62 | 1.72 | 1.66 |
 
-Schematic (transistor rows; the model bench was not run on the schematic):
+The control-rail current and the fine sweep bind at tt alone; the other corners are printed by the
+sweep bench, and the fine sweep ran at tt. The tightest margins are the envelope ratio at ss_hot
+(0.363 against 0.35), the drain efficiency at ss_hot (30.6 %, against the row's 20 % and the
+project's goal of 30 %), the output power at ss_hot (9.21 dBm) and the phase spread at ff_hot
+(4.79 deg). The output at Vdd = 0 reads -24.7 dB of A(1.1 V) at ff_cold, 0.3 dB over the plan's
+budget, which no row judges (doc/design_notes.rst, signoff/pending).
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| output power at 1.1 V (dBm) | >= 8 | 10.76 | 10.82 | 9.21 | 11.52 | 9.84 |
-| drain efficiency at 1.1 V (%) | >= 20 | 38.7 | 41.1 | 30.3 | 44.7 | 33.1 |
-| drain efficiency at 0.5 V (%), stretch | >= 15 | 31.3 | 31.9 | 21.8 | 39.1 | 26.4 |
-| switch peak Vds (V) | <= 1.5 | 1.191 | 1.195 | 1.179 | 1.203 | 1.172 |
-| cascode peak Vds (V) | <= 3.6 | 2.07 | 1.97 | 1.62 | 2.38 | 1.84 |
-| cascode peak Vgd (V) | <= 3.6 | 1.73 | 1.73 | 1.69 | 1.73 | 1.65 |
-| phase spread, 0.5 to 1.1 V (deg) | <= 8 | 3.80 | 2.38 | 3.90 | 5.31 | 6.63 |
-| AM error from best line (% of full scale) | <= 5 | 0.21 | 0.24 | 0.26 | 0.17 | 0.29 |
-| envelope ratio A(0.5 V)/A(1.1 V) | 0.35 to 0.60 | 0.397 | 0.381 | 0.366 | 0.420 | 0.402 |
-| phase spread, fine sweep (deg) | <= 8 | 3.80 | 2.38 | 3.90 | 5.31 | 6.63 |
-| Vco error, 0.3 to 1.1 V (mV) | <= 30 | 0.37 | 0.21 | 0.84 | 0.79 | 0.38 |
-| tracking bandwidth (MHz) | >= 30 | 63.2 | 53.1 | 49.1 | 81.5 | 72.8 |
-| phase margin (deg) | >= 55 | 71.2 | 74.1 | 73.6 | 67.9 | 67.0 |
-| Vco error after start-up (mV) | <= 30 | 0.19 | 0.06 | 0.35 | 0.66 | 0.28 |
-| control-rail current (mA) | <= 3 | 1.47 | 1.13 | 1.45 | 1.54 | 1.85 |
-| Vco error from a steady rail (mV), project row | <= 30 | 0.19 | 0.06 | 0.35 | 0.66 | 0.28 |
-| VENV current, drive idle (mA), project row | <= 1 | 0.020 | 0.018 | 0.018 | 0.023 | 0.020 |
-| H2 at 1.1 V, one-point bench (dBc), project row | <= -30 | -34.6 | -33.9 | -33.8 | -39.0 | -37.0 |
-| H3 at 1.1 V, one-point bench (dBc), project row | <= -30 | -36.6 | -29.8 | -31.5 | -36.8 | -40.7 |
+Schematic (`signoff sim signoff/pa.toml BENCH --schematic` on the circuits of commit 0d6f3f2; the
+harm bench at every corner, the sweep bench at three):
 
-The control-rail current binds at tt alone; the other corners are printed. The tightest margins on
-the extracted core are the envelope ratio at ss_hot (0.365 against 0.35), the drain efficiency at
-ss_hot (31.0 %, against the row's 20 % and the project's goal of 30 %), the output power at ss_hot
-(9.21 dBm), the output at Vdd = 0 at ff_cold (-25.3 dB) and the phase spread at ff_hot (5.10 deg).
-H3 on the schematic at ss_cold is -29.8 dBc, 0.2 dB over the project row's limit, while the
-extracted core, which the row judges, gives -36.1 dBc there (doc/design_notes.rst).
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| H2 at 1.1 V, harm bench (dBc) | -34.6 | -33.5 | -33.2 | -39.7 | -37.1 |
+| H3 at 1.1 V, harm bench (dBc) | -36.2 | -30.7 | -32.9 | -36.8 | -40.3 |
+| output power at 1.1 V, harm bench (dBm) | 10.74 | 10.84 | 9.22 | 11.38 | 9.81 |
+| drain efficiency at 1.1 V, harm bench (%) | 38.7 | 41.0 | 30.2 | 45.1 | 33.2 |
+| envelope ratio, sweep bench | 0.398 | | 0.365 | 0.423 | |
+| phase spread, 0.5 to 1.1 V, sweep bench (deg) | 3.57 | | 3.73 | 5.76 | |
+| Vco error, sweep bench (mV) | 2.00 | | 2.11 | 2.12 | |
+| output at Vdd = 0, sweep bench (dB) | -26.9 | | -28.4 | -25.1 | |
+
+H3 on the schematic now meets the project row at every corner (-30.7 dBc at ss_cold, which was
+-29.8 dBc before M1 was split into 5 um fingers). The other benches were not run on the schematic
+at this commit.
 
 ### Mismatch
 
-The track bench's Vco error over 30 fixed-seed mismatch samples on the extracted core at tt, from
-the same `signoff run` (CI, commit 37b5e51, the same worst sample and figure as at commit dcc8cdc).
-The figures at the other corners come from `make corners` on a clean clone of commit dcc8cdc (below).
-
-From `make corners` (1949 s on 8 cores; every row met at every corner but the EVM stretch row):
+The track bench's Vco error over 30 fixed-seed mismatch samples on the extracted core, from the same
+`make corners` (the row binds at tt; the other corners are printed):
 
 | corner | samples | worst Vco error (mV) | worst sample | limit |
 |---|---|---|---|---|
-| tt | 30 | 9.21 | 17 | <= 30 |
-| ss_cold | 30 | 9.28 | 17 | <= 30 |
-| ss_hot | 30 | 9.97 | 17 | <= 30 |
-| ff_cold | 30 | 8.67 | 17 | <= 30 |
-| ff_hot | 30 | 9.23 | 17 | <= 30 |
+| tt | 30 | 7.75 | 26 | <= 30 |
+| ss_cold | 30 | 7.27 | 15 | <= 30 |
+| ss_hot | 30 | 7.38 | 15 | <= 30 |
+| ff_cold | 30 | 8.36 | 26 | <= 30 |
+| ff_hot | 30 | 8.76 | 15 | <= 30 |
 
 ### Design prints
 
-These are printed by the sweep, typ and model benches and judged by no row. Extracted core (the same
-`signoff run`):
+These are printed by the sweep, typ, model, wakeup and enedge benches and judged by no row.
+Extracted core (the same `make corners`):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| output at Vdd = 0 against A(1.1 V) (dB) | -26.2 | -28.3 | -27.2 | -25.3 | -26.4 |
-| phase at Vdd = 0 (deg) | -143 | 123 | 110 | -77 | -154 |
-| phase spread, 0.2 to 1.1 V (deg) | 15.3 |  |  |  |  |
-| AM error from a line through zero, 0.5 to 1.1 V (% of full scale) | 4.19 | 5.61 | 6.65 | 2.43 | 3.96 |
-| H2 at 1.1 V (dBc) | -35.1 | -34.9 | -34.4 | -39.5 | -37.5 |
-| H3 at 1.1 V (dBc) | -44.2 | -36.1 | -36.4 | -41.0 | -46.1 |
-| efficiency over all rails at 1.1 V (%) | 21.6 | 25.6 | 18.0 | 23.1 | 19.0 |
-| envelope-supply current at 1.1 V (mA) | 28.5 | 26.8 | 25.3 | 29.3 | 27.0 |
-| driver-rail power at 1.1 V (mW) | 19.9 | 15.4 | 15.1 | 24.4 | 16.3 |
-| control-rail power at 1.1 V (mW) | 4.7 | 3.3 | 4.3 | 5.3 | 5.4 |
-| driver-rail ripple at the pins, 1.1 V (mV p-p) | 18 | 12 | 12 | 25 | 18 |
-| driver rail at the pins, least (V) | 1.148 | 1.039 | 1.039 | 1.257 | 1.030 |
-| driver rail at the pins, greatest (V) | 1.224 | 1.098 | 1.098 | 1.350 | 1.103 |
-| M1 Vds at the gate's 10 % point, 1.1 V (V) | 0.91 | 0.82 | 0.83 | 0.98 | 1.01 |
-| switch-gate rise, 10 to 90 % (ps) | 63 | 89 | 96 | 44 | 66 |
-| switch-gate fall, 90 to 10 % (ps) | 64 | 92 | 98 | 43 | 69 |
-| model amplitude against transistors, 0.55 to 1.05 V (% of A(1.1 V)) | 0.03 | 0.02 | 0.05 | 0.02 | 0.03 |
-| model phase spread, 0.5 to 1.1 V (deg) | 2.98 | 1.66 | 3.01 | 4.22 | 5.10 |
-| model phase spread, 0.2 to 1.1 V (deg) | 15.3 | 11.2 | 15.5 | 17.7 | 20.1 |
-| model AM error from best line (% of full scale) | 0.24 | 0.29 | 0.35 | 0.19 | 0.34 |
-| model drain efficiency at 0.5 V (%) | 30.3 | 31.8 | 21.3 | 37.5 | 24.9 |
-| model drain efficiency at 1.1 V (%) | 37.6 | 41.0 | 30.0 | 43.4 | 32.2 |
-| envelope-path delay, step up (ps) | 1605 | 3021 | 3075 | 766 | 1050 |
-| envelope-path delay, step down (ps) | 482 | 1110 | 1020 | 202 | 176 |
-| envelope-path delay in the model, mean (ps) | 1043 | 2066 | 2047 | 484 | 613 |
-| phase-path delay in the model, mean of four steps (ps) | 443 | 510 | 493 | 387 | 444 |
-| amplitude behind phase, envelope step up (ps) | 1162 | 2512 | 2582 | 379 | 606 |
-| amplitude behind phase, envelope step down (ps) | 38 | 601 | 526 | -185 | -268 |
-| EVM, known-data fit of one gain (dB) | -23.7 | -21.1 | -20.4 | -24.9 | -23.1 |
-| EVM, AM term (dB) | -24.3 | -20.6 | -19.9 | -28.5 | -25.0 |
-| EVM, PM term (dB) | -25.1 | -26.7 | -25.1 | -24.1 | -23.1 |
-| EVM, delay term (dB) | -29.3 | -28.0 | -28.0 | -29.5 | -29.5 |
+| output at Vdd = 0 against A(1.1 V) (dB) | -25.9 | -28.3 | -27.1 | -24.7 | -26.1 |
+| phase at Vdd = 0 (deg) | -149 | 120 | 107 | -78 | -160 |
+| phase spread, 0.2 to 1.1 V (deg) | 15.4 |  |  |  |  |
+| AM error from a line through zero, 0.5 to 1.1 V (% of full scale) | 4.15 | 5.73 | 6.81 | 2.22 | 3.92 |
+| H2 at 1.1 V (dBc) | -35.2 | -34.4 | -33.8 | -40.4 | -37.6 |
+| H3 at 1.1 V (dBc) | -44.0 | -39.8 | -40.2 | -47.2 | -45.9 |
+| efficiency over all rails at 1.1 V (%) | 21.3 | 25.5 | 17.8 | 22.7 | 18.8 |
+| envelope-supply current at 1.1 V (mA) | 28.3 | 27.0 | 25.6 | 27.9 | 26.8 |
+| driver-rail power at 1.1 V (mW) | 20.4 | 15.4 | 15.1 | 25.0 | 16.7 |
+| control-rail power at 1.1 V (mW) | 4.8 | 3.3 | 4.3 | 5.5 | 5.5 |
+| driver-rail ripple at the pins, 1.1 V (mV p-p) | 120 | 74 | 71 | 183 | 106 |
+| driver rail at the pins, least (V) | 1.076 | 0.996 | 0.997 | 1.143 | 0.970 |
+| driver rail at the pins, greatest (V) | 1.237 | 1.108 | 1.108 | 1.367 | 1.113 |
+| M1 Vds at the gate's 10 % point, 1.1 V (V) | 0.92 | 0.83 | 0.82 | 0.97 | 1.02 |
+| switch-gate rise, 10 to 90 % (ps) | 79 | 107 | 112 | 58 | 81 |
+| switch-gate fall, 90 to 10 % (ps) | 62 | 87 | 94 | 43 | 67 |
+| model amplitude against transistors, 0.55 to 1.05 V (% of A(1.1 V)) | 0.03 | 0.02 | 0.06 | 0.02 | 0.03 |
+| model phase spread, 0.5 to 1.1 V (deg) | 2.75 | 1.59 | 2.95 | 4.71 | 4.79 |
+| model phase spread, 0.2 to 1.1 V (deg) | 15.4 | 11.5 | 15.7 | 19.1 | 19.9 |
+| model AM error from best line (% of full scale) | 0.23 | 0.30 | 0.37 | 0.17 | 0.33 |
+| model drain efficiency at 0.5 V (%) | 30.4 | 31.5 | 20.9 | 38.6 | 24.9 |
+| model drain efficiency at 1.1 V (%) | 37.6 | 40.7 | 29.5 | 44.3 | 32.1 |
+| envelope-path delay, step up (ps) | 1585 | 3068 | 3119 | 739 | 1044 |
+| envelope-path delay, step down (ps) | 475 | 1128 | 1031 | 194 | 171 |
+| envelope-path delay in the model, mean (ps) | 1030 | 2098 | 2075 | 466 | 607 |
+| phase-path delay in the model, mean of four steps (ps) | 441 | 446 | 439 | 385 | 434 |
+| amplitude behind phase, envelope step up (ps) | 1144 | 2622 | 2680 | 354 | 610 |
+| amplitude behind phase, envelope step down (ps) | 34 | 682 | 593 | -191 | -263 |
+| EVM, known-data fit of one gain (dB) | -23.8 | -21.0 | -20.3 | -24.6 | -23.2 |
+| EVM, AM term (dB) | -24.4 | -20.5 | -19.7 | -29.0 | -25.1 |
+| EVM, PM term (dB) | -25.1 | -26.6 | -25.0 | -23.5 | -23.2 |
+| EVM, delay term (dB) | -29.3 | -27.9 | -27.9 | -29.6 | -29.5 |
 | EVM, clipping alone (dB) | -29.6 | -29.6 | -29.6 | -29.6 | -29.6 |
-| EVM behind a static predistortion from the table (dB) | -29.3 | -28.0 | -28.0 | -29.5 | -29.5 |
-| EVM behind the best affine map of the envelope (dB) | -27.0 | -27.5 | -26.9 | -25.1 | -25.0 |
+| EVM behind a static predistortion from the table (dB) | -29.3 | -27.8 | -27.9 | -29.5 | -29.5 |
+| EVM behind the best affine map of the envelope (dB) | -27.0 | -27.4 | -26.8 | -24.5 | -25.1 |
 | offset of that map at zero envelope (V) | 0.081 | 0.117 | 0.130 | 0.036 | 0.081 |
+| wake-up at Vdd = 0.3 V (ns) | 77 | 100 | 95 | 63 | 71 |
+| wake-up at Vdd = 1.1 V (ns) | 81 | 105 | 97 | 67 | 74 |
+| cascode peak Vds, 200 ns after EN falls (V) | 1.74 | 1.68 | 1.44 | 1.89 | 1.56 |
+| cascode peak Vds, 200 ns after EN rises (V) | 1.95 | 1.82 | 1.54 | 2.26 | 1.83 |
 
-Schematic (the same schematic runs):
+The output at Vdd = 0 is drive feedthrough. The efficiency over all rails counts the driver and
+control rails as well as VENV. The driver rail's ripple is overstated, because every decoupling
+unit carries the kit's 35 ohm of gate resistance (2.1 ohm in series with the bank) where the drawn
+array has about 0.06 ohm by estimate; with 154 pF of cap_cmim it was 12 to 25 mV. The slower rise
+of the switch gate (58 to 112 ps against 44 to 96 ps before) comes from the same droop of the rail.
+The AM error against a line through zero is what the EVM's AM term follows, since the best-line row
+cannot see the offset of the amplitude's straight part.
 
-| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| output at Vdd = 0 against A(1.1 V) (dB) | -27.1 | -30.5 | -28.4 | -25.6 | -26.5 |
-| phase at Vdd = 0 (deg) | -141 | 128 | 112 | -73 | -151 |
-| phase spread, 0.2 to 1.1 V (deg) | 16.3 | 11.5 | 16.1 | 19.8 | 23.4 |
-| AM error from a line through zero, 0.5 to 1.1 V (% of full scale) | 4.23 | 5.66 | 6.57 | 2.52 | 3.83 |
-| H2 at 1.1 V (dBc) | -34.6 | -33.9 | -33.8 | -39.0 | -37.0 |
-| H3 at 1.1 V (dBc) | -36.6 | -29.8 | -31.5 | -36.8 | -40.7 |
-| efficiency over all rails at 1.1 V (%) | 21.7 | 25.3 | 17.9 | 23.2 | 19.1 |
-| envelope-supply current at 1.1 V (mA) | 29.2 | 27.7 | 25.8 | 30.2 | 27.5 |
-| driver-rail power at 1.1 V (mW) | 19.4 | 15.1 | 14.8 | 23.8 | 15.9 |
-| control-rail power at 1.1 V (mW) | 4.8 | 3.4 | 4.3 | 5.5 | 5.5 |
-| driver-rail ripple at the pins, 1.1 V (mV p-p) | 18 | 12 | 12 | 24 | 17 |
-| driver rail at the pins, least (V) | 1.150 | 1.040 | 1.040 | 1.259 | 1.032 |
-| driver rail at the pins, greatest (V) | 1.224 | 1.098 | 1.098 | 1.349 | 1.102 |
-| M1 Vds at the gate's 10 % point, 1.1 V (V) | 0.91 | 0.81 | 0.82 | 0.99 | 1.02 |
-| switch-gate rise, 10 to 90 % (ps) | 61 | 85 | 92 | 42 | 63 |
-| switch-gate fall, 90 to 10 % (ps) | 63 | 90 | 95 | 43 | 68 |
-
-The output at Vdd = 0 is drive feedthrough, below -25 dB of A(1.1 V) at every corner. The
-efficiency over all rails counts the driver and control rails as well as VENV; it is 21.6 % at tt
-on the extracted core, where the first-generation core gave 14.4 %. The AM error against a line
-through zero is what the EVM's AM term follows, since the best-line row cannot see the offset of
-the amplitude's straight part.
-
-The output phase follows a step of the drive phase 387 to 510 ps later, and the output amplitude
-follows a VENV step up 0.77 to 3.08 ns later and a step down 0.18 to 1.11 ns later, so the
-amplitude lags the phase by 0.38 to 2.58 ns on a step up. On a step down it lags by 38 to 601 ps
-at tt and the slow corners and leads by 185 and 268 ps at ff_cold and ff_hot. The EVM through the
-model, taken with the receiver of IEEE 802.11a, is -19.2 to -23.8 dB and 0.9 to 1.4 dB worse than
+The output phase follows a step of the drive phase 385 to 446 ps later, and the output amplitude
+follows a VENV step up 0.74 to 3.12 ns later and a step down 0.17 to 1.13 ns later, so the
+amplitude lags the phase by 0.35 to 2.68 ns on a step up. On a step down it lags by 34 to 682 ps
+at tt and the slow corners and leads by 191 and 263 ps at ff_cold and ff_hot. The EVM through the
+model, taken with the receiver of IEEE 802.11a, is -19.0 to -23.4 dB and 1.0 to 1.3 dB worse than
 the known-data fit, because the PA also distorts the long training symbols from which the receiver
 takes its channel. The AM term is the largest at tt, ss_cold and ss_hot and the PM term at ff_cold
 and ff_hot. Behind the best affine map of the envelope onto Vdd, with an offset of 0.04 to 0.13 V
-at zero envelope, the same tables give -25.0 to -27.5 dB, which shows the offset of the amplitude's
-straight part as the cause of the AM term. doc/design_notes.rst records three attempts on that
-offset in the circuit, none adopted.
+at zero envelope, the same tables give -24.5 to -27.4 dB. doc/design_notes.rst records three
+attempts on that offset in the circuit, none adopted.
+
+### Ruggedness
+
+Into a 3:1 VSWR at eight phases of the reflection (a 50 ohm line ending in 150 ohm, `make vswr`, the
+extracted core at ff_cold with Vdd = 1.1 V) every device peak stays within the specification's stress
+limits: the switch at most 1.19 V, the cascode's Vds at most 2.74 V and its Vgd at most 1.97 V.
+VENV draws up to 44.1 mA at the 16.7 ohm phase (180 deg), against 29.3 mA into 50 ohm, and the
+stack's straps and finger stubs are sized for that current within the kit's densities (datasheet,
+Straps and current density). The bench is not part of CI and ran at ff_cold alone.
 
 ### Outside CI
 
@@ -411,6 +441,10 @@ make corners   # every bench and the model at every corner, 30 mismatch samples 
 make model     # the model's table at tt (build/model/spec/model/tt/table.txt) and its agreement check
 make evm       # 16-QAM and 64-QAM OFDM through the model of that table, with its AM, PM and delay terms
 make fixedbias # reference run with the control circuit replaced by a fixed source, at tt and ss_cold
+make vswr      # load mismatch: VSWR 3:1 at eight phases at ff_cold, one line a phase
+make drainload # the output network's impedance at the drain at the carrier, every corner
+make decap     # the driver rail's on-chip capacitance, series resistance and leakage, every corner
+make mim       # the IP's cap_cmim area against a quarter of rule MIM.gR
 make plots     # the datasheet plots, from the model tables of the last signoff run
 make test      # measurement tests, layout, extraction, then signoff run on every configuration
 ```
@@ -436,7 +470,8 @@ Each fault is planted by signoff in a copy of the project from a patch in tests/
 | fault | patches | build | must fail |
 |---|---|---|---|
 | Miller capacitor returned to VSS | circuits/pa_autobias.sp, layout/pa_autobias.tcl | make extract | phase margin (signoff/pa.toml) |
-| summer weights swapped | circuits/pa_autobias.sp, layout/pa_autobias.tcl | make extract | start-up and, through the model, the back-off efficiency row at four of the five corners (signoff/pa.toml), DC Vco error (signoff/pa_autobias.toml) |
+| summer weights swapped | circuits/pa_autobias.sp, layout/pa_autobias.tcl | make extract | start-up and the model's efficiency ratio from a two-point table (signoff/pa.toml), DC Vco error (signoff/pa_autobias.toml) |
+| VC-leg switch gate tied to VDDH | circuits/pa_autobias.sp, layout/pa_autobias.tcl | make extract | VC current with EN low, powerdown bench (signoff/pa.toml) |
 | bypass bottom plate off VSS | layout/pa_stack.tcl | make layout | LVS (signoff/pa_stack.toml) |
 | trap capacitor drawn at twice its value | circuits/pa_loadnet.sp | none | h3 at every corner, harm bench (signoff/pa.toml) |
 
@@ -448,50 +483,60 @@ at the five corners on the extracted core (-36.1 to -46.1 dBc without the fault;
 37b5e51). With the Miller capacitor returned to VSS the phase margin is -1.1 to 7.0 deg.
 
 The summer fault has two entries in signoff/pa.toml. Its second moves a figure of the model: with the
-weights swapped the cascode gate sits 0.45 V high at Vdd = 0.5 V, and the model's drain efficiency
-at 0.5 V falls to 0.519 to 0.596 of that at 1.1 V at tt, ss_hot, ff_cold and ff_hot, under the
-project row's 0.6, and to 0.66 at ss_cold (0.71 to 0.87 without the fault; CI at commit 37b5e51).
+weights swapped the cascode gate sits 0.45 V high at Vdd = 0.5 V and the drain efficiency at 0.5 V
+falls against that at 1.1 V. It is aimed at the backoff bench, which runs the model bench's two
+table points (0.5 and 1.1 V) alone and takes the ratio through the model from that two-point table,
+the same figure that the model bench prints from its whole table (0.80593 and 0.805933 at tt), in
+about a fifteenth of its CPU time.
+
+The power-down fault ties the gate of the summer's VC-leg switch to VDDH, so the leg never opens
+and VC feeds VENV through three summer units with EN low: 93.9 uA from VC at tt and 84.4 uA at
+ss_hot with VENV at 0 V (powerdown bench on a patched copy of the extracted core), against the
+row's 10 uA. Every active figure and the EN-edge bench's peaks move by less than 1 %, so the fault
+is aimed at the current row and not at the stress bench.
 
 ## Open items
 
 signoff/pending lists what stays open, and `.ci/run` prints it: the EVM stretch row, missed at every
-corner with the receiver of IEEE 802.11a; the IP's MIM area against a quarter of the chip's
-recommended total; two design prints of the sweep bench that cannot be measured as it stands; the 'tool:' row
-on the kit's wire resistor; H3 on the schematic at ss_cold; and the drawn driver, capacitor network,
-assembled core and power-down mode, which are not built yet. doc/datasheet.rst is the reference
+corner with the receiver of IEEE 802.11a; two design prints of the sweep bench that cannot be
+measured as it stands; the 'tool:' row on the kit's wire resistor; the driver-rail decoupling
+units, whose simulated gate resistance (the card's 35 ohm per instance) is far above the drawn
+array's, so the printed VDRV ripple is overstated; and the drawn driver, capacitor network and
+assembled core, which are not built yet. doc/datasheet.rst is the reference
 manual with every figure, its source and its run. doc/design_review.rst holds the reviews of the
 plan, and doc/design_notes.rst the failures met while building the circuit, the layout, the model
 and the EVM, the attempts on rows that missed, and the runs at the corner crossings.
 
 ## CI time
 
-`bash .ci/run` on a clean clone of commit 37b5e51 beside the shared folder, with an empty HOME and
-CI=true, took 1241 s on 8 cores. The 379 measurement and model tests took 114 s, among them every
-model test in Icarus and in Verilator. `signoff run signoff/pa.toml` spent 653 s on its rows and
-434 s on its four faults, and the layout, the extraction and the two drawn blocks' configurations
-took the rest. The critical path is the model bench: it runs at every corner among the rows and
-again at every corner in the summer fault's second entry, and the faults run two corners at a time.
-Its two drive-phase runs and the EVM's twelve model runs of 256,000 samples, which run in Verilator,
-brought its own CPU time to 352 to 402 s a corner in that run. On the same circuits, commit dcc8cdc
-took 947 s and commit 758a002 1179 s.
-
 CPU time of each bench and corner, on one core each, from `make corners` on a clean clone of commit
-dcc8cdc (build/corners/times.txt; extracted core), before the model bench gained its drive-phase runs
-and the standard receiver:
+0d6f3f2 (build/corners/times.txt; extracted core):
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| sweep | 176 | 163 | 169 | 195 | 180 |
-| harm | 17 | 25 | 20 | 23 | 18 |
-| typ | 295 |  |  |  |  |
-| loop | 6 | 8 | 6 | 6 | 6 |
-| startup | 13 | 15 | 14 | 16 | 12 |
-| model | 375 | 345 | 343 | 368 | 362 |
-| track | 1371 | 1370 | 1355 | 1518 | 1326 |
+| track | 2321 | 2321 | 2288 | 2547 | 2326 |
+| model | 581 | 578 | 587 | 584 | 540 |
+| sweep | 199 | 211 | 199 | 226 | 216 |
+| enedge | 190 | 153 | 143 | 226 | 180 |
+| harm | 30 | 25 | 25 | 25 | 23 |
+| loop | 6 | 6 | 6 | 7 | 6 |
+| startup | 16 | 17 | 16 | 15 | 16 |
+| powerdown | 37 | 37 | 37 | 44 | 45 |
+| wakeup | 10 | 12 | 10 | 10 | 11 |
+| backoff | 47 | 46 | 48 | 55 | 49 |
+| typ | 502 |  |  |  |  |
 
 The track bench's figure is its 30 samples, run one after another; the model bench's holds its
-ngspice runs and the EVM's model runs, one at a time. The whole of `make corners` took 1949 s
-on 8 cores.
+ngspice runs, among them the powerdown and wakeup decks for its table, and the EVM's model runs, one
+at a time. The whole of `make corners` took 2565 s on 8 cores (295 CPU minutes), the longest benches
+first. CI runs the mismatch samples at tt alone. Against the earlier table (commit dcc8cdc) the
+sweep costs 1.1 to 1.3 times as much, the model bench 1.5 times and the track and typ benches 1.7
+times. The 16 decoupling units of the driver rail and the power-down devices add PSP instances to
+every whole-PA run (the harm bench at tt took 23.0 CPU s with the units against 18.3 s with the MIM
+bank, on the core before the power-down mode), and 128 units, which the ripple alone would favour,
+would cost 3.4 times. The EN-edge bench, two 200 ns windows with the drive running, adds
+143 to 226 CPU s a corner, and no fault is aimed at it. The summer's model fault now reruns the
+backoff bench (46 to 55 CPU s a corner) instead of the model bench (540 to 587 s).
 
 The first-generation CI took 1617 s (commit 3fe2634). Three changes keep the second generation
 inside 30 minutes although M2 is now 16 instances, which costs about 1.35 times the CPU of every
