@@ -547,9 +547,9 @@ filter). The rows h2 and h3 of signoff/pa.toml hold both at -30 dBc or below at 
 harm bench, which runs the sweep bench's 1.1 V point alone. Figures from `signoff sim` of the harm
 bench at commit 6094057, the extracted core from make extract at that commit, and the coil
 tolerance from copies of pa_outnet with every coil scaled by 0.95 and 1.05. Commit 6094057 predates
-the retune of the switch and the driver; on the final core (commit dcc8cdc) the extracted figures
-are in the Results section (H2 -34.4 to -39.5 dBc, H3 -36.1 to -46.1 dBc), the schematic gives H3
-of -29.8 dBc at ss_cold, and at the four corner crossings with the coils at -5 and +5 % the
+the retune of the switch and the driver; on the core of commit 0d6f3f2 the extracted figures
+are in the Results section (H2 -33.8 to -40.4 dBc, H3 -39.8 to -47.2 dBc), the schematic gives H3
+of -30.7 dBc at ss_cold, and at the four corner crossings (commit dcc8cdc) with the coils at -5 and +5 % the
 extracted core stays at -31.6 dBc or lower (README, Outside CI).
 
 .. list-table::
@@ -640,10 +640,11 @@ Straps and current density
 --------------------------
 
 The stack's average current is the envelope-supply current. It flows from D through M2 and M1 to
-VSS, while G and VCO carry no average current. Into 50 ohm at Vdd = 1.1 V it is 28.2 mA at tt and
-24.8 mA at ss_hot (sweep bench, extracted core). The straps are sized for the most that VENV draws
-into a 3:1 VSWR, 44.1 mA at a reflection angle of 180 deg (16.7 ohm) at ff_cold (vswr bench,
-extracted core, see Ruggedness), and every current in the table is at that figure. The kit's
+VSS, while G and VCO carry no average current. Into 50 ohm at Vdd = 1.1 V it is 28.3 mA at tt and
+25.6 mA at ss_hot (sweep bench, extracted core, make corners at commit 0d6f3f2). The straps are
+sized for the most that VENV drew into a 3:1 VSWR, 44.1 mA at a reflection angle of 180 deg
+(16.7 ohm) at ff_cold (vswr bench, extracted core, on the core before the MOS decoupling; the
+present core draws 42.2 mA there, see Ruggedness), and every current in the table is at 44.1 mA. The kit's
 figures are those of the SG13G2 Process Specification (section 2.15) for 11 years at 105 C.
 
 A strap fed along its length is given with its width across the current. The TopMetal1 straps are
@@ -863,9 +864,9 @@ from the fundamentals of the voltage and current at RFOUT. The line presents oth
 harmonics. Each phase is one 32 ns run, and the current and output power are measured over its last
 10 cycles. The stress peaks are taken over the whole run, as the stress rows take them.
 
-The table is from `make vswr` at ff_cold, the corner with the most VENV current into 50 ohm (sweep
-bench, CI at commit dcc8cdc), on the extracted core (pa_stack and pa_autobias from their layouts, M1 in 120 fingers of 5 um). It took 156
-CPU seconds, 140 of them in the bench.
+The table is from `make vswr` at ff_cold on a clean clone of commit 53d212d, the extracted core
+(pa_stack and pa_autobias from their layouts, the rest from the schematic). The bench took about
+140 CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -879,66 +880,67 @@ CPU seconds, 140 of them in the bench.
      - cascode peak Vgd (V)
    * - 0
      - 150
-     - 19.5
-     - 8.28
-     - 1.194
-     - 2.55
-     - 1.80
+     - 18.4
+     - 8.22
+     - 1.188
+     - 2.52
+     - 1.79
    * - 45
      - 69.1 + j65.1
-     - 19.9
-     - 9.08
-     - 1.194
-     - 2.59
-     - 1.80
+     - 19.1
+     - 9.01
+     - 1.188
+     - 2.54
+     - 1.77
    * - 90
      - 30.0 + j40.0
-     - 25.7
-     - 10.63
-     - 1.194
-     - 2.55
-     - 1.76
+     - 24.8
+     - 10.56
+     - 1.188
+     - 2.48
+     - 1.74
    * - 135
      - 19.2 + j18.1
-     - 38.7
-     - 12.26
-     - 1.194
-     - 2.21
-     - 1.72
+     - 37.5
+     - 12.16
+     - 1.187
+     - 2.13
+     - 1.71
    * - 180
      - 16.7
-     - 44.1
-     - 12.32
-     - 1.194
-     - 2.11
-     - 1.72
+     - 42.2
+     - 12.17
+     - 1.188
+     - 1.96
+     - 1.71
    * - 225
      - 19.2 - j18.1
-     - 37.8
-     - 10.83
-     - 1.193
-     - 2.12
-     - 1.72
+     - 35.6
+     - 10.71
+     - 1.188
+     - 2.01
+     - 1.71
    * - 270
      - 30.0 - j40.0
-     - 29.1
-     - 9.23
-     - 1.194
-     - 2.52
-     - 1.77
+     - 27.5
+     - 9.17
+     - 1.188
+     - 2.35
+     - 1.76
    * - 315
      - 69.1 - j65.1
-     - 23.3
-     - 8.36
-     - 1.193
-     - 2.74
-     - 1.97
+     - 22.0
+     - 8.30
+     - 1.188
+     - 2.62
+     - 1.84
 
 Every peak stays within the stress rows' limits (switch Vds 1.5 V, cascode Vds and Vgd 3.6 V). The
-worst are 2.74 V and 1.97 V on the cascode at 315 deg. The switch's peak is set in the first
-carrier cycle, before the reflection returns, and over the measured cycles it is 1.00 to 1.15 V.
-The largest current, 44.1 mA into 16.7 ohm, sets the straps of the stack (Straps and current
-density). Other corners and mismatches above 3:1 were not simulated.
+worst are 2.62 V and 1.84 V on the cascode at 315 deg. The switch's peak is set in the first
+carrier cycle, before the reflection returns, and over the measured cycles it is 0.99 to 1.14 V.
+The largest current is 42.2 mA into 16.7 ohm. The stack's straps are sized for 44.1 mA, the same
+bench's figure on the core before the MOS decoupling and the power-down devices, in which the
+driver rail held 154 pF of MIM (Straps and current density). Other corners and mismatches above 3:1 were not simulated.
 
 Power and efficiency over all rails
 -----------------------------------
@@ -1680,7 +1682,7 @@ Plots
 -----
 
 Amplitude and phase against Vdd at every corner, the phase also over 0.5 to 1.1 V alone, from the
-model bench's tables of the signoff run (extracted core):
+model bench's tables of the CI run at commit 53d212d (extracted core):
 
 .. image:: pa_amplitude_phase.png
 
@@ -1701,6 +1703,9 @@ Unmet and pending
   2.1 ohm in series with the bank, where the drawn array has about 0.06 ohm by estimate, so the
   VDRV ripple that the benches print is overstated (71 mV at ss_hot against 26 mV with the same
   capacitance of cap_cmim, sweep bench on the schematic).
+- The output at Vdd = 0 is -24.7 dB of A(1.1 V) at ff_cold, 0.3 dB over the plan's budget of
+  -25 dB, which no row judges; about 0.35 dB of it comes from the decoupling units' simulated series
+  resistance (design notes, Feedthrough at ff_cold over its budget).
 - Not built yet: the drawn driver and capacitor network and the assembled core (signoff/pending).
 - Two design prints of the sweep bench, the cascode's Vds - Vdsat at its current peak and the least
   second-stage current in a carrier cycle, are not printed, because the devices' operating values

@@ -770,3 +770,10 @@ EN seen as a change at time 0 in the model
    The model first stopped whenever EN changed while its table had no power-down lines. Verilator
    reports a variable's initial value as a change at time 0, so every run stopped. The model now
    stops only when EN is low on such a table, and a rise at time 0 changes nothing.
+
+CI near its 30 minutes
+   The first CI run with the power-down benches and the MOS decoupling took 1679 s on 8 cores (clean
+   clone of commit 53d212d). signoff started the benches in the order of their rows, the locked rows
+   first, so the EN-edge bench, whose rows were the last of the project's, started at 1037 s and
+   kept five cores alone until 1316 s. The EN-edge rows now come first among the project's rows, so
+   the bench runs beside the model benches.

@@ -100,8 +100,8 @@ sweep bench's 1.1 V point run alone, which prints the same H2 and H3 as the swee
 designed on the circuits of commit 6094057, before the switch and driver were retuned, and the table
 below is from `signoff sim signoff/pa.toml harm --schematic` on those circuits, the coil tolerance
 from copies of pa_outnet with every coil scaled, and the unfiltered network from commit 75ea831.
-The figures of the final core are in the Results section: H2 of -34.4 to -39.5 dBc and H3 of -36.1
-to -46.1 dBc on the extracted core at commit dcc8cdc.
+The figures of the present core are in the Results section: H2 of -33.8 to -40.4 dBc and H3 of
+-39.8 to -47.2 dBc on the extracted core (make corners at commit 0d6f3f2).
 
 | figure (harm bench, schematic) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -413,10 +413,11 @@ attempts on that offset in the circuit, none adopted.
 
 Into a 3:1 VSWR at eight phases of the reflection (a 50 ohm line ending in 150 ohm, `make vswr`, the
 extracted core at ff_cold with Vdd = 1.1 V) every device peak stays within the specification's stress
-limits: the switch at most 1.19 V, the cascode's Vds at most 2.74 V and its Vgd at most 1.97 V.
-VENV draws up to 44.1 mA at the 16.7 ohm phase (180 deg), against 29.3 mA into 50 ohm, and the
-stack's straps and finger stubs are sized for that current within the kit's densities (datasheet,
-Straps and current density). The bench is not part of CI and ran at ff_cold alone.
+limits: the switch at most 1.19 V, the cascode's Vds at most 2.62 V and its Vgd at most 1.84 V.
+VENV draws up to 42.2 mA at the 16.7 ohm phase (180 deg), against 27.9 mA into 50 ohm at ff_cold,
+and the stack's straps and finger stubs are sized for 44.1 mA, the bench's figure on the core before
+the MOS decoupling, within the kit's densities (datasheet, Straps and current density). The bench
+is not part of CI; it ran at ff_cold alone, on a clean clone of commit 53d212d.
 
 ### Outside CI
 
@@ -478,21 +479,23 @@ Each fault is planted by signoff in a copy of the project from a patch in tests/
 The control-circuit faults patch the schematic and the layout script together, because the whole PA
 is simulated from the extracted layout. Their build remakes the extraction as well as the layout.
 pa_loadnet is not drawn, so the filter fault patches its schematic alone and needs no build. With the
-trap capacitor at 1.23 pF the trap resonates at 4.78 GHz, and H3 at RFOUT rises to -19.9 to -23.3 dBc
-at the five corners on the extracted core (-36.1 to -46.1 dBc without the fault; CI at commit
-37b5e51). With the Miller capacitor returned to VSS the phase margin is -1.1 to 7.0 deg.
+trap capacitor at 1.23 pF the trap resonates at 4.78 GHz, and H3 at RFOUT rises to -21.1 to -23.5 dBc
+at the five corners on the extracted core (-39.8 to -47.2 dBc without the fault). With the Miller
+capacitor returned to VSS the phase margin is -0.7 to 7.3 deg, and with the summer's weights swapped
+the Vco error after start-up is 147 to 148 mV. The figures of this section come from the CI run at
+commit 53d212d.
 
 The summer fault has two entries in signoff/pa.toml. Its second moves a figure of the model: with the
 weights swapped the cascode gate sits 0.45 V high at Vdd = 0.5 V and the drain efficiency at 0.5 V
-falls against that at 1.1 V. It is aimed at the backoff bench, which runs the model bench's two
+falls against that at 1.1 V, to 0.517 to 0.659 of it, under the project row's 0.6 at four of the
+five corners (0.707 to 0.873 without the fault). It is aimed at the backoff bench, which runs the model bench's two
 table points (0.5 and 1.1 V) alone and takes the ratio through the model from that two-point table,
 the same figure that the model bench prints from its whole table (0.80593 and 0.805933 at tt), in
 about a fifteenth of its CPU time.
 
 The power-down fault ties the gate of the summer's VC-leg switch to VDDH, so the leg never opens
-and VC feeds VENV through three summer units with EN low: 93.9 uA from VC at tt and 84.4 uA at
-ss_hot with VENV at 0 V (powerdown bench on a patched copy of the extracted core), against the
-row's 10 uA. Every active figure and the EN-edge bench's peaks move by less than 1 %, so the fault
+and VC feeds VENV through three summer units with EN low: 84.4 to 105.0 uA from VC over the five
+corners (powerdown bench in the CI run), against the row's 10 uA. Every active figure and the EN-edge bench's peaks move by less than 1 %, so the fault
 is aimed at the current row and not at the stress bench.
 
 ## Open items
@@ -508,6 +511,15 @@ plan, and doc/design_notes.rst the failures met while building the circuit, the 
 and the EVM, the attempts on rows that missed, and the runs at the corner crossings.
 
 ## CI time
+
+`bash .ci/run` on a clean clone of commit 53d212d beside the shared folder, with an empty HOME and
+CI=true, took 1679 s on 8 cores. The 448 measurement and model tests took 106 s. `signoff run
+signoff/pa.toml` spent 1320 s on its rows and 213 s on its five faults, and the layout, the
+extraction and the two drawn blocks' configurations took the rest. Every figure of that run equals
+the `make corners` run below. signoff started the benches in the order of their rows, so the
+EN-edge bench, whose rows came last, started at 1037 s and ran alone to 1316 s on five of the eight
+cores, while the five model benches ran from 503 to 1060 s. The EN-edge rows now come first among
+the project's rows. @@CI2@@
 
 CPU time of each bench and corner, on one core each, from `make corners` on a clean clone of commit
 0d6f3f2 (build/corners/times.txt; extracted core):
