@@ -776,4 +776,8 @@ CI near its 30 minutes
    clone of commit 53d212d). signoff started the benches in the order of their rows, the locked rows
    first, so the EN-edge bench, whose rows were the last of the project's, started at 1037 s and
    kept five cores alone until 1316 s. The EN-edge rows now come first among the project's rows, so
-   the bench runs beside the model benches.
+   the bench starts beside the model benches. That gained nothing in the next run (commit 151bc06,
+   1682 s, 1330 s of rows): the EN-edge benches then shared the cores with the model benches' own
+   four parallel runs each and with the last track samples, and ran two to three times longer.
+   The rows cost about 8,400 CPU s by the README's table of make corners, which bounds the stage
+   near 1,050 s on 8 cores.

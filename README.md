@@ -519,7 +519,11 @@ extraction and the two drawn blocks' configurations took the rest. Every figure 
 the `make corners` run below. signoff started the benches in the order of their rows, so the
 EN-edge bench, whose rows came last, started at 1037 s and ran alone to 1316 s on five of the eight
 cores, while the five model benches ran from 503 to 1060 s. The EN-edge rows now come first among
-the project's rows. @@CI2@@
+the project's rows. `bash .ci/run` on a clean clone of commit 151bc06, which has that order, took
+1682 s: the EN-edge benches started beside the model benches but shared the cores with the models'
+own parallel runs and the last track samples, so the rows took 1330 s and the faults 196 s, and
+every figure was the same. CI stays within 30 minutes with about 2 minutes to spare on this
+machine.
 
 CPU time of each bench and corner, on one core each, from `make corners` on a clean clone of commit
 0d6f3f2 (build/corners/times.txt; extracted core):
