@@ -1,8 +1,8 @@
 .subckt pa_stack D G S VCO VSS
 
 * switch and cascode
-* 5 um fingers, so each metal2 stub carries about 0.39 ma at the 44.1 ma that venv draws into a
-* 3:1 vswr (vswr bench, ff_cold)
+* 5 um fingers, so each metal2 stub carries about 0.39 ma at 44.1 ma, the most that venv drew into
+* a 3:1 vswr (vswr bench, ff_cold, on the core with the mim decoupling; 42.2 ma now)
 XM1 S G VSS VSS sg13_lv_nmos w=600u l=0.13u ng=120 ; gains 1.5 points of drain efficiency over 950 um at tt for 0.2 db of output
 * the cascode as 16 instances, so the kit's 35 ohm per instance falls to about 3 ohm at the
 * gate (gate bench, tt), near the drawn gate that is contacted on every finger (83 fingers in all)

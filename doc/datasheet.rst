@@ -124,7 +124,7 @@ enable node sets that state. The startup bench follows this order in both ramped
 VDDH, then VENV, with EN high; run b ramps VDDH and then VENV with EN low and raises EN at 2.2 us,
 a start-up from power-down. Run c releases the bias from its zero-current state with both rails
 steady. 2 us after the last event Vco is within 2.6 mV of Vdd + Vc/2 at every corner
-(startup bench, extracted core). The removal of the rails was not simulated.
+(startup bench, extracted core, make corners at commit 0d6f3f2). The removal of the rails was not simulated.
 
 With EN high, RFIN must be held low while the rails come up and whenever the envelope is at zero.
 The driver has an even number of inversions, so a low RFIN keeps the switch off, and VENV then
@@ -856,7 +856,8 @@ strap's TopMetal1 at 6.8 mA/um if all of the current left from one end.
 Ruggedness
 ----------
 
-The IP survives a load VSWR of 3:1 at every phase with Vdd at its full 1.1 V. The vswr bench
+At a load VSWR of 3:1 at every phase, with Vdd at its full 1.1 V, every device stays within its
+stress limits at ff_cold. The vswr bench
 (benches/vswr.sp, `make vswr`) drives the whole PA as the sweep bench does at its 1.1 V point and
 loads RFOUT with a lossless 50 ohm line that ends in 150 ohm. The line's length sets the angle of
 the reflection coefficient at the carrier to 0, 45, ..., 315 deg, and the bench checks each load
@@ -865,8 +866,7 @@ harmonics. Each phase is one 32 ns run, and the current and output power are mea
 10 cycles. The stress peaks are taken over the whole run, as the stress rows take them.
 
 The table is from `make vswr` at ff_cold on a clean clone of commit 53d212d, the extracted core
-(pa_stack and pa_autobias from their layouts, the rest from the schematic). The bench took about
-140 CPU seconds.
+(pa_stack and pa_autobias from their layouts, the rest from the schematic).
 
 .. list-table::
    :header-rows: 1
@@ -992,7 +992,7 @@ power, so the efficiency over all three rails is a little over half the drain ef
 Design prints
 -------------
 
-These are printed by the sweep, typ and model benches of the same runs and are judged by no row.
+These are printed by the sweep, typ, model, wakeup and enedge benches of the same runs and are judged by no row.
 The output at Vdd = 0 is the drive feedthrough. The AM error against a line through zero is the
 figure that the EVM's AM term follows. The envelope-path delay is the delay of the output amplitude
 behind the VENV pin, from the area above each normalised step of a VENV step from 0.5 to 1.0 V and

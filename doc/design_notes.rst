@@ -62,7 +62,8 @@ Feedthrough at ff_cold over its budget
    it is -25.43 dB with the 154 pF MIM bank, -25.27 dB with 32 MOS units and -25.08 dB with the 16
    units (sweep bench, the same core otherwise), so about 0.35 dB comes from the bank's simulated
    series resistance, which also slows the switch gate's rise (55 against 42 ps) and lowers the
-   output at 1.1 V by 0.1 dB, and about 0.2 dB from the split M1 and the gated input stage. The
+   output at 1.1 V by 0.1 dB, and about 0.2 dB from the other changes of this generation (the
+   split M1, the gated input stage and the power-down devices, not run apart). The
    drawn bank's resistance is far lower than the simulated one, so the budget is expected back once
    the driver is drawn and extracted; until then it stands in signoff/pending. No row of the
    specification judges this figure.
@@ -89,6 +90,9 @@ Systematic Vco error of 3 to 5.5 mV
    the second stage and the error under 1 mV, for about 3 deg of phase margin.
 
 Level-shift pull-down drew from VDDH
+   The latch's NMOS (6 by 0.45 um) were sized on a scratch DC deck of the latch alone, which was not
+   kept, to sink 2.6 times what the 1 by 1 um PMOS source at ss_hot with 1.08 V on the NMOS gates;
+   the PMOS source 47 to 96 uA at full gate over the corners.
    A weak pull-down on the latch's enable node sets power-down while VDDH is up and VDRV is absent.
    At 1 by 20 um it drew 16 uA while active and pulled enable down enough to raise the Vco error to
    2.68 mV at ss_hot. At 0.5 by 40 um it draws about 4 uA and the error is 2.31 mV. A scratch deck
@@ -399,7 +403,8 @@ Drain-load deck with no supply
    reason. `make drainload` therefore runs it one corner at a time.
 
 M1's source stubs at the mismatched load (pa_stack)
-   Into a 3:1 VSWR at ff_cold VENV draws up to 44.4 mA (vswr bench, 180 deg). With 10 um fingers
+   Into a 3:1 VSWR at ff_cold VENV drew up to 44.4 mA (vswr bench, 180 deg, on the layout and MIM
+   decoupling before this generation's changes). With 10 um fingers
    and Via2 on one half of each, M1's generated Metal2 stubs carried about 0.81 mA against the
    kit's 0.6 mA for lines of 0.2 to 0.3 um, and the VSS TopMetal1 strap 14.6 mA/um against 15. M1
    is now 120 fingers of 5 um, the Metal3 bands of its two nets meet 0.24 um apart at the middle of
@@ -415,8 +420,10 @@ Metal4 spacing of the new straps (pa_stack)
 Fault patch applied with fuzz
    After the stack's redraw the planted fault bypass_plate_off_vss.patch no longer matched its
    context, but signoff still applied it with patch's fuzz and an offset of 11 lines, while
-   git apply --check refused it. Its context was brought up to date, and every patch is checked with
-   git apply --check after a script changes.
+   git apply --check refused it. Its context was brought up to date. The summer's fault no longer
+   applied at all once R2 ended on the VC-leg switch, and was written again: it now swaps R1's VENV
+   end with the switch's VC end, in the schematic and in the pin labels of the layout. Every patch
+   passed git apply --check on a clean copy at the end of these changes.
 
 Small devices of the power-down circuit (pa_autobias)
    At 90 % via coverage the generator's Metal2 stubs of the 1 um latch PMOS devices and the kick
@@ -760,11 +767,12 @@ Cost of the EN-edge bench
 
 Peaks of the load-mismatch bench
    At every phase the switch's whole-run Vds peak, 1.19 V, falls in the first carrier cycle, before
-   the reflection has come back from the line; over the measured last ten cycles it is 1.00 to
-   1.15 V. The line presents other loads at the harmonics than a lumped load with the same
-   reflection at the carrier, so figures from a lumped load differ (a lumped hand run gave cascode
-   peaks of 2.52 to 2.77 V where the line gives 2.11 to 2.74 V). The bench prints both the
-   whole-run and the steady peaks.
+   the reflection has come back from the line; over the measured last ten cycles it is 0.99 to 1.14
+   V (make vswr at ff_cold on a clean clone of commit 53d212d). The line presents other loads at the
+   harmonics than a lumped load with the same reflection at the carrier, so figures from a lumped
+   load differ (the design review's run with a lumped load gave cascode peaks of 2.52 to 2.77 V
+   where the line gave 2.11 to 2.74 V on the earlier core and gives 1.96 to 2.62 V now). The bench
+   prints both the whole-run and the steady peaks.
 
 EN seen as a change at time 0 in the model
    The model first stopped whenever EN changed while its table had no power-down lines. Verilator

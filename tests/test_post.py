@@ -242,6 +242,13 @@ def test_sweep_fails_on_a_missing_zero_point(sweep_copy):
     assert "sweep_0.00.dat" in error
 
 
+def garble_line(path, index):
+    """Turns the first 'e' of one data line into an 'x', so that the line no longer reads as numbers."""
+    lines = path.read_text().splitlines()
+    lines[index] = lines[index].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def rename_column(path, old, new):
     lines = path.read_text().splitlines()
     names = lines[0].split()
@@ -260,10 +267,7 @@ def test_sweep_fails_on_a_missing_vector(sweep_copy, point, column):
 
 
 def test_sweep_fails_on_a_garbled_zero_point(sweep_copy):
-    path = sweep_copy / "sweep_0.00.dat"
-    lines = path.read_text().splitlines()
-    lines[40] = lines[40].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    garble_line(sweep_copy / "sweep_0.00.dat", 40)
     code, figures, error = run_post("sweep", sweep_copy)
     assert code == 1 and figures == {}
     assert "sweep_0.00.dat" in error
@@ -321,10 +325,7 @@ def test_harm_fails_on_a_missing_vector(tmp_path, column):
 
 def test_harm_fails_on_a_garbled_point(tmp_path):
     sweep_point(tmp_path, "harm", pa_post.HARM_POINT)
-    path = tmp_path / "harm_1.10.dat"
-    lines = path.read_text().splitlines()
-    lines[-3] = lines[-3].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    garble_line(tmp_path / "harm_1.10.dat", -3)
     code, figures, error = run_post("harm", tmp_path)
     assert code == 1 and figures == {}
     assert "harm_1.10.dat" in error
@@ -616,10 +617,7 @@ def test_vswr_fails_on_a_missing_phase(tmp_path):
 
 def test_vswr_fails_on_a_garbled_phase(tmp_path):
     write_vswr(tmp_path)
-    path = tmp_path / "vswr_45.dat"
-    lines = path.read_text().splitlines()
-    lines[200] = lines[200].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    garble_line(tmp_path / "vswr_45.dat", 200)
     code, figures, error = run_post("vswr", tmp_path)
     assert code == 1 and figures == {}
     assert "vswr_45.dat" in error
@@ -716,10 +714,7 @@ def test_powerdown_fails_on_a_missing_file_or_vector(tmp_path):
 
 def test_powerdown_fails_on_a_garbled_file(tmp_path):
     write_powerdown(tmp_path)
-    path = tmp_path / "powerdown.dat"
-    lines = path.read_text().splitlines()
-    lines[700] = lines[700].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    garble_line(tmp_path / "powerdown.dat", 700)
     code, figures, error = run_post("powerdown", tmp_path)
     assert code == 1 and figures == {}
     assert "powerdown.dat" in error

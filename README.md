@@ -141,8 +141,9 @@ build/layout/pa_autobias.gds. Neither the GDS nor any extraction is committed.
 | pa_stack | 9720 um2 | 140.1 by 69.4 um | 792 fF | stack resistance at Vdd = 0.5 V, 10.78 ohm at ss_hot (at most 12); cascode gate resistance, 3.37 ohm at ss_hot (at most 5) |
 | pa_autobias | 7432 um2 | 85.8 by 86.6 um | 865 fF | DC Vco error alone, 3.12 mV at ff_hot (at most 30) |
 
-The wiring capacitance is the sum of the capacitors of the joined extraction. The own rows' figures
-come from `signoff run` of each block's configuration in the CI run named under Results.
+The wiring capacitance is the sum of the capacitors of the joined extraction, and the own rows'
+figures come from `signoff run` of each block's configuration, both in the CI run at commit 151bc06
+(CI time).
 
 The stack's on-resistance row holds it to 12 ohm at Vdd = 0.5 V because the output network with
 its filter presents 26.3 + j21.6 ohm at the drain at tt (44.0 ohm in parallel), 40.3 ohm in
@@ -325,8 +326,8 @@ harm bench at every corner, the sweep bench at three):
 | Vco error, sweep bench (mV) | 2.00 | | 2.11 | 2.12 | |
 | output at Vdd = 0, sweep bench (dB) | -26.9 | | -28.4 | -25.1 | |
 
-H3 on the schematic now meets the project row at every corner (-30.7 dBc at ss_cold, which was
--29.8 dBc before M1 was split into 5 um fingers). The other benches were not run on the schematic
+H3 on the schematic now meets the project row at every corner (-30.7 dBc at ss_cold, where commit
+dcc8cdc gave -29.8 dBc). The other benches were not run on the schematic
 at this commit.
 
 ### Mismatch
