@@ -13,8 +13,9 @@ amplitude follows Vdd and its phase stays nearly constant from 0.5 to 1.1 V. The
 of "A Design of 2.6 GHz Auto-Biasing Cascode Class-E PA with Vdd/AM and Vdd/PM Compensations in EER
 System" (sections II and III). The IP delivers 9.2 to 11.3 dBm into 50 ohm at Vdd = 1.1 V over the
 five corners, with 31 to 46 % drain efficiency and 18 to 26 % over all three rails, holds H2 and H3
-at -33.8 dBc or lower with its output filter, and draws at most 2 uA from any rail with EN low
-(extracted core, make corners at commit 0d6f3f2).
+at -33.8 dBc or lower with its output filter, and draws at most 2 uA from any rail with EN low at
+the five corners (extracted core, make corners at commit 0d6f3f2); the driver rail leaks more with
+VDRV at 1.32 V on fast transistors at 85 C, which the powerdown bench does not cover.
 
 The figures that were signed off up to commit d8b87c6 were made with the cascode modelled as one
 instance, which the kit's hv card gives 35 ohm of gate resistance. The drawn gate has about 1 ohm.
@@ -335,7 +336,7 @@ Extracted core and model:
      - 2.15
      - 2.29
      - 3.00
-   * - tracking bandwidth (MHz)
+   * - tracking bandwidth at Vdd 0.3, 0.7 and 1.1 V (MHz)
      - >= 30
      - 66.4
      - 56.9
@@ -475,6 +476,9 @@ Extracted core and model:
      - 1.62
      - 1.72
      - 1.66
+
+The loop bench takes the tracking bandwidth at Vdd = 0.3, 0.7 and 1.1 V alone; it is lower at
+Vdd = 0, which the loop bench does not measure.
 
 Schematic, from `signoff sim signoff/pa.toml BENCH --schematic` on the circuits of commit 0d6f3f2
 (the harm bench at every corner and the sweep bench at three; the other benches were not run on

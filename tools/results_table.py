@@ -30,7 +30,7 @@ ROWS = [
     ("envelope ratio A(0.5 V)/A(1.1 V)", "0.35 to 0.60", "sweep", "envelope_ratio", "{:.3f}"),
     ("phase spread, fine sweep (deg)", "<= 8", "typ", "pm_spread_deg", "{:.2f}"),
     ("Vco error, 0.3 to 1.1 V (mV)", "<= 30", "sweep", "vco_error_mv", "{:.2f}"),
-    ("tracking bandwidth (MHz)", ">= 30", "loop", "track_bw_mhz", "{:.1f}"),
+    ("tracking bandwidth at Vdd 0.3, 0.7 and 1.1 V (MHz)", ">= 30", "loop", "track_bw_mhz", "{:.1f}"),
     ("phase margin (deg)", ">= 55", "loop", "phase_margin_deg", "{:.1f}"),
     ("Vco error after start-up (mV)", "<= 30", "startup", "vco_error_mv", "{:.2f}"),
     ("control-rail current (mA)", "<= 3", "sweep", "ictl_ma", "{:.2f}"),

@@ -55,10 +55,13 @@ its ramped runs.
 With EN low the PA is in power-down: the control circuit's bias and op-amp are off, switches open
 the summer's VC leg and the feedback divider, the start-up pull-up is cut, an hv NMOS holds VCO at
 VSS so that the cascode is off and rises from below at wake-up, and the driver's NAND input holds
-the switch off whatever RFIN does. Each rail then draws at most 1.98 uA (VDRV at ff_hot, the driver's leakage; every other rail and corner at most 0.1 uA) (powerdown bench), and
-Vco settles within 30 mV of Vdd + Vc/2 67 to 105 ns after EN rises (wakeup bench, drive held
-low). EN is shifted to the 3.3 V rail by two cross-coupled hv PMOS over hv NMOS, driven through an
-sg13_lv inverter on VDRV; these few transistors belong to pa_autobias and pa_driver.
+the switch off whatever RFIN does. At the five corners each rail then draws at most 1.98 uA (VDRV
+at ff_hot, the driver's leakage; every other rail and corner at most 0.1 uA) (powerdown bench);
+with VDRV at 1.32 V on fast transistors at 85 C the driver rail leaks more, which the powerdown
+bench does not cover. Vco settles within 30 mV of Vdd + Vc/2 67 to 105 ns after EN rises (wakeup
+bench, drive held low). EN is shifted to the 3.3 V rail by two cross-coupled hv PMOS over hv
+NMOS, driven through an sg13_lv inverter on VDRV; these few transistors belong to pa_autobias and
+pa_driver.
 
 ## Blocks
 
@@ -284,7 +287,7 @@ Extracted core:
 | envelope ratio A(0.5 V)/A(1.1 V) | 0.35 to 0.60 | 0.398 | 0.380 | 0.363 | 0.424 | 0.401 |
 | phase spread, fine sweep (deg) | <= 8 | 2.75 |  |  |  |  |
 | Vco error, 0.3 to 1.1 V (mV) | <= 30 | 2.11 | 1.91 | 2.15 | 2.29 | 3.00 |
-| tracking bandwidth (MHz) | >= 30 | 66.4 | 56.9 | 51.9 | 84.6 | 75.2 |
+| tracking bandwidth at Vdd 0.3, 0.7 and 1.1 V (MHz) | >= 30 | 66.4 | 56.9 | 51.9 | 84.6 | 75.2 |
 | phase margin (deg) | >= 55 | 66.2 | 69.4 | 68.9 | 62.6 | 61.8 |
 | Vco error after start-up (mV) | <= 30 | 1.89 | 1.66 | 1.91 | 2.07 | 2.59 |
 | control-rail current (mA) | <= 3 | 1.47 | 1.13 | 1.45 | 1.53 | 1.85 |
@@ -310,7 +313,9 @@ sweep bench, and the fine sweep ran at tt. The tightest margins are the envelope
 (0.363 against 0.35), the drain efficiency at ss_hot (30.6 %, against the row's 20 % and the
 project's goal of 30 %), the output power at ss_hot (9.21 dBm) and the phase spread at ff_hot
 (4.79 deg). The output at Vdd = 0 reads -24.7 dB of A(1.1 V) at ff_cold, 0.3 dB over the plan's
-budget, which no row judges (doc/design_notes.rst, signoff/pending).
+budget, which no row judges (doc/design_notes.rst, signoff/pending). The loop bench takes the
+tracking bandwidth at Vdd = 0.3, 0.7 and 1.1 V alone; it is lower at Vdd = 0, which the loop bench
+does not measure.
 
 Schematic (`signoff sim signoff/pa.toml BENCH --schematic` on the circuits of commit 0d6f3f2; the
 harm bench at every corner, the sweep bench at three):
