@@ -31,36 +31,18 @@ with it.
 Pins
 ----
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - pin
-     - type
-     - description
-   * - RFIN
-     - input
-     - 2.6 GHz drive from 0 to VDRV, from 50 ohm, idles low
-   * - RFOUT
-     - output
-     - RF output into a 50 ohm load
-   * - VENV
-     - supply
-     - envelope supply Vdd, 0 to 1.1 V, carries 40 pF of on-chip decoupling
-   * - VC
-     - input
-     - 1.4 V reference of the control law, from 50 ohm
-   * - VDDH
-     - supply
-     - control rail, 3.0 to 3.6 V
-   * - VDRV
-     - supply
-     - driver rail, 1.08 to 1.32 V
-   * - EN
-     - input
-     - 0 or VDRV, high for active, low for power-down, from a logic output
-   * - VSS
-     - ground
-     - common ground of every block
+   pin, type, description
+   RFIN, input, "2.6 GHz drive from 0 to VDRV, from 50 ohm, idles low"
+   RFOUT, output, RF output into a 50 ohm load
+   VENV, supply, "envelope supply Vdd, 0 to 1.1 V, carries 40 pF of on-chip decoupling"
+   VC, input, "1.4 V reference of the control law, from 50 ohm"
+   VDDH, supply, "control rail, 3.0 to 3.6 V"
+   VDRV, supply, "driver rail, 1.08 to 1.32 V"
+   EN, input, "0 or VDRV, high for active, low for power-down, from a logic output"
+   VSS, ground, common ground of every block
 
 Supplies and feed
 -----------------
@@ -73,47 +55,28 @@ needs its own check on the sweep bench. The ripple that the benches print on VDR
 because the kit's card puts 35 ohm of gate resistance in every decoupling unit, 2.1 ohm in series
 with the bank, where the drawn array has about 0.06 ohm by estimate.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - pin
-     - range
-     - required feed
-   * - VENV
-     - 0 to 1.1 V
-     - at most 1 ohm from the envelope source
-   * - VDRV
-     - 1.08 to 1.32 V
-     - 1 nH and 0.5 ohm in series (bond wire and pad)
-   * - VDDH
-     - 3.0 to 3.6 V
-     - 1 nH and 0.5 ohm in series (bond wire and pad)
-   * - VC
-     - 1.4 V
-     - 50 ohm
-   * - RFIN
-     - 0 to VDRV
-     - 50 ohm
+   pin, range, required feed
+   VENV, 0 to 1.1 V, at most 1 ohm from the envelope source
+   VDRV, 1.08 to 1.32 V, 1 nH and 0.5 ohm in series (bond wire and pad)
+   VDDH, 3.0 to 3.6 V, 1 nH and 0.5 ohm in series (bond wire and pad)
+   VC, 1.4 V, 50 ohm
+   RFIN, 0 to VDRV, 50 ohm
 
 Operating conditions
 --------------------
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - condition
-     - value
-   * - carrier
-     - 2.6 GHz, switch-gate duty near 56 %
-   * - load
-     - 50 ohm at RFOUT
-   * - envelope supply
-     - 0 to 1.1 V
-   * - temperature
-     - -20 to 85 C
-   * - process corners judged
-     - tt (1.2 V, 3.3 V, 27 C), ss_cold and ss_hot (1.08 V, 3.0 V, -20 and 85 C, wcs passives),
-       ff_cold (1.32 V, 3.6 V, -20 C, bcs passives), ff_hot (1.08 V, 3.0 V, 85 C, bcs passives)
+   condition, value
+   carrier, "2.6 GHz, switch-gate duty near 56 %"
+   load, 50 ohm at RFOUT
+   envelope supply, 0 to 1.1 V
+   temperature, -20 to 85 C
+   process corners judged, "tt (1.2 V, 3.3 V, 27 C), ss_cold and ss_hot (1.08 V, 3.0 V, -20 and 85 C, wcs passives), ff_cold (1.32 V, 3.6 V, -20 C, bcs passives), ff_hot (1.08 V, 3.0 V, 85 C, bcs passives)"
 
 Sequencing
 ----------
@@ -146,79 +109,19 @@ does. EN is shifted to VDDH by two cross-coupled hv PMOS over hv NMOS driven thr
 inverter on VDRV. Because VCO is parked at VSS, at wake-up it rises from below and S stays below
 VCO - Vth while the drive runs, so M1 is not overstressed.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - figure
-     - limit
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - VDDH current, EN low (uA)
-     - 10
-     - 0.015
-     - 0.001
-     - 0.015
-     - 0.009
-     - 0.011
-   * - VDRV current, EN low (uA)
-     - 10
-     - 0.054
-     - 0.019
-     - 0.060
-     - 0.093
-     - 1.978
-   * - VC current, EN low (uA)
-     - 10
-     - 0.0005
-     - 0.0002
-     - 0.0003
-     - 0.0005
-     - 0.0005
-   * - VENV current, EN low (uA)
-     - 10
-     - 0.092
-     - 0.002
-     - 0.092
-     - 0.037
-     - 0.059
-   * - wake-up at Vdd = 0.3 V (ns)
-     - 1000
-     - 77
-     - 100
-     - 95
-     - 63
-     - 71
-   * - wake-up at Vdd = 1.1 V (ns)
-     - 1000
-     - 81
-     - 105
-     - 97
-     - 67
-     - 74
-   * - switch peak Vds across EN edges (V)
-     - 1.5
-     - 1.014
-     - 0.951
-     - 1.019
-     - 1.049
-     - 1.088
-   * - cascode peak Vds across EN edges (V)
-     - 3.6
-     - 1.95
-     - 1.82
-     - 1.54
-     - 2.26
-     - 1.83
-   * - cascode peak Vgd across EN edges (V)
-     - 3.6
-     - 1.70
-     - 1.66
-     - 1.62
-     - 1.72
-     - 1.66
+   figure, limit, tt, ss_cold, ss_hot, ff_cold, ff_hot
+   "VDDH current, EN low (uA)", 10, 0.015, 0.001, 0.015, 0.009, 0.011
+   "VDRV current, EN low (uA)", 10, 0.054, 0.019, 0.060, 0.093, 1.978
+   "VC current, EN low (uA)", 10, 0.0005, 0.0002, 0.0003, 0.0005, 0.0005
+   "VENV current, EN low (uA)", 10, 0.092, 0.002, 0.092, 0.037, 0.059
+   wake-up at Vdd = 0.3 V (ns), 1000, 77, 100, 95, 63, 71
+   wake-up at Vdd = 1.1 V (ns), 1000, 81, 105, 97, 67, 74
+   switch peak Vds across EN edges (V), 1.5, 1.014, 0.951, 1.019, 1.049, 1.088
+   cascode peak Vds across EN edges (V), 3.6, 1.95, 1.82, 1.54, 2.26, 1.83
+   cascode peak Vgd across EN edges (V), 3.6, 1.70, 1.66, 1.62, 1.72, 1.66
 
 The table is from `make corners` on a clean clone of commit 0d6f3f2 (extracted core:
 pa_stack and pa_autobias from their layouts, the rest from the schematic); the currents are the
@@ -249,233 +152,41 @@ tools/results_table.py --rst from those runs' folders.
 
 Extracted core and model:
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - row
-     - limit
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - output power at 1.1 V (dBm)
-     - >= 8
-     - 10.69
-     - 10.83
-     - 9.21
-     - 11.33
-     - 9.77
-   * - drain efficiency at 1.1 V (%)
-     - >= 20
-     - 39.2
-     - 42.3
-     - 30.6
-     - 46.3
-     - 33.4
-   * - drain efficiency at 0.5 V (%), stretch
-     - >= 15
-     - 31.5
-     - 32.5
-     - 21.5
-     - 40.3
-     - 25.8
-   * - switch peak Vds (V)
-     - <= 1.5
-     - 1.179
-     - 1.185
-     - 1.171
-     - 1.188
-     - 1.164
-   * - cascode peak Vds (V)
-     - <= 3.6
-     - 1.93
-     - 1.77
-     - 1.46
-     - 2.10
-     - 1.68
-   * - cascode peak Vgd (V)
-     - <= 3.6
-     - 1.71
-     - 1.70
-     - 1.65
-     - 1.73
-     - 1.65
-   * - phase spread, 0.5 to 1.1 V (deg)
-     - <= 8
-     - 2.75
-     - 1.59
-     - 2.95
-     - 4.71
-     - 4.79
-   * - AM error from best line (% of full scale)
-     - <= 5
-     - 0.19
-     - 0.25
-     - 0.29
-     - 0.14
-     - 0.28
-   * - envelope ratio A(0.5 V)/A(1.1 V)
-     - 0.35 to 0.60
-     - 0.398
-     - 0.380
-     - 0.363
-     - 0.424
-     - 0.401
-   * - phase spread, fine sweep (deg)
-     - <= 8
-     - 2.75
-     - \
-     - \
-     - \
-     - \
-   * - Vco error, 0.3 to 1.1 V (mV)
-     - <= 30
-     - 2.11
-     - 1.91
-     - 2.15
-     - 2.29
-     - 3.00
-   * - tracking bandwidth at Vdd 0.3, 0.7 and 1.1 V (MHz)
-     - >= 30
-     - 66.4
-     - 56.9
-     - 51.9
-     - 84.6
-     - 75.2
-   * - phase margin (deg)
-     - >= 55
-     - 66.2
-     - 69.4
-     - 68.9
-     - 62.6
-     - 61.8
-   * - Vco error after start-up (mV)
-     - <= 30
-     - 1.89
-     - 1.66
-     - 1.91
-     - 2.07
-     - 2.59
-   * - control-rail current (mA)
-     - <= 3
-     - 1.47
-     - 1.13
-     - 1.45
-     - 1.53
-     - 1.85
-   * - Vco error from a steady rail (mV), project row
-     - <= 30
-     - 1.89
-     - 1.66
-     - 1.91
-     - 2.07
-     - 2.59
-   * - VENV current, drive idle (mA), project row
-     - <= 1
-     - 0.020
-     - 0.018
-     - 0.018
-     - 0.022
-     - 0.021
-   * - model phase against transistors, 0.55 to 1.05 V (deg)
-     - <= 1.5
-     - 0.07
-     - 0.04
-     - 0.06
-     - 0.07
-     - 0.08
-   * - model efficiency at 0.5 V over that at 1.1 V, project row
-     - >= 0.6
-     - 0.808
-     - 0.773
-     - 0.707
-     - 0.873
-     - 0.775
-   * - EVM through the model, receiver of IEEE 802.11a (dB), stretch
-     - <= -25
-     - -22.6
-     - -20.0
-     - -19.0
-     - -23.4
-     - -21.9
-   * - H2 at 1.1 V, one-point bench (dBc), project row
-     - <= -30
-     - -35.2
-     - -34.4
-     - -33.8
-     - -40.4
-     - -37.6
-   * - H3 at 1.1 V, one-point bench (dBc), project row
-     - <= -30
-     - -44.0
-     - -39.8
-     - -40.2
-     - -47.2
-     - -45.9
-   * - efficiency ratio of a two-point table, project row
-     - >= 0.6
-     - 0.808
-     - 0.773
-     - 0.707
-     - 0.873
-     - 0.775
-   * - VDDH current, EN low (uA), project row
-     - <= 10
-     - 0.015
-     - 0.001
-     - 0.015
-     - 0.009
-     - 0.011
-   * - VDRV current, EN low (uA), project row
-     - <= 10
-     - 0.054
-     - 0.019
-     - 0.060
-     - 0.093
-     - 1.978
-   * - VC current, EN low (uA), project row
-     - <= 10
-     - 0.0005
-     - 0.0002
-     - 0.0003
-     - 0.0005
-     - 0.0005
-   * - VENV current, EN low (uA), project row
-     - <= 10
-     - 0.092
-     - 0.002
-     - 0.092
-     - 0.037
-     - 0.059
-   * - wake-up to Vco within 30 mV (ns), project row
-     - <= 1000
-     - 81
-     - 105
-     - 97
-     - 67
-     - 74
-   * - switch peak Vds across EN edges (V), project row
-     - <= 1.5
-     - 1.014
-     - 0.951
-     - 1.019
-     - 1.049
-     - 1.088
-   * - cascode peak Vds across EN edges (V), project row
-     - <= 3.6
-     - 1.95
-     - 1.82
-     - 1.54
-     - 2.26
-     - 1.83
-   * - cascode peak Vgd across EN edges (V), project row
-     - <= 3.6
-     - 1.70
-     - 1.66
-     - 1.62
-     - 1.72
-     - 1.66
+   row, limit, tt, ss_cold, ss_hot, ff_cold, ff_hot
+   output power at 1.1 V (dBm), >= 8, 10.69, 10.83, 9.21, 11.33, 9.77
+   drain efficiency at 1.1 V (%), >= 20, 39.2, 42.3, 30.6, 46.3, 33.4
+   "drain efficiency at 0.5 V (%), stretch", >= 15, 31.5, 32.5, 21.5, 40.3, 25.8
+   switch peak Vds (V), <= 1.5, 1.179, 1.185, 1.171, 1.188, 1.164
+   cascode peak Vds (V), <= 3.6, 1.93, 1.77, 1.46, 2.10, 1.68
+   cascode peak Vgd (V), <= 3.6, 1.71, 1.70, 1.65, 1.73, 1.65
+   "phase spread, 0.5 to 1.1 V (deg)", <= 8, 2.75, 1.59, 2.95, 4.71, 4.79
+   AM error from best line (% of full scale), <= 5, 0.19, 0.25, 0.29, 0.14, 0.28
+   envelope ratio A(0.5 V)/A(1.1 V), 0.35 to 0.60, 0.398, 0.380, 0.363, 0.424, 0.401
+   "phase spread, fine sweep (deg)", <= 8, 2.75, , , ,
+   "Vco error, 0.3 to 1.1 V (mV)", <= 30, 2.11, 1.91, 2.15, 2.29, 3.00
+   "tracking bandwidth at Vdd 0.3, 0.7 and 1.1 V (MHz)", >= 30, 66.4, 56.9, 51.9, 84.6, 75.2
+   phase margin (deg), >= 55, 66.2, 69.4, 68.9, 62.6, 61.8
+   Vco error after start-up (mV), <= 30, 1.89, 1.66, 1.91, 2.07, 2.59
+   control-rail current (mA), <= 3, 1.47, 1.13, 1.45, 1.53, 1.85
+   "Vco error from a steady rail (mV), project row", <= 30, 1.89, 1.66, 1.91, 2.07, 2.59
+   "VENV current, drive idle (mA), project row", <= 1, 0.020, 0.018, 0.018, 0.022, 0.021
+   "model phase against transistors, 0.55 to 1.05 V (deg)", <= 1.5, 0.07, 0.04, 0.06, 0.07, 0.08
+   "model efficiency at 0.5 V over that at 1.1 V, project row", >= 0.6, 0.808, 0.773, 0.707, 0.873, 0.775
+   "EVM through the model, receiver of IEEE 802.11a (dB), stretch", <= -25, -22.6, -20.0, -19.0, -23.4, -21.9
+   "H2 at 1.1 V, one-point bench (dBc), project row", <= -30, -35.2, -34.4, -33.8, -40.4, -37.6
+   "H3 at 1.1 V, one-point bench (dBc), project row", <= -30, -44.0, -39.8, -40.2, -47.2, -45.9
+   "efficiency ratio of a two-point table, project row", >= 0.6, 0.808, 0.773, 0.707, 0.873, 0.775
+   "VDDH current, EN low (uA), project row", <= 10, 0.015, 0.001, 0.015, 0.009, 0.011
+   "VDRV current, EN low (uA), project row", <= 10, 0.054, 0.019, 0.060, 0.093, 1.978
+   "VC current, EN low (uA), project row", <= 10, 0.0005, 0.0002, 0.0003, 0.0005, 0.0005
+   "VENV current, EN low (uA), project row", <= 10, 0.092, 0.002, 0.092, 0.037, 0.059
+   "wake-up to Vco within 30 mV (ns), project row", <= 1000, 81, 105, 97, 67, 74
+   "switch peak Vds across EN edges (V), project row", <= 1.5, 1.014, 0.951, 1.019, 1.049, 1.088
+   "cascode peak Vds across EN edges (V), project row", <= 3.6, 1.95, 1.82, 1.54, 2.26, 1.83
+   "cascode peak Vgd across EN edges (V), project row", <= 3.6, 1.70, 1.66, 1.62, 1.72, 1.66
 
 The loop bench takes the tracking bandwidth at Vdd = 0.3, 0.7 and 1.1 V alone; it is lower at
 Vdd = 0, which the loop bench does not measure.
@@ -484,123 +195,30 @@ Schematic, from `signoff sim signoff/pa.toml BENCH --schematic` on the circuits 
 (the harm bench at every corner and the sweep bench at three; the other benches were not run on
 the schematic at this commit):
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - H2 at 1.1 V, harm bench (dBc)
-     - -34.6
-     - -33.5
-     - -33.2
-     - -39.7
-     - -37.1
-   * - H3 at 1.1 V, harm bench (dBc)
-     - -36.2
-     - -30.7
-     - -32.9
-     - -36.8
-     - -40.3
-   * - output power at 1.1 V, harm bench (dBm)
-     - 10.74
-     - 10.84
-     - 9.22
-     - 11.38
-     - 9.81
-   * - drain efficiency at 1.1 V, harm bench (%)
-     - 38.7
-     - 41.0
-     - 30.2
-     - 45.1
-     - 33.2
-   * - envelope ratio, sweep bench
-     - 0.398
-     - \
-     - 0.365
-     - 0.423
-     - \
-   * - phase spread, 0.5 to 1.1 V, sweep bench (deg)
-     - 3.57
-     - \
-     - 3.73
-     - 5.76
-     - \
-   * - Vco error, sweep bench (mV)
-     - 2.00
-     - \
-     - 2.11
-     - 2.12
-     - \
-   * - output at Vdd = 0, sweep bench (dB)
-     - -26.9
-     - \
-     - -28.4
-     - -25.1
-     - \
+   figure, tt, ss_cold, ss_hot, ff_cold, ff_hot
+   "H2 at 1.1 V, harm bench (dBc)", -34.6, -33.5, -33.2, -39.7, -37.1
+   "H3 at 1.1 V, harm bench (dBc)", -36.2, -30.7, -32.9, -36.8, -40.3
+   "output power at 1.1 V, harm bench (dBm)", 10.74, 10.84, 9.22, 11.38, 9.81
+   "drain efficiency at 1.1 V, harm bench (%)", 38.7, 41.0, 30.2, 45.1, 33.2
+   "envelope ratio, sweep bench", 0.398, , 0.365, 0.423,
+   "phase spread, 0.5 to 1.1 V, sweep bench (deg)", 3.57, , 3.73, 5.76,
+   "Vco error, sweep bench (mV)", 2.00, , 2.11, 2.12,
+   "output at Vdd = 0, sweep bench (dB)", -26.9, , -28.4, -25.1,
 
 Output filter
 -------------
 
-A tank of L0 and CP in the series arm resonates at 4.97 GHz and blocks H2 from the drain, and a
-trap of L2 and C2 from RFOUT to VSS resonates at 6.76 GHz, between H2 and H3 (README, Output
-filter). The rows h2 and h3 of signoff/pa.toml hold both at -30 dBc or below at Vdd = 1.1 V on the
-harm bench, which runs the sweep bench's 1.1 V point alone. Figures from `signoff sim` of the harm
-bench at commit 6094057, the extracted core from make extract at that commit, and the coil
-tolerance from copies of pa_outnet with every coil scaled by 0.95 and 1.05. Commit 6094057 predates
-the retune of the switch and the driver; on the core of commit 0d6f3f2 the extracted figures
-are in the Results section (H2 -33.8 to -40.4 dBc, H3 -39.8 to -47.2 dBc), the schematic gives H3
-of -30.7 dBc at ss_cold, and at the four corner crossings (commit dcc8cdc) with the coils at -5 and +5 % the
-extracted core stays at -31.6 dBc or lower (README, Outside CI).
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - H2, schematic (dBc)
-     - -33.9
-     - -32.7
-     - -32.2
-     - -38.6
-     - -36.0
-   * - H3, schematic (dBc)
-     - -35.7
-     - -40.5
-     - -46.4
-     - -36.2
-     - -38.4
-   * - H2, extracted core (dBc)
-     - -34.0
-     - -33.0
-     - -32.4
-     - -38.7
-     - -36.1
-   * - H3, extracted core (dBc)
-     - -33.7
-     - -40.9
-     - -36.3
-     - -35.7
-     - -36.4
-   * - worst H2, schematic, coils +-5 % (dBc)
-     - -32.1
-     - -32.3
-     - -31.8
-     - -32.5
-     - -31.8
-   * - worst H3, schematic, coils +-5 % (dBc)
-     - -34.6
-     - -37.7
-     - -41.5
-     - -34.5
-     - -35.9
+A tank of L0 and CP in the series arm resonates at 4.97 GHz and blocks H2 from the drain, and a trap
+of L2 and C2 from RFOUT to VSS resonates at 6.76 GHz, between H2 and H3 (README, Output filter). The
+rows h2 and h3 of signoff/pa.toml hold both at -30 dBc or below at Vdd = 1.1 V on the harm bench,
+which runs the sweep bench's 1.1 V point alone. On the extracted core H2 is -33.8 to -40.4 dBc and
+H3 -39.8 to -47.2 dBc (Results), the schematic gives H3 of -30.7 dBc at ss_cold, and at the four
+corner crossings (commit dcc8cdc) with every coil at -5 and +5 % the extracted core stays at -31.6
+dBc or lower (README, Outside CI). The design notes hold the figures of commit 6094057, before the
+retune of the switch and the driver, with the coils' tolerance at each corner.
 
 Area
 ----
@@ -617,21 +235,12 @@ instance in circuits/: 28,668 um2 in pa_loadnet (26,634 um2 of it the VENV decou
 in pa_stack and 841 um2 in pa_autobias, the last two matched to the layouts by LVS. The sign-off's
 DRC does not run recommended rules, so a circuit test holds the total to the quarter.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - cell
-     - area
-     - size
-     - wiring capacitance
-   * - pa_stack
-     - 9720 um2
-     - 140.1 by 69.4 um
-     - 792 fF
-   * - pa_autobias
-     - 7432 um2
-     - 85.8 by 86.6 um
-     - 865 fF
+   cell, area, size, wiring capacitance
+   pa_stack, 9720 um2, 140.1 by 69.4 um, 792 fF
+   pa_autobias, 7432 um2, 85.8 by 86.6 um, 865 fF
 
 .. image:: pa_stack_layout.png
 
@@ -640,311 +249,46 @@ DRC does not run recommended rules, so a circuit test holds the total to the qua
 The layout pictures are made by `$PYTHON_EXE tools/layout_png.py build/layout/CELL.gds CELL
 doc/CELL_layout.png` from the GDS of `make layout`.
 
-Straps and current density
---------------------------
-
-The stack's average current is the envelope-supply current. It flows from D through M2 and M1 to
-VSS, while G and VCO carry no average current. Into 50 ohm at Vdd = 1.1 V it is 28.3 mA at tt and
-25.6 mA at ss_hot (sweep bench, extracted core, make corners at commit 0d6f3f2). The straps are
-sized for the most that VENV drew into a 3:1 VSWR, 44.1 mA at a reflection angle of 180 deg
-(16.7 ohm) at ff_cold (vswr bench, extracted core, on the core before the MOS decoupling; the
-present core draws 42.2 mA there, see Ruggedness), and every current in the table is at 44.1 mA. The kit's
-figures are those of the SG13G2 Process Specification (section 2.15) for 11 years at 105 C.
-
-A strap fed along its length is given with its width across the current. The TopMetal1 straps are
-given as if all the current left from one end, although each pin covers its whole strap. The
-generated finger stubs of Metal2 are 0.2 um wide, so the kit's 0.6 mA for narrow lines applies, and
-their figures are estimates. A stub between two fingers collects the current of both, and its
-largest current is the share that enters beyond its Via2 band, 52 % of an M2 finger and 53 % of an
-M1 finger. M1 is drawn in 120 fingers of 5 um, and each of its columns carries 0.74 mA.
-
-.. list-table::
-   :header-rows: 1
-
-   * - net
-     - item
-     - layer
-     - width (um) or cuts
-     - current (mA)
-     - density
-     - kit figure
-   * - D
-     - strap and pin, 68.5 um long
-     - TopMetal1
-     - 6.46
-     - 44.1
-     - 6.8 mA/um
-     - 15 mA/um
-   * - D
-     - strap to TopMetal1
-     - TopVia1
-     - 160 cuts
-     - 44.1
-     - 0.28 mA/cut
-     - 1.4 mA/cut
-   * - D
-     - strap over M2, fed along 69.5 um
-     - Metal4, Metal5
-     - 69.5
-     - 44.1
-     - 0.63 mA/um
-     - 2 mA/um
-   * - D
-     - strap
-     - Via3, Via4
-     - 1296 cuts each
-     - 44.1
-     - 0.03 mA/cut
-     - 0.4 mA/cut
-   * - D
-     - strap over M2, fed along 69.5 um
-     - Metal3
-     - 69.5
-     - 44.1
-     - 0.63 mA/um
-     - 2 mA/um
-   * - D
-     - drain stubs, 42 columns
-     - Via2
-     - 420 cuts
-     - 44.1
-     - 0.11 mA/cut
-     - 0.4 mA/cut
-   * - D
-     - drain stubs of M2, generated
-     - Metal2
-     - 42 stubs
-     - 1.06 a stub
-     - about 0.55 mA
-     - 0.6 mA
-   * - D, S
-     - M2's columns, generated
-     - Contact, Via1
-     - 27, 22 cuts a column
-     - 1.06 a column
-     - 0.04, 0.05 mA/cut
-     - 0.3, 0.4 mA/cut
-   * - S
-     - source stubs of M2, generated
-     - Metal2
-     - 42 stubs
-     - 1.06 a stub
-     - about 0.55 mA
-     - 0.6 mA
-   * - S
-     - M2 source stubs and strap
-     - Via2, Via3
-     - 420, 1296 cuts
-     - 44.1
-     - 0.11, 0.03 mA/cut
-     - 0.4 mA/cut
-   * - S
-     - bridge from M2's source to M1's drain
-     - Metal4
-     - 61.8
-     - 44.1
-     - 0.71 mA/um
-     - 2 mA/um
-   * - S
-     - M1 drain strap, fed along 61.8 um
-     - Metal3
-     - 61.8
-     - 44.1
-     - 0.71 mA/um
-     - 2 mA/um
-   * - S
-     - M1 drain strap and stubs
-     - Via3, Via2
-     - 512, 305 cuts
-     - 44.1
-     - 0.09, 0.14 mA/cut
-     - 0.4 mA/cut
-   * - S
-     - drain stubs of M1, generated
-     - Metal2
-     - 61 stubs
-     - 0.74 a stub
-     - about 0.39 mA
-     - 0.6 mA
-   * - S, VSS
-     - M1's columns, generated
-     - Contact, Via1
-     - 14, 11 cuts a column
-     - 0.74 a column
-     - 0.05, 0.07 mA/cut
-     - 0.3, 0.4 mA/cut
-   * - VSS
-     - source stubs of M1, generated
-     - Metal2
-     - 60 stubs
-     - 0.74 a stub
-     - about 0.39 mA
-     - 0.6 mA
-   * - VSS
-     - source strap
-     - Via2, Via3
-     - 300, 520 cuts
-     - 44.1
-     - 0.15, 0.08 mA/cut
-     - 0.4 mA/cut
-   * - VSS
-     - source strap, fed along 61.8 um
-     - Metal3 to Metal5
-     - 61.8
-     - 44.1
-     - 0.71 mA/um
-     - 2 mA/um
-   * - VSS
-     - Metal4 to Metal5, over the G bus
-     - Via4
-     - 456 cuts
-     - 44.1
-     - 0.10 mA/cut
-     - 0.4 mA/cut
-   * - VSS
-     - strap to TopMetal1
-     - TopVia1
-     - 216 cuts
-     - 44.1
-     - 0.20 mA/cut
-     - 1.4 mA/cut
-   * - VSS
-     - strap and pin over M1, 61.1 um long
-     - TopMetal1
-     - 8.9
-     - 44.1
-     - 5.0 mA/um
-     - 15 mA/um
-   * - VCO
-     - gate bars, both, to the Metal3 straps
-     - Via2
-     - 334 cuts
-     - 0
-     -
-     -
-   * - VCO
-     - right column to the spine
-     - TopVia1
-     - 34 cuts
-     - 0
-     -
-     -
-   * - VCO
-     - left column, from the spine over TopMetal2
-     - TopVia1, TopVia2
-     - 18, 6 cuts
-     - 0
-     -
-     -
-   * - VCO
-     - XCC bottom plate to the spine
-     - TopVia1
-     - 27 cuts
-     - 0
-     -
-     -
-   * - G
-     - M1's gate bar to the bus, bus to XCC's top plate
-     - Via2, Via3, Via4, TopVia1
-     - 148, 48, 36, 12 cuts
-     - 0
-     -
-     -
-
-The widths and cut counts are read from the GDS of `make layout` with M1 in 120 fingers of 5 um.
-The tightest items are the generated Metal2 stubs of M2, about 0.55 mA against 0.6 mA. The D and S
-bands of Metal3 already meet at the middle of M2 with the least space, so these stubs can only be
-relieved by a cascode with shorter fingers. Next come the stubs of M1 at about 0.39 mA and the D
-strap's TopMetal1 at 6.8 mA/um if all of the current left from one end.
+The stack's straps, vias and finger stubs are sized for 44.1 mA of envelope-supply current, the
+most that VENV drew into a 3:1 VSWR at ff_cold on the core before the MOS decoupling (vswr bench,
+extracted core), against the kit's densities for 11 years at 105 C (SG13G2 Process Specification,
+section 2.15). The closest are the generated Metal2 stubs of M2, about 0.55 mA against 0.6 mA by
+estimate. The design notes tabulate every strap (Straps and current density).
 
 Ruggedness
 ----------
 
 At a load VSWR of 3:1 at every phase, with Vdd at its full 1.1 V, every device stays within its
-stress limits at ff_cold. The vswr bench
-(benches/vswr.sp, `make vswr`) drives the whole PA as the sweep bench does at its 1.1 V point and
-loads RFOUT with a lossless 50 ohm line that ends in 150 ohm. The line's length sets the angle of
-the reflection coefficient at the carrier to 0, 45, ..., 315 deg, and the bench checks each load
-from the fundamentals of the voltage and current at RFOUT. The line presents other loads at the
-harmonics. Each phase is one 32 ns run, and the current and output power are measured over its last
-10 cycles. The stress peaks are taken over the whole run, as the stress rows take them.
+stress limits at ff_cold. The vswr bench (benches/vswr.sp, `make vswr`) drives the whole PA as the
+sweep bench does at its 1.1 V point and loads RFOUT with a lossless 50 ohm line that ends in 150
+ohm. The line's length sets the angle of the reflection coefficient at the carrier to 0, 45, ...,
+315 deg, and the bench checks each load from the fundamentals of the voltage and current at RFOUT.
+The line presents other loads at the harmonics. Each phase is one 32 ns run, and the current and
+output power are measured over its last 10 cycles. The stress peaks are taken over the whole run, as
+the stress rows take them.
 
 The table is from `make vswr` at ff_cold on a clean clone of commit 53d212d, the extracted core
 (pa_stack and pa_autobias from their layouts, the rest from the schematic).
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - reflection angle (deg)
-     - load at the carrier (ohm)
-     - VENV current (mA)
-     - output power (dBm)
-     - switch peak Vds (V)
-     - cascode peak Vds (V)
-     - cascode peak Vgd (V)
-   * - 0
-     - 150
-     - 18.4
-     - 8.22
-     - 1.188
-     - 2.52
-     - 1.79
-   * - 45
-     - 69.1 + j65.1
-     - 19.1
-     - 9.01
-     - 1.188
-     - 2.54
-     - 1.77
-   * - 90
-     - 30.0 + j40.0
-     - 24.8
-     - 10.56
-     - 1.188
-     - 2.48
-     - 1.74
-   * - 135
-     - 19.2 + j18.1
-     - 37.5
-     - 12.16
-     - 1.187
-     - 2.13
-     - 1.71
-   * - 180
-     - 16.7
-     - 42.2
-     - 12.17
-     - 1.188
-     - 1.96
-     - 1.71
-   * - 225
-     - 19.2 - j18.1
-     - 35.6
-     - 10.71
-     - 1.188
-     - 2.01
-     - 1.71
-   * - 270
-     - 30.0 - j40.0
-     - 27.5
-     - 9.17
-     - 1.188
-     - 2.35
-     - 1.76
-   * - 315
-     - 69.1 - j65.1
-     - 22.0
-     - 8.30
-     - 1.188
-     - 2.62
-     - 1.84
+   reflection angle (deg), load at the carrier (ohm), VENV current (mA), output power (dBm), switch peak Vds (V), cascode peak Vds (V), cascode peak Vgd (V)
+   0, 150, 18.4, 8.22, 1.188, 2.52, 1.79
+   45, 69.1 + j65.1, 19.1, 9.01, 1.188, 2.54, 1.77
+   90, 30.0 + j40.0, 24.8, 10.56, 1.188, 2.48, 1.74
+   135, 19.2 + j18.1, 37.5, 12.16, 1.187, 2.13, 1.71
+   180, 16.7, 42.2, 12.17, 1.188, 1.96, 1.71
+   225, 19.2 - j18.1, 35.6, 10.71, 1.188, 2.01, 1.71
+   270, 30.0 - j40.0, 27.5, 9.17, 1.188, 2.35, 1.76
+   315, 69.1 - j65.1, 22.0, 8.30, 1.188, 2.62, 1.84
 
 Every peak stays within the stress rows' limits (switch Vds 1.5 V, cascode Vds and Vgd 3.6 V). The
-worst are 2.62 V and 1.84 V on the cascode at 315 deg. The switch's peak is set in the first
-carrier cycle, before the reflection returns, and over the measured cycles it is 0.99 to 1.14 V.
-The largest current is 42.2 mA into 16.7 ohm. The stack's straps are sized for 44.1 mA, the same
-bench's figure on the core before the MOS decoupling and the power-down devices, in which the
-driver rail held 154 pF of MIM (Straps and current density). Other corners and mismatches above 3:1 were not simulated.
+worst are 2.62 V and 1.84 V on the cascode at 315 deg. The switch's peak is set in the first carrier
+cycle, before the reflection returns, and over the measured cycles it is 0.99 to 1.14 V. The largest
+current is 42.2 mA into 16.7 ohm. The stack's straps are sized for 44.1 mA, the same bench's figure
+on the core before the MOS decoupling and the power-down devices, in which the driver rail held 154
+pF of MIM (Area). Other corners and mismatches above 3:1 were not simulated.
 
 Power and efficiency over all rails
 -----------------------------------
@@ -953,309 +297,15 @@ At Vdd = 1.1 V on the extracted core (sweep bench, `make corners` at commit 0d6f
 is the output power over the drain efficiency. The driver rail draws about two thirds of the VENV
 power, so the efficiency over all three rails is a little over half the drain efficiency.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - output power (mW)
-     - 11.7
-     - 12.1
-     - 8.3
-     - 13.6
-     - 9.5
-   * - VENV power (mW)
-     - 29.9
-     - 28.6
-     - 27.3
-     - 29.3
-     - 28.4
-   * - VDRV power (mW)
-     - 20.4
-     - 15.4
-     - 15.1
-     - 25.0
-     - 16.7
-   * - VDDH power (mW)
-     - 4.8
-     - 3.3
-     - 4.3
-     - 5.5
-     - 5.5
-   * - efficiency over all rails (%)
-     - 21.3
-     - 25.5
-     - 17.8
-     - 22.7
-     - 18.8
-
-Design prints
--------------
-
-These are printed by the sweep, typ, model, wakeup and enedge benches of the same runs and are judged by no row.
-The output at Vdd = 0 is the drive feedthrough. The AM error against a line through zero is the
-figure that the EVM's AM term follows. The envelope-path delay is the delay of the output amplitude
-behind the VENV pin, from the area above each normalised step of a VENV step from 0.5 to 1.0 V and
-back (0.5 ns edges). It is longer for the step up, which waits for the control loop to raise the
-cascode gate, than for the step down, and the model holds the mean of the two.
-
-Extracted core (the same `make corners`):
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - output at Vdd = 0 against A(1.1 V) (dB)
-     - -25.9
-     - -28.3
-     - -27.1
-     - -24.7
-     - -26.1
-   * - phase at Vdd = 0 (deg)
-     - -149
-     - 120
-     - 107
-     - -78
-     - -160
-   * - phase spread, 0.2 to 1.1 V (deg)
-     - 15.4
-     - \
-     - \
-     - \
-     - \
-   * - AM error from a line through zero, 0.5 to 1.1 V (% of full scale)
-     - 4.15
-     - 5.73
-     - 6.81
-     - 2.22
-     - 3.92
-   * - H2 at 1.1 V (dBc)
-     - -35.2
-     - -34.4
-     - -33.8
-     - -40.4
-     - -37.6
-   * - H3 at 1.1 V (dBc)
-     - -44.0
-     - -39.8
-     - -40.2
-     - -47.2
-     - -45.9
-   * - efficiency over all rails at 1.1 V (%)
-     - 21.3
-     - 25.5
-     - 17.8
-     - 22.7
-     - 18.8
-   * - envelope-supply current at 1.1 V (mA)
-     - 28.3
-     - 27.0
-     - 25.6
-     - 27.9
-     - 26.8
-   * - driver-rail power at 1.1 V (mW)
-     - 20.4
-     - 15.4
-     - 15.1
-     - 25.0
-     - 16.7
-   * - control-rail power at 1.1 V (mW)
-     - 4.8
-     - 3.3
-     - 4.3
-     - 5.5
-     - 5.5
-   * - driver-rail ripple at the pins, 1.1 V (mV p-p)
-     - 120
-     - 74
-     - 71
-     - 183
-     - 106
-   * - driver rail at the pins, least (V)
-     - 1.076
-     - 0.996
-     - 0.997
-     - 1.143
-     - 0.970
-   * - driver rail at the pins, greatest (V)
-     - 1.237
-     - 1.108
-     - 1.108
-     - 1.367
-     - 1.113
-   * - M1 Vds at the gate's 10 % point, 1.1 V (V)
-     - 0.92
-     - 0.83
-     - 0.82
-     - 0.97
-     - 1.02
-   * - switch-gate rise, 10 to 90 % (ps)
-     - 79
-     - 107
-     - 112
-     - 58
-     - 81
-   * - switch-gate fall, 90 to 10 % (ps)
-     - 62
-     - 87
-     - 94
-     - 43
-     - 67
-   * - model amplitude against transistors, 0.55 to 1.05 V (% of A(1.1 V))
-     - 0.03
-     - 0.02
-     - 0.06
-     - 0.02
-     - 0.03
-   * - model phase spread, 0.5 to 1.1 V (deg)
-     - 2.75
-     - 1.59
-     - 2.95
-     - 4.71
-     - 4.79
-   * - model phase spread, 0.2 to 1.1 V (deg)
-     - 15.4
-     - 11.5
-     - 15.7
-     - 19.1
-     - 19.9
-   * - model AM error from best line (% of full scale)
-     - 0.23
-     - 0.30
-     - 0.37
-     - 0.17
-     - 0.33
-   * - model drain efficiency at 0.5 V (%)
-     - 30.4
-     - 31.5
-     - 20.9
-     - 38.6
-     - 24.9
-   * - model drain efficiency at 1.1 V (%)
-     - 37.6
-     - 40.7
-     - 29.5
-     - 44.3
-     - 32.1
-   * - envelope-path delay, step up (ps)
-     - 1585
-     - 3068
-     - 3119
-     - 739
-     - 1044
-   * - envelope-path delay, step down (ps)
-     - 475
-     - 1128
-     - 1031
-     - 194
-     - 171
-   * - envelope-path delay in the model, mean (ps)
-     - 1030
-     - 2098
-     - 2075
-     - 466
-     - 607
-   * - phase-path delay in the model, mean of four steps (ps)
-     - 441
-     - 446
-     - 439
-     - 385
-     - 434
-   * - amplitude behind phase, envelope step up (ps)
-     - 1144
-     - 2622
-     - 2680
-     - 354
-     - 610
-   * - amplitude behind phase, envelope step down (ps)
-     - 34
-     - 682
-     - 593
-     - -191
-     - -263
-   * - EVM, known-data fit of one gain (dB)
-     - -23.8
-     - -21.0
-     - -20.3
-     - -24.6
-     - -23.2
-   * - EVM, AM term (dB)
-     - -24.4
-     - -20.5
-     - -19.7
-     - -29.0
-     - -25.1
-   * - EVM, PM term (dB)
-     - -25.1
-     - -26.6
-     - -25.0
-     - -23.5
-     - -23.2
-   * - EVM, delay term (dB)
-     - -29.3
-     - -27.9
-     - -27.9
-     - -29.6
-     - -29.5
-   * - EVM, clipping alone (dB)
-     - -29.6
-     - -29.6
-     - -29.6
-     - -29.6
-     - -29.6
-   * - EVM behind a static predistortion from the table (dB)
-     - -29.3
-     - -27.8
-     - -27.9
-     - -29.5
-     - -29.5
-   * - EVM behind the best affine map of the envelope (dB)
-     - -27.0
-     - -27.4
-     - -26.8
-     - -24.5
-     - -25.1
-   * - offset of that map at zero envelope (V)
-     - 0.081
-     - 0.117
-     - 0.130
-     - 0.036
-     - 0.081
-   * - wake-up at Vdd = 0.3 V (ns)
-     - 77
-     - 100
-     - 95
-     - 63
-     - 71
-   * - wake-up at Vdd = 1.1 V (ns)
-     - 81
-     - 105
-     - 97
-     - 67
-     - 74
-   * - cascode peak Vds, 200 ns after EN falls (V)
-     - 1.74
-     - 1.68
-     - 1.44
-     - 1.89
-     - 1.56
-   * - cascode peak Vds, 200 ns after EN rises (V)
-     - 1.95
-     - 1.82
-     - 1.54
-     - 2.26
-     - 1.83
-
-The design prints were not run on the schematic at this commit.
+   figure, tt, ss_cold, ss_hot, ff_cold, ff_hot
+   output power (mW), 11.7, 12.1, 8.3, 13.6, 9.5
+   VENV power (mW), 29.9, 28.6, 27.3, 29.3, 28.4
+   VDRV power (mW), 20.4, 15.4, 15.1, 25.0, 16.7
+   VDDH power (mW), 4.8, 3.3, 4.3, 5.5, 5.5
+   efficiency over all rails (%), 21.3, 25.5, 17.8, 22.7, 18.8
 
 EVM
 ---
@@ -1287,172 +337,57 @@ the model bench of `make corners` at commit 0d6f3f2 (16-QAM) and from `tools/pa_
 
 16-QAM:
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - figure (dB)
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - EVM, receiver of IEEE 802.11a, stretch row at most -25
-     - -22.6
-     - -20.0
-     - -19.0
-     - -23.4
-     - -21.9
-   * - known-data fit of one gain
-     - -23.8
-     - -21.0
-     - -20.3
-     - -24.6
-     - -23.2
-   * - AM term
-     - -24.4
-     - -20.5
-     - -19.7
-     - -29.0
-     - -25.1
-   * - PM term
-     - -25.1
-     - -26.6
-     - -25.0
-     - -23.5
-     - -23.2
-   * - delay term
-     - -29.3
-     - -27.9
-     - -27.9
-     - -29.6
-     - -29.5
-   * - clipping alone
-     - -29.6
-     - -29.6
-     - -29.6
-     - -29.6
-     - -29.6
-   * - behind a static predistortion from the table
-     - -29.3
-     - -27.8
-     - -27.9
-     - -29.5
-     - -29.5
-   * - behind the best affine map of the envelope
-     - -27.0
-     - -27.4
-     - -26.8
-     - -24.5
-     - -25.1
-   * - offset V0 of that map (V)
-     - 0.081
-     - 0.117
-     - 0.130
-     - 0.036
-     - 0.081
+   figure (dB), tt, ss_cold, ss_hot, ff_cold, ff_hot
+   "EVM, receiver of IEEE 802.11a, stretch row at most -25", -22.6, -20.0, -19.0, -23.4, -21.9
+   known-data fit of one gain, -23.8, -21.0, -20.3, -24.6, -23.2
+   AM term, -24.4, -20.5, -19.7, -29.0, -25.1
+   PM term, -25.1, -26.6, -25.0, -23.5, -23.2
+   delay term, -29.3, -27.9, -27.9, -29.6, -29.5
+   clipping alone, -29.6, -29.6, -29.6, -29.6, -29.6
+   behind a static predistortion from the table, -29.3, -27.8, -27.9, -29.5, -29.5
+   behind the best affine map of the envelope, -27.0, -27.4, -26.8, -24.5, -25.1
+   offset V0 of that map (V), 0.081, 0.117, 0.130, 0.036, 0.081
 
 64-QAM:
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - figure (dB)
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - EVM, receiver of IEEE 802.11a
-     - -22.7
-     - -20.2
-     - -19.4
-     - -23.5
-     - -22.0
-   * - known-data fit of one gain
-     - -23.9
-     - -21.0
-     - -20.3
-     - -24.7
-     - -23.3
-   * - AM term
-     - -24.4
-     - -20.7
-     - -20.0
-     - -29.2
-     - -25.1
-   * - PM term
-     - -25.3
-     - -26.9
-     - -25.2
-     - -23.7
-     - -23.4
-   * - delay term
-     - -29.7
-     - -28.2
-     - -28.2
-     - -29.9
-     - -29.9
-   * - clipping alone
-     - -29.9
-     - -29.9
-     - -29.9
-     - -29.9
-     - -29.9
-   * - behind a static predistortion from the table
-     - -29.6
-     - -28.1
-     - -28.2
-     - -29.9
-     - -29.9
-   * - behind the best affine map of the envelope
-     - -27.2
-     - -27.7
-     - -27.1
-     - -24.6
-     - -25.3
-   * - offset V0 of that map (V)
-     - 0.081
-     - 0.117
-     - 0.131
-     - 0.036
-     - 0.081
+   figure (dB), tt, ss_cold, ss_hot, ff_cold, ff_hot
+   "EVM, receiver of IEEE 802.11a", -22.7, -20.2, -19.4, -23.5, -22.0
+   known-data fit of one gain, -23.9, -21.0, -20.3, -24.7, -23.3
+   AM term, -24.4, -20.7, -20.0, -29.2, -25.1
+   PM term, -25.3, -26.9, -25.2, -23.7, -23.4
+   delay term, -29.7, -28.2, -28.2, -29.9, -29.9
+   clipping alone, -29.9, -29.9, -29.9, -29.9, -29.9
+   behind a static predistortion from the table, -29.6, -28.1, -28.2, -29.9, -29.9
+   behind the best affine map of the envelope, -27.2, -27.7, -27.1, -24.6, -25.3
+   offset V0 of that map (V), 0.081, 0.117, 0.131, 0.036, 0.081
 
 The AM term is the largest at tt, ss_cold and ss_hot and the PM term at ff_cold and ff_hot. The AM
 term follows the offset of the amplitude's straight part, which the AM error against a line through
-zero shows (2.2 to 6.8 % of full scale), and not the bend below 0.3 V: behind the best affine map of
-the envelope onto Vdd, Vdd = V0 + (1.1 V - V0) m/clip for the envelope magnitude m, clipped at
-1.1 V, the figure reaches -24.5 to -27.4 dB. V0 is found by a golden-section search of six model
-runs over 0 to 0.4 V. That map and the static predistortion belong to the transmitter, and the
-stretch row judges the plain proportional map. The three attempts on the offset in the circuit
-are recorded in the design notes.
+zero shows (2.2 to 6.8 % of full scale, design notes, Design prints), and not the bend below 0.3 V:
+behind the best affine map of the envelope onto Vdd, Vdd = V0 + (1.1 V - V0) m/clip for the envelope
+magnitude m, clipped at 1.1 V, the figure reaches -24.5 to -27.4 dB. V0 is found by a golden-section
+search of six model runs over 0 to 0.4 V. That map and the static predistortion belong to the
+transmitter, and the stretch row judges the plain proportional map. The three attempts on the offset
+in the circuit are recorded in the design notes.
 
 Against the limits of IEEE 802.11a (section 17.3.9.6.3) the plain figure meets the 16-QAM rates at
 every corner, the 36 Mbit/s rate by 0.01 dB at ss_hot, and misses the 64-QAM rates at their worst
 corner:
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - modulation
-     - data rate (Mbit/s)
-     - limit of IEEE 802.11a (dB)
-     - this IP, worst corner (dB)
-   * - 16-QAM, rate 1/2
-     - 24
-     - -16
-     - -19.01 (ss_hot)
-   * - 16-QAM, rate 3/4
-     - 36
-     - -19
-     - -19.01 (ss_hot)
-   * - 64-QAM, rate 2/3
-     - 48
-     - -22
-     - -19.4 (ss_hot)
-   * - 64-QAM, rate 3/4
-     - 54
-     - -25
-     - -19.4 (ss_hot)
+   modulation, data rate (Mbit/s), limit of IEEE 802.11a (dB), "this IP, worst corner (dB)"
+   "16-QAM, rate 1/2", 24, -16, -19.01 (ss_hot)
+   "16-QAM, rate 3/4", 36, -19, -19.01 (ss_hot)
+   "64-QAM, rate 2/3", 48, -22, -19.4 (ss_hot)
+   "64-QAM, rate 3/4", 54, -25, -19.4 (ss_hot)
 
 The reference paper ("A Design of 2.6 GHz Auto-Biasing Cascode Class-E PA with Vdd/AM and Vdd/PM
 Compensations in EER System", Table I) reports -19.2 dB for 16-QAM and -25.1 dB for 64-QAM after
@@ -1465,51 +400,16 @@ delay is that of the output amplitude behind the VENV pin for a VENV step from 0
 30 deg advance and retard of the drive at Vdd = 0.5 and 1.0 V. A positive difference means the
 amplitude lags the phase. Model bench of the same run, extracted core:
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - figure (ps)
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - envelope path, VENV step up
-     - 1585
-     - 3068
-     - 3119
-     - 739
-     - 1044
-   * - envelope path, VENV step down
-     - 475
-     - 1128
-     - 1031
-     - 194
-     - 171
-   * - phase path, mean of four drive-phase steps
-     - 441
-     - 446
-     - 439
-     - 385
-     - 434
-   * - amplitude behind phase, step up
-     - 1144
-     - 2622
-     - 2680
-     - 354
-     - 610
-   * - amplitude behind phase, step down
-     - 34
-     - 682
-     - 593
-     - -191
-     - -263
-   * - amplitude behind phase in the model (mean)
-     - 589
-     - 1652
-     - 1636
-     - 82
-     - 173
+   figure (ps), tt, ss_cold, ss_hot, ff_cold, ff_hot
+   "envelope path, VENV step up", 1585, 3068, 3119, 739, 1044
+   "envelope path, VENV step down", 475, 1128, 1031, 194, 171
+   "phase path, mean of four drive-phase steps", 441, 446, 439, 385, 434
+   "amplitude behind phase, step up", 1144, 2622, 2680, 354, 610
+   "amplitude behind phase, step down", 34, 682, 593, -191, -263
+   amplitude behind phase in the model (mean), 589, 1652, 1636, 82, 173
 
 The step up waits for the control loop to raise the cascode gate, so the amplitude lags the phase
 on every step up. On a step down the drain supply limits the amplitude at once, and at ff_cold and
@@ -1517,52 +417,7 @@ ff_hot the amplitude then leads the phase. The phase-path delay is measured over
 and holds to about 40 ps (design notes).
 
 `make evm` runs the same measurement on the tt table of `make model`, in 16-QAM and 64-QAM (Icarus
-by default). On a fresh clone of commit 37b5e51, on the core before the power-down mode and the
-MOS decoupling, it built the table and printed, in 380 s on 8 cores:
-
-::
-
-    $ make evm
-    == 16qam
-    # evm_db is the receiver of IEEE 802.11a, section 17.3.9.7, and evm_fit_db one gain on the known data
-    # each term is a model run with that impairment alone, and every term includes the clipping at 1.1 V
-    modulation = 16qam
-    evm_db = -22.553
-    evm_fit_db = -23.670
-    evm_am_db = -24.298
-    evm_pm_db = -25.061
-    evm_delay_db = -29.262
-    evm_clip_db = -29.563
-    evm_predistorted_db = -29.256
-    evm_affine_db = -26.966
-    affine_offset_v = 0.0807
-    rms_v = 0.5513
-    clip_v = 1.1000
-    clipped_fraction = 0.01475
-    below_0p5_fraction = 0.52314
-    frames = 20
-    data_symbols = 16
-    clip_db = 6.00
-    == 64qam
-    # evm_db is the receiver of IEEE 802.11a, section 17.3.9.7, and evm_fit_db one gain on the known data
-    # each term is a model run with that impairment alone, and every term includes the clipping at 1.1 V
-    modulation = 64qam
-    evm_db = -22.603
-    evm_fit_db = -23.775
-    evm_am_db = -24.323
-    evm_pm_db = -25.247
-    evm_delay_db = -29.642
-    evm_clip_db = -29.946
-    evm_predistorted_db = -29.630
-    evm_affine_db = -27.192
-    affine_offset_v = 0.0807
-    rms_v = 0.5513
-    clip_v = 1.1000
-    clipped_fraction = 0.01452
-    below_0p5_fraction = 0.52344
-    frames = 20
-    data_symbols = 16
-    clip_db = 6.00
+by default); the design notes hold one printout.
 
 Mismatch
 --------
@@ -1570,59 +425,6 @@ Mismatch
 The Vco error of the track bench over 30 fixed-seed mismatch samples on the extracted core, from
 `make corners` at commit 0d6f3f2: the worst is 7.75 mV at tt (sample 26), against 30 mV, and 7.27
 to 8.76 mV at the other corners (README, Mismatch).
-
-Fixed-bias comparison
----------------------
-
-This is a reference run, as in the reference paper's comparison, and it judges no row. The same
-circuit is simulated with the control circuit replaced by a source of its output at Vdd = 1.1 V
-(Vdd + Vc/2 = 1.8 V) behind 2 kohm, on the sweep bench (benches/fixedbias.sp, `make fixedbias`,
-commit 5f8a2b2, extracted core). The RF average of the cascode gate is then 1.804 V at Vdd = 1.1 V
-and 1.809 V at 0.5 V (tt). This comparison was made on the first-generation core, with 35 ohm on
-the cascode gate, and was not rerun on the second-generation core.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - fixed bias, tt
-     - auto-bias, tt
-     - fixed bias, ss_cold
-     - auto-bias, ss_cold
-   * - phase spread, 0.5 to 1.1 V (deg)
-     - 7.50
-     - 4.00
-     - 5.81
-     - 2.26
-   * - AM error from best line (% of full scale)
-     - 1.53
-     - 0.37
-     - 0.79
-     - 0.16
-   * - drain efficiency at 0.5 V (%)
-     - 13.0
-     - 22.9
-     - 15.4
-     - 26.8
-   * - drain efficiency at 1.1 V (%)
-     - 28.2
-     - 28.6
-     - 33.1
-     - 33.4
-   * - output power at 1.1 V (dBm)
-     - 9.72
-     - 9.69
-     - 9.97
-     - 9.92
-   * - envelope ratio A(0.5 V)/A(1.1 V)
-     - 0.384
-     - 0.390
-     - 0.394
-     - 0.380
-
-The auto-bias halves the phase spread, cuts the AM error by four to five and raises the drain
-efficiency at 0.5 V by about 10 points, while the figures at 1.1 V, where both bias the cascode gate
-alike, move by less than 0.05 dB and 0.5 points.
 
 Behavioural model
 -----------------
@@ -1641,33 +443,17 @@ current with EN low and standby_current the sum of the VDDH, VDRV and VC current
 that of the drive-phase path. Every change of venv and of drive_phase reaches the model after its
 own delay, in order.
 
-.. list-table::
+.. csv-table::
    :header-rows: 1
 
-   * - port
-     - direction
-     - unit
-   * - venv
-     - in
-     - V
-   * - drive_phase
-     - in
-     - deg
-   * - en
-     - in
-     - EN, high for active
-   * - rf_amp
-     - out
-     - V peak at RFOUT into 50 ohm
-   * - rf_phase
-     - out
-     - deg
-   * - supply_current
-     - out
-     - A, from the envelope supply
-   * - standby_current
-     - out
-     - A, from VDDH, VDRV and VC together while asleep, 0 while awake
+   port, direction, unit
+   venv, in, V
+   drive_phase, in, deg
+   en, in, "EN, high for active"
+   rf_amp, out, V peak at RFOUT into 50 ohm
+   rf_phase, out, deg
+   supply_current, out, "A, from the envelope supply"
+   standby_current, out, "A, from VDDH, VDRV and VC together while asleep, 0 while awake"
 
 The model bench writes a table at each corner from whole-PA transients on the extracted core, on
 a grid from 0 to 1.1 V in 0.1 V steps, with both measured delays, the wake-up time Tw of the

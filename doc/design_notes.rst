@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while the circuits and benches were built, with its cause and the fix.
-Figures are from the schematic unless an entry says otherwise.
+Figures are from the schematic unless an entry says otherwise. The last sections hold the design
+prints, the strap table and the reference runs that no row judges.
 
 Driver
 ------
@@ -788,4 +789,221 @@ CI near its 30 minutes
    1682 s, 1330 s of rows): the EN-edge benches then shared the cores with the model benches' own
    four parallel runs each and with the last track samples, and ran two to three times longer.
    The rows cost about 8,400 CPU s by the README's table of make corners, which bounds the stage
-   near 1,050 s on 8 cores.
+   near 1,050 s on 8 cores. A later run with no bench changed (commit 30d8519) took 1784 s, with
+   1397 s of rows, so the margin to 30 minutes moves between about 16 s and 2 minutes from run to
+   run and is not yet fixed.
+
+Datasheet too long to keep open
+   The datasheet had grown to 1,724 lines, most of them design prints, the strap table, reference
+   runs judged by no row and list tables of one line a cell. Those now stand in the sections
+   below, and tables are CSV tables of one line a row (tools/results_table.py --rst writes them so).
+
+Design prints
+-------------
+
+These are printed by the sweep, typ, model, wakeup and enedge benches of `make corners` on a clean
+clone of commit 0d6f3f2 and are judged by no row. The output at Vdd = 0 is the drive feedthrough.
+The AM error against a line through zero is the figure that the EVM's AM term follows. The
+envelope-path delay is the delay of the output amplitude behind the VENV pin, from the area above
+each normalised step of a VENV step from 0.5 to 1.0 V and back (0.5 ns edges). It is longer for the
+step up, which waits for the control loop to raise the cascode gate, than for the step down, and the
+model holds the mean of the two.
+
+Extracted core:
+
+.. csv-table::
+   :header-rows: 1
+
+   figure, tt, ss_cold, ss_hot, ff_cold, ff_hot
+   output at Vdd = 0 against A(1.1 V) (dB), -25.9, -28.3, -27.1, -24.7, -26.1
+   phase at Vdd = 0 (deg), -149, 120, 107, -78, -160
+   "phase spread, 0.2 to 1.1 V (deg)", 15.4, , , ,
+   "AM error from a line through zero, 0.5 to 1.1 V (% of full scale)", 4.15, 5.73, 6.81, 2.22, 3.92
+   H2 at 1.1 V (dBc), -35.2, -34.4, -33.8, -40.4, -37.6
+   H3 at 1.1 V (dBc), -44.0, -39.8, -40.2, -47.2, -45.9
+   efficiency over all rails at 1.1 V (%), 21.3, 25.5, 17.8, 22.7, 18.8
+   envelope-supply current at 1.1 V (mA), 28.3, 27.0, 25.6, 27.9, 26.8
+   driver-rail power at 1.1 V (mW), 20.4, 15.4, 15.1, 25.0, 16.7
+   control-rail power at 1.1 V (mW), 4.8, 3.3, 4.3, 5.5, 5.5
+   "driver-rail ripple at the pins, 1.1 V (mV p-p)", 120, 74, 71, 183, 106
+   "driver rail at the pins, least (V)", 1.076, 0.996, 0.997, 1.143, 0.970
+   "driver rail at the pins, greatest (V)", 1.237, 1.108, 1.108, 1.367, 1.113
+   "M1 Vds at the gate's 10 % point, 1.1 V (V)", 0.92, 0.83, 0.82, 0.97, 1.02
+   "switch-gate rise, 10 to 90 % (ps)", 79, 107, 112, 58, 81
+   "switch-gate fall, 90 to 10 % (ps)", 62, 87, 94, 43, 67
+   "model amplitude against transistors, 0.55 to 1.05 V (% of A(1.1 V))", 0.03, 0.02, 0.06, 0.02, 0.03
+   "model phase spread, 0.5 to 1.1 V (deg)", 2.75, 1.59, 2.95, 4.71, 4.79
+   "model phase spread, 0.2 to 1.1 V (deg)", 15.4, 11.5, 15.7, 19.1, 19.9
+   model AM error from best line (% of full scale), 0.23, 0.30, 0.37, 0.17, 0.33
+   model drain efficiency at 0.5 V (%), 30.4, 31.5, 20.9, 38.6, 24.9
+   model drain efficiency at 1.1 V (%), 37.6, 40.7, 29.5, 44.3, 32.1
+   "envelope-path delay, step up (ps)", 1585, 3068, 3119, 739, 1044
+   "envelope-path delay, step down (ps)", 475, 1128, 1031, 194, 171
+   "envelope-path delay in the model, mean (ps)", 1030, 2098, 2075, 466, 607
+   "phase-path delay in the model, mean of four steps (ps)", 441, 446, 439, 385, 434
+   "amplitude behind phase, envelope step up (ps)", 1144, 2622, 2680, 354, 610
+   "amplitude behind phase, envelope step down (ps)", 34, 682, 593, -191, -263
+   "EVM, known-data fit of one gain (dB)", -23.8, -21.0, -20.3, -24.6, -23.2
+   "EVM, AM term (dB)", -24.4, -20.5, -19.7, -29.0, -25.1
+   "EVM, PM term (dB)", -25.1, -26.6, -25.0, -23.5, -23.2
+   "EVM, delay term (dB)", -29.3, -27.9, -27.9, -29.6, -29.5
+   "EVM, clipping alone (dB)", -29.6, -29.6, -29.6, -29.6, -29.6
+   EVM behind a static predistortion from the table (dB), -29.3, -27.8, -27.9, -29.5, -29.5
+   EVM behind the best affine map of the envelope (dB), -27.0, -27.4, -26.8, -24.5, -25.1
+   offset of that map at zero envelope (V), 0.081, 0.117, 0.130, 0.036, 0.081
+   wake-up at Vdd = 0.3 V (ns), 77, 100, 95, 63, 71
+   wake-up at Vdd = 1.1 V (ns), 81, 105, 97, 67, 74
+   "cascode peak Vds, 200 ns after EN falls (V)", 1.74, 1.68, 1.44, 1.89, 1.56
+   "cascode peak Vds, 200 ns after EN rises (V)", 1.95, 1.82, 1.54, 2.26, 1.83
+
+The design prints were not run on the schematic at this commit.
+
+Straps and current density
+--------------------------
+
+The stack's average current is the envelope-supply current. It flows from D through M2 and M1 to
+VSS, while G and VCO carry no average current. Into 50 ohm at Vdd = 1.1 V it is 28.3 mA at tt and
+25.6 mA at ss_hot (sweep bench, extracted core, make corners at commit 0d6f3f2). The straps are
+sized for the most that VENV drew into a 3:1 VSWR, 44.1 mA at a reflection angle of 180 deg (16.7
+ohm) at ff_cold (vswr bench, extracted core, on the core before the MOS decoupling; the present core
+draws 42.2 mA there, make vswr on a clean clone of commit 53d212d), and every current in the table
+is at 44.1 mA. The kit's figures are those of the SG13G2 Process Specification (section 2.15) for 11
+years at 105 C.
+
+A strap fed along its length is given with its width across the current. The TopMetal1 straps are
+given as if all the current left from one end, although each pin covers its whole strap. The
+generated finger stubs of Metal2 are 0.2 um wide, so the kit's 0.6 mA for narrow lines applies, and
+their figures are estimates. A stub between two fingers collects the current of both, and its
+largest current is the share that enters beyond its Via2 band, 52 % of an M2 finger and 53 % of an
+M1 finger. M1 is drawn in 120 fingers of 5 um, and each of its columns carries 0.74 mA.
+
+.. csv-table::
+   :header-rows: 1
+
+   net, item, layer, width (um) or cuts, current (mA), density, kit figure
+   D, "strap and pin, 68.5 um long", TopMetal1, 6.46, 44.1, 6.8 mA/um, 15 mA/um
+   D, strap to TopMetal1, TopVia1, 160 cuts, 44.1, 0.28 mA/cut, 1.4 mA/cut
+   D, "strap over M2, fed along 69.5 um", "Metal4, Metal5", 69.5, 44.1, 0.63 mA/um, 2 mA/um
+   D, strap, "Via3, Via4", 1296 cuts each, 44.1, 0.03 mA/cut, 0.4 mA/cut
+   D, "strap over M2, fed along 69.5 um", Metal3, 69.5, 44.1, 0.63 mA/um, 2 mA/um
+   D, "drain stubs, 42 columns", Via2, 420 cuts, 44.1, 0.11 mA/cut, 0.4 mA/cut
+   D, "drain stubs of M2, generated", Metal2, 42 stubs, 1.06 a stub, about 0.55 mA, 0.6 mA
+   "D, S", "M2's columns, generated", "Contact, Via1", "27, 22 cuts a column", 1.06 a column, "0.04, 0.05 mA/cut", "0.3, 0.4 mA/cut"
+   S, "source stubs of M2, generated", Metal2, 42 stubs, 1.06 a stub, about 0.55 mA, 0.6 mA
+   S, M2 source stubs and strap, "Via2, Via3", "420, 1296 cuts", 44.1, "0.11, 0.03 mA/cut", 0.4 mA/cut
+   S, bridge from M2's source to M1's drain, Metal4, 61.8, 44.1, 0.71 mA/um, 2 mA/um
+   S, "M1 drain strap, fed along 61.8 um", Metal3, 61.8, 44.1, 0.71 mA/um, 2 mA/um
+   S, M1 drain strap and stubs, "Via3, Via2", "512, 305 cuts", 44.1, "0.09, 0.14 mA/cut", 0.4 mA/cut
+   S, "drain stubs of M1, generated", Metal2, 61 stubs, 0.74 a stub, about 0.39 mA, 0.6 mA
+   "S, VSS", "M1's columns, generated", "Contact, Via1", "14, 11 cuts a column", 0.74 a column, "0.05, 0.07 mA/cut", "0.3, 0.4 mA/cut"
+   VSS, "source stubs of M1, generated", Metal2, 60 stubs, 0.74 a stub, about 0.39 mA, 0.6 mA
+   VSS, source strap, "Via2, Via3", "300, 520 cuts", 44.1, "0.15, 0.08 mA/cut", 0.4 mA/cut
+   VSS, "source strap, fed along 61.8 um", Metal3 to Metal5, 61.8, 44.1, 0.71 mA/um, 2 mA/um
+   VSS, "Metal4 to Metal5, over the G bus", Via4, 456 cuts, 44.1, 0.10 mA/cut, 0.4 mA/cut
+   VSS, strap to TopMetal1, TopVia1, 216 cuts, 44.1, 0.20 mA/cut, 1.4 mA/cut
+   VSS, "strap and pin over M1, 61.1 um long", TopMetal1, 8.9, 44.1, 5.0 mA/um, 15 mA/um
+   VCO, "gate bars, both, to the Metal3 straps", Via2, 334 cuts, 0, ,
+   VCO, right column to the spine, TopVia1, 34 cuts, 0, ,
+   VCO, "left column, from the spine over TopMetal2", "TopVia1, TopVia2", "18, 6 cuts", 0, ,
+   VCO, XCC bottom plate to the spine, TopVia1, 27 cuts, 0, ,
+   G, "M1's gate bar to the bus, bus to XCC's top plate", "Via2, Via3, Via4, TopVia1", "148, 48, 36, 12 cuts", 0, ,
+
+The widths and cut counts are read from the GDS of `make layout` with M1 in 120 fingers of 5 um.
+The tightest items are the generated Metal2 stubs of M2, about 0.55 mA against 0.6 mA. The D and S
+bands of Metal3 already meet at the middle of M2 with the least space, so these stubs can only be
+relieved by a cascode with shorter fingers. Next come the stubs of M1 at about 0.39 mA and the D
+strap's TopMetal1 at 6.8 mA/um if all of the current left from one end.
+
+Harmonics at commit 6094057
+---------------------------
+
+Figures from `signoff sim` of the harm bench at commit 6094057, the extracted core from make extract
+at that commit, and the coil tolerance from copies of pa_outnet with every coil scaled by 0.95 and
+1.05. Commit 6094057 predates the retune of the switch and the driver; the datasheet gives the
+present figures.
+
+.. csv-table::
+   :header-rows: 1
+
+   figure, tt, ss_cold, ss_hot, ff_cold, ff_hot
+   "H2, schematic (dBc)", -33.9, -32.7, -32.2, -38.6, -36.0
+   "H3, schematic (dBc)", -35.7, -40.5, -46.4, -36.2, -38.4
+   "H2, extracted core (dBc)", -34.0, -33.0, -32.4, -38.7, -36.1
+   "H3, extracted core (dBc)", -33.7, -40.9, -36.3, -35.7, -36.4
+   "worst H2, schematic, coils +-5 % (dBc)", -32.1, -32.3, -31.8, -32.5, -31.8
+   "worst H3, schematic, coils +-5 % (dBc)", -34.6, -37.7, -41.5, -34.5, -35.9
+
+Fixed-bias comparison
+---------------------
+
+This is a reference run, as in the reference paper's comparison, and it judges no row. The same
+circuit is simulated with the control circuit replaced by a source of its output at Vdd = 1.1 V
+(Vdd + Vc/2 = 1.8 V) behind 2 kohm, on the sweep bench (benches/fixedbias.sp, `make fixedbias`,
+commit 5f8a2b2, extracted core). The RF average of the cascode gate is then 1.804 V at Vdd = 1.1 V
+and 1.809 V at 0.5 V (tt). This comparison was made on the first-generation core, with 35 ohm on
+the cascode gate, and was not rerun on the second-generation core.
+
+.. csv-table::
+   :header-rows: 1
+
+   figure, "fixed bias, tt", "auto-bias, tt", "fixed bias, ss_cold", "auto-bias, ss_cold"
+   "phase spread, 0.5 to 1.1 V (deg)", 7.50, 4.00, 5.81, 2.26
+   AM error from best line (% of full scale), 1.53, 0.37, 0.79, 0.16
+   drain efficiency at 0.5 V (%), 13.0, 22.9, 15.4, 26.8
+   drain efficiency at 1.1 V (%), 28.2, 28.6, 33.1, 33.4
+   output power at 1.1 V (dBm), 9.72, 9.69, 9.97, 9.92
+   envelope ratio A(0.5 V)/A(1.1 V), 0.384, 0.390, 0.394, 0.380
+
+The auto-bias halves the phase spread, cuts the AM error by four to five and raises the drain
+efficiency at 0.5 V by about 10 points, while the figures at 1.1 V, where both bias the cascode gate
+alike, move by less than 0.05 dB and 0.5 points.
+
+`make evm` printout
+-------------------
+
+On a fresh clone of commit 37b5e51, on the core before the power-down mode and the MOS
+decoupling, `make evm` built the tt table of `make model` and printed, in 380 s on 8 cores:
+
+::
+
+    $ make evm
+    == 16qam
+    # evm_db is the receiver of IEEE 802.11a, section 17.3.9.7, and evm_fit_db one gain on the known data
+    # each term is a model run with that impairment alone, and every term includes the clipping at 1.1 V
+    modulation = 16qam
+    evm_db = -22.553
+    evm_fit_db = -23.670
+    evm_am_db = -24.298
+    evm_pm_db = -25.061
+    evm_delay_db = -29.262
+    evm_clip_db = -29.563
+    evm_predistorted_db = -29.256
+    evm_affine_db = -26.966
+    affine_offset_v = 0.0807
+    rms_v = 0.5513
+    clip_v = 1.1000
+    clipped_fraction = 0.01475
+    below_0p5_fraction = 0.52314
+    frames = 20
+    data_symbols = 16
+    clip_db = 6.00
+    == 64qam
+    # evm_db is the receiver of IEEE 802.11a, section 17.3.9.7, and evm_fit_db one gain on the known data
+    # each term is a model run with that impairment alone, and every term includes the clipping at 1.1 V
+    modulation = 64qam
+    evm_db = -22.603
+    evm_fit_db = -23.775
+    evm_am_db = -24.323
+    evm_pm_db = -25.247
+    evm_delay_db = -29.642
+    evm_clip_db = -29.946
+    evm_predistorted_db = -29.630
+    evm_affine_db = -27.192
+    affine_offset_v = 0.0807
+    rms_v = 0.5513
+    clip_v = 1.1000
+    clipped_fraction = 0.01452
+    below_0p5_fraction = 0.52344
+    frames = 20
+    data_symbols = 16
+    clip_db = 6.00

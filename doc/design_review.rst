@@ -200,9 +200,9 @@ R32 and R34 is built, with its own benches and rows.
        and the D pin had room for about 11 TopVia1 cuts.
      - high
      - D and VSS leave on TopMetal1 along their whole straps with 160 and 70 TopVia1 cuts, and the
-       pins are as wide as the straps. The datasheet tabulates every strap against the kit's
+       pins are as wide as the straps. The design notes tabulate every strap against the kit's
        density at the worst corner's current.
-     - layout/pa_stack.tcl; datasheet strap table from the sweep's envelope current
+     - layout/pa_stack.tcl; design notes strap table from the sweep's envelope current
    * - R21
      - M2's gate bars were bare Metal2 fed from one end, about 12.6 ohm from the far finger, and
        XCC landed on a bypass plate.
@@ -357,9 +357,9 @@ copies at single corners and a load-mismatch sweep at ff_cold.
        source stubs (0.81 mA against 0.6 mA) and near that of the VSS TopMetal1 strap.
      - low
      - make vswr runs the mismatch at eight phases; M1 is 120 fingers of 5 um fed from both ends
-       (0.39 mA a stub) and the VSS strap is 8.9 um wide; the datasheet's strap table is at
-       44.1 mA and it has a ruggedness section.
-     - make vswr; pa_stack SIGNOFF PASS; datasheet strap table
+       (0.39 mA a stub) and the VSS strap is 8.9 um wide; the design notes' strap table is at
+       44.1 mA and the datasheet has a ruggedness section.
+     - make vswr; pa_stack SIGNOFF PASS; design notes strap table
    * - R40
      - The datasheet let VDDH and VENV come up in either order, and also asked for VDDH whenever
        VENV is above 0.3 V.

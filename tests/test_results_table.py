@@ -79,13 +79,15 @@ def test_a_garbled_command_log_fails(tmp_path):
         results_table.collect([str(tmp_path)])
 
 
-def test_rst_list_table_keeps_every_cell_in_its_place():
-    text = results_table.rst("| row | tt | ss_hot |\n|---|---|---|\n| power | 9.5 |  |\n| spread | | 2.25 |")
+def test_rst_csv_table_keeps_every_cell_in_its_place():
+    text = results_table.rst('| row | tt | ss_hot |\n|---|---|---|\n| power | 9.5 |  |\n| spread | | 2.25 |\n'
+                             '| band, 0.3 to 1.1 V | 1 | say "x" |')
     assert text.splitlines() == [
-        ".. list-table::", "   :header-rows: 1", "",
-        "   * - row", "     - tt", "     - ss_hot",
-        "   * - power", "     - 9.5", "     - \\",
-        "   * - spread", "     - \\", "     - 2.25",
+        ".. csv-table::", "   :header-rows: 1", "",
+        "   row, tt, ss_hot",
+        "   power, 9.5,",
+        "   spread, , 2.25",
+        '   "band, 0.3 to 1.1 V", 1, "say ""x"""',
     ]
 
 

@@ -8,7 +8,7 @@ the command bench model, BENCH/CORNER/command.log); where two folders hold the s
 folder wins. A figure that no folder holds is printed as
 an empty cell, and a post.log line that is not 'name = number' is an error. The mismatch table
 gives the worst Vco error of the track bench's samples (track/CORNER_sample_N) at each corner.
-The tables are Markdown, or reStructuredText list tables with --rst.
+The tables are Markdown, or reStructuredText CSV tables with --rst.
 """
 
 import os
@@ -186,7 +186,7 @@ def table(kind, runs):
 
 
 def rst(markdown):
-    """A Markdown pipe table as a reStructuredText list table, an empty cell as a lone backslash."""
+    """A Markdown pipe table as a reStructuredText CSV table, a cell with a comma or quote quoted."""
     rows = []
     for line in markdown.splitlines():
         if not (line.startswith("|") and line.endswith("|")):
@@ -197,10 +197,10 @@ def rst(markdown):
         rows.append(cells)
     if len(rows) < 2 or len({len(row) for row in rows}) != 1:
         raise TableError("a table needs a header and rows of equal length")
-    lines = [".. list-table::", "   :header-rows: 1", ""]
+    lines = [".. csv-table::", "   :header-rows: 1", ""]
     for row in rows:
-        lines.append(f"   * - {row[0] or chr(92)}")
-        lines += [f"     - {cell or chr(92)}" for cell in row[1:]]
+        cells = ['"' + cell.replace('"', '""') + '"' if "," in cell or '"' in cell else cell for cell in row]
+        lines.append(("   " + ", ".join(cells)).rstrip())
     return "\n".join(lines)
 
 

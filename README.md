@@ -172,7 +172,7 @@ via column at each end. The right column reaches a TopMetal1 spine through 34 To
 spine joins the four bypass units' top plates and the bottom plate of the coupling capacitor, so
 XCC lands on the gate bus. The left column is fed from the spine over TopMetal2, so the gate is fed
 from both ends (about 0.8 ohm drawn, doc/design_notes.rst). The G bus runs on Metal3 under M1 to the
-coupling capacitor's top plate, away from the drain. The datasheet tabulates every strap against
+coupling capacitor's top plate, away from the drain. The design notes tabulate every strap against
 the kit's current density. In
 pa_autobias the input pair is a common-centroid quad in its own n-well on the tail net, the mirror
 is interdigitated (A B B A), the larger device of the constant-gm pair is split on both sides of
@@ -259,7 +259,7 @@ envelope onto Vdd (Vdd = V0 + (1.1 V - V0) m/clip, clipped at 1.1 V, V0 from a g
 of six model runs over 0 to 0.4 V) and behind a static predistortion from the table. Both are the
 transmitter's choice, and the stretch row judges the plain proportional map. `make evm` runs the
 same split for 16-QAM and for 64-QAM (802.11a's 54 Mbit/s). The datasheet (doc/datasheet.rst)
-holds every figure.
+holds both splits at every corner.
 
 ## Results
 
@@ -422,7 +422,7 @@ extracted core at ff_cold with Vdd = 1.1 V) every device peak stays within the s
 limits: the switch at most 1.19 V, the cascode's Vds at most 2.62 V and its Vgd at most 1.84 V.
 VENV draws up to 42.2 mA at the 16.7 ohm phase (180 deg), against 27.9 mA into 50 ohm at ff_cold,
 and the stack's straps and finger stubs are sized for 44.1 mA, the bench's figure on the core before
-the MOS decoupling, within the kit's densities (datasheet, Straps and current density). The bench
+the MOS decoupling, within the kit's densities (design notes, Straps and current density). The bench
 is not part of CI; it ran at ff_cold alone, on a clean clone of commit 53d212d.
 
 ### Outside CI
@@ -512,9 +512,10 @@ measured as it stands; the 'tool:' row on the kit's wire resistor; the driver-ra
 units, whose simulated gate resistance (the card's 35 ohm per instance) is far above the drawn
 array's, so the printed VDRV ripple is overstated; and the drawn driver, capacitor network and
 assembled core, which are not built yet. doc/datasheet.rst is the reference
-manual with every figure, its source and its run. doc/design_review.rst holds the reviews of the
-plan, and doc/design_notes.rst the failures met while building the circuit, the layout, the model
-and the EVM, the attempts on rows that missed, and the runs at the corner crossings.
+manual with each row's figure, its source and its run. doc/design_review.rst holds the reviews of
+the plan, and doc/design_notes.rst the failures met while building the circuit, the layout, the
+model and the EVM, the attempts on rows that missed, the runs at the corner crossings, the design
+prints and the strap table.
 
 ## CI time
 
@@ -528,8 +529,9 @@ cores, while the five model benches ran from 503 to 1060 s. The EN-edge rows now
 the project's rows. `bash .ci/run` on a clean clone of commit 151bc06, which has that order, took
 1682 s: the EN-edge benches started beside the model benches but shared the cores with the models'
 own parallel runs and the last track samples, so the rows took 1330 s and the faults 196 s, and
-every figure was the same. CI stays within 30 minutes with about 2 minutes to spare on this
-machine.
+every figure was the same. On a clean clone of commit 30d8519, whose changes touch no bench,
+`bash .ci/run` took 1784 s (rows 1397 s, faults 214 s, tests 120 s), so CI stays within 30 minutes
+on this machine by 16 s to 2 minutes from run to run.
 
 CPU time of each bench and corner, on one core each, from `make corners` on a clean clone of commit
 0d6f3f2 (build/corners/times.txt; extracted core):
