@@ -789,9 +789,10 @@ CI near its 30 minutes
    1682 s, 1330 s of rows): the EN-edge benches then shared the cores with the model benches' own
    four parallel runs each and with the last track samples, and ran two to three times longer.
    The rows cost about 8,400 CPU s by the README's table of make corners, which bounds the stage
-   near 1,050 s on 8 cores. A later run with no bench changed (commit 30d8519) took 1784 s, with
-   1397 s of rows, so the margin to 30 minutes moves between about 16 s and 2 minutes from run to
-   run and is not yet fixed.
+   near 1,050 s on 8 cores. Two later runs with no bench changed took 1784 s (commit 30d8519, 1397 s
+   of rows) and 1807 s (commit def6e4c, 1394 s of rows, 140 s of tests against 120 s), so the same
+   benches move CI by about two minutes from run to run, and the run at def6e4c was 7 s over 30
+   minutes. It is not fixed yet and stands in signoff/pending.
 
 Datasheet too long to keep open
    The datasheet had grown to 1,724 lines, most of them design prints, the strap table, reference

@@ -508,14 +508,15 @@ is aimed at the current row and not at the stress bench.
 
 signoff/pending lists what stays open, and `.ci/run` prints it: the EVM stretch row, missed at every
 corner with the receiver of IEEE 802.11a; two design prints of the sweep bench that cannot be
-measured as it stands; the 'tool:' row on the kit's wire resistor; the driver-rail decoupling
-units, whose simulated gate resistance (the card's 35 ohm per instance) is far above the drawn
-array's, so the printed VDRV ripple is overstated; and the drawn driver, capacitor network and
-assembled core, which are not built yet. doc/datasheet.rst is the reference
-manual with each row's figure, its source and its run. doc/design_review.rst holds the reviews of
-the plan, and doc/design_notes.rst the failures met while building the circuit, the layout, the
-model and the EVM, the attempts on rows that missed, the runs at the corner crossings, the design
-prints and the strap table.
+measured as it stands; the 'tool:' row on the kit's wire resistor; the driver-rail decoupling units,
+whose simulated gate resistance (the card's 35 ohm per instance) is far above the drawn array's, so
+the printed VDRV ripple is overstated; the output at Vdd = 0 at ff_cold, 0.3 dB over the plan's
+budget; CI's time, which has passed 30 minutes; and the drawn driver, capacitor network and
+assembled core, which are not built yet. doc/datasheet.rst is the reference manual with each row's
+figure, its source and its run. doc/design_review.rst holds the reviews of the plan, and
+doc/design_notes.rst the failures met while building the circuit, the layout, the model and the EVM,
+the attempts on rows that missed, the runs at the corner crossings, the design prints and the strap
+table.
 
 ## CI time
 
@@ -529,9 +530,10 @@ cores, while the five model benches ran from 503 to 1060 s. The EN-edge rows now
 the project's rows. `bash .ci/run` on a clean clone of commit 151bc06, which has that order, took
 1682 s: the EN-edge benches started beside the model benches but shared the cores with the models'
 own parallel runs and the last track samples, so the rows took 1330 s and the faults 196 s, and
-every figure was the same. On a clean clone of commit 30d8519, whose changes touch no bench,
-`bash .ci/run` took 1784 s (rows 1397 s, faults 214 s, tests 120 s), so CI stays within 30 minutes
-on this machine by 16 s to 2 minutes from run to run.
+every figure was the same. With no bench changed, `bash .ci/run` then took 1784 s on a clean clone
+of commit 30d8519 (rows 1397 s, faults 214 s, tests 120 s) and 1807 s on one of commit def6e4c
+(rows 1394 s, faults 227 s, tests 140 s), 7 s over the 30 minutes that the plan allows, so CI time
+stands in signoff/pending.
 
 CPU time of each bench and corner, on one core each, from `make corners` on a clean clone of commit
 0d6f3f2 (build/corners/times.txt; extracted core):
