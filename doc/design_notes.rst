@@ -418,6 +418,18 @@ Metal4 spacing of the new straps (pa_stack)
    lines need 0.6 um (M4.f). Metal3 keeps 0.24 um, Metal4 steps back to 0.6 um, and the Via3 bands
    stay inside Metal4.
 
+Metal3 space beside the switch's gate bus (pa_stack)
+   The G bus's Metal3 ended 0.01 um above its Via2 bar, 0.23 um from the VSS band over the 62 um of
+   M1, where two lines wider than 0.39 um need 0.24 um (M3.e). signoff's DRC (SIGNOFF PASS in CI at
+   commit f4847d4) and the kit's run_drc.py with the maximal rule set passed that space; the kit
+   deck's Mn.e is a separation check between the layer and its wide part, which reports nothing when
+   both lines are wide (tried with KLayout's Region.separation_check on two 10 by 1 um rectangles
+   0.23 um apart). A KLayout space check of Metal1 to Metal5 over both drawn blocks found it. The
+   bus now ends on the Via2 bar, 0.24 um from the band. The same check finds 0.185 um of Metal1
+   between each generated device's ring and its gate bar where the 1.0 um ring joiners meet the
+   ring; M1.e asks for 0.22 um only over runs of more than 1.0 um, so the joiners stay no wider than
+   1.0 um.
+
 Fault patch applied with fuzz
    After the stack's redraw the planted fault bypass_plate_off_vss.patch no longer matched its
    context, but signoff still applied it with patch's fuzz and an offset of 11 lines, while

@@ -188,7 +188,8 @@ rect via5 72.2 14.2 74.6 21.8
 set gate1 [expr {max($left1, 51.5)}]
 set gate2 [expr {min($right1, 69.0)}]
 rect via2 [expr {$x1 - $half1 + 0.3}] [expr {$y1 - $reach1 - 0.32}] [expr {$x1 + $half1 - 0.3}] [expr {$y1 - $reach1 - 0.12}]
-rect metal3 $left1 36.6 $right1 [expr {$y1 - $reach1 - 0.11}]
+# Metal3 ends on the gate via bar, 0.24 um below the VSS band, the space that wide lines need (M3.e)
+rect metal3 $left1 36.6 $right1 [expr {$y1 - $reach1 - 0.12}]
 rect metal4 $gate1 36.6 $gate2 38.6
 rect metal5 $gate1 36.6 $gate2 38.6
 rect metal6 $gate1 34.0 $gate2 38.95
