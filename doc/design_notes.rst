@@ -424,11 +424,12 @@ Metal3 space beside the switch's gate bus (pa_stack)
    commit f4847d4) and the kit's run_drc.py with the maximal rule set passed that space; the kit
    deck's Mn.e is a separation check between the layer and its wide part, which reports nothing when
    both lines are wide (tried with KLayout's Region.separation_check on two 10 by 1 um rectangles
-   0.23 um apart). A KLayout space check of Metal1 to Metal5 over both drawn blocks found it. The
-   bus now ends on the Via2 bar, 0.24 um from the band. The same check finds 0.185 um of Metal1
-   between each generated device's ring and its gate bar where the 1.0 um ring joiners meet the
-   ring; M1.e asks for 0.22 um only over runs of more than 1.0 um, so the joiners stay no wider than
-   1.0 um.
+   0.23 um apart). A KLayout space check of Metal1 to Metal5 over both drawn blocks, a script run by
+   hand on the GDS that make layout wrote at commit f4847d4 and not kept in the project, found it.
+   The bus now ends on the Via2 bar, 0.24 um from the band. The same check on this layout finds no
+   such space on Metal2 to Metal5, and 0.185 um of Metal1 between each generated device's ring and
+   its gate bar where the 1.0 um ring joiners meet the ring; M1.e asks for 0.22 um only over runs of
+   more than 1.0 um, so the joiners stay no wider than 1.0 um.
 
 Fault patch applied with fuzz
    After the stack's redraw the planted fault bypass_plate_off_vss.patch no longer matched its
@@ -799,12 +800,13 @@ CI near its 30 minutes
    kept five cores alone until 1316 s. The EN-edge rows now come first among the project's rows, so
    the bench starts beside the model benches. That gained nothing in the next run (commit 151bc06,
    1682 s, 1330 s of rows): the EN-edge benches then shared the cores with the model benches' own
-   four parallel runs each and with the last track samples, and ran two to three times longer.
-   The rows cost about 8,400 CPU s by the README's table of make corners, which bounds the stage
-   near 1,050 s on 8 cores. Two later runs with no bench changed took 1784 s (commit 30d8519, 1397 s
-   of rows) and 1807 s (commit def6e4c, 1394 s of rows, 140 s of tests against 120 s), so the same
+   four parallel runs each and with the last track samples, and ran two to three times longer. The
+   rows cost about 8,400 CPU s by the README's table of make corners, which bounds the stage near
+   1,050 s on 8 cores. Two later runs with no bench changed took 1784 s (commit 30d8519, 1397 s of
+   rows) and 1807 s (commit def6e4c, 1394 s of rows, 140 s of tests against 120 s), so the same
    benches move CI by about two minutes from run to run, and the run at def6e4c was 7 s over 30
-   minutes. It is not fixed yet and stands in signoff/pending.
+   minutes. The next two took 1848 s (commit f4847d4, 1404 s of rows) and 2243 s (commit 3abc7ac,
+   1759 s of rows), with no bench changed. It is not fixed yet and stands in signoff/pending.
 
 Datasheet too long to keep open
    The datasheet had grown to 1,724 lines, most of them design prints, the strap table, reference

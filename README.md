@@ -533,7 +533,9 @@ own parallel runs and the last track samples, so the rows took 1330 s and the fa
 every figure was the same. With no bench changed, `bash .ci/run` then took 1784 s on a clean clone
 of commit 30d8519 (rows 1397 s, faults 214 s, tests 120 s) and 1807 s on one of commit def6e4c
 (rows 1394 s, faults 227 s, tests 140 s), 7 s over the 30 minutes that the plan allows, so CI time
-stands in signoff/pending.
+stands in signoff/pending. Later runs took 1848 s (commit f4847d4; rows 1404 s, faults 244 s, tests
+147 s) and 2243 s (commit 3abc7ac, a 0.01 um layout change and no bench changed; rows 1759 s,
+faults 260 s, tests 155 s).
 
 CPU time of each bench and corner, on one core each, from `make corners` on a clean clone of commit
 0d6f3f2 (build/corners/times.txt; extracted core):
